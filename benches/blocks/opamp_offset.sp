@@ -1,0 +1,44 @@
+gcr_opamp offset in unity feedback
+
+.option method=gear reltol=1e-4
+.nodeset v(bn)=0.6 v(bp)={vdd-1.3} v(casp)={vdd-1.8}
+
+* Supplies and enables
+VDDA vdda 0 {vdd}
+Ven en 0 {vdd}
+Venb en_b 0 0
+
+* Bias and op-amp
+XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
+XOPAMP vdda 0 en en_b inp inn bp gate gcr_opamp
+
+* Leg master as the load
+XPM m1 gate vdda vdda sg13_hv_pmos w=9u l=9u ng=1 m=1
+XPMC gate casp m1 vdda sg13_hv_pmos w=9u l=2u ng=1 m=1
+
+* Inverting input at the core level
+VINN inn 0 0.63
+
+* Feed gate back to inp through a level shift
+* The output falls when inp rises, so unity negative feedback returns gate to inp.
+* The shift puts gate where the master carries about 2.6 uA.
+VSHIFT gate shifted {vdd - 1.1 - 0.63}
+RIN shifted inp 10k
+
+.control
+set num_threads=1
+op
+
+* Check the running point
+let imaster_ua = abs(@n.xpm.nsg13_hv_pmos[ids])*1e6
+print imaster_ua
+if imaster_ua < 1
+  echo "opamp_offset: the op-amp did not reach its running point"
+  quit 1
+end
+
+* Print the input offset
+let offset_mv = (v(inp) - v(inn))*1000
+print offset_mv
+.endc
+.end

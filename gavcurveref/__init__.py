@@ -1,0 +1,5 @@
+"""Bandgap reference measurements"""
+
+
+class MeasurementError(Exception):
+    """A record or a signal that cannot be judged."""

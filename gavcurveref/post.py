@@ -1,0 +1,258 @@
+"""Bench figures from raw files"""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gavcurveref import MeasurementError
+from gavcurveref.measure import (NotSettledError, box_tc_ppm, edges, gain_db, phase_margin_deg, psrr_db,
+                                 settling_time, value_at, window_mean, window_peak, worst_case)
+from gavcurveref.rawdata import read_raw
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+RUNNING_VREF = (0.9, 1.5)
+SETTLE_TOLERANCE = 0.005
+FINAL_WINDOW = 1e-6
+PD_HIGH_MINIMUM = 0.5
+
+
+@dataclass
+class Release:
+    time: float
+    end: float
+    final: float
+    last_sample: float
+    settle: float | None
+
+
+def check_running(vref, where):
+    low, high = RUNNING_VREF
+    if not low <= vref <= high:
+        raise MeasurementError(f"core has not started {where}: VREF is {vref:.4g} V, outside {low} to {high} V")
+
+
+def pd_edges(time, pd, path):
+    high = float(pd.max())
+    if high < PD_HIGH_MINIMUM:
+        raise MeasurementError(f"{path}: PD never goes high (its maximum is {high:.3g} V)")
+    rising = edges(time, pd, high / 2, "rising")
+    falling = edges(time, pd, high / 2, "falling")
+    starts = edges(time, pd, high / 10, "rising")
+    return rising, falling, starts
+
+
+def releases(path):
+    record = read_raw(path, "tran", ["v(vref)", "v(pd)"], scale="time")
+    time, vref, pd = record.scale, record["v(vref)"], record["v(pd)"]
+    rising, falling, starts = pd_edges(time, pd, path)
+    if len(falling) == 0:
+        raise MeasurementError(f"{path}: PD is never released")
+
+    found = []
+    for release in falling:
+        # Close the release at the next power-down entry
+        later = rising[rising > release]
+        end = later[0] if len(later) else time[-1]
+        if end - FINAL_WINDOW <= release:
+            raise MeasurementError(f"{path}: the release at {release * 1e6:.4g} us lasts "
+                                   f"{(end - release) * 1e6:.3g} us, shorter than the final-value window")
+        final = window_mean(time, vref, end - FINAL_WINDOW, end)
+
+        # Stop the settling search where the next PD edge begins to rise, because VREF
+        # may already be pulled down before PD reaches half its swing.
+        edge_starts = starts[(starts > release) & (starts <= end)]
+        stop = edge_starts[-1] if len(later) and len(edge_starts) else end
+        segment = time <= stop
+        try:
+            settle = settling_time(time[segment], vref[segment], release, SETTLE_TOLERANCE, final)
+        except NotSettledError:
+            settle = None
+        found.append(Release(release, end, final, float(vref[segment][-1]), settle))
+    return found
+
+
+def vref_temp(folder):
+    path = folder / "vref_temp.raw"
+    record = read_raw(path, "dc", ["v(vref)"], scale="temp-sweep")
+    temps, vref = record.scale, record["v(vref)"]
+
+    # Check the sweep against -20 to 85 C in 5 C steps
+    expected = np.arange(-20, 86, 5)
+    if len(temps) != len(expected) or np.max(np.abs(temps - expected)) > 1e-6:
+        raise MeasurementError(f"{path}: the sweep runs over {len(temps)} points from {temps[0]:g} "
+                               f"to {temps[-1]:g} C, not -20 to 85 C in 5 C steps")
+    for temp, value in zip(temps, vref):
+        check_running(value, f"at {temp:g} C")
+
+    return {"vref_27c_v": value_at(temps, vref, 27), "tc_box_ppm": box_tc_ppm(temps, vref, 27)}
+
+
+def psrr(folder):
+    point = read_raw(folder / "psrr_op.raw", "op", ["v(vref)"])
+    vref = point.value("v(vref)")
+    check_running(vref, "at the operating point")
+
+    record = read_raw(folder / "psrr.raw", "ac", ["v(vref)", "v(vdda)"], scale="frequency")
+    freq, out, supply = record.scale, record["v(vref)"], record["v(vdda)"]
+    return {"vref_v": vref,
+            "psrr_100hz_db": psrr_db(freq, supply, out, 100),
+            "psrr_100khz_db": psrr_db(freq, supply, out, 100e3)}
+
+
+def wake(folder):
+    path = folder / "wake.raw"
+    found = releases(path)
+    for release in found:
+        check_running(release.final, f"after the release at {release.time * 1e6:.4g} us")
+        if release.settle is None:
+            raise MeasurementError(f"{path}: VREF does not settle after the release at {release.time * 1e6:.4g} us")
+
+    settles = [release.settle * 1e6 for release in found]
+    return {"settle_us": max(settles), "settle_first_us": settles[0], "settle_last_us": settles[-1],
+            "vref_v": found[-1].final}
+
+
+def typical_vref(root):
+    path = root / "benches" / "vref_typical.inc"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: typical VREF file is missing")
+    pattern = re.compile(r"^\s*\.param\s+vref_typical\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
+                         re.IGNORECASE | re.MULTILINE)
+    values = pattern.findall(path.read_text(errors="replace"))
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: expected one '.param vref_typical = number' line, found {len(values)}")
+    return float(values[0])
+
+
+def mismatch(folder):
+    path = folder / "mismatch.raw"
+    typical = typical_vref(PROJECT_ROOT)
+    found = releases(path)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} PD releases where the bench makes one")
+
+    # Count a core that never starts or never settles as a miss
+    release = found[0]
+    if release.settle is None:
+        return {"landed": 0, "vref_v": release.last_sample}
+    landed = abs(release.final - typical) <= 0.03 * typical
+    return {"landed": int(landed), "vref_v": release.final}
+
+
+def supply(folder):
+    path = folder / "supply.raw"
+    names = ["i(vvdda)", "i(vvddd)", "v(pd)", "v(vref)"]
+    record = read_raw(path, "tran", names, scale="time")
+    time, vref = record.scale, record["v(vref)"]
+    current = -(record["i(vvdda)"] + record["i(vvddd)"])
+
+    # Find the single power-down entry
+    rising, _, _ = pd_edges(time, record["v(pd)"], path)
+    if len(rising) != 1:
+        raise MeasurementError(f"{path}: {len(rising)} rising PD edges where the bench makes one")
+    entry = rising[0]
+    if time[-1] < entry + 1e-3:
+        raise MeasurementError(f"{path}: the record ends {(time[-1] - entry) * 1e6:.4g} us after power-down "
+                               "entry, before the 1 ms leakage window closes")
+
+    running = (entry - 20e-6, entry - 2e-6)
+    vref_mean = window_mean(time, vref, *running)
+    check_running(vref_mean, "before power-down entry")
+    return {"idd_ua": window_mean(time, current, *running) * 1e6,
+            "vref_v": vref_mean,
+            "ipd_na": window_mean(time, current, entry + 100e-6, entry + 1e-3) * 1e9,
+            "ipd_peak_ua": window_peak(time, current, entry, entry + 10e-6) * 1e6}
+
+
+def loop(folder):
+    point = read_raw(folder / "loop_op.raw", "op", ["v(vref)"])
+    vref = point.value("v(vref)")
+    check_running(vref, "at the operating point")
+
+    record = read_raw(folder / "loop.raw", "ac", ["tloop"], scale="frequency")
+    freq, gain = record.scale, record["tloop"]
+    margin, crossing = phase_margin_deg(freq, gain)
+    return {"vref_v": vref, "phase_margin_deg": margin, "unity_gain_khz": crossing / 1e3,
+            "loop_gain_db": gain_db(freq, gain, 100)}
+
+
+def power_up(folder):
+    names = ["v(vref)", "v(vdda)", "v(vddd)", "v(pd)"]
+    records = {case: read_raw(folder / f"power_up_{case}.raw", "tran", names, scale="time")
+               for case in ("late", "slow", "pdhigh")}
+
+    # Take the final VREF furthest from 1.2 V
+    finals = {}
+    for case in ("late", "slow"):
+        time = records[case].scale
+        finals[case] = window_mean(time, records[case]["v(vref)"], time[-1] - 2e-6, time[-1])
+    worst, _ = worst_case({case: abs(value - 1.2) for case, value in finals.items()}, "max")
+
+    # Look for VREF while VDDD is absent
+    absent = []
+    for record in records.values():
+        mask = (record["v(vddd)"] < 0.3) & (record["v(vdda)"] > 2.5)
+        if mask.any():
+            absent.append(float(record["v(vref)"][mask].max()))
+    if not absent:
+        raise MeasurementError(f"{folder}: no power-up record has VDDA above 2.5 V while VDDD is below 0.3 V")
+
+    # Look for VREF held low by PD once VDDA is up
+    record = records["pdhigh"]
+    time, vdda = record.scale, record["v(vdda)"]
+    if vdda[0] >= 2.5:
+        start = time[0]
+    else:
+        crossings = edges(time, vdda, 2.5, "rising")
+        if len(crossings) == 0:
+            raise MeasurementError(f"{record.path}: VDDA never passes 2.5 V")
+        start = crossings[0]
+    if start >= time[-1]:
+        raise MeasurementError(f"{record.path}: VDDA passes 2.5 V only at the end of the record")
+
+    return {"vref_v": finals[worst], "vref_absent_v": max(absent),
+            "vref_pdhigh_v": window_peak(time, record["v(vref)"], start, time[-1])}
+
+
+BENCHES = {
+    "vref_temp": vref_temp,
+    "psrr": psrr,
+    "wake": wake,
+    "mismatch": mismatch,
+    "supply": supply,
+    "loop": loop,
+    "power_up": power_up,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.post",
+                                     description="Print the figures of one bench from the raw files of its run.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--dir", help="run folder, $SIGNOFF_DIR by default")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post: {args.bench} has no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    print(f"post: {args.bench} reading {folder}", file=sys.stderr)
+
+    # Print nothing unless every figure is judged
+    try:
+        figures = BENCHES[args.bench](Path(folder))
+    except MeasurementError as error:
+        print(f"post: {args.bench} cannot be judged: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
