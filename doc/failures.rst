@@ -6,7 +6,7 @@ Each note gives the failure as it was seen, its cause and the fix that is now in
 First-order balance left a rising VREF
 --------------------------------------
 
-The first sizing of R1 against R2 (ratio 8.54) made the core's leg current I0 flat over temperature, as the plan suggested. VREF still rose by 212 uV/K in a temperature sweep of the core with an ideal loop in the testbench, 180 ppm/C over the range. VREF is I0 times R3+R4, and rppd has a first-order coefficient near 170 ppm/K, so a flat I0 gives a VREF that follows the resistor. The ratio is now set for a flat VREF instead, which leaves I0 falling by about 170 ppm/K. R1 is 56 units against 8 units of R2 (ratio 7.0), with the squarer's linear term taken into account.
+The first sizing of R1 against R2 (ratio 8.54) made the core's leg current I0 flat over temperature, as the plan suggested. VREF still rose by 212 uV/K in a temperature sweep of the core with an ideal loop in the testbench, 180 ppm/C over the range. VREF is I0 times R3+R4, and rppd has a first-order coefficient near 170 ppm/K, so a flat I0 gives a VREF that follows the resistor. The ratio is now set for a flat VREF instead, which leaves I0 falling by about 170 ppm/K. R1 is 55.5 units against 8 units of R2 (ratio 6.94), with the squarer's linear term taken into account.
 
 Loop sign with a current-sinking op-amp output
 -----------------------------------------------
@@ -16,9 +16,34 @@ The op-amp's second stage sinks the leg master's current, so raising its output 
 Start-up kick on the leg gates latched a wrong state
 -----------------------------------------------------
 
-The first start-up pulled the leg gates down with an NMOS driven by a kick node that stayed high while the op-amp's first-stage output was low. When the legs overshot, the op-amp lowered its first stage to cut the current, which kept the kick on, and the macro settled at VREF = 3.0 V with the kick carrying the legs. A weaker kick of 0.6 uA on the leg gates left the core in its dead zone instead, with node A at 0.23 V, both diodes off and nodes A and B equal, where only the op-amp's offset decides. The kick now injects about 1 uA directly into node A. This lifts node A above node B by some 0.2 V whatever the offset, so the op-amp always turns the legs on, and the kick stops as soon as a replica of the second stage sees the op-amp drive. Runs with a first-stage offset of +3 mV and -3 mV both started.
+The first start-up pulled the leg gates down with an NMOS driven by a kick node that stayed high while the op-amp's first-stage output was low. When the legs overshot, the op-amp lowered its first stage to cut the current, which kept the kick on, and the macro settled at VREF = 3.0 V with the kick carrying the legs. A weaker kick of 0.6 uA on the leg gates left the core in its dead zone instead, with node A at 0.23 V, both diodes off and nodes A and B equal, where only the op-amp's offset decides. Both runs used the core and start-up with a behavioural first stage in the testbench. The kick now injects about 1 uA directly into node A, which lifts node A above node B by some 0.2 V whatever the offset, so the op-amp always turns the legs on.
 
-Transient stall at an ideal enable edge
----------------------------------------
+Start-up sense released the kick in the dead zone
+-------------------------------------------------
 
-A testbench that switched en and en_b with 1 ns ideal edges stopped with 'timestep too small' at node na, where the npn13G2 devices leave zero current. With 20 ns edges, which is what the level shifter gives, the same run went through. The PD pin itself still receives a 1 ns edge in every bench, and the enables reach the blocks through gcr_pdshift.
+The next start-up stopped its kick as soon as a replica of the op-amp's second stage conducted a twelfth of the pull-up current. In the whole macro at the typical corner (wake bench) this happened with the second stage at about 0.5 uA, while both diodes were still off. The core then crept along at VREF = 0.25 V with nodes A and B equal. The sense now mirrors a quarter of IPTAT from the squarer's input diode and stops the kick once IPTAT passes about 0.6 uA. IPTAT is zero in the dead zone and 1.7 to 2.4 uA when the core runs, so the sense has a margin of about three either way.
+
+Bias kick on bp could not start the bias
+----------------------------------------
+
+The bias was first kicked by pulling bp, its PMOS mirror gate, towards VSS. The beta multiplier's PMOS branches are cascoded with casp, and casp is only pulled down once the NMOS side of the bias conducts. With bn at VSS, casp stayed at VDDA, the cascodes stayed off and the kick had no effect, so VREF stayed at 0 V in the wake bench. The kick now sources about 0.6 uA into bn, which starts the NMOS side and casp together.
+
+Op-amp first stage not on its port
+----------------------------------
+
+When the stage1 port was added to gcr_opamp, the port label named a new net instead of the first-stage output o1. The start-up sense saw 0.06 V, the kick stayed on and VREF settled at 1.313 V with the kick injecting into node A. The first-stage output net is now called stage1, so the port and the net are one.
+
+Transient stall at PD release
+-----------------------------
+
+Every PD release stopped with 'timestep too small', reported at an npn13G2 of Q1 while all the diodes were at zero current. Removing blocks one at a time showed that the cause was the node between the two 100 um halves of the start-up pull-up, which had almost no capacitance of its own and is switched by en_b through two long gates. A wire load of 5 fF on that node, which is about what its route between the two long devices adds, removed the stall at every corner. Turning off the self-heating of the npn13G2 (selft=0) and changing the integration settings had not helped, and neither is used.
+
+Operating point failed in power-down
+------------------------------------
+
+The operating point at t = 0, with PD high, failed with a singular matrix at the gate of the start-up sense. In power-down several nodes sit between two off devices and have no DC path. Every bench now sets rshunt = 1e12, which adds 1 Tohm from each node to ground. This changes the power-down current by at most 3.6 pA per node, under 1 nA for the whole macro.
+
+First-order balance on whole units
+----------------------------------
+
+With R1 made of 56 units and R2 of 8, the whole macro at the typical corner gave a box TC of 13.3 ppm/C, almost all of it a linear slope of +15.4 uV/K with the curvature already removed. One unit of R1 moves the slope by about 28 uV/K, so whole units cannot reach the balance. R1 is now 55 units and a half unit of the same width, which gave 0.49 ppm/C in the same bench.

@@ -131,14 +131,14 @@ C {lab_pin.sym} 1220 -130 0 0 {name=l64 lab=VSS}
 T {4/2: cascode, holds VCE near 1 V under BVCEO} 1240 -150 0 0 0.2 0.2 {}
 
 T {Resistors, rppd units of 2 um by 26 um} 300 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1A[55:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l65 lab=na,r1a[54:0]}
-C {lab_pin.sym} 300 230 0 0 {name=l66 lab=r1a[54:0],VSS}
-T {56 units: VBE/R1 sets the CTAT share} 320 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1B[55:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l67 lab=nb,r1b[54:0]}
-C {lab_pin.sym} 600 230 0 0 {name=l68 lab=r1b[54:0],VSS}
-T {56 units: equal to R1A} 620 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1A[54:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 170 0 0 {name=l65 lab=na,r1a[53:0]}
+C {lab_pin.sym} 300 230 0 0 {name=l66 lab=r1a[53:0],r1at}
+T {55 units and a half unit: VBE/R1 sets the CTAT share} 320 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1B[54:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 170 0 0 {name=l67 lab=nb,r1b[53:0]}
+C {lab_pin.sym} 600 230 0 0 {name=l68 lab=r1b[53:0],r1bt}
+T {55 units and a half unit: equal to R1A} 620 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2[7:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l69 lab=nb,r2n[6:0]}
 C {lab_pin.sym} 900 230 0 0 {name=l70 lab=r2n[6:0],q2}
@@ -152,7 +152,15 @@ C {lab_pin.sym} 1500 170 0 0 {name=l73 lab=tap,r4n[10:0]}
 C {lab_pin.sym} 1500 230 0 0 {name=l74 lab=r4n[10:0],VSS}
 T {12 units: scales the squared current} 1520 190 0 0 0.2 0.2 {}
 
-T {Power-down} 0 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 280 0 0 {name=R1AT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 250 0 0 {name=l95 lab=r1at}
+C {lab_pin.sym} 300 310 0 0 {name=l96 lab=VSS}
+T {half unit: trims the first-order balance} 320 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 280 0 0 {name=R1BT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 250 0 0 {name=l97 lab=r1bt}
+C {lab_pin.sym} 600 310 0 0 {name=l98 lab=VSS}
+T {half unit: equal to R1AT} 620 270 0 0 0.2 0.2 {}
+T {Power-down} 0 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l75 lab=VDDA}
 C {lab_pin.sym} -20 380 0 0 {name=l76 lab=en}

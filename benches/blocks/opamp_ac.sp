@@ -10,11 +10,11 @@ Venb en_b 0 0
 
 * Bias and op-amp
 XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vdda 0 en en_b inp inn bp gate gcr_opamp
+XOPAMP vdda 0 en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master
-XPM m1 gate vdda vdda sg13_hv_pmos w=9u l=9u ng=1 m=1
-XPMC gate casp m1 vdda sg13_hv_pmos w=9u l=2u ng=1 m=1
+XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
+XPMC gate casp m1 vdda sg13_hv_pmos w=18u l=2u ng=2 m=1
 
 * Legs A, B and output
 XPA la gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1

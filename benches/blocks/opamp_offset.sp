@@ -10,18 +10,18 @@ Venb en_b 0 0
 
 * Bias and op-amp
 XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vdda 0 en en_b inp inn bp gate gcr_opamp
+XOPAMP vdda 0 en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master as the load
-XPM m1 gate vdda vdda sg13_hv_pmos w=9u l=9u ng=1 m=1
-XPMC gate casp m1 vdda sg13_hv_pmos w=9u l=2u ng=1 m=1
+XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
+XPMC gate casp m1 vdda sg13_hv_pmos w=18u l=2u ng=2 m=1
 
 * Inverting input at the core level
 VINN inn 0 0.63
 
 * Feed gate back to inp through a level shift
 * The output falls when inp rises, so unity negative feedback returns gate to inp.
-* The shift puts gate where the master carries about 2.6 uA.
+* The shift puts gate where the master carries about 5.2 uA.
 VSHIFT gate shifted {vdd - 1.1 - 0.63}
 RIN shifted inp 10k
 

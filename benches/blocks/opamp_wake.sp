@@ -17,11 +17,11 @@ IKICK vdda bn pwl(0 0 1u 0 1.001u 1u 2u 1u 2.001u 0)
 
 * Bias and op-amp
 XBIAS vbias 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vopamp vss_opamp en en_b inp inn bp gate gcr_opamp
+XOPAMP vopamp vss_opamp en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master and legs
-XPM m1 gate vdda vdda sg13_hv_pmos w=9u l=9u ng=1 m=1
-XPMC gate casp m1 vdda sg13_hv_pmos w=9u l=2u ng=1 m=1
+XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
+XPMC gate casp m1 vdda sg13_hv_pmos w=18u l=2u ng=2 m=1
 XPA la gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
 XPAC lad casp la vdda sg13_hv_pmos w=18u l=2u ng=2 m=1
 VNA lad 0 0.63

@@ -53,11 +53,11 @@ Ports
    * - gcr_opamp
      - inp
      - input
-     - non-inverting input, tied to core node nb
+     - input that raises the second-stage current, tied to core node na
    * - gcr_opamp
      - inn
      - input
-     - inverting input, tied to core node na
+     - input that lowers the second-stage current, tied to core node nb
    * - gcr_opamp
      - bp
      - input
@@ -65,7 +65,11 @@ Ports
    * - gcr_opamp
      - gate
      - output
-     - leg gate node, sinks the leg master's 2.6 uA
+     - leg gate node, sinks the leg master's 5.2 uA
+   * - gcr_opamp
+     - stage1
+     - output
+     - first-stage output, read by the start-up; 0 V in power-down
    * - gcr_bias
      - VDDA, VSS
      - supply
@@ -94,7 +98,7 @@ Ports
 Compensation
 ------------
 
-The dominant pole is set at the first-stage output o1 by an 8 pF cap_cmim
+The dominant pole is set at the first-stage output stage1 by an 8 pF cap_cmim
 (C1) in series with a 78 kohm rppd (R1) to VSS. R1 adds a zero near
 250 kHz that keeps the phase margin above 84 degrees.
 
@@ -108,6 +112,11 @@ capacitor to VSS, o1 is held relative to VSS, M7 carries a constant
 current, and the diode-connected master makes gate follow VDDA. The cost is
 capacitor area, because a Miller capacitor would have been smaller by about
 the second-stage gain of 3.6.
+
+Changes since the block runs
+----------------------------
+
+After the block runs below, the leg master was made the size of a leg, so M7 sinks 5.2 uA instead of 2.6 uA and is now W/L 24/4 with two fingers, at the same current density. The first-stage output o1 was renamed stage1 and brought out as a port for the start-up. The ports table above is up to date. Of the figures below, opamp_ac and opamp_offset were run again with the new sizes (``make blocks``): the gain from inp - inn to gate at 100 Hz is 68.9 dB at typical and 68.8 dB at ff, 85 C, 3.0 V, loop_gain_estimate crosses unity at 164 kHz with 96 degrees of phase margin at typical, and the offset sigma over seeds 1 to 20 is 0.84 mV. The other figures come from the earlier sizing, and the whole macro's own benches now stand for them (doc/design_review.rst).
 
 Power-down
 ----------
@@ -123,7 +132,7 @@ power-down.
 Running the benches
 -------------------
 
-Netlist both cells first:
+The schematics are written by xschem/gcr_opamp.py and xschem/gcr_bias.py, so you change a device there and rerun the script. Netlist both cells first:
 
 .. code-block:: sh
 

@@ -2,8 +2,10 @@ Squarer and PD level shifter
 ============================
 
 This note describes the two leaf cells gcr_squarer and gcr_pdshift and the block runs
-that check them. You find the schematics in ``xschem/`` and the testbenches in
-``benches/blocks/``.
+that check them. The schematics in ``xschem/`` are written by ``xschem/gcr_squarer.py`` and
+``xschem/gcr_pdshift.py``, and the testbenches are in ``benches/blocks/``. The
+start-up also mirrors a quarter of IPTAT from the squarer's input diode M50,
+through the iptat net, to tell a running core from a dead one.
 
 Squarer design
 --------------

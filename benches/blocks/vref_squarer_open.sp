@@ -1,0 +1,48 @@
+gavcurveref VREF over temperature with the squarer output opened
+
+vvdda vdda_source 0 dc {vdd}
+vvddd vddd_source 0 dc {vddd}
+vpd pd_source 0 dc 0
+rvdda vdda_source vdda 1
+rvddd vddd_source vddd 10
+rpd pd_source pd 1k
+cload vref 0 2p
+
+* Blocks of the assembly, with the squarer output on its own node
+* Run it once with the output on the tap (closed) and once on isq_open, where the output device leaves saturation and carries nothing.
+.param closed = 1
+xpdshift vdda vddd 0 pd en en_b gcr_pdshift
+xbias vdda 0 en en_b bn bp casp casn gcr_bias
+xstartup vdda 0 en en_b iptat na bn gcr_startup
+xopamp vdda 0 en en_b na nb bp gate stage1 gcr_opamp
+xcore vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
+xsquarer vdda 0 en en_b ia ia2 iptat isq gcr_squarer
+rclosed isq tap {1 + 1e12*(1 - closed)}
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+
+* Sweep with the squarer closed
+dc temp -20 85 5
+let vclosed = v(vref)
+meas dc vref_closed_m20c_v find vclosed at=-20
+meas dc vref_closed_27c_v find vclosed at=27
+meas dc vref_closed_85c_v find vclosed at=85
+let span = (maximum(vclosed) - minimum(vclosed))*1000
+echo "span_closed_mv = $&span"
+
+* Sweep with the squarer opened
+alterparam closed = 0
+reset
+dc temp -20 85 5
+let vopen = v(vref)
+meas dc vref_open_m20c_v find vopen at=-20
+meas dc vref_open_27c_v find vopen at=27
+meas dc vref_open_85c_v find vopen at=85
+let span = (maximum(vopen) - minimum(vopen))*1000
+echo "span_open_mv = $&span"
+.endc
+
+.end
