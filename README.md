@@ -81,7 +81,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells; gcr_core and gcr_startup are drawn by hand, the other four are written by their .py scripts with scripts/schematic.py |
+| xschem | leaf cells; gcr_core and gcr_startup are written by hand, the other four are written by their .py scripts with scripts/schematic.py |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches and, in blocks/, the block testbenches |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin) and the bench post scripts |
