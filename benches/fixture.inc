@@ -13,5 +13,6 @@ cload vref 0 2p
 * Macro under test
 xdut vdda vddd 0 pd vref gavcurveref
 
-* Shunt every node with 1 Tohm, so that nodes between two off devices have a DC path in power-down
-.option method=gear reltol=1e-4 rshunt=1e12
+* Shunt every node with 1 Tohm and 1 fF.
+* Nodes between two off devices then have a DC path in power-down, and no node is left without capacitance when the enables switch.
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15

@@ -20,8 +20,9 @@ xsquarer vdda 0 en en_b ia ia2 iptat tap gcr_squarer
 vprobe gate_op gate dc 0 ac 0
 iprobe 0 gate_op dc 0 ac 0
 
-* Shunt every node with 1 Tohm, so that nodes between two off devices have a DC path in power-down
-.option method=gear reltol=1e-4 rshunt=1e12
+* Shunt every node with 1 Tohm and 1 fF.
+* Nodes between two off devices then have a DC path in power-down, and no node is left without capacitance when the enables switch.
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 
 .control
 set num_threads=1

@@ -35,13 +35,13 @@ Plan findings
      - serious
      - Q1, Q2 and the IPTAT copy are 8, 64 and 8 separate instances; squarer loop devices have at least 105 um2.
      - mismatch row; block run array_delta_vbe over 40 seeds.
-     - Met, schematic. array_delta_vbe (blocks, slow, seeds 1 to 40) gives a sigma of 0.83 mV. The mismatch row (signoff run, slow, 3.0 V, -20 C, 40 samples) lands 39 of 40 seeds (0.975). Their VREF has a mean of 1.1951 V and a sigma of 13.4 mV, and the seed that misses lands at 1.2273 V, 3.5% above the typical 1.1856 V.
+     - Met, schematic. array_delta_vbe (blocks, slow, seeds 1 to 40) gives a sigma of 0.83 mV. The mismatch row (signoff run, slow, 3.0 V, -20 C, 40 samples) lands 39 of 40 seeds (0.975). Their VREF has a mean of 1.1945 V and a sigma of 11.3 mV, and the seed that misses lands at 1.2224 V, 3.1% above the typical 1.1856 V. An earlier run with an input pair of 10/10 in gcr_opamp gave a sigma of 13.4 mV; the pair is now 20/20, and opamp_offset (blocks, typical, seeds 1 to 20) gives an offset sigma of 0.53 mV.
    * - 4
      - With a Miller capacitor to a VSS-referenced node the leg gates follow VSS above the loop bandwidth, and 45 dB at 100 Hz needs about 65 dB of op-amp gain at ff, 85 C.
      - moderate
      - The second stage sinks the current of a diode-connected leg master, so the leg gates follow VDDA. The compensation (8 pF and 78 kohm) returns to VSS at the first-stage output, not to the leg gates, because a Miller capacitor there would couple VDDA into the first stage.
      - psrr at every corner; block run opamp_ac with the real leg load.
-     - psrr_100hz met, schematic: 79.1, 80.1 and 77.1 dB at typical, slow and fast (signoff run). opamp_ac (blocks) gives 68.9 dB at typical and 68.8 dB at ff, 85 C, 3.0 V, short of the plan's 70 dB, and stands in signoff/pending. psrr_100khz (stretch, signoff run) gives 24.2, 24.0 and 24.6 dB against 25 dB.
+     - psrr_100hz met, schematic: 79.1, 80.1 and 77.2 dB at typical, slow and fast (signoff run). opamp_ac (blocks) gives 68.9 dB at typical and 68.7 dB at ff, 85 C, 3.0 V, short of the plan's 70 dB, and stands in signoff/pending. psrr_100khz (stretch, signoff run) gives 24.0, 23.8 and 24.4 dB against 25 dB.
    * - 5
      - Current injected at the R3/R4 tap also flowed through an output bipolar in the first plan, which a model would miss.
      - moderate
@@ -103,7 +103,7 @@ Second reading
      - moderate
      - The wake bench releases PD after a settled power-down and again after a 2 us pulse, and reports the slower.
      - wake_time row at every corner.
-     - Met, schematic. wake (signoff run) gives 10.3, 12.9 and 8.3 us at typical, slow and fast for the slower release, against 20 us. The release after the 2 us pulse is the faster one at every corner.
+     - Met, schematic. wake (signoff run) gives 10.3, 13.1 and 8.3 us at typical, slow and fast for the slower release, against 20 us. The release after the 2 us pulse is the faster one at every corner.
 
 Findings from the first design runs
 -----------------------------------

@@ -36,7 +36,9 @@ When the stage1 port was added to gcr_opamp, the port label named a new net inst
 Transient stall at PD release
 -----------------------------
 
-Every PD release stopped with 'timestep too small', reported at an npn13G2 of Q1 while all the diodes were at zero current. Removing blocks one at a time showed that the cause was the node between the two 100 um halves of the start-up pull-up, which had almost no capacitance of its own and is switched by en_b through two long gates. A wire load of 5 fF on that node, which is about what its route between the two long devices adds, removed the stall at every corner. Turning off the self-heating of the npn13G2 (selft=0) and changing the integration settings had not helped, and neither is used.
+Every PD release stopped with 'timestep too small', reported at an npn13G2 of Q1 while all the diodes were at zero current. Removing blocks one at a time showed that the cause was the node between the two 100 um halves of the start-up pull-up, which had almost no capacitance of its own and is switched by en_b through two long gates. A wire load of 5 fF on that node, which is about what its route between the two long devices adds, removed that stall. Turning off the self-heating of the npn13G2 (selft=0) and changing the integration settings had not helped, and neither is used.
+
+The same stall came back at the fast corner in power_up, at 154.3 us, where VDDD passes 0.55 V and the level shifter flips. Again no block was at fault, and again a node without capacitance of its own was the trouble. Every bench now sets cshunt = 1e-15, which puts 1 fF from each node to ground, far below the 5 to 20 fF wire loads of the schematics. With it, power_up passed at every corner; a smaller reltol or the trapezoidal method also passed in a trial run of that case.
 
 Operating point failed in power-down
 ------------------------------------

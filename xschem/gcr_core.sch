@@ -193,3 +193,6 @@ C {lab_pin.sym} 1000 410 0 0 {name=l92 lab=VSS}
 C {capa.sym} 1100 380 0 0 {name=Cw6 value=10f}
 C {lab_pin.sym} 1100 350 0 0 {name=l93 lab=casp}
 C {lab_pin.sym} 1100 410 0 0 {name=l94 lab=VSS}
+C {capa.sym} 1200 380 0 0 {name=Cw7 value=5f}
+C {lab_pin.sym} 1200 350 0 0 {name=l99 lab=qc}
+C {lab_pin.sym} 1200 410 0 0 {name=l100 lab=VSS}

@@ -14,8 +14,8 @@ s.note("Compensation returns to VSS so that gate follows VDDA above the loop ban
 
 s.device("pmos", 300, 0, "M10", ("st", "en_b", "VDDA", "VDDA"), "W/L 2/1: tail series switch", w="2u", l="1u")
 s.device("pmos", 300, 120, "M9", ("tail", "bp", "st", "VDDA"), "W/L 4/10: tail 2.3 uA, twice the bias branch", w="4u", l="10u")
-s.device("pmos", 200, 260, "M1", ("c1", "inp", "tail", "tail"), "W/L 10/10: 0.45 mV VT sigma", w="10u", l="10u")
-s.device("pmos", 420, 260, "M2", ("c2", "inn", "tail", "tail"), "W/L 10/10: 0.45 mV VT sigma", w="10u", l="10u")
+s.device("pmos", 200, 260, "M1", ("c1", "inp", "tail", "tail"), "W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread", w="20u", l="20u")
+s.device("pmos", 420, 260, "M2", ("c2", "inn", "tail", "tail"), "W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread", w="20u", l="20u")
 s.device("pmos", 200, 380, "M3", ("d1", "vc", "c1", "tail"), "W/L 10/2: cascode for gain", w="10u", l="2u")
 s.device("pmos", 420, 380, "M4", ("stage1", "vc", "c2", "tail"), "W/L 10/2: cascode for gain", w="10u", l="2u")
 s.device("pmos", 640, 260, "M11", ("vc", "vc", "tail", "tail"), "W/L 1/30: sets cascode gate below tail", w="1u", l="30u")

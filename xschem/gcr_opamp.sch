@@ -28,18 +28,18 @@ C {lab_pin.sym} 280 120 0 0 {name=l6 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 320 90 0 0 {name=l7 sig_type=std_logic lab=st}
 C {lab_pin.sym} 320 120 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {W/L 4/10: tail 2.3 uA, twice the bias branch} 340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=M1 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=M1 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l9 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 180 260 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 230 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 260 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {W/L 10/10: 0.45 mV VT sigma} 240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M2 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread} 240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M2 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 290 0 0 {name=l13 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 400 260 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 440 230 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 260 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {W/L 10/10: 0.45 mV VT sigma} 460 300 0 0 0.2 0.2 {}
+T {W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread} 460 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 380 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 0 {name=l17 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 380 0 0 {name=l18 sig_type=std_logic lab=vc}

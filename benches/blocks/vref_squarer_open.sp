@@ -19,7 +19,7 @@ xcore vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
 xsquarer vdda 0 en en_b ia ia2 iptat isq gcr_squarer
 rclosed isq tap {1 + 1e12*(1 - closed)}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 
 .control
 set num_threads=1

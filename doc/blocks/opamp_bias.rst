@@ -116,7 +116,7 @@ the second-stage gain of 3.6.
 Changes since the block runs
 ----------------------------
 
-After the block runs below, the leg master was made the size of a leg, so M7 sinks 5.2 uA instead of 2.6 uA and is now W/L 24/4 with two fingers, at the same current density. The first-stage output o1 was renamed stage1 and brought out as a port for the start-up. The ports table above is up to date. Of the figures below, opamp_ac and opamp_offset were run again with the new sizes (``make blocks``): the gain from inp - inn to gate at 100 Hz is 68.9 dB at typical and 68.8 dB at ff, 85 C, 3.0 V, loop_gain_estimate crosses unity at 164 kHz with 96 degrees of phase margin at typical, and the offset sigma over seeds 1 to 20 is 0.84 mV. The other figures come from the earlier sizing, and the whole macro's own benches now stand for them (doc/design_review.rst).
+After the block runs below, the leg master was made the size of a leg, so M7 sinks 5.2 uA instead of 2.6 uA and is now W/L 24/4 with two fingers, at the same current density. The input pair M1 and M2 grew from 10/10 to 20/20 to cut the VREF spread of the mismatch row. The first-stage output o1 was renamed stage1 and brought out as a port for the start-up. The ports table above is up to date. Of the figures below, opamp_ac and opamp_offset were run again with the new sizes (``make blocks``): the gain from inp - inn to gate at 100 Hz is 68.9 dB at typical and 68.7 dB at ff, 85 C, 3.0 V, loop_gain_estimate crosses unity at 163 kHz with 94 degrees of phase margin at typical, and the offset sigma over seeds 1 to 20 is 0.53 mV (0.84 mV with the 10/10 pair). The other figures come from the earlier sizing, and the whole macro's own benches now stand for them (doc/design_review.rst).
 
 Power-down
 ----------

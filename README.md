@@ -33,12 +33,12 @@ Every figure below is from the leaf schematics with junction areas and estimated
 | VREF at 27 C | 1.10 to 1.30 V | 1.1856 V | 1.1913 V | 1.1823 V | met, schematic |
 | Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.49 ppm/C | | | met, schematic |
 | Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 39 of 40 | | met, schematic |
-| PSRR at 100 Hz, 3.0 V | at least 45 dB | 79.1 dB | 80.1 dB | 77.1 dB | met, schematic |
-| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 24.2 dB | 24.0 dB | 24.6 dB | missed, schematic |
-| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 10.3 us | 12.9 us | 8.3 us | met, schematic |
+| PSRR at 100 Hz, 3.0 V | at least 45 dB | 79.1 dB | 80.1 dB | 77.2 dB | met, schematic |
+| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 24.0 dB | 23.8 dB | 24.4 dB | missed, schematic |
+| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 10.3 us | 13.1 us | 8.3 us | met, schematic |
 | Supply current, 3.3 V, 27 C | at most 80 uA | 39.2 uA | | | met, schematic |
 | Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.43 nA | met, schematic |
-| Core loop phase margin | at least 45 deg | 97.3 deg | 100.1 deg | 93.0 deg | met, schematic |
+| Core loop phase margin | at least 45 deg | 93.2 deg | 96.0 deg | 88.9 deg | met, schematic |
 | VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1856 V | 1.1904 V | 1.1817 V | met, schematic |
 | Model against the extracted curve | at most 0.4 mV | | | | not built |
 
