@@ -1,18 +1,7 @@
 * gavcurveref testbench fixture
 
 .include ../spice/gavcurveref.spice
-
-* Source impedances of the supplies and the PD driver
-rvdda vdda_source vdda 1
-rvddd vddd_source vddd 10
-rpd pd_source pd 1k
-
-* Load of the column ADC reference inputs
-cload vref 0 2p
+.include supplies.inc
 
 * Macro under test
 xdut vdda vddd 0 pd vref gavcurveref
-
-* Shunt every node with 1 Tohm and 1 fF.
-* Nodes between two off devices then have a DC path in power-down, and no node is left without capacitance when the enables switch.
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15

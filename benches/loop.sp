@@ -4,10 +4,7 @@ gavcurveref core loop gain by Tian's method
 vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
-rvdda vdda_source vdda 1
-rvddd vddd_source vddd 10
-rpd pd_source pd 1k
-cload vref 0 2p
+.include supplies.inc
 
 * Blocks of the assembly, with the loop broken at the op-amp output
 * The break sits between gate_op (op-amp side) and gate (leg master and legs).
@@ -20,9 +17,6 @@ xsquarer vdda 0 en en_b ia ia2 iptat tap gcr_squarer
 vprobe gate_op gate dc 0 ac 0
 iprobe 0 gate_op dc 0 ac 0
 
-* Shunt every node with 1 Tohm and 1 fF.
-* Nodes between two off devices then have a DC path in power-down, and no node is left without capacitance when the enables switch.
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 
 .control
 set num_threads=1

@@ -3,10 +3,7 @@ gavcurveref VREF over temperature with the squarer output opened
 vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
-rvdda vdda_source vdda 1
-rvddd vddd_source vddd 10
-rpd pd_source pd 1k
-cload vref 0 2p
+.include $ROOT/benches/supplies.inc
 
 * Blocks of the assembly, with the squarer output on its own node
 * Run it once with the output on the tap (closed) and once on isq_open, where the output device leaves saturation and carries nothing.
@@ -19,7 +16,6 @@ xcore vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
 xsquarer vdda 0 en en_b ia ia2 iptat isq gcr_squarer
 rclosed isq tap {1 + 1e12*(1 - closed)}
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 
 .control
 set num_threads=1
