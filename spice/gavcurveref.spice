@@ -2,13 +2,22 @@
 
 .subckt gavcurveref VDDA VDDD VSS PD VREF
 
+* Close the core loop at the op-amp output
+xblocks VDDA VDDD VSS PD VREF gate gate gavcurveref_open
+
+.ends gavcurveref
+
+* The macro with its core loop open between the op-amp output (drive) and the leg gates (gate).
+* Only the loop bench opens it, so the stability row sees the same blocks and wire loads as every other bench.
+.subckt gavcurveref_open VDDA VDDD VSS PD VREF drive gate
+
 * Enables at VDDA level
 xpdshift VDDA VDDD VSS PD en en_b gcr_pdshift
 
 * Bias, start-up and op-amp
 xbias VDDA VSS en en_b bn bp casp casn gcr_bias
 xstartup VDDA VSS en en_b iptat na bn gcr_startup
-xopamp VDDA VSS en en_b na nb bp gate stage1 gcr_opamp
+xopamp VDDA VSS en en_b na nb bp drive stage1 gcr_opamp
 
 * Core and squarer
 xcore VDDA VSS en en_b gate casp casn na nb ia ia2 iptat tap VREF gcr_core
@@ -32,4 +41,4 @@ cwire_iptat iptat VSS 5f
 cwire_tap tap VSS 5f
 cwire_vref VREF VSS 10f
 
-.ends gavcurveref
+.ends gavcurveref_open
