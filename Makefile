@@ -2,6 +2,7 @@
 
 CELLS := gcr_core gcr_opamp gcr_bias gcr_startup gcr_squarer gcr_pdshift
 CONFIG := signoff/gavcurveref.toml
+BLOCKS := signoff/blocks.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SEEDS ?= 40
@@ -10,8 +11,12 @@ CORNER ?= slow
 N ?= 20000
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := vref_temp psrr wake supply loop power_up
+BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdshift_toggle
+CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up
+CROSSINGS := ff_3v0_hot,sf_3v0_cold,sf_3v6_hot,fs_3v0_cold,fs_3v6_hot,ss_rwcs_hbcs,ss_rbcs_hwcs,ff_rwcs_hbcs,ff_rbcs_hwcs,fs_3v6_cold_rwcs_hbcs,ss_3v6_cold,sf_3v6_cold
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist sim wake corners mc blocks test layout pex model yield datasheet clean
+.PHONY: all deps netlist sim wake corners mc blocks crossings stress test layout pex model yield datasheet clean
 
 all: netlist
 
@@ -50,13 +55,25 @@ corners: deps netlist
 mc: deps netlist
 	signoff sim $(CONFIG) mismatch --corner $(CORNER) --samples $(SEEDS) --at vdd=$(VDD)
 
-# Run the block benches of the design review
+# Run the block benches at their own corners
 blocks: deps netlist
-	$(PYTHON) scripts/blocks.py
+	signoff sim $(BLOCKS) $(BLOCK_BENCHES)
 
+# Run each block's shortest bench and the whole macro at the crossings
+crossings: deps netlist
+	signoff sim $(BLOCKS) $(CROSSING_BENCHES) --corner $(CROSSINGS)
+
+# Print the worst device voltages at fast and at ss, 3.6 V, -20 C
+stress: deps netlist
+	signoff sim $(BLOCKS) stress
+
+# Test the measurement code, then sign off every configuration
 test: deps netlist
 	$(PYTHON) -m pytest -v tests
-	signoff run $(CONFIG)
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "make test: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 layout pex model yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2

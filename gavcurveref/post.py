@@ -89,7 +89,9 @@ def vref_temp(folder):
     for temp, value in zip(temps, vref):
         check_running(value, f"at {temp:g} C")
 
-    return {"vref_27c_v": value_at(temps, vref, 27), "tc_box_ppm": box_tc_ppm(temps, vref, 27)}
+    vref_27c = value_at(temps, vref, 27)
+    return {"vref_27c_v": vref_27c, "tc_box_ppm": box_tc_ppm(temps, vref, 27),
+            "vref_typical_offset_mv": (vref_27c - typical_vref(PROJECT_ROOT)) * 1e3}
 
 
 def psrr(folder):

@@ -33,7 +33,9 @@ def test_vref_temp(ngspice, post, parse, tmp_path):
     vref = divider_vref(TEMPS)
     nominal = np.interp(27, TEMPS, vref)
     found = parse(result.stdout)
-    assert list(found) == ["vref_27c_v", "tc_box_ppm"]
+    assert list(found) == ["vref_27c_v", "tc_box_ppm", "vref_typical_offset_mv"]
+    typical = post_module.typical_vref(post_module.PROJECT_ROOT)
+    assert found["vref_typical_offset_mv"] == pytest.approx((nominal - typical) * 1e3, abs=1e-3)
     assert found["vref_27c_v"] == pytest.approx(nominal, abs=2e-6)
     assert found["tc_box_ppm"] == pytest.approx((vref.max() - vref.min()) / nominal / 105 * 1e6, rel=1e-4)
     assert found["tc_box_ppm"] == pytest.approx(55.69, abs=0.01)
@@ -176,6 +178,24 @@ def test_mismatch_needs_one_release(ngspice, capsys, project, tmp_path):
     code, captured = run_in_process(capsys, "mismatch", tmp_path)
     assert code == 1 and captured.out == ""
     assert "3 PD releases where the bench makes one" in captured.err
+
+
+def test_vref_temp_offset_from_typical(ngspice, parse, capsys, project, tmp_path):
+    ngspice("vref_temp.sp", tmp_path, {".param r_top = 175k": ".param r_top = 176k"})
+    code, captured = run_in_process(capsys, "vref_temp", tmp_path)
+    assert code == 0
+    found = parse(captured.out)
+    expected = (divider_vref(27, top=176e3) - 1.19) * 1e3
+    assert expected == pytest.approx(5.652, abs=0.001)
+    assert found["vref_typical_offset_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_vref_temp_needs_typical_vref(ngspice, capsys, project, tmp_path):
+    ngspice("vref_temp.sp", tmp_path)
+    (project / "benches" / "vref_typical.inc").unlink()
+    code, captured = run_in_process(capsys, "vref_temp", tmp_path)
+    assert code == 1 and captured.out == ""
+    assert "typical VREF file is missing" in captured.err
 
 
 def test_project_typical_vref_file_parses():
