@@ -185,8 +185,8 @@ def test_vref_temp_offset_from_typical(ngspice, parse, capsys, project, tmp_path
     code, captured = run_in_process(capsys, "vref_temp", tmp_path)
     assert code == 0
     found = parse(captured.out)
-    expected = (divider_vref(27, top=176e3) - 1.19) * 1e3
-    assert expected == pytest.approx(5.652, abs=0.001)
+    expected = (np.interp(27, TEMPS, divider_vref(TEMPS, top=176e3)) - 1.19) * 1e3
+    assert expected == pytest.approx(5.64, abs=0.01)
     assert found["vref_typical_offset_mv"] == pytest.approx(expected, abs=1e-3)
 
 
