@@ -4,139 +4,211 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage op-amp} 0 -260 0 0 0.6 0.6 {}
-T {Written by xschem/gcr_opamp.py, edit that file and rerun it} 0 -200 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=en_b}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=inp}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=inn}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=bp}
-C {opin.sym} -400 280 0 0 {name=p8 lab=gate}
-C {opin.sym} -400 320 0 0 {name=p9 lab=stage1}
-T {Compensation returns to VSS so that gate follows VDDA above the loop bandwidth} 900 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l1 sig_type=std_logic lab=st}
-C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 320 0 0 0 {name=l4 sig_type=std_logic lab=VDDA}
-T {W/L 2/1: tail series switch} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=M9 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 150 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 280 120 0 0 {name=l6 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 320 90 0 0 {name=l7 sig_type=std_logic lab=st}
-C {lab_pin.sym} 320 120 0 0 {name=l8 sig_type=std_logic lab=VDDA}
-T {W/L 4/10: tail 2.3 uA, twice the bias branch} 340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=M1 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 290 0 0 {name=l9 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 180 260 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 220 230 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 260 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread} 240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M2 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 290 0 0 {name=l13 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 400 260 0 0 {name=l14 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 440 230 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 260 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {W/L 20/20: 0.23 mV VT sigma, the largest term of the VREF spread} 460 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 380 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 410 0 0 {name=l17 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 180 380 0 0 {name=l18 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 220 350 0 0 {name=l19 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 220 380 0 0 {name=l20 sig_type=std_logic lab=tail}
-T {W/L 10/2: cascode for gain} 240 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 380 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 410 0 0 {name=l21 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 400 380 0 0 {name=l22 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 440 350 0 0 {name=l23 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 440 380 0 0 {name=l24 sig_type=std_logic lab=tail}
-T {W/L 10/2: cascode for gain} 460 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 260 0 0 {name=M11 l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 290 0 0 {name=l25 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 620 260 0 0 {name=l26 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 660 230 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 660 260 0 0 {name=l28 sig_type=std_logic lab=tail}
-T {W/L 1/30: sets cascode gate below tail} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 400 0 0 {name=M12 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 370 0 0 {name=l29 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 620 400 0 0 {name=l30 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 660 430 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {W/L 1/20: 0.28 uA for the cascode gate} 680 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=M17 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=l33 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 620 0 0 0 {name=l34 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 660 -30 0 0 {name=l35 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 660 0 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-T {W/L 1/10: 0.57 uA, fast on wake} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 540 0 0 {name=M18 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 510 0 0 {name=l37 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 620 540 0 0 {name=l38 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 660 570 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 540 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {W/L 1/10: small gate for a fast wake} 680 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 520 0 0 {name=M5 l=50u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 0 {name=l41 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 180 520 0 0 {name=l42 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 220 550 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 520 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {W/L 16/50: gain, 0.39 mV VT sigma} 240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M6 l=50u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 0 {name=l45 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 400 520 0 0 {name=l46 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 440 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 520 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {W/L 16/50: gain, 0.39 mV VT sigma} 460 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 260 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=l49 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 880 260 0 0 {name=l50 sig_type=std_logic lab=en}
-C {lab_pin.sym} 920 290 0 0 {name=l51 sig_type=std_logic lab=so}
-C {lab_pin.sym} 920 260 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {W/L 4/1: second-stage series switch} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M7 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l53 sig_type=std_logic lab=so}
-C {lab_pin.sym} 880 400 0 0 {name=l54 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 920 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {W/L 24/4 ng 2: sinks the 5.2 uA master current} 940 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1150 300 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1150 270 0 0 {name=l57 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1150 330 0 0 {name=l58 sig_type=std_logic lab=oz}
-T {78 kohm: zero near 250 kHz for phase margin} 1190 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1150 420 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1150 390 0 0 {name=l59 sig_type=std_logic lab=oz}
-C {lab_pin.sym} 1150 450 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {8 pF to VSS: dominant pole, leg gates follow VDDA} 1190 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l61 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1380 0 0 0 {name=l62 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1420 -30 0 0 {name=l63 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1420 0 0 0 {name=l64 sig_type=std_logic lab=VDDA}
-T {W/L 1/1: gate to VDDA in power-down} 1440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 120 0 0 {name=l65 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1380 150 0 0 {name=l66 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1420 180 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 150 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {W/L 1/1: clamp} 1440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 270 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 240 0 0 {name=l69 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1380 270 0 0 {name=l70 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1420 300 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 270 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {W/L 1/1: clamp} 1440 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 390 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 360 0 0 {name=l73 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1380 390 0 0 {name=l74 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1420 420 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 390 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {W/L 1/1: clamp} 1440 430 0 0 0.2 0.2 {}
-C {capa.sym} 1650 100 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 1650 70 0 0 {name=l77 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1650 130 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {route to the leg gates} 1690 140 0 0 0.2 0.2 {}
-C {capa.sym} 1650 250 0 0 {name=Cw2 value=10f m=1}
-C {lab_pin.sym} 1650 220 0 0 {name=l79 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1650 280 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {route from gcr_bias} 1690 290 0 0 0.2 0.2 {}
+T {Two-stage op-amp} -160 -600 0 0 0.6 0.6 {}
+T {Compensation returns to VSS so that gate
+follows VDDA above the loop bandwidth} 1100 520 0 0 0.25 0.25 {}
+C {iopin.sym} -160 -420 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -160 460 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -100 -320 0 0 {name=p3 lab=en}
+C {ipin.sym} -100 -280 0 0 {name=p4 lab=en_b}
+C {ipin.sym} 100 -130 0 0 {name=p5 lab=inp}
+C {ipin.sym} 340 -130 0 0 {name=p6 lab=inn}
+C {ipin.sym} 180 -260 0 0 {name=p7 lab=bp}
+C {opin.sym} 1700 0 0 0 {name=p8 lab=gate}
+C {opin.sym} 470 120 0 0 {name=p9 lab=stage1}
+
+N -160 -420 280 -420 {}
+N 280 -420 900 -420 {}
+N 900 -420 1500 -420 {}
+N -160 460 140 460 {}
+N 140 460 200 460 {}
+N 200 460 440 460 {}
+N 440 460 540 460 {}
+N 540 460 600 460 {}
+N 600 460 700 460 {}
+N 700 460 900 460 {}
+N 900 460 1200 460 {}
+N 1200 460 1500 460 {}
+N 1500 460 1620 460 {}
+N 1620 460 1800 460 {}
+
+T {Tail} 300 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -350 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -350 0 0 {name=l1 lab=en_b}
+C {lab_pin.sym} 280 -350 0 1 {name=l2 lab=VDDA}
+T {W/L 2/1: tail series switch} 320 -390 0 0 0.2 0.2 {}
+N 280 -420 280 -380 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -260 0 0 {name=M9 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -260 0 1 {name=l3 lab=VDDA}
+T {W/L 4/10: tail 2.3 uA,
+twice the bias branch} 320 -300 0 0 0.2 0.2 {}
+N 280 -320 280 -290 {}
+N 180 -260 240 -260 {}
+N 280 -230 280 -200 {}
+N 200 -200 230 -200 {}
+N 230 -200 280 -200 {}
+N 280 -200 440 -200 {}
+N 440 -200 470 -200 {}
+N 470 -200 700 -200 {}
+N 700 -200 730 -200 {}
+
+T {Input pair} 20 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -130 0 0 {name=M1 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 20/20: 0.23 mV VT sigma,
+the largest term of the
+VREF spread} 20 -110 0 0 0.2 0.2 {}
+N 100 -130 160 -130 {}
+N 200 -200 200 -160 {}
+N 200 -130 230 -130 {}
+N 230 -200 230 -130 {}
+N 230 -130 230 -30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -130 0 0 {name=M2 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 20/20: 0.23 mV VT sigma,
+the largest term of the
+VREF spread} 490 -170 0 0 0.2 0.2 {}
+N 340 -130 400 -130 {}
+N 440 -200 440 -160 {}
+N 440 -130 470 -130 {}
+N 470 -200 470 -130 {}
+N 470 -130 470 -30 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -30 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 10/2: cascode
+for gain} 60 -20 0 0 0.2 0.2 {}
+N 200 -100 200 -60 {}
+N 200 -30 230 -30 {}
+N 160 -30 160 40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -30 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 10/2: cascode
+for gain} 490 -60 0 0 0.2 0.2 {}
+N 440 -100 440 -60 {}
+N 440 -30 470 -30 {}
+N 400 -30 400 40 {}
+N 160 40 400 40 {}
+N 400 40 600 40 {}
+N 600 40 700 40 {}
+
+T {Mirror load} 250 390 0 0 0.3 0.3 {}
+N 200 0 200 220 {}
+N 200 220 200 290 {}
+N 200 290 200 310 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 340 0 1 {name=M5 l=50u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 340 0 0 {name=l4 lab=VSS}
+T {W/L 16/50: gain,
+0.39 mV VT sigma} 250 240 0 0 0.2 0.2 {}
+N 200 370 200 460 {}
+N 240 340 400 340 {}
+N 240 290 240 340 {}
+N 200 290 240 290 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 340 0 0 {name=M6 l=50u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 340 0 1 {name=l5 lab=VSS}
+T {W/L 16/50: gain,
+0.39 mV VT sigma} 450 370 0 0 0.2 0.2 {}
+N 440 370 440 460 {}
+N 440 0 440 120 {}
+N 440 120 440 220 {}
+N 440 220 440 310 {}
+N 440 120 470 120 {}
+
+T {Cascode gate} 620 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -130 0 0 {name=M11 l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1/30: sets cascode
+gate below tail} 740 -150 0 0 0.2 0.2 {}
+N 700 -200 700 -160 {}
+N 700 -130 730 -130 {}
+N 730 -200 730 -130 {}
+N 660 -130 660 -80 {}
+N 660 -80 700 -80 {}
+N 700 -100 700 -80 {}
+N 700 -80 700 40 {}
+N 700 40 700 310 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 1 {name=M12 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 340 0 0 {name=l6 lab=VSS}
+T {W/L 1/20: 0.28 uA
+for the cascode gate} 720 180 0 0 0.2 0.2 {}
+N 700 370 700 460 {}
+N 740 340 740 290 {}
+N 740 290 860 290 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -350 0 0 {name=M17 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -350 0 0 {name=l7 lab=bp}
+C {lab_pin.sym} 900 -350 0 1 {name=l8 lab=VDDA}
+T {W/L 1/10: 0.57 uA,
+fast on wake} 920 -320 0 0 0.2 0.2 {}
+N 900 -420 900 -380 {}
+N 900 -320 900 290 {}
+N 900 290 900 310 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 340 0 0 {name=M18 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 340 0 1 {name=l9 lab=VSS}
+T {W/L 1/10: small gate
+for a fast wake} 920 400 0 0 0.2 0.2 {}
+N 860 340 860 290 {}
+N 860 290 900 290 {}
+N 900 370 900 460 {}
+
+T {Power-down clamps} 20 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 250 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 250 0 0 {name=l10 lab=en_b}
+C {lab_pin.sym} 140 250 0 1 {name=l11 lab=VSS}
+T {W/L 1/1: clamp} 30 290 0 0 0.2 0.2 {}
+N 140 220 200 220 {}
+N 140 280 140 460 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 250 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 250 0 0 {name=l12 lab=en_b}
+C {lab_pin.sym} 540 250 0 1 {name=l13 lab=VSS}
+T {W/L 1/1: clamp} 550 300 0 0 0.2 0.2 {}
+N 440 220 540 220 {}
+N 540 280 540 460 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 70 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 70 0 0 {name=l14 lab=en_b}
+C {lab_pin.sym} 600 70 0 1 {name=l15 lab=VSS}
+T {W/L 1/1: clamp} 610 120 0 0 0.2 0.2 {}
+N 600 100 600 460 {}
+
+T {Second stage} 1440 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -350 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -350 0 0 {name=l16 lab=en}
+C {lab_pin.sym} 1500 -350 0 1 {name=l17 lab=VDDA}
+T {W/L 1/1: gate to VDDA
+in power-down} 1540 -320 0 0 0.2 0.2 {}
+N 1500 -420 1500 -380 {}
+N 1500 -320 1500 0 {}
+N 1500 0 1500 170 {}
+N 1500 0 1620 0 {}
+N 1620 0 1700 0 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=en}
+C {lab_pin.sym} 1500 200 0 1 {name=l19 lab=VSS}
+T {W/L 4/1: second-stage
+series switch} 1560 160 0 0 0.2 0.2 {}
+N 1500 230 1500 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M7 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 300 0 1 {name=l20 lab=VSS}
+T {W/L 24/4 ng 2: sinks
+the 5.2 uA master current} 1560 370 0 0 0.2 0.2 {}
+N 1500 330 1500 460 {}
+C {lab_pin.sym} 1130 260 0 0 {name=l21 lab=stage1}
+N 1130 260 1200 260 {}
+N 1200 260 1440 260 {}
+N 1440 260 1440 300 {}
+N 1440 300 1460 300 {}
+
+C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {78 kohm: zero near
+250 kHz for phase margin} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 380 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+T {8 pF to VSS: dominant pole,
+leg gates follow VDDA} 1010 350 0 0 0.2 0.2 {}
+N 1200 320 1200 350 {}
+N 1200 410 1200 460 {}
+
+T {Wire load} 1620 -100 0 0 0.3 0.3 {}
+C {capa.sym} 1620 100 0 0 {name=Cw1 value=20f m=1}
+T {route to the
+leg gates} 1640 110 0 0 0.2 0.2 {}
+N 1620 0 1620 70 {}
+N 1620 130 1620 460 {}
+C {capa.sym} 1800 100 0 0 {name=Cw2 value=10f m=1}
+C {lab_pin.sym} 1800 70 0 0 {name=l22 lab=bp}
+T {route from
+gcr_bias} 1820 110 0 0 0.2 0.2 {}
+N 1800 130 1800 460 {}
