@@ -10,7 +10,7 @@ Venb en_b 0 0
 
 * Bias and op-amp
 XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vdda 0 en en_b inp inn bp gate stage1 gcr_opamp
+XOPAMP vdda 0 en en_b inp inn bp casp gate stage1 gcr_opamp
 
 * Leg master as the load
 XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
@@ -37,8 +37,15 @@ if imaster_ua < 1
   quit 1
 end
 
-* Print the input offset
+* Print the input offset beside the master current
 let offset_mv = (v(inp) - v(inn))*1000
 print offset_mv
+
+* Refer the offset to VREF
+* An offset between nodes A and B adds to the delta-VBE over R2, so IPTAT moves by Vos/R2
+* and VREF by (R3+R4)/R2 times Vos, with R3+R4 near 250 kohm and R2 near 27.5 kohm.
+let core_gain = 250k/27.5k
+let vref_share_mv = offset_mv*core_gain
+print core_gain vref_share_mv
 .endc
 .end
