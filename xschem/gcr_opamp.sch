@@ -4,25 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage Miller op-amp} -160 -600 0 0 0.6 0.6 {}
-T {The second stage is referenced to VSS, so M7 carries a constant current above
-the loop bandwidth and the leg master makes gate follow VDDA.
-inp drives M2 because the second stage inverts.} 980 500 0 0 0.25 0.25 {}
+T {Two-stage op-amp} -160 -600 0 0 0.6 0.6 {}
+T {Compensation returns to VSS so that gate
+follows VDDA above the loop bandwidth} 1100 520 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -420 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -160 460 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -320 0 0 {name=p3 lab=en}
 C {ipin.sym} -100 -280 0 0 {name=p4 lab=en_b}
-C {ipin.sym} 100 -130 0 0 {name=p6 lab=inn}
-C {ipin.sym} 340 -130 0 0 {name=p5 lab=inp}
+C {ipin.sym} 100 -130 0 0 {name=p5 lab=inp}
+C {ipin.sym} 340 -130 0 0 {name=p6 lab=inn}
 C {ipin.sym} 180 -260 0 0 {name=p7 lab=bp}
-C {ipin.sym} -100 -200 0 0 {name=p10 lab=casp}
 C {opin.sym} 1700 0 0 0 {name=p8 lab=gate}
 C {opin.sym} 470 120 0 0 {name=p9 lab=stage1}
 
 N -160 -420 280 -420 {}
 N 280 -420 900 -420 {}
-N 900 -420 1200 -420 {}
-N 1200 -420 1500 -420 {}
+N 900 -420 1500 -420 {}
 N -160 460 140 460 {}
 N 140 460 200 460 {}
 N 200 460 440 460 {}
@@ -30,10 +27,8 @@ N 440 460 540 460 {}
 N 540 460 600 460 {}
 N 600 460 700 460 {}
 N 700 460 900 460 {}
-N 900 460 1080 460 {}
-N 1080 460 1200 460 {}
-N 1200 460 1320 460 {}
-N 1320 460 1500 460 {}
+N 900 460 1200 460 {}
+N 1200 460 1500 460 {}
 N 1500 460 1620 460 {}
 N 1620 460 1800 460 {}
 
@@ -169,57 +164,7 @@ C {lab_pin.sym} 600 70 0 1 {name=l15 lab=VSS}
 T {W/L 1/1: clamp} 610 120 0 0 0.2 0.2 {}
 N 600 100 600 460 {}
 
-T {Second stage} 1140 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -350 0 0 {name=M19 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -350 0 0 {name=l23 lab=en_b}
-C {lab_pin.sym} 1200 -350 0 1 {name=l24 lab=VDDA}
-T {W/L 2/1: second-stage
-series switch} 1240 -390 0 0 0.2 0.2 {}
-N 1200 -420 1200 -380 {}
-N 1200 -320 1200 -290 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -260 0 0 {name=M20 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -260 0 0 {name=l25 lab=bp}
-C {lab_pin.sym} 1200 -260 0 1 {name=l26 lab=VDDA}
-T {W/L 2/10: 1.1 uA,
-copy of the bias diode} 1240 -290 0 0 0.2 0.2 {}
-N 1200 -230 1200 -200 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -170 0 0 {name=M21 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -170 0 0 {name=l27 lab=casp}
-C {lab_pin.sym} 1200 -170 0 1 {name=l28 lab=VDDA}
-T {W/L 4/2: cascode at the
-density of the bias cascode} 1240 -190 0 0 0.2 0.2 {}
-N 1200 -140 1200 220 {}
-N 1200 220 1200 260 {}
-N 1200 260 1200 310 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 340 0 0 {name=M22 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 340 0 0 {name=l29 lab=stage1}
-C {lab_pin.sym} 1200 340 0 1 {name=l30 lab=VSS}
-T {W/L 2/4: common source,
-VGS near that of M6} 1220 380 0 0 0.2 0.2 {}
-N 1200 370 1200 460 {}
-N 1200 260 1320 260 {}
-N 1320 260 1440 260 {}
-N 1440 260 1440 300 {}
-N 1440 300 1460 300 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 340 0 0 {name=M23 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 340 0 0 {name=l31 lab=en_b}
-C {lab_pin.sym} 1320 340 0 1 {name=l32 lab=VSS}
-T {W/L 1/1: clamp} 1330 380 0 0 0.2 0.2 {}
-N 1320 260 1320 310 {}
-N 1320 370 1320 460 {}
-
-T {Miller compensation} 980 -60 0 0 0.3 0.3 {}
-C {lab_pin.sym} 1080 40 0 0 {name=l21 lab=stage1}
-N 1080 40 1080 70 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 100 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-T {8 pF: dominant pole} 960 -20 0 0 0.2 0.2 {}
-N 1080 130 1080 160 {}
-C {sg13g2_pr/rppd.sym} 1080 190 0 0 {name=R1 w=1e-6 l=600e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {156 kohm: moves the zero
-to the left half-plane} 920 240 0 0 0.2 0.2 {}
-N 1080 220 1200 220 {}
-
-T {Master sink} 1440 -260 0 0 0.3 0.3 {}
+T {Second stage} 1440 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -350 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -350 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 1500 -350 0 1 {name=l17 lab=VDDA}
@@ -233,7 +178,7 @@ N 1620 0 1700 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1500 200 0 1 {name=l19 lab=VSS}
-T {W/L 4/1: sink
+T {W/L 4/1: second-stage
 series switch} 1560 160 0 0 0.2 0.2 {}
 N 1500 230 1500 270 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M7 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -241,6 +186,20 @@ C {lab_pin.sym} 1500 300 0 1 {name=l20 lab=VSS}
 T {W/L 24/4 ng 2: sinks
 the 5.2 uA master current} 1560 370 0 0 0.2 0.2 {}
 N 1500 330 1500 460 {}
+C {lab_pin.sym} 1130 260 0 0 {name=l21 lab=stage1}
+N 1130 260 1200 260 {}
+N 1200 260 1440 260 {}
+N 1440 260 1440 300 {}
+N 1440 300 1460 300 {}
+
+C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {78 kohm: zero near
+250 kHz for phase margin} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 380 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
+T {8 pF to VSS: dominant pole,
+leg gates follow VDDA} 1010 350 0 0 0.2 0.2 {}
+N 1200 320 1200 350 {}
+N 1200 410 1200 460 {}
 
 T {Wire load} 1620 -100 0 0 0.3 0.3 {}
 C {capa.sym} 1620 100 0 0 {name=Cw1 value=20f m=1}

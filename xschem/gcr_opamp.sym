@@ -29,9 +29,6 @@ T {inn} -125 106 0 0 0.2 0.2 {}
 B 5 -152.5 127.5 -147.5 132.5 {name=bp dir=in}
 L 4 -150 130 -130 130 {}
 T {bp} -125 126 0 0 0.2 0.2 {}
-B 5 -152.5 147.5 -147.5 152.5 {name=casp dir=in}
-L 4 -150 150 -130 150 {}
-T {casp} -125 146 0 0 0.2 0.2 {}
 B 5 147.5 147.5 152.5 152.5 {name=gate dir=out}
 L 4 130 150 150 150 {}
 T {gate} 125 146 0 1 0.2 0.2 {}

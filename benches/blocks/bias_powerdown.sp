@@ -15,7 +15,7 @@ IKICK vdda bn pwl(0 1u 1u 1u 1.001u 0)
 
 * Bias and op-amp
 XBIAS vcells 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vcells 0 en en_b inp inn bp casp gate stage1 gcr_opamp
+XOPAMP vcells 0 en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master and one leg on the bench supply
 XPM m1 gate vdda vdda sg13_hv_pmos w=9u l=9u ng=1 m=1

@@ -10,7 +10,7 @@ Venb en_b 0 0
 
 * Bias and op-amp
 XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vdda 0 en en_b inp inn bp casp gate stage1 gcr_opamp
+XOPAMP vdda 0 en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master
 XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
@@ -74,11 +74,8 @@ let margin_m5 = @n.xopamp.xm5.nsg13_hv_nmos[vds] - @n.xopamp.xm5.nsg13_hv_nmos[v
 let margin_m6 = @n.xopamp.xm6.nsg13_hv_nmos[vds] - @n.xopamp.xm6.nsg13_hv_nmos[vdss]
 let margin_m7 = @n.xopamp.xm7.nsg13_hv_nmos[vds] - @n.xopamp.xm7.nsg13_hv_nmos[vdss]
 let margin_m12 = @n.xopamp.xm12.nsg13_hv_nmos[vds] - @n.xopamp.xm12.nsg13_hv_nmos[vdss]
-let margin_m20 = abs(@n.xopamp.xm20.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm20.nsg13_hv_pmos[vdss])
-let margin_m21 = abs(@n.xopamp.xm21.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm21.nsg13_hv_pmos[vdss])
-let margin_m22 = @n.xopamp.xm22.nsg13_hv_nmos[vds] - @n.xopamp.xm22.nsg13_hv_nmos[vdss]
-print margin_m1 margin_m2 margin_m3 margin_m4 margin_m9 margin_m11 margin_m5 margin_m6 margin_m7 margin_m20 margin_m21 margin_m22
-let margins = vector(12)
+print margin_m1 margin_m2 margin_m3 margin_m4 margin_m9 margin_m11 margin_m5 margin_m6 margin_m7
+let margins = vector(9)
 let margins[0] = margin_m1
 let margins[1] = margin_m2
 let margins[2] = margin_m3
@@ -88,9 +85,6 @@ let margins[5] = margin_m11
 let margins[6] = margin_m5
 let margins[7] = margin_m6
 let margins[8] = margin_m7
-let margins[9] = margin_m20
-let margins[10] = margin_m21
-let margins[11] = margin_m22
 let opamp_min_margin_v = vecmin(margins)
 
 * Report the cascode-bias sink apart

@@ -3,6 +3,10 @@ gcr_opamp offset in unity feedback
 .option method=gear reltol=1e-4
 .nodeset v(bn)=0.6 v(bp)={vdd-1.3} v(casp)={vdd-1.8}
 
+* Start the loop near its running point
+* Without these the solver can settle with gate at VDDA and the master off, a state that the bench rejects.
+.nodeset v(gate)={vdd-1.1} v(inp)=0.63 v(stage1)=0.9
+
 * Supplies and enables
 VDDA vdda 0 {vdd}
 Ven en 0 {vdd}
@@ -10,7 +14,7 @@ Venb en_b 0 0
 
 * Bias and op-amp
 XBIAS vdda 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vdda 0 en en_b inp inn bp casp gate stage1 gcr_opamp
+XOPAMP vdda 0 en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master as the load
 XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1

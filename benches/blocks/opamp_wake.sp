@@ -17,7 +17,7 @@ IKICK vdda bn pwl(0 0 1u 0 1.001u 1u 2u 1u 2.001u 0)
 
 * Bias and op-amp
 XBIAS vbias 0 en en_b bn bp casp casn gcr_bias
-XOPAMP vopamp vss_opamp en en_b inp inn bp casp gate stage1 gcr_opamp
+XOPAMP vopamp vss_opamp en en_b inp inn bp gate stage1 gcr_opamp
 
 * Leg master and legs
 XPM m1 gate vdda vdda sg13_hv_pmos w=18u l=9u ng=2 m=1
