@@ -3,6 +3,10 @@ gcr_opamp offset in unity feedback
 .option method=gear reltol=1e-4
 .nodeset v(bn)=0.6 v(bp)={vdd-1.3} v(casp)={vdd-1.8}
 
+* Start the loop near its running point
+* Without these the solver can settle with gate at VDDA and the master off, a state that the bench rejects.
+.nodeset v(gate)={vdd-1.1} v(inp)=0.63 v(stage1)=0.9
+
 * Supplies and enables
 VDDA vdda 0 {vdd}
 Ven en 0 {vdd}
@@ -37,8 +41,15 @@ if imaster_ua < 1
   quit 1
 end
 
-* Print the input offset
+* Print the input offset beside the master current
 let offset_mv = (v(inp) - v(inn))*1000
 print offset_mv
+
+* Refer the offset to VREF
+* An offset between nodes A and B adds to the delta-VBE over R2, so IPTAT moves by Vos/R2
+* and VREF by (R3+R4)/R2 times Vos, with R3+R4 near 250 kohm and R2 near 27.5 kohm.
+let core_gain = 250k/27.5k
+let vref_share_mv = offset_mv*core_gain
+print core_gain vref_share_mv
 .endc
 .end
