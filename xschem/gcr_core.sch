@@ -4,195 +4,335 @@ K {}
 V {}
 S {}
 E {}
-T {Kuijk core, current-mode output} -380 -560 0 0 0.5 0.5 {}
-C {iopin.sym} -360 -480 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -360 -420 0 0 {name=p3 lab=en}
-C {ipin.sym} -360 -390 0 0 {name=p4 lab=en_b}
-C {iopin.sym} -360 -360 0 0 {name=p5 lab=gate}
-C {ipin.sym} -360 -330 0 0 {name=p6 lab=casp}
-C {ipin.sym} -360 -300 0 0 {name=p7 lab=casn}
-C {opin.sym} -360 -270 0 0 {name=p8 lab=na}
-C {opin.sym} -360 -240 0 0 {name=p9 lab=nb}
-C {opin.sym} -360 -210 0 0 {name=p10 lab=ia}
-C {opin.sym} -360 -180 0 0 {name=p11 lab=ia2}
-C {iopin.sym} -360 -150 0 0 {name=p12 lab=iptat}
-C {iopin.sym} -360 -120 0 0 {name=p13 lab=tap}
-C {opin.sym} -360 -90 0 0 {name=p14 lab=VREF}
+T {Kuijk core, current-mode output} -780 -800 0 0 0.5 0.5 {}
+C {iopin.sym} -760 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -760 -570 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -760 -540 0 0 {name=p3 lab=en}
+C {ipin.sym} -760 -510 0 0 {name=p4 lab=en_b}
+C {iopin.sym} -760 -480 0 0 {name=p5 lab=gate}
+C {ipin.sym} -760 -450 0 0 {name=p6 lab=casp}
+C {ipin.sym} -760 -420 0 0 {name=p7 lab=casn}
+C {opin.sym} -760 -390 0 0 {name=p8 lab=na}
+C {opin.sym} -760 -360 0 0 {name=p9 lab=nb}
+C {opin.sym} -760 -330 0 0 {name=p10 lab=ia}
+C {opin.sym} -760 -300 0 0 {name=p11 lab=ia2}
+C {iopin.sym} -760 -270 0 0 {name=p12 lab=iptat}
+C {iopin.sym} -760 -240 0 0 {name=p13 lab=tap}
+C {opin.sym} -760 -210 0 0 {name=p14 lab=VREF}
 
-T {Leg master} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MM l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -510 0 0 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 20 -450 0 0 {name=l3 lab=dm}
-C {lab_pin.sym} 20 -480 0 0 {name=l4 lab=VDDA}
-T {18/9: same as a leg, so a kick below I0 cannot take over the loop} 40 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=MMC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -410 0 0 {name=l5 lab=dm}
-C {lab_pin.sym} -20 -380 0 0 {name=l6 lab=casp}
-C {lab_pin.sym} 20 -350 0 0 {name=l7 lab=gate}
-C {lab_pin.sym} 20 -380 0 0 {name=l8 lab=VDDA}
-T {9/2: cascode, keeps VDS equal to the legs} 40 -400 0 0 0.2 0.2 {}
+T {Power-down} -240 -760 0 0 0.3 0.3 {}
+T {Leg master} -20 -760 0 0 0.3 0.3 {}
+T {Leg A} 380 -760 0 0 0.3 0.3 {}
+T {Leg B} 780 -760 0 0 0.3 0.3 {}
+T {Output leg} 1180 -760 0 0 0.3 0.3 {}
+T {Ia leg} 1580 -760 0 0 0.3 0.3 {}
+T {2 Ia leg} 1980 -760 0 0 0.3 0.3 {}
 
-T {Leg A} 300 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -480 0 0 {name=MA l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -510 0 0 {name=l9 lab=VDDA}
-C {lab_pin.sym} 280 -480 0 0 {name=l10 lab=gate}
-C {lab_pin.sym} 320 -450 0 0 {name=l11 lab=da}
-C {lab_pin.sym} 320 -480 0 0 {name=l12 lab=VDDA}
-T {18/9: 160 um2 for 0.2% copy sigma} 340 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -380 0 0 {name=MAC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -410 0 0 {name=l13 lab=da}
-C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=casp}
-C {lab_pin.sym} 320 -350 0 0 {name=l15 lab=na}
-C {lab_pin.sym} 320 -380 0 0 {name=l16 lab=VDDA}
-T {18/2: cascode for supply rejection} 340 -400 0 0 0.2 0.2 {}
+N -240 -680 -180 -680 {lab=VDDA}
+N -180 -680 20 -680 {lab=VDDA}
+N 20 -680 420 -680 {lab=VDDA}
+N 420 -680 820 -680 {lab=VDDA}
+N 820 -680 1220 -680 {lab=VDDA}
+N 1220 -680 1620 -680 {lab=VDDA}
+N 1620 -680 2020 -680 {lab=VDDA}
+C {lab_pin.sym} -240 -680 0 0 {name=l1 lab=VDDA}
 
-T {Leg B} 600 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=MB l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -510 0 0 {name=l17 lab=VDDA}
-C {lab_pin.sym} 580 -480 0 0 {name=l18 lab=gate}
-C {lab_pin.sym} 620 -450 0 0 {name=l19 lab=db}
-C {lab_pin.sym} 620 -480 0 0 {name=l20 lab=VDDA}
-T {18/9: matched to leg A} 640 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -380 0 0 {name=MBC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -410 0 0 {name=l21 lab=db}
-C {lab_pin.sym} 580 -380 0 0 {name=l22 lab=casp}
-C {lab_pin.sym} 620 -350 0 0 {name=l23 lab=nb}
-C {lab_pin.sym} 620 -380 0 0 {name=l24 lab=VDDA}
-T {18/2: cascode} 640 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -600 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -180 -680 -180 -650 {lab=VDDA}
+N -180 -650 -180 -630 {lab=VDDA}
+N -180 -600 -120 -600 {lab=VDDA}
+N -120 -600 -120 -650 {lab=VDDA}
+N -120 -650 -180 -650 {lab=VDDA}
+N -180 -570 -180 -540 {lab=gate}
+N -180 -540 -80 -540 {lab=gate}
+C {lab_pin.sym} -220 -600 0 0 {name=l2 lab=en}
+T {1/0.5: lifts the leg gates
+in power-down} -380 -580 0 0 0.2 0.2 {}
 
-T {Output leg} 900 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -480 0 0 {name=MO l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -510 0 0 {name=l25 lab=VDDA}
-C {lab_pin.sym} 880 -480 0 0 {name=l26 lab=gate}
-C {lab_pin.sym} 920 -450 0 0 {name=l27 lab=dout}
-C {lab_pin.sym} 920 -480 0 0 {name=l28 lab=VDDA}
-T {18/9: copy of I0 into R3+R4} 940 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -380 0 0 {name=MOC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -410 0 0 {name=l29 lab=dout}
-C {lab_pin.sym} 880 -380 0 0 {name=l30 lab=casp}
-C {lab_pin.sym} 920 -350 0 0 {name=l31 lab=VREF}
-C {lab_pin.sym} 920 -380 0 0 {name=l32 lab=VDDA}
-T {18/2: output impedance for PSRR} 940 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MM l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 20 -680 20 -650 {lab=VDDA}
+N 20 -650 20 -630 {lab=VDDA}
+N 20 -600 80 -600 {lab=VDDA}
+N 80 -600 80 -650 {lab=VDDA}
+N 80 -650 20 -650 {lab=VDDA}
+N -20 -600 -20 -540 {lab=gate}
+N 20 -570 20 -510 {lab=dm}
+T {18/9: same as a leg, so a kick
+below I0 cannot take over the loop} 100 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MMC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 20 -480 80 -480 {lab=VDDA}
+C {lab_pin.sym} 80 -480 0 1 {name=l3 lab=VDDA}
+N -20 -480 -20 -430 {lab=casp}
+T {9/2: cascode, keeps VDS
+equal to the legs} 140 -510 0 0 0.2 0.2 {}
+N 20 -450 20 -400 {lab=gate}
+N 20 -400 -80 -400 {lab=gate}
+N -80 -400 -80 -540 {lab=gate}
+N -80 -400 -120 -400 {lab=gate}
+N -120 -400 -160 -400 {lab=gate}
+C {lab_pin.sym} -160 -400 0 0 {name=l4 lab=gate}
+N -120 -400 -120 -370 {lab=gate}
+C {capa.sym} -120 -340 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} -120 -310 0 0 {name=l5 lab=VSS}
 
-T {Ia leg} 1200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MIA l=9u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -510 0 0 {name=l33 lab=VDDA}
-C {lab_pin.sym} 1180 -480 0 0 {name=l34 lab=gate}
-C {lab_pin.sym} 1220 -450 0 0 {name=l35 lab=dia}
-C {lab_pin.sym} 1220 -480 0 0 {name=l36 lab=VDDA}
-T {4.5/9: Ia = I0/4, flat} 1240 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -380 0 0 {name=MIAC l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -410 0 0 {name=l37 lab=dia}
-C {lab_pin.sym} 1180 -380 0 0 {name=l38 lab=casp}
-C {lab_pin.sym} 1220 -350 0 0 {name=l39 lab=ia}
-C {lab_pin.sym} 1220 -380 0 0 {name=l40 lab=VDDA}
-T {4.5/2: cascode} 1240 -400 0 0 0.2 0.2 {}
+N -80 -540 -20 -540 {lab=gate}
+N -20 -540 380 -540 {lab=gate}
+N 380 -540 780 -540 {lab=gate}
+N 780 -540 1180 -540 {lab=gate}
+N 1180 -540 1580 -540 {lab=gate}
+N 1580 -540 1980 -540 {lab=gate}
 
-T {2 Ia leg} 1500 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=MI2 l=9u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -510 0 0 {name=l41 lab=VDDA}
-C {lab_pin.sym} 1480 -480 0 0 {name=l42 lab=gate}
-C {lab_pin.sym} 1520 -450 0 0 {name=l43 lab=di2}
-C {lab_pin.sym} 1520 -480 0 0 {name=l44 lab=VDDA}
-T {9/9: 2 Ia for the subtraction} 1540 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -380 0 0 {name=MI2C l=2u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -410 0 0 {name=l45 lab=di2}
-C {lab_pin.sym} 1480 -380 0 0 {name=l46 lab=casp}
-C {lab_pin.sym} 1520 -350 0 0 {name=l47 lab=ia2}
-C {lab_pin.sym} 1520 -380 0 0 {name=l48 lab=VDDA}
-T {9/2: cascode} 1540 -400 0 0 0.2 0.2 {}
+N -20 -430 380 -430 {lab=casp}
+N 380 -430 780 -430 {lab=casp}
+N 780 -430 1180 -430 {lab=casp}
+N 1180 -430 1580 -430 {lab=casp}
+N 1580 -430 1980 -430 {lab=casp}
+N 1980 -430 2100 -430 {lab=casp}
+C {lab_pin.sym} 2100 -430 0 1 {name=l6 lab=casp}
+N 2100 -430 2100 -400 {lab=casp}
+C {capa.sym} 2100 -370 0 0 {name=Cw6 value=10f}
+C {lab_pin.sym} 2100 -340 0 0 {name=l52 lab=VSS}
 
-T {Kuijk pair and IPTAT copy} 300 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 300 -100 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=na}
-C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=na}
-C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=VSS}
-T {8 separate units: one area draw each} 340 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l53 lab=q2}
-C {lab_pin.sym} 580 0 0 0 {name=l54 lab=q2}
-C {lab_pin.sym} 620 30 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l56 lab=VSS}
-T {64 units: 1:8 ratio, ln 8 in delta VBE} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QC[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l57 lab=qc}
-C {lab_pin.sym} 1180 0 0 0 {name=l58 lab=na}
-C {lab_pin.sym} 1220 30 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l60 lab=VSS}
-T {8 units: copy of Q1, carries IPTAT} 1240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -130 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -160 0 0 {name=l61 lab=iptat}
-C {lab_pin.sym} 1180 -130 0 0 {name=l62 lab=casn}
-C {lab_pin.sym} 1220 -100 0 0 {name=l63 lab=qc}
-C {lab_pin.sym} 1220 -130 0 0 {name=l64 lab=VSS}
-T {4/2: cascode, holds VCE near 1 V under BVCEO} 1240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MA l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 420 -680 420 -650 {lab=VDDA}
+N 420 -650 420 -630 {lab=VDDA}
+N 420 -600 480 -600 {lab=VDDA}
+N 480 -600 480 -650 {lab=VDDA}
+N 480 -650 420 -650 {lab=VDDA}
+N 380 -600 380 -540 {lab=gate}
+N 420 -570 420 -510 {lab=da}
+T {18/9: 160 um2 for
+0.2% copy sigma} 500 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -480 0 0 {name=MAC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 420 -480 480 -480 {lab=VDDA}
+C {lab_pin.sym} 480 -480 0 1 {name=l7 lab=VDDA}
+N 380 -480 380 -430 {lab=casp}
+T {18/2: cascode for
+supply rejection} 540 -510 0 0 0.2 0.2 {}
+N 420 -450 420 -360 {lab=na}
 
-T {Resistors, rppd units of 2 um by 26 um} 300 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1A[54:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l65 lab=na,r1a[53:0]}
-C {lab_pin.sym} 300 230 0 0 {name=l66 lab=r1a[53:0],r1at}
-T {55 units and a half unit: VBE/R1 sets the CTAT share} 320 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1B[54:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l67 lab=nb,r1b[53:0]}
-C {lab_pin.sym} 600 230 0 0 {name=l68 lab=r1b[53:0],r1bt}
-T {55 units and a half unit: equal to R1A} 620 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2[7:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l69 lab=nb,r2n[6:0]}
-C {lab_pin.sym} 900 230 0 0 {name=l70 lab=r2n[6:0],q2}
-T {8 units: IPTAT 2 uA at 27 C} 920 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R3[51:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 0 {name=l71 lab=VREF,r3n[50:0]}
-C {lab_pin.sym} 1200 230 0 0 {name=l72 lab=r3n[50:0],tap}
-T {52 units: sets VREF near 1.19 V} 1220 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R4[11:0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 170 0 0 {name=l73 lab=tap,r4n[10:0]}
-C {lab_pin.sym} 1500 230 0 0 {name=l74 lab=r4n[10:0],VSS}
-T {12 units: scales the squared current} 1520 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MB l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 820 -680 820 -650 {lab=VDDA}
+N 820 -650 820 -630 {lab=VDDA}
+N 820 -600 880 -600 {lab=VDDA}
+N 880 -600 880 -650 {lab=VDDA}
+N 880 -650 820 -650 {lab=VDDA}
+N 780 -600 780 -540 {lab=gate}
+N 820 -570 820 -510 {lab=db}
+T {18/9: matched to leg A} 900 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=MBC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 820 -480 880 -480 {lab=VDDA}
+C {lab_pin.sym} 880 -480 0 1 {name=l8 lab=VDDA}
+N 780 -480 780 -430 {lab=casp}
+T {18/2: cascode} 940 -510 0 0 0.2 0.2 {}
+N 820 -450 820 -360 {lab=nb}
 
-C {sg13g2_pr/rppd.sym} 300 280 0 0 {name=R1AT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 250 0 0 {name=l95 lab=r1at}
-C {lab_pin.sym} 300 310 0 0 {name=l96 lab=VSS}
-T {half unit: trims the first-order balance} 320 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 280 0 0 {name=R1BT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 250 0 0 {name=l97 lab=r1bt}
-C {lab_pin.sym} 600 310 0 0 {name=l98 lab=VSS}
-T {half unit: equal to R1AT} 620 270 0 0 0.2 0.2 {}
-T {Power-down} 0 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 350 0 0 {name=l75 lab=VDDA}
-C {lab_pin.sym} -20 380 0 0 {name=l76 lab=en}
-C {lab_pin.sym} 20 410 0 0 {name=l77 lab=gate}
-C {lab_pin.sym} 20 380 0 0 {name=l78 lab=VDDA}
-T {1/0.5: lifts the leg gates in power-down} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 380 0 0 {name=MNV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 350 0 0 {name=l79 lab=VREF}
-C {lab_pin.sym} 280 380 0 0 {name=l80 lab=en_b}
-C {lab_pin.sym} 320 410 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 320 380 0 0 {name=l82 lab=VSS}
-T {1/1: holds VREF at VSS in power-down} 340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MO l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1220 -680 1220 -650 {lab=VDDA}
+N 1220 -650 1220 -630 {lab=VDDA}
+N 1220 -600 1280 -600 {lab=VDDA}
+N 1280 -600 1280 -650 {lab=VDDA}
+N 1280 -650 1220 -650 {lab=VDDA}
+N 1180 -600 1180 -540 {lab=gate}
+N 1220 -570 1220 -510 {lab=dout}
+T {18/9: copy of I0
+into R3+R4} 1300 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MOC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1220 -480 1280 -480 {lab=VDDA}
+C {lab_pin.sym} 1280 -480 0 1 {name=l9 lab=VDDA}
+N 1180 -480 1180 -430 {lab=casp}
+T {18/2: output impedance
+for PSRR} 1340 -510 0 0 0.2 0.2 {}
+N 1220 -450 1220 -360 {lab=VREF}
 
-T {Wire loads} 600 300 0 0 0.3 0.3 {}
-C {capa.sym} 600 380 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 600 350 0 0 {name=l83 lab=gate}
-C {lab_pin.sym} 600 410 0 0 {name=l84 lab=VSS}
-C {capa.sym} 700 380 0 0 {name=Cw2 value=15f}
-C {lab_pin.sym} 700 350 0 0 {name=l85 lab=na}
-C {lab_pin.sym} 700 410 0 0 {name=l86 lab=VSS}
-C {capa.sym} 800 380 0 0 {name=Cw3 value=15f}
-C {lab_pin.sym} 800 350 0 0 {name=l87 lab=nb}
-C {lab_pin.sym} 800 410 0 0 {name=l88 lab=VSS}
-C {capa.sym} 900 380 0 0 {name=Cw4 value=15f}
-C {lab_pin.sym} 900 350 0 0 {name=l89 lab=VREF}
-C {lab_pin.sym} 900 410 0 0 {name=l90 lab=VSS}
-C {capa.sym} 1000 380 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 1000 350 0 0 {name=l91 lab=tap}
-C {lab_pin.sym} 1000 410 0 0 {name=l92 lab=VSS}
-C {capa.sym} 1100 380 0 0 {name=Cw6 value=10f}
-C {lab_pin.sym} 1100 350 0 0 {name=l93 lab=casp}
-C {lab_pin.sym} 1100 410 0 0 {name=l94 lab=VSS}
-C {capa.sym} 1200 380 0 0 {name=Cw7 value=5f}
-C {lab_pin.sym} 1200 350 0 0 {name=l99 lab=qc}
-C {lab_pin.sym} 1200 410 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MIA l=9u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1620 -680 1620 -650 {lab=VDDA}
+N 1620 -650 1620 -630 {lab=VDDA}
+N 1620 -600 1680 -600 {lab=VDDA}
+N 1680 -600 1680 -650 {lab=VDDA}
+N 1680 -650 1620 -650 {lab=VDDA}
+N 1580 -600 1580 -540 {lab=gate}
+N 1620 -570 1620 -510 {lab=dia}
+T {4.5/9: Ia = I0/4, flat} 1700 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -480 0 0 {name=MIAC l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1620 -480 1680 -480 {lab=VDDA}
+C {lab_pin.sym} 1680 -480 0 1 {name=l10 lab=VDDA}
+N 1580 -480 1580 -430 {lab=casp}
+T {4.5/2: cascode} 1740 -510 0 0 0.2 0.2 {}
+N 1620 -450 1620 -400 {lab=ia}
+C {lab_pin.sym} 1620 -400 0 1 {name=l11 lab=ia}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=MI2 l=9u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2020 -680 2020 -650 {lab=VDDA}
+N 2020 -650 2020 -630 {lab=VDDA}
+N 2020 -600 2080 -600 {lab=VDDA}
+N 2080 -600 2080 -650 {lab=VDDA}
+N 2080 -650 2020 -650 {lab=VDDA}
+N 1980 -600 1980 -540 {lab=gate}
+N 2020 -570 2020 -510 {lab=di2}
+T {9/9: 2 Ia for the subtraction} 2100 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -480 0 0 {name=MI2C l=2u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2020 -480 2080 -480 {lab=VDDA}
+C {lab_pin.sym} 2080 -480 0 1 {name=l12 lab=VDDA}
+N 1980 -480 1980 -430 {lab=casp}
+T {9/2: cascode} 2140 -510 0 0 0.2 0.2 {}
+N 2020 -450 2020 -400 {lab=ia2}
+C {lab_pin.sym} 2020 -400 0 1 {name=l13 lab=ia2}
+
+T {Kuijk pair} 160 -320 0 0 0.3 0.3 {}
+N 420 -360 320 -360 {lab=na}
+N 320 -360 260 -360 {lab=na}
+C {lab_pin.sym} 260 -360 0 0 {name=l14 lab=na}
+N 320 -360 320 -330 {lab=na}
+C {capa.sym} 320 -300 0 0 {name=Cw2 value=15f}
+C {lab_pin.sym} 320 -270 0 0 {name=l15 lab=VSS}
+N 420 -360 420 -310 {lab=na}
+N 420 -310 420 -290 {lab=na}
+N 380 -260 380 -310 {lab=na}
+N 380 -310 420 -310 {lab=na}
+C {sg13g2_pr/npn13G2.sym} 400 -260 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+N 420 -260 450 -260 {lab=VSS}
+C {lab_pin.sym} 450 -260 0 1 {name=l16 lab=VSS}
+N 420 -230 420 460 {lab=VSS}
+T {8 separate units:
+one area draw each} 200 -240 0 0 0.2 0.2 {}
+
+N 420 -360 540 -360 {lab=na}
+N 540 -360 540 -190 {lab=na}
+C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=R1A[54] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -130 0 0 {name=l17 lab=r1a[53]}
+C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=R1A[53:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -90 0 0 {name=l18 lab=r1a[53:1]}
+C {lab_pin.sym} 540 -30 0 0 {name=l19 lab=r1a[52:0]}
+C {sg13g2_pr/rppd.sym} 540 40 0 0 {name=R1A[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 10 0 0 {name=l20 lab=r1a[0]}
+T {55 units and a half unit:
+VBE/R1 sets the CTAT share} 560 230 0 0 0.2 0.2 {}
+N 540 70 540 100 {lab=r1at}
+C {sg13g2_pr/rppd.sym} 540 130 0 0 {name=R1AT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 540 160 540 460 {lab=VSS}
+T {half unit: trims the
+first-order balance} 560 290 0 0 0.2 0.2 {}
+
+N 820 -360 820 -190 {lab=nb}
+C {sg13g2_pr/rppd.sym} 820 -160 0 0 {name=R2[7] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=r2n[6]}
+C {sg13g2_pr/rppd.sym} 820 -60 0 0 {name=R2[6:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -90 0 0 {name=l22 lab=r2n[6:1]}
+C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=r2n[5:0]}
+C {sg13g2_pr/rppd.sym} 820 40 0 0 {name=R2[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 10 0 0 {name=l24 lab=r2n[0]}
+T {8 units:
+IPTAT 2 uA at 27 C} 840 -240 0 0 0.2 0.2 {}
+N 820 70 820 90 {lab=q2}
+N 820 90 820 110 {lab=q2}
+N 780 140 780 90 {lab=q2}
+N 780 90 820 90 {lab=q2}
+C {sg13g2_pr/npn13G2.sym} 800 140 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
+N 820 140 850 140 {lab=VSS}
+C {lab_pin.sym} 850 140 0 1 {name=l25 lab=VSS}
+N 820 170 820 460 {lab=VSS}
+T {64 units: 1:8 ratio,
+ln 8 in delta VBE} 840 190 0 0 0.2 0.2 {}
+
+N 820 -360 920 -360 {lab=nb}
+N 920 -360 1000 -360 {lab=nb}
+C {lab_pin.sym} 920 -360 0 1 {name=l26 lab=nb}
+N 920 -360 920 -330 {lab=nb}
+C {capa.sym} 920 -300 0 0 {name=Cw3 value=15f}
+C {lab_pin.sym} 920 -270 0 0 {name=l27 lab=VSS}
+N 1000 -360 1000 -190 {lab=nb}
+C {sg13g2_pr/rppd.sym} 1000 -160 0 0 {name=R1B[54] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -130 0 0 {name=l28 lab=r1b[53]}
+C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=R1B[53:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -90 0 0 {name=l29 lab=r1b[53:1]}
+C {lab_pin.sym} 1000 -30 0 0 {name=l30 lab=r1b[52:0]}
+C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=R1B[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 10 0 0 {name=l31 lab=r1b[0]}
+T {55 units and a half unit:
+equal to R1A} 1020 230 0 0 0.2 0.2 {}
+N 1000 70 1000 100 {lab=r1bt}
+C {sg13g2_pr/rppd.sym} 1000 130 0 0 {name=R1BT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1000 160 1000 460 {lab=VSS}
+T {half unit:
+equal to R1AT} 1020 290 0 0 0.2 0.2 {}
+
+N 1220 -360 1220 -190 {lab=VREF}
+C {sg13g2_pr/rppd.sym} 1220 -160 0 0 {name=R3[51] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -130 0 0 {name=l32 lab=r3n[50]}
+C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=R3[50:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -90 0 0 {name=l33 lab=r3n[50:1]}
+C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=r3n[49:0]}
+C {sg13g2_pr/rppd.sym} 1220 40 0 0 {name=R3[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 10 0 0 {name=l35 lab=r3n[0]}
+T {52 units:
+sets VREF near 1.19 V} 1340 -80 0 0 0.2 0.2 {}
+N 1220 70 1220 100 {lab=tap}
+N 1220 100 1220 130 {lab=tap}
+N 1220 100 1300 100 {lab=tap}
+N 1300 100 1360 100 {lab=tap}
+C {lab_pin.sym} 1360 100 0 1 {name=l36 lab=tap}
+N 1300 100 1300 130 {lab=tap}
+C {capa.sym} 1300 160 0 0 {name=Cw5 value=10f}
+C {lab_pin.sym} 1300 190 0 0 {name=l37 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=R4[11] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 190 0 0 {name=l38 lab=r4n[10]}
+C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R4[10:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=r4n[10:1]}
+C {lab_pin.sym} 1220 290 0 0 {name=l40 lab=r4n[9:0]}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=R4[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=r4n[0]}
+N 1220 390 1220 460 {lab=VSS}
+T {12 units: scales
+the squared current} 1340 260 0 0 0.2 0.2 {}
+
+N 1220 -360 1380 -360 {lab=VREF}
+N 1380 -360 1520 -360 {lab=VREF}
+C {lab_pin.sym} 1520 -360 0 1 {name=l42 lab=VREF}
+N 1380 -360 1380 -330 {lab=VREF}
+C {capa.sym} 1380 -300 0 0 {name=Cw4 value=15f}
+C {lab_pin.sym} 1380 -270 0 0 {name=l43 lab=VSS}
+N 1520 -360 1520 -290 {lab=VREF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=MNV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -260 0 0 {name=l44 lab=en_b}
+N 1520 -260 1550 -260 {lab=VSS}
+N 1550 -260 1550 -210 {lab=VSS}
+N 1550 -210 1520 -210 {lab=VSS}
+N 1520 -230 1520 -210 {lab=VSS}
+N 1520 -210 1520 460 {lab=VSS}
+T {1/1: holds VREF at VSS
+in power-down} 1580 -250 0 0 0.2 0.2 {}
+
+T {IPTAT copy} 1700 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 0 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1800 -30 1800 -70 {lab=iptat}
+C {lab_pin.sym} 1800 -70 0 1 {name=l45 lab=iptat}
+C {lab_pin.sym} 1760 0 0 0 {name=l46 lab=casn}
+N 1800 0 1830 0 {lab=VSS}
+C {lab_pin.sym} 1830 0 0 1 {name=l47 lab=VSS}
+T {4/2: cascode, holds VCE
+near 1 V under BVCEO} 1860 -50 0 0 0.2 0.2 {}
+N 1800 30 1800 70 {lab=qc}
+N 1800 70 1800 110 {lab=qc}
+N 1800 70 1900 70 {lab=qc}
+N 1900 70 1900 100 {lab=qc}
+C {capa.sym} 1900 130 0 0 {name=Cw7 value=5f}
+C {lab_pin.sym} 1900 160 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1780 140 0 0 {name=QC[7:0] model=npn13G2 spiceprefix=X Nx=1}
+N 1760 140 1720 140 {lab=na}
+C {lab_pin.sym} 1720 140 0 0 {name=l49 lab=na}
+N 1800 140 1830 140 {lab=VSS}
+C {lab_pin.sym} 1830 140 0 1 {name=l50 lab=VSS}
+N 1800 170 1800 460 {lab=VSS}
+T {8 units: copy of Q1,
+carries IPTAT} 1840 200 0 0 0.2 0.2 {}
+
+N 260 460 420 460 {lab=VSS}
+N 420 460 540 460 {lab=VSS}
+N 540 460 820 460 {lab=VSS}
+N 820 460 1000 460 {lab=VSS}
+N 1000 460 1220 460 {lab=VSS}
+N 1220 460 1520 460 {lab=VSS}
+N 1520 460 1800 460 {lab=VSS}
+C {lab_pin.sym} 260 460 0 0 {name=l51 lab=VSS}
+T {Resistors are rppd units of 2 um by 26 um. Cw1 to Cw7 are estimated wire loads.} 260 500 0 0 0.2 0.2 {}
