@@ -49,21 +49,21 @@ C {lab_pin.sym} -220 -600 0 0 {name=l2 lab=en}
 T {1/0.5: lifts the leg gates
 in power-down} -380 -580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MM l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MM l=18u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -680 20 -650 {lab=VDDA}
 N 20 -650 20 -630 {lab=VDDA}
 N 20 -600 80 -600 {lab=VDDA}
 N 80 -600 80 -650 {lab=VDDA}
 N 80 -650 20 -650 {lab=VDDA}
 N -20 -600 -20 -540 {lab=gate}
-N 20 -570 20 -510 {lab=dm}
-T {18/9: same as a leg, so a kick
+N 20 -570 20 -510 {}
+T {4 x 9/18: same as a leg, so a kick
 below I0 cannot take over the loop} 100 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MMC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MMC l=2u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -480 80 -480 {lab=VDDA}
 C {lab_pin.sym} 80 -480 0 1 {name=l3 lab=VDDA}
 N -20 -480 -20 -430 {lab=casp}
-T {9/2: cascode, keeps VDS
+T {4 x 4.5/2: cascode, keeps VDS
 equal to the legs} 140 -510 0 0 0.2 0.2 {}
 N 20 -450 20 -400 {lab=gate}
 N 20 -400 -80 -400 {lab=gate}
@@ -93,89 +93,90 @@ N 2100 -430 2100 -400 {lab=casp}
 C {capa.sym} 2100 -370 0 0 {name=Cw6 value=10f}
 C {lab_pin.sym} 2100 -340 0 0 {name=l52 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MA l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MA l=18u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 -680 420 -650 {lab=VDDA}
 N 420 -650 420 -630 {lab=VDDA}
 N 420 -600 480 -600 {lab=VDDA}
 N 480 -600 480 -650 {lab=VDDA}
 N 480 -650 420 -650 {lab=VDDA}
 N 380 -600 380 -540 {lab=gate}
-N 420 -570 420 -510 {lab=da}
-T {18/9: 160 um2 for
-0.2% copy sigma} 500 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -480 0 0 {name=MAC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 420 -570 420 -510 {}
+T {4 x 9/18: 650 um2 for
+0.11% copy sigma} 500 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -480 0 0 {name=MAC l=2u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 -480 480 -480 {lab=VDDA}
 C {lab_pin.sym} 480 -480 0 1 {name=l7 lab=VDDA}
 N 380 -480 380 -430 {lab=casp}
-T {18/2: cascode for
+T {4 x 4.5/2: cascode for
 supply rejection} 540 -510 0 0 0.2 0.2 {}
 N 420 -450 420 -360 {lab=na}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MB l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MB l=18u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 820 -680 820 -650 {lab=VDDA}
 N 820 -650 820 -630 {lab=VDDA}
 N 820 -600 880 -600 {lab=VDDA}
 N 880 -600 880 -650 {lab=VDDA}
 N 880 -650 820 -650 {lab=VDDA}
 N 780 -600 780 -540 {lab=gate}
-N 820 -570 820 -510 {lab=db}
-T {18/9: matched to leg A} 900 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=MBC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 820 -570 820 -510 {}
+T {4 x 9/18: matched to leg A} 900 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=MBC l=2u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 820 -480 880 -480 {lab=VDDA}
 C {lab_pin.sym} 880 -480 0 1 {name=l8 lab=VDDA}
 N 780 -480 780 -430 {lab=casp}
-T {18/2: cascode} 940 -510 0 0 0.2 0.2 {}
+T {4 x 4.5/2: cascode} 940 -510 0 0 0.2 0.2 {}
 N 820 -450 820 -360 {lab=nb}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MO l=9u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MO l=18u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 -680 1220 -650 {lab=VDDA}
 N 1220 -650 1220 -630 {lab=VDDA}
 N 1220 -600 1280 -600 {lab=VDDA}
 N 1280 -600 1280 -650 {lab=VDDA}
 N 1280 -650 1220 -650 {lab=VDDA}
 N 1180 -600 1180 -540 {lab=gate}
-N 1220 -570 1220 -510 {lab=dout}
-T {18/9: copy of I0
+N 1220 -570 1220 -510 {}
+T {4 x 9/18: copy of I0
 into R3+R4} 1300 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MOC l=2u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MOC l=2u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 -480 1280 -480 {lab=VDDA}
 C {lab_pin.sym} 1280 -480 0 1 {name=l9 lab=VDDA}
 N 1180 -480 1180 -430 {lab=casp}
-T {18/2: output impedance
+T {4 x 4.5/2: output impedance
 for PSRR} 1340 -510 0 0 0.2 0.2 {}
 N 1220 -450 1220 -360 {lab=VREF}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MIA l=9u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MIA l=18u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 -680 1620 -650 {lab=VDDA}
 N 1620 -650 1620 -630 {lab=VDDA}
 N 1620 -600 1680 -600 {lab=VDDA}
 N 1680 -600 1680 -650 {lab=VDDA}
 N 1680 -650 1620 -650 {lab=VDDA}
 N 1580 -600 1580 -540 {lab=gate}
-N 1620 -570 1620 -510 {lab=dia}
-T {4.5/9: Ia = I0/4, flat} 1700 -630 0 0 0.2 0.2 {}
+N 1620 -570 1620 -510 {}
+T {1 x 9/18: Ia = I0/4, flat} 1700 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -480 0 0 {name=MIAC l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 -480 1680 -480 {lab=VDDA}
 C {lab_pin.sym} 1680 -480 0 1 {name=l10 lab=VDDA}
 N 1580 -480 1580 -430 {lab=casp}
-T {4.5/2: cascode} 1740 -510 0 0 0.2 0.2 {}
+T {1 x 4.5/2: cascode} 1740 -510 0 0 0.2 0.2 {}
 N 1620 -450 1620 -400 {lab=ia}
 C {lab_pin.sym} 1620 -400 0 1 {name=l11 lab=ia}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=MI2 l=9u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=MI2 l=18u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2020 -680 2020 -650 {lab=VDDA}
 N 2020 -650 2020 -630 {lab=VDDA}
 N 2020 -600 2080 -600 {lab=VDDA}
 N 2080 -600 2080 -650 {lab=VDDA}
 N 2080 -650 2020 -650 {lab=VDDA}
 N 1980 -600 1980 -540 {lab=gate}
-N 2020 -570 2020 -510 {lab=di2}
-T {9/9: 2 Ia for the subtraction} 2100 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -480 0 0 {name=MI2C l=2u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2020 -570 2020 -510 {}
+T {2 x 9/18: 2 Ia for
+the subtraction} 2100 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -480 0 0 {name=MI2C l=2u w=9u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2020 -480 2080 -480 {lab=VDDA}
 C {lab_pin.sym} 2080 -480 0 1 {name=l12 lab=VDDA}
 N 1980 -480 1980 -430 {lab=casp}
-T {9/2: cascode} 2140 -510 0 0 0.2 0.2 {}
+T {2 x 4.5/2: cascode} 2140 -510 0 0 0.2 0.2 {}
 N 2020 -450 2020 -400 {lab=ia2}
 C {lab_pin.sym} 2020 -400 0 1 {name=l13 lab=ia2}
 
@@ -190,49 +191,52 @@ N 420 -360 420 -310 {lab=na}
 N 420 -310 420 -290 {lab=na}
 N 380 -260 380 -310 {lab=na}
 N 380 -310 420 -310 {lab=na}
-C {sg13g2_pr/npn13G2.sym} 400 -260 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 -260 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
 N 420 -260 450 -260 {lab=VSS}
 C {lab_pin.sym} 450 -260 0 1 {name=l16 lab=VSS}
 N 420 -230 420 460 {lab=VSS}
-T {8 separate units:
+T {16 separate units:
 one area draw each} 200 -240 0 0 0.2 0.2 {}
 
 N 420 -360 540 -360 {lab=na}
 N 540 -360 540 -190 {lab=na}
-C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=R1A[54] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 -130 0 0 {name=l17 lab=r1a[53]}
-C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=R1A[53:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 -90 0 0 {name=l18 lab=r1a[53:1]}
-C {lab_pin.sym} 540 -30 0 0 {name=l19 lab=r1a[52:0]}
-C {sg13g2_pr/rppd.sym} 540 40 0 0 {name=R1A[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=R1A[114] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -130 0 0 {name=l17 lab=r1a[113]}
+C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=R1A[113:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -90 0 0 {name=l18 lab=r1a[113:1]}
+C {lab_pin.sym} 540 -30 0 0 {name=l19 lab=r1a[112:0]}
+C {sg13g2_pr/rppd.sym} 540 40 0 0 {name=R1A[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 10 0 0 {name=l20 lab=r1a[0]}
-T {55 units and a half unit:
-VBE/R1 sets the CTAT share} 560 230 0 0 0.2 0.2 {}
-N 540 70 540 100 {lab=r1at}
-C {sg13g2_pr/rppd.sym} 540 130 0 0 {name=R1AT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 540 160 540 460 {lab=VSS}
-T {half unit: trims the
-first-order balance} 560 290 0 0 0.2 0.2 {}
+N 540 70 540 100 {}
+C {sg13g2_pr/rppd.sym} 540 130 0 0 {name=R1AH[1:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 540 160 540 200 {lab=r1aq}
+C {lab_wire.sym} 540 180 3 0 {name=l53 lab=r1aq}
+C {sg13g2_pr/rppd.sym} 540 230 0 0 {name=R1AQ[3:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 540 260 540 460 {lab=VSS}
+T {115 units in series, then 2 in parallel
+(a half unit) and 4 in parallel (a quarter):
+VBE/R1 sets the CTAT share, and the
+quarter-unit grid sets the first-order slope} 560 320 0 0 0.2 0.2 {}
 
 N 820 -360 820 -190 {lab=nb}
-C {sg13g2_pr/rppd.sym} 820 -160 0 0 {name=R2[7] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=r2n[6]}
-C {sg13g2_pr/rppd.sym} 820 -60 0 0 {name=R2[6:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -90 0 0 {name=l22 lab=r2n[6:1]}
-C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=r2n[5:0]}
-C {sg13g2_pr/rppd.sym} 820 40 0 0 {name=R2[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 -160 0 0 {name=R2[15] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=r2n[14]}
+C {sg13g2_pr/rppd.sym} 820 -60 0 0 {name=R2[14:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -90 0 0 {name=l22 lab=r2n[14:1]}
+C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=r2n[13:0]}
+C {sg13g2_pr/rppd.sym} 820 40 0 0 {name=R2[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 10 0 0 {name=l24 lab=r2n[0]}
-T {8 units:
+T {16 units:
 IPTAT 2 uA at 27 C} 840 -240 0 0 0.2 0.2 {}
-N 820 70 820 90 {lab=q2}
-N 820 90 820 110 {lab=q2}
-N 780 140 780 90 {lab=q2}
-N 780 90 820 90 {lab=q2}
-C {sg13g2_pr/npn13G2.sym} 800 140 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
+N 820 70 820 90 {}
+N 820 90 820 110 {}
+N 780 140 780 90 {}
+N 780 90 820 90 {}
+C {sg13g2_pr/npn13G2.sym} 800 140 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1}
 N 820 140 850 140 {lab=VSS}
 C {lab_pin.sym} 850 140 0 1 {name=l25 lab=VSS}
 N 820 170 820 460 {lab=VSS}
-T {64 units: 1:8 ratio,
+T {128 units: 1:8 ratio,
 ln 8 in delta VBE} 840 190 0 0 0.2 0.2 {}
 
 N 820 -360 920 -360 {lab=nb}
@@ -242,30 +246,31 @@ N 920 -360 920 -330 {lab=nb}
 C {capa.sym} 920 -300 0 0 {name=Cw3 value=15f}
 C {lab_pin.sym} 920 -270 0 0 {name=l27 lab=VSS}
 N 1000 -360 1000 -190 {lab=nb}
-C {sg13g2_pr/rppd.sym} 1000 -160 0 0 {name=R1B[54] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -130 0 0 {name=l28 lab=r1b[53]}
-C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=R1B[53:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -90 0 0 {name=l29 lab=r1b[53:1]}
-C {lab_pin.sym} 1000 -30 0 0 {name=l30 lab=r1b[52:0]}
-C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=R1B[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -160 0 0 {name=R1B[114] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -130 0 0 {name=l28 lab=r1b[113]}
+C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=R1B[113:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -90 0 0 {name=l29 lab=r1b[113:1]}
+C {lab_pin.sym} 1000 -30 0 0 {name=l30 lab=r1b[112:0]}
+C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=R1B[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 10 0 0 {name=l31 lab=r1b[0]}
-T {55 units and a half unit:
-equal to R1A} 1020 230 0 0 0.2 0.2 {}
-N 1000 70 1000 100 {lab=r1bt}
-C {sg13g2_pr/rppd.sym} 1000 130 0 0 {name=R1BT w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1000 160 1000 460 {lab=VSS}
-T {half unit:
-equal to R1AT} 1020 290 0 0 0.2 0.2 {}
+N 1000 70 1000 100 {}
+C {sg13g2_pr/rppd.sym} 1000 130 0 0 {name=R1BH[1:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1000 160 1000 200 {lab=r1bq}
+C {lab_wire.sym} 1000 180 3 0 {name=l54 lab=r1bq}
+C {sg13g2_pr/rppd.sym} 1000 230 0 0 {name=R1BQ[3:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1000 260 1000 460 {lab=VSS}
+T {equal to R1A,
+unit for unit} 1020 320 0 0 0.2 0.2 {}
 
 N 1220 -360 1220 -190 {lab=VREF}
-C {sg13g2_pr/rppd.sym} 1220 -160 0 0 {name=R3[51] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 -130 0 0 {name=l32 lab=r3n[50]}
-C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=R3[50:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 -90 0 0 {name=l33 lab=r3n[50:1]}
-C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=r3n[49:0]}
-C {sg13g2_pr/rppd.sym} 1220 40 0 0 {name=R3[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -160 0 0 {name=R3[109] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -130 0 0 {name=l32 lab=r3n[108]}
+C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=R3[108:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -90 0 0 {name=l33 lab=r3n[108:1]}
+C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=r3n[107:0]}
+C {sg13g2_pr/rppd.sym} 1220 40 0 0 {name=R3[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 10 0 0 {name=l35 lab=r3n[0]}
-T {52 units:
+T {110 units:
 sets VREF near 1.19 V} 1340 -80 0 0 0.2 0.2 {}
 N 1220 70 1220 100 {lab=tap}
 N 1220 100 1220 130 {lab=tap}
@@ -275,16 +280,16 @@ C {lab_pin.sym} 1360 100 0 1 {name=l36 lab=tap}
 N 1300 100 1300 130 {lab=tap}
 C {capa.sym} 1300 160 0 0 {name=Cw5 value=10f}
 C {lab_pin.sym} 1300 190 0 0 {name=l37 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=R4[11] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 190 0 0 {name=l38 lab=r4n[10]}
-C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R4[10:1] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=r4n[10:1]}
-C {lab_pin.sym} 1220 290 0 0 {name=l40 lab=r4n[9:0]}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=R4[0] w=2e-6 l=26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=R4[23] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 190 0 0 {name=l38 lab=r4n[22]}
+C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R4[22:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=r4n[22:1]}
+C {lab_pin.sym} 1220 290 0 0 {name=l40 lab=r4n[21:0]}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=R4[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=r4n[0]}
 N 1220 390 1220 460 {lab=VSS}
-T {12 units: scales
-the squared current} 1340 260 0 0 0.2 0.2 {}
+T {24 units: scales
+the squared current} 1340 330 0 0 0.2 0.2 {}
 
 N 1220 -360 1380 -360 {lab=VREF}
 N 1380 -360 1520 -360 {lab=VREF}
@@ -301,7 +306,7 @@ N 1550 -210 1520 -210 {lab=VSS}
 N 1520 -230 1520 -210 {lab=VSS}
 N 1520 -210 1520 460 {lab=VSS}
 T {1/1: holds VREF at VSS
-in power-down} 1580 -250 0 0 0.2 0.2 {}
+in power-down} 1580 -190 0 0 0.2 0.2 {}
 
 T {IPTAT copy} 1700 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 0 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -312,19 +317,19 @@ N 1800 0 1830 0 {lab=VSS}
 C {lab_pin.sym} 1830 0 0 1 {name=l47 lab=VSS}
 T {4/2: cascode, holds VCE
 near 1 V under BVCEO} 1860 -50 0 0 0.2 0.2 {}
-N 1800 30 1800 70 {lab=qc}
-N 1800 70 1800 110 {lab=qc}
-N 1800 70 1900 70 {lab=qc}
-N 1900 70 1900 100 {lab=qc}
+N 1800 30 1800 70 {}
+N 1800 70 1800 110 {}
+N 1800 70 1900 70 {}
+N 1900 70 1900 100 {}
 C {capa.sym} 1900 130 0 0 {name=Cw7 value=5f}
 C {lab_pin.sym} 1900 160 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1780 140 0 0 {name=QC[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1780 140 0 0 {name=QC[15:0] model=npn13G2 spiceprefix=X Nx=1}
 N 1760 140 1720 140 {lab=na}
 C {lab_pin.sym} 1720 140 0 0 {name=l49 lab=na}
 N 1800 140 1830 140 {lab=VSS}
 C {lab_pin.sym} 1830 140 0 1 {name=l50 lab=VSS}
 N 1800 170 1800 460 {lab=VSS}
-T {8 units: copy of Q1,
+T {16 units: copy of Q1,
 carries IPTAT} 1840 200 0 0 0.2 0.2 {}
 
 N 260 460 420 460 {lab=VSS}
@@ -335,4 +340,4 @@ N 1000 460 1220 460 {lab=VSS}
 N 1220 460 1520 460 {lab=VSS}
 N 1520 460 1800 460 {lab=VSS}
 C {lab_pin.sym} 260 460 0 0 {name=l51 lab=VSS}
-T {Resistors are rppd units of 2 um by 26 um. Cw1 to Cw7 are estimated wire loads.} 260 500 0 0 0.2 0.2 {}
+T {Every resistor is made of one rppd unit, 2 um by 13 um. Mirror fingers are 9/18, cascode fingers 4.5/2. Cw1 to Cw7 are estimated wire loads.} 260 500 0 0 0.2 0.2 {}
