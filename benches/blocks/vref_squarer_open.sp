@@ -29,6 +29,11 @@ meas dc vref_closed_85c_v find vclosed at=85
 let span = (maximum(vclosed) - minimum(vclosed))*1000
 echo "span_closed_mv = $&span"
 
+* Keep the closed figures as variables, because the next sweep starts a new plot
+set span_closed = "$&span"
+set closed_m20c = "$&vref_closed_m20c_v"
+set closed_27c = "$&vref_closed_27c_v"
+
 * Sweep with the squarer opened
 alterparam closed = 0
 reset
@@ -37,8 +42,16 @@ let vopen = v(vref)
 meas dc vref_open_m20c_v find vopen at=-20
 meas dc vref_open_27c_v find vopen at=27
 meas dc vref_open_85c_v find vopen at=85
-let span = (maximum(vopen) - minimum(vopen))*1000
-echo "span_open_mv = $&span"
+let span_open = (maximum(vopen) - minimum(vopen))*1000
+echo "span_open_mv = $&span_open"
+
+* Print the removed share and the tap voltage of the squared current
+let removed = (1 - $span_closed/span_open)*100
+echo "bow_removed_pct = $&removed"
+let isq_m20c = ($closed_m20c - vref_open_m20c_v)*1000
+let isq_27c = ($closed_27c - vref_open_27c_v)*1000
+echo "r4_isq_m20c_mv = $&isq_m20c"
+echo "r4_isq_27c_mv = $&isq_27c"
 .endc
 
 .end

@@ -1,0 +1,139 @@
+Kuijk core
+==========
+
+Design
+------
+
+gcr_core holds the bipolar pair, the resistors and the cascoded PMOS legs of the
+reference. The op-amp forces node na (the diode Q1 and the top of R1A) and node nb
+(the top of R2 and of R1B) to one voltage. Q2 has eight times the emitter count of
+Q1, so the current in each diode is IPTAT = VT ln 8 / R2, and each leg carries
+I0 = VBE1/R1 + IPTAT. The output leg copies I0 into R3+R4, and the squarer injects
+Isq at the tap above R4, so that
+
+    VREF = (R3+R4) I0 + R4 Isq
+
+The leg master is a diode-like PMOS leg whose current the op-amp's output NMOS sinks
+on ``gate``. All legs share the cascode gate ``casp`` from gcr_bias. The Ia and 2 Ia
+legs feed the squarer. QC is an npn copy of Q1 with its base on na, so it carries
+IPTAT, and the NMOS cascode MNC on ``casn`` holds its collector near 0.8 V, below the
+bipolar's BVCEO, while it passes IPTAT out on ``iptat``.
+
+In power-down, MPG lifts the leg gates to VDDA and MNV holds VREF at VSS. The
+schematic keeps estimated wire loads on gate, casp, na, nb, VREF, tap and the QC
+collector.
+
+Ports
+-----
+
+======= ========= ==================================================================
+Port    Direction Function
+======= ========= ==================================================================
+VDDA    supply    analog supply, 3.0 to 3.6 V
+VSS     ground    ground and substrate
+en      input     enable at VDDA level, high runs the cell
+en_b    input     complement of en
+gate    inout     leg gates, sunk by the op-amp output
+casp    input     PMOS cascode gate from gcr_bias
+casn    input     NMOS cascode gate of the IPTAT copy
+na      output    Q1 node, op-amp input that raises the leg current
+nb      output    Q2 and R2 node, the other op-amp input
+ia      output    Ia = I0/4 into the squarer
+ia2     output    2 Ia into the squarer
+iptat   inout     IPTAT copy, sunk from the squarer's input diode
+tap     inout     R3/R4 tap, where Isq enters
+VREF    output    reference output
+======= ========= ==================================================================
+
+Unit plan
+---------
+
+Every resistor is a whole number of one rppd unit, 2 um wide and 13 um long, so that
+the layout can interleave the strings from one row set. Finer steps than one unit come
+from groups of units in parallel in series with the rest of the string. Two units in
+parallel give half a unit and four give a quarter. Every mirror device is a whole
+number of one 9/18 finger, and every cascode a whole number of one 4.5/2 finger.
+
+========================= ================================================ ==========
+Element                   Made of                                          Value
+========================= ================================================ ==========
+R1A, R1B (each)           115 units, then 2 in parallel, then 4 in         115.75 units
+                          parallel
+R2                        16 units                                         16 units
+R3                        110 units                                        110 units
+R4                        24 units                                         24 units
+Q1                        16 npn13G2 instances, Nx = 1, diode              16
+Q2                        128 npn13G2 instances, Nx = 1, diode             128
+QC                        16 npn13G2 instances, base on na                 16
+Master, legs A, B, output 4 fingers of 9/18 each                           36/18
+Ia leg                    1 finger of 9/18                                 9/18
+2 Ia leg                  2 fingers of 9/18                                18/18
+Cascodes                  4, 1 and 2 fingers of 4.5/2, like their legs     18/2, 4.5/2, 9/2
+MNC                       one device                                       4/2
+========================= ================================================ ==========
+
+One unit of R1, in both R1A and R1B, moves the first-order slope of VREF by about
+15 uV/K at the typical corner. The grid step is a quarter of a unit, which moves
+the slope by about 3.8 uV/K, or 3.2 ppm/C of box TC at 1.19 V, so a balance on the
+grid leaves at most about 1.6 ppm/C of slope. One unit of R3 moves VREF by about
+8.7 mV and the slope by about -1.1 uV/K, because the squarer's share R4 Isq has a
+linear term of its own that does not scale with R3. Set the level with R3 first and
+then the slope with R1.
+
+Each npn13G2 instance has its own 10% area draw in the kit's mismatch model, which
+is why Q1, Q2 and QC are drawn as 16, 128 and 16 separate instances. They carry
+0.125 uA and 0.016 uA per unit at IPTAT = 2 uA.
+
+Results
+-------
+
+Every figure below is from the schematic netlist of gcr_core with the other leaf
+cells as schematics. The whole-macro figures come from
+``signoff sim signoff/gavcurveref.toml BENCH --corner CORNER -j 2`` and the block
+figures from ``signoff sim signoff/blocks.toml BENCH --corner slow --samples 40 -j 2``.
+
+=========================================== ========== ==========
+Figure                                      Corner     Value
+=========================================== ========== ==========
+vref_temp vref_27c_v                        typical    1.1876 V
+vref_temp tc_box_ppm                        typical    1.27 ppm/C
+vref_temp vref_27c_v                        slow       1.1933 V
+vref_temp tc_box_ppm                        slow       14.3 ppm/C
+vref_temp vref_27c_v                        fast       1.1842 V
+vref_temp tc_box_ppm                        fast       6.45 ppm/C
+vref_squarer_open bow_removed_pct           typical    98.9%
+vref_squarer_open r4_isq_m20c_mv            slow       13.76 mV
+wake settle_us                              typical    8.84 us
+wake settle_us                              slow       10.06 us
+wake settle_us                              fast       8.23 us
+loop phase_margin_deg                       typical    75.2 deg
+loop phase_margin_deg                       slow       79.6 deg
+loop phase_margin_deg                       fast       69.8 deg
+psrr psrr_100hz_db, 3.0 V                   typical    78.8 dB
+psrr psrr_100khz_db, 3.0 V                  typical    23.1 dB
+supply idd_ua                               typical    37.8 uA
+supply ipd_na                               fast       2.43 nA
+power_up vref_v                             typical    1.1876 V
+=========================================== ========== ==========
+
+The whole-macro mismatch run,
+``signoff sim signoff/gavcurveref.toml mismatch --corner slow --samples 40 --at vdd=3.0 -j 2``,
+lands 40 of 40 seeds within 3% of the typical 1.1876 V. Their VREF has a mean of
+1.1920 V and a sigma of 7.41 mV, from 1.1806 to 1.2097 V.
+
+The mismatch shares below are sigmas over seeds 1 to 40 at slow, -20 C. Each deck
+refers its device figure to VREF with the linearized core equation, which is derived
+in the deck's comments, and takes (R3+R4) I0 = 1.1786 V and R4 Isq = 13.76 mV from
+vref_squarer_open at slow.
+
+================================ ================== ==================
+Share                            Device sigma       Share of VREF sigma
+================================ ================== ==================
+Delta VBE (array_delta_vbe)      0.509 mV           4.49 mV
+IPTAT copy (core_copy_ratio)     3.43%              0.94 mV
+Leg mirror (core_mirror)         0.11% (leg A)      2.25 mV
+Resistor ratios (core_resistors) 0.050% (R1A/R1B)   0.50 mV
+================================ ================== ==================
+
+The op-amp offset enters VREF with the same gain as delta VBE, about 9.4 at slow,
+-20 C, and is measured in the op-amp's own runs.
