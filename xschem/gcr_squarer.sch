@@ -4,167 +4,229 @@ K {}
 V {}
 S {}
 E {}
-T {IPTAT squarer} 0 -260 0 0 0.6 0.6 {}
-T {Written by xschem/gcr_squarer.py, edit that file and rerun it} 0 -200 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=en_b}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=ia}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=ia2}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=iptat}
-C {opin.sym} -400 280 0 0 {name=p8 lab=isq}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M27 l=7u w=28u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ia}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=stack_mid}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {W/L 28/7: 1.9 M29, offsets its body effect} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M29 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=stack_mid}
-C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=stack_mid}
-C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {W/L 15/7: IC near 5 at Ia, 105 um2 for matching} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M30 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=drain30}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=x}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {W/L 15/7: IC near 5 at Ia, 105 um2 for matching} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M28 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l13 sig_type=std_logic lab=x}
-C {lab_pin.sym} 380 200 0 0 {name=l14 sig_type=std_logic lab=x}
-C {lab_pin.sym} 420 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {W/L 25/7: n squared of M30, offsets body effect} 440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M40 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l17 sig_type=std_logic lab=copy_drain}
-C {lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=x}
-C {lab_pin.sym} 820 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {W/L 25/7: copy of M28} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M42 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 380 -200 0 0 {name=l22 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 420 -170 0 0 {name=l23 sig_type=std_logic lab=drain30}
-C {lab_pin.sym} 420 -200 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {W/L 20/2: wide, low VGS for M30 headroom} 440 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M41 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=copy_top}
-C {lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=copy_drain}
-C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {W/L 20/2: drain of M40 near x, as M28} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M45 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l29 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 780 -200 0 0 {name=l30 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 820 -170 0 0 {name=l31 sig_type=std_logic lab=copy_top}
-C {lab_pin.sym} 820 -200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {W/L 20/2: splits VDS, drain leakage at 85 C} 840 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M43 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l33 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=casc_mid}
-C {lab_pin.sym} 1220 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {W/L 1/20: high overdrive lifts casc above ia} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M44 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l37 sig_type=std_logic lab=casc_mid}
-C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=casc_mid}
-C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {W/L 1/20: second diode of the casc stack} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M50 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 0 {name=l41 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} -20 -600 0 0 {name=l42 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 20 -630 0 0 {name=l43 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 -600 0 0 {name=l44 sig_type=std_logic lab=VDDA}
-T {W/L 8/14: port near VDDA - 1.1 V, 112 um2} 40 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=M51 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -570 0 0 {name=l45 sig_type=std_logic lab=x}
-C {lab_pin.sym} 380 -600 0 0 {name=l46 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 420 -630 0 0 {name=l47 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 420 -600 0 0 {name=l48 sig_type=std_logic lab=VDDA}
-T {W/L 8/14: IPTAT into x, matches M50} 440 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M52 l=14u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -570 0 0 {name=l49 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 1180 -600 0 0 {name=l50 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 1220 -630 0 0 {name=l51 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1220 -600 0 0 {name=l52 sig_type=std_logic lab=VDDA}
-T {W/L 0.8/14: IPTAT/10 for the casc stack} 1240 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=M53 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -570 0 0 {name=l53 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 780 -600 0 0 {name=l54 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 820 -630 0 0 {name=l55 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 820 -600 0 0 {name=l56 sig_type=std_logic lab=VDDA}
-T {W/L 10/10: low VSG leaves room for M42} 840 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=M54 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -570 0 0 {name=l57 sig_type=std_logic lab=out_top}
-C {lab_pin.sym} 1580 -600 0 0 {name=l58 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 1620 -630 0 0 {name=l59 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1620 -600 0 0 {name=l60 sig_type=std_logic lab=VDDA}
-T {W/L 10/10: A = 1, long L for supply rejection} 1640 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -370 0 0 {name=l61 sig_type=std_logic lab=isq}
-C {lab_pin.sym} 1580 -400 0 0 {name=l62 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 1620 -430 0 0 {name=l63 sig_type=std_logic lab=out_top}
-C {lab_pin.sym} 1620 -400 0 0 {name=l64 sig_type=std_logic lab=VDDA}
-T {W/L 20/2: cascode, keeps M54 under 3.3 V} 1640 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=M60 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -570 0 0 {name=l65 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 1980 -600 0 0 {name=l66 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2020 -630 0 0 {name=l67 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2020 -600 0 0 {name=l68 sig_type=std_logic lab=VDDA}
-T {W/L 1/1: switch, leakage only} 2040 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=M61 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -570 0 0 {name=l69 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 2380 -600 0 0 {name=l70 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2420 -630 0 0 {name=l71 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2420 -600 0 0 {name=l72 sig_type=std_logic lab=VDDA}
-T {W/L 1/1: switch, leakage only} 2440 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=M62 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l73 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 1980 200 0 0 {name=l74 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 2020 230 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {W/L 1/1: switch, leakage only} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=M63 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 0 {name=l77 sig_type=std_logic lab=stack_mid}
-C {lab_pin.sym} 2380 200 0 0 {name=l78 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 2420 230 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {W/L 1/1: switch, leakage only} 2440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=M64 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 170 0 0 {name=l81 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2780 200 0 0 {name=l82 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 2820 230 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 200 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {W/L 1/1: switch, leakage only} 2840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=M65 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 0 {name=l85 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 3180 200 0 0 {name=l86 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 3220 230 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3220 200 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {W/L 1/1: switch, leakage only} 3240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=M66 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 0 {name=l89 sig_type=std_logic lab=casc_mid}
-C {lab_pin.sym} 3580 200 0 0 {name=l90 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 3620 230 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 200 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {W/L 1/1: switch, leakage only} 3640 240 0 0 0.2 0.2 {}
-C {capa.sym} 2000 600 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 2000 570 0 0 {name=l93 sig_type=std_logic lab=isq}
-C {lab_pin.sym} 2000 630 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {route to the R3/R4 tap} 2040 640 0 0 0.2 0.2 {}
-C {capa.sym} 2400 600 0 0 {name=Cw2 value=10f m=1}
-C {lab_pin.sym} 2400 570 0 0 {name=l95 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 2400 630 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {route from the npn copy} 2440 640 0 0 0.2 0.2 {}
-C {capa.sym} 2800 600 0 0 {name=Cw3 value=10f m=1}
-C {lab_pin.sym} 2800 570 0 0 {name=l97 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 2800 630 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {route from the Ia leg} 2840 640 0 0 0.2 0.2 {}
-C {capa.sym} 3200 600 0 0 {name=Cw4 value=10f m=1}
-C {lab_pin.sym} 3200 570 0 0 {name=l99 sig_type=std_logic lab=ia2}
-C {lab_pin.sym} 3200 630 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {route from the 2Ia leg} 3240 640 0 0 0.2 0.2 {}
+T {IPTAT squarer} -200 -900 0 0 0.6 0.6 {}
+T {Translinear loop M27, M29, M30, M28: Isq = A IPTAT^2 / (8 Ia), A = 1 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
+T {Every NMOS body is at VSS and every PMOS body at VDDA} -200 -795 0 0 0.25 0.25 {}
+
+C {iopin.sym} -200 -700 2 0 {name=p1 lab=VDDA}
+C {iopin.sym} -200 320 2 0 {name=p2 lab=VSS}
+C {ipin.sym} 1900 -880 0 0 {name=p3 lab=en}
+C {ipin.sym} 1900 -840 0 0 {name=p4 lab=en_b}
+C {iopin.sym} -200 -100 2 0 {name=p5 lab=ia}
+C {iopin.sym} -200 -400 2 0 {name=p6 lab=ia2}
+C {iopin.sym} -200 -540 2 0 {name=p7 lab=iptat}
+C {opin.sym} 2700 -400 0 0 {name=p8 lab=isq}
+
+N -200 -700 2500 -700 {lab=VDDA}
+N -200 320 1920 320 {lab=VSS}
+
+T {IPTAT input} -40 -770 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -620 0 0 {name=M60 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 -620 0 0 {name=l1 sig_type=std_logic lab=en}
+N 0 -650 0 -700 {lab=VDDA}
+N 0 -620 0 -650 {lab=VDDA}
+N 0 -590 0 -540 {lab=iptat}
+T {1/1: switch,
+leakage only} -90 -520 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -620 0 1 {name=M50 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 200 -650 200 -700 {lab=VDDA}
+N 200 -620 200 -650 {lab=VDDA}
+N 200 -590 200 -540 {lab=iptat}
+N 200 -540 240 -540 {lab=iptat}
+N 240 -540 240 -620 {lab=iptat}
+N 200 -540 -200 -540 {lab=iptat}
+T {8/14: port near VDDA - 1.1 V,
+112 um2} 270 -650 0 0 0.18 0.18 {}
+N 240 -540 2460 -540 {lab=iptat}
+C {capa.sym} -100 -480 0 0 {name=Cw2 value=10f m=1}
+N -100 -510 -100 -540 {lab=iptat}
+C {lab_pin.sym} -100 -450 0 0 {name=l2 sig_type=std_logic lab=VSS}
+T {route from the npn copy} -180 -430 0 0 0.18 0.18 {}
+
+N -200 -400 2300 -400 {lab=ia2}
+C {capa.sym} -100 -340 0 0 {name=Cw4 value=10f m=1}
+N -100 -370 -100 -400 {lab=ia2}
+C {lab_pin.sym} -100 -310 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {route from the 2 Ia leg} -180 -290 0 0 0.18 0.18 {}
+
+T {Ia stack} 300 -160 0 0 0.25 0.25 {}
+N -200 -100 420 -100 {lab=ia}
+C {capa.sym} -100 -40 0 0 {name=Cw3 value=10f m=1}
+N -100 -70 -100 -100 {lab=ia}
+C {lab_pin.sym} -100 -10 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {route from the Ia leg} -180 10 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=M27 l=7u w=28u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 420 0 350 0 {lab=VSS}
+C {lab_pin.sym} 350 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 420 -30 420 -100 {lab=ia}
+N 460 0 460 -100 {lab=ia}
+N 460 -100 420 -100 {lab=ia}
+N 460 0 760 0 {lab=ia}
+N 460 -100 1160 -100 {lab=ia}
+N 1160 -100 1160 0 {lab=ia}
+T {28/7: 1.9 M29,
+offsets its body effect} 470 30 0 0 0.18 0.18 {}
+N 420 30 420 170 {lab=stack_mid}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M29 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 420 200 420 230 {lab=VSS}
+N 420 230 420 320 {lab=VSS}
+N 380 200 380 100 {lab=stack_mid}
+N 380 100 420 100 {lab=stack_mid}
+T {15/7: IC near 5 at Ia,
+105 um2 for matching} 440 240 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 200 0 0 {name=M62 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 200 0 0 {name=l6 sig_type=std_logic lab=en_b}
+N 100 170 100 -100 {lab=ia}
+N 100 200 100 230 {lab=VSS}
+N 100 230 100 320 {lab=VSS}
+T {1/1: switch} 20 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=M63 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 200 0 0 {name=l7 sig_type=std_logic lab=en_b}
+N 260 170 260 100 {lab=stack_mid}
+N 260 100 380 100 {lab=stack_mid}
+N 260 200 260 230 {lab=VSS}
+N 260 230 260 320 {lab=VSS}
+T {1/1: switch} 180 240 0 0 0.18 0.18 {}
+
+T {Loop output and sum node} 700 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -200 0 0 {name=M42 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 800 -200 880 -200 {lab=VSS}
+C {lab_pin.sym} 880 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+N 800 -230 800 -400 {lab=ia2}
+N 760 -200 760 -280 {lab=casc}
+N 800 -170 800 -30 {lab=drain30}
+T {20/2: wide, low VGS
+for M30 headroom} 820 -170 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M30 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 800 0 880 0 {lab=VSS}
+C {lab_pin.sym} 880 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
+T {15/7: IC near 5 at Ia,
+105 um2 for matching} 820 30 0 0 0.18 0.18 {}
+N 800 30 800 170 {lab=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 200 0 1 {name=M28 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 800 200 800 230 {lab=VSS}
+N 800 230 800 320 {lab=VSS}
+N 840 200 840 100 {lab=x}
+N 840 100 800 100 {lab=x}
+N 840 200 1160 200 {lab=x}
+T {25/7: n squared of M30,
+offsets body effect} 850 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 200 0 0 {name=M64 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 200 0 0 {name=l10 sig_type=std_logic lab=en_b}
+N 600 170 600 100 {lab=x}
+N 600 100 800 100 {lab=x}
+N 600 200 600 230 {lab=VSS}
+N 600 230 600 320 {lab=VSS}
+T {1/1: switch} 610 270 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -620 0 0 {name=M51 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 960 -650 960 -700 {lab=VDDA}
+N 960 -620 960 -650 {lab=VDDA}
+N 920 -620 920 -540 {lab=iptat}
+N 960 -590 960 100 {lab=x}
+N 960 100 840 100 {lab=x}
+T {8/14: IPTAT into x,
+matches M50} 1030 -650 0 0 0.18 0.18 {}
+
+T {Copy of M28} 1100 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -200 0 0 {name=M45 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1200 -200 1280 -200 {lab=VSS}
+C {lab_pin.sym} 1280 -200 0 1 {name=l11 sig_type=std_logic lab=VSS}
+N 1200 -230 1200 -400 {lab=ia2}
+N 1160 -200 1160 -280 {lab=casc}
+N 1200 -170 1200 -30 {lab=copy_top}
+T {20/2: splits VDS,
+drain leakage at 85 C} 1220 -170 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 0 0 0 {name=M41 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1200 0 1280 0 {lab=VSS}
+C {lab_pin.sym} 1280 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+N 1200 30 1200 170 {lab=copy_drain}
+T {20/2: drain of M40
+near x, as M28} 1220 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=M40 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1200 200 1200 230 {lab=VSS}
+N 1200 230 1200 320 {lab=VSS}
+T {25/7: copy of M28} 1220 240 0 0 0.18 0.18 {}
+
+T {Cascode bias casc} 1520 -460 0 0 0.25 0.25 {}
+N 760 -280 1600 -280 {lab=casc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -620 0 0 {name=M52 l=14u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1600 -650 1600 -700 {lab=VDDA}
+N 1600 -620 1600 -650 {lab=VDDA}
+N 1560 -620 1560 -540 {lab=iptat}
+N 1600 -590 1600 -30 {lab=casc}
+T {0.8/14: IPTAT/10
+for the casc stack} 1670 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 0 0 0 {name=M43 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1600 0 1680 0 {lab=VSS}
+C {lab_pin.sym} 1680 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
+N 1560 0 1560 -60 {lab=casc}
+N 1560 -60 1600 -60 {lab=casc}
+N 1600 30 1600 170 {lab=casc_mid}
+T {1/20: high overdrive
+lifts casc above ia} 1650 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 200 0 0 {name=M44 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1600 200 1600 230 {lab=VSS}
+N 1600 230 1600 320 {lab=VSS}
+N 1560 200 1560 100 {lab=casc_mid}
+N 1560 100 1600 100 {lab=casc_mid}
+T {1/20: second diode
+of the casc stack} 1620 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 200 0 0 {name=M66 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 200 0 0 {name=l14 sig_type=std_logic lab=en_b}
+N 1760 170 1760 100 {lab=casc_mid}
+N 1760 100 1600 100 {lab=casc_mid}
+N 1760 200 1760 230 {lab=VSS}
+N 1760 230 1760 320 {lab=VSS}
+T {1/1: switch} 1700 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 200 0 0 {name=M65 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 200 0 0 {name=l15 sig_type=std_logic lab=en_b}
+N 1920 170 1920 -60 {lab=casc}
+N 1920 -60 1600 -60 {lab=casc}
+N 1920 200 1920 230 {lab=VSS}
+N 1920 230 1920 320 {lab=VSS}
+T {1/1: switch} 1940 140 0 0 0.18 0.18 {}
+
+T {Sum diode and output mirror} 2100 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -620 0 0 {name=M61 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -620 0 0 {name=l16 sig_type=std_logic lab=en}
+N 2100 -650 2100 -700 {lab=VDDA}
+N 2100 -620 2100 -650 {lab=VDDA}
+N 2100 -590 2100 -400 {lab=ia2}
+T {1/1: switch} 2010 -520 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2300 -650 2300 -700 {lab=VDDA}
+N 2300 -620 2300 -650 {lab=VDDA}
+N 2300 -590 2300 -560 {lab=ia2}
+N 2300 -560 2340 -560 {lab=ia2}
+N 2340 -560 2340 -620 {lab=ia2}
+N 2300 -560 2300 -400 {lab=ia2}
+N 2340 -620 2460 -620 {lab=ia2}
+T {10/10: low VSG
+leaves room for M42} 2150 -380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2500 -650 2500 -700 {lab=VDDA}
+N 2500 -620 2500 -650 {lab=VDDA}
+N 2500 -590 2500 -530 {lab=out_top}
+T {10/10: A = 1, long L
+for supply rejection} 2570 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -500 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2500 -500 2580 -500 {lab=VDDA}
+C {lab_pin.sym} 2580 -500 0 1 {name=l17 sig_type=std_logic lab=VDDA}
+N 2460 -540 2460 -500 {lab=iptat}
+N 2500 -470 2500 -400 {lab=isq}
+N 2500 -400 2700 -400 {lab=isq}
+T {20/2: cascode, keeps
+M54 under 3.3 V} 2520 -460 0 0 0.18 0.18 {}
+C {capa.sym} 2600 -340 0 0 {name=Cw1 value=20f m=1}
+N 2600 -370 2600 -400 {lab=isq}
+C {lab_pin.sym} 2600 -310 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {route to the R3/R4 tap} 2620 -300 0 0 0.18 0.18 {}
+T {stack_mid} 430 120 0 0 0.2 0.2 {layer=4}
+T {x} 970 80 0 0 0.2 0.2 {layer=4}
+T {drain30} 810 -120 0 0 0.2 0.2 {layer=4}
+T {casc} 1610 -300 0 0 0.2 0.2 {layer=4}
+T {casc_mid} 1610 120 0 0 0.2 0.2 {layer=4}
+T {out_top} 2510 -560 0 0 0.2 0.2 {layer=4}
+T {enables} 1780 -900 0 0 0.25 0.25 {}
