@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {IPTAT squarer} -200 -900 0 0 0.6 0.6 {}
-T {Translinear loop M27, M29, M30, M28: Isq = A IPTAT^2 / (8 Ia), A = 1 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
+T {Translinear loop M27, M29, M30, M28 of one unit finger 2.5/7: Isq = A IPTAT^2 / (8 Ia), A = 1 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
 T {Every NMOS body is at VSS and every PMOS body at VDDA} -200 -795 0 0 0.25 0.25 {}
 
 C {iopin.sym} -200 -700 2 0 {name=p1 lab=VDDA}
@@ -55,7 +55,7 @@ C {capa.sym} -100 -40 0 0 {name=Cw3 value=10f m=1}
 N -100 -70 -100 -100 {lab=ia}
 C {lab_pin.sym} -100 -10 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {route from the Ia leg} -180 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=M27 l=7u w=28u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=M27 l=7u w=27.5u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 0 350 0 {lab=VSS}
 C {lab_pin.sym} 350 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N 420 -30 420 -100 {lab=ia}
@@ -64,15 +64,15 @@ N 460 -100 420 -100 {lab=ia}
 N 460 0 760 0 {lab=ia}
 N 460 -100 1160 -100 {lab=ia}
 N 1160 -100 1160 0 {lab=ia}
-T {28/7: 1.9 M29,
+T {11 x 2.5/7: 1.83 M29,
 offsets its body effect} 470 30 0 0 0.18 0.18 {}
 N 420 30 420 170 {lab=stack_mid}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M29 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M29 l=7u w=15u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 200 420 230 {lab=VSS}
 N 420 230 420 320 {lab=VSS}
 N 380 200 380 100 {lab=stack_mid}
 N 380 100 420 100 {lab=stack_mid}
-T {15/7: IC near 5 at Ia,
+T {6 x 2.5/7: IC near 5 at Ia,
 105 um2 for matching} 440 240 0 0 0.18 0.18 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 200 0 0 {name=M62 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -98,19 +98,19 @@ N 760 -200 760 -280 {lab=casc}
 N 800 -170 800 -30 {lab=drain30}
 T {20/2: wide, low VGS
 for M30 headroom} 820 -170 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M30 l=7u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M30 l=7u w=15u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 800 0 880 0 {lab=VSS}
 C {lab_pin.sym} 880 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {15/7: IC near 5 at Ia,
+T {6 x 2.5/7: IC near 5 at Ia,
 105 um2 for matching} 820 30 0 0 0.18 0.18 {}
 N 800 30 800 170 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 200 0 1 {name=M28 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 200 0 1 {name=M28 l=7u w=25u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 800 200 800 230 {lab=VSS}
 N 800 230 800 320 {lab=VSS}
 N 840 200 840 100 {lab=x}
 N 840 100 800 100 {lab=x}
 N 840 200 1160 200 {lab=x}
-T {25/7: n squared of M30,
+T {10 x 2.5/7: 1.67 M30,
 offsets body effect} 850 240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 200 0 0 {name=M64 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 200 0 0 {name=l10 sig_type=std_logic lab=en_b}
@@ -144,10 +144,10 @@ C {lab_pin.sym} 1280 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 1200 30 1200 170 {lab=copy_drain}
 T {20/2: drain of M40
 near x, as M28} 1220 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=M40 l=7u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=M40 l=7u w=25u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1200 200 1200 230 {lab=VSS}
 N 1200 230 1200 320 {lab=VSS}
-T {25/7: copy of M28} 1220 240 0 0 0.18 0.18 {}
+T {10 x 2.5/7: copy of M28} 1220 240 0 0 0.18 0.18 {}
 
 T {Cascode bias casc} 1520 -460 0 0 0.25 0.25 {}
 N 760 -280 1600 -280 {lab=casc}
@@ -195,7 +195,7 @@ N 2100 -650 2100 -700 {lab=VDDA}
 N 2100 -620 2100 -650 {lab=VDDA}
 N 2100 -590 2100 -400 {lab=ia2}
 T {1/1: switch} 2010 -520 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2300 -650 2300 -700 {lab=VDDA}
 N 2300 -620 2300 -650 {lab=VDDA}
 N 2300 -590 2300 -560 {lab=ia2}
@@ -203,13 +203,13 @@ N 2300 -560 2340 -560 {lab=ia2}
 N 2340 -560 2340 -620 {lab=ia2}
 N 2300 -560 2300 -400 {lab=ia2}
 N 2340 -620 2460 -620 {lab=ia2}
-T {10/10: low VSG
+T {2 x 5/10: low VSG
 leaves room for M42} 2150 -380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -650 2500 -700 {lab=VDDA}
 N 2500 -620 2500 -650 {lab=VDDA}
 N 2500 -590 2500 -530 {lab=out_top}
-T {10/10: A = 1, long L
+T {2 x 5/10: A = 1, long L
 for supply rejection} 2570 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -500 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -500 2580 -500 {lab=VDDA}
