@@ -15,10 +15,10 @@ C {ipin.sym} 1900 -840 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -200 -100 2 0 {name=p5 lab=ia}
 C {iopin.sym} -200 -400 2 0 {name=p6 lab=ia2}
 C {iopin.sym} -200 -540 2 0 {name=p7 lab=iptat}
-C {opin.sym} 2700 -400 0 0 {name=p8 lab=isq}
+C {opin.sym} 2960 -400 0 0 {name=p8 lab=isq}
 
-N -200 -700 2500 -700 {lab=VDDA}
-N -200 320 1920 320 {lab=VSS}
+N -200 -700 2800 -700 {lab=VDDA}
+N -200 320 2800 320 {lab=VSS}
 
 T {IPTAT input} -40 -770 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -620 0 0 {name=M60 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -37,7 +37,7 @@ N 240 -540 240 -620 {lab=iptat}
 N 200 -540 -200 -540 {lab=iptat}
 T {8/14: port near VDDA - 1.1 V,
 112 um2} 270 -650 0 0 0.18 0.18 {}
-N 240 -540 2460 -540 {lab=iptat}
+N 240 -540 1560 -540 {lab=iptat}
 C {capa.sym} -100 -480 0 0 {name=Cw2 value=10f m=1}
 N -100 -510 -100 -540 {lab=iptat}
 C {lab_pin.sym} -100 -450 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -195,7 +195,7 @@ N 2100 -650 2100 -700 {lab=VDDA}
 N 2100 -620 2100 -650 {lab=VDDA}
 N 2100 -590 2100 -400 {lab=ia2}
 T {1/1: switch} 2010 -520 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2300 -650 2300 -700 {lab=VDDA}
 N 2300 -620 2300 -650 {lab=VDDA}
 N 2300 -590 2300 -560 {lab=ia2}
@@ -203,22 +203,22 @@ N 2300 -560 2340 -560 {lab=ia2}
 N 2340 -560 2340 -620 {lab=ia2}
 N 2300 -560 2300 -400 {lab=ia2}
 N 2340 -620 2460 -620 {lab=ia2}
-T {2 x 5/10: low VSG
-leaves room for M42} 2150 -380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4/20: VSG near 1.1 V keeps ia2
+low enough for the 2 Ia cascode} 2150 -380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -650 2500 -700 {lab=VDDA}
 N 2500 -620 2500 -650 {lab=VDDA}
 N 2500 -590 2500 -530 {lab=out_top}
-T {2 x 5/10: A = 1, long L
-for supply rejection} 2570 -650 0 0 0.18 0.18 {}
+T {4/20: A = 1, matches M53} 2570 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -500 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -500 2580 -500 {lab=VDDA}
 C {lab_pin.sym} 2580 -500 0 1 {name=l17 sig_type=std_logic lab=VDDA}
-N 2460 -540 2460 -500 {lab=iptat}
+N 2800 -440 2460 -440 {lab=outbias}
+N 2460 -440 2460 -500 {lab=outbias}
 N 2500 -470 2500 -400 {lab=isq}
-N 2500 -400 2700 -400 {lab=isq}
+N 2500 -400 2960 -400 {lab=isq}
 T {20/2: cascode, keeps
-M54 under 3.3 V} 2520 -460 0 0 0.18 0.18 {}
+M54 under 3.3 V} 2620 -540 0 0 0.18 0.18 {}
 C {capa.sym} 2600 -340 0 0 {name=Cw1 value=20f m=1}
 N 2600 -370 2600 -400 {lab=isq}
 C {lab_pin.sym} 2600 -310 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -230,3 +230,23 @@ T {casc} 1610 -300 0 0 0.2 0.2 {layer=4}
 T {casc_mid} 1610 120 0 0 0.2 0.2 {layer=4}
 T {out_top} 2510 -560 0 0 0.2 0.2 {layer=4}
 T {enables} 1780 -900 0 0 0.25 0.25 {}
+
+T {Output cascode bias} 2760 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2780 -620 0 0 {name=M56 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2800 -650 2800 -700 {lab=VDDA}
+N 2800 -620 2800 -650 {lab=VDDA}
+N 2800 -590 2800 -560 {lab=outbias}
+N 2800 -560 2760 -560 {lab=outbias}
+N 2760 -560 2760 -620 {lab=outbias}
+N 2800 -560 2800 170 {lab=outbias}
+T {0.5/40: VSG near 1.6 V sets
+out_top 0.4 V over the
+saturation of M54} 2890 -650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 200 0 0 {name=M57 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2800 200 2800 230 {lab=VSS}
+N 2800 230 2800 320 {lab=VSS}
+N 1760 100 2760 100 {lab=casc_mid}
+N 2760 100 2760 200 {lab=casc_mid}
+T {1/20: copy of M44, IPTAT/10;
+off in power-down with casc_mid} 2820 240 0 0 0.18 0.18 {}
+T {outbias} 2810 -100 0 0 0.2 0.2 {layer=4}

@@ -122,6 +122,16 @@ if left < margin
   let margin = left
   set worst = xm55
 end
+let left = abs(@n.xsq.xm56.nsg13_hv_pmos[vds]) - abs(@n.xsq.xm56.nsg13_hv_pmos[vdss])
+if left < margin
+  let margin = left
+  set worst = xm56
+end
+let left = @n.xsq.xm57.nsg13_hv_nmos[vds] - @n.xsq.xm57.nsg13_hv_nmos[vdss]
+if left < margin
+  let margin = left
+  set worst = xm57
+end
 echo "sat_margin_v = $&margin"
 echo "squarer_supply: smallest margin on $worst"
 let headroom_ia = v(vdda) - v(ia)
