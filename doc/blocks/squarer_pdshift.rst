@@ -1,38 +1,49 @@
-Squarer and PD level shifter
-============================
+Squarer, start-up and PD level shifter
+======================================
 
-This note describes the two leaf cells gcr_squarer and gcr_pdshift and the block runs
-that check them. The schematics in ``xschem/`` are written by ``xschem/gcr_squarer.py`` and
-``xschem/gcr_pdshift.py``, and the testbenches are in ``benches/blocks/``. The
-start-up also mirrors a quarter of IPTAT from the squarer's input diode M50,
-through the iptat net, to tell a running core from a dead one.
+gcr_squarer, gcr_startup and gcr_pdshift are drawn by hand in ``xschem/`` and are
+checked by the testbenches in ``benches/blocks/``, which run through
+``signoff sim signoff/blocks.toml BENCH --corner NAME``. Every figure below names its
+testbench and corner and comes from the schematics with junction areas and wire loads.
 
 Squarer design
 --------------
 
-gcr_squarer builds the IPTAT-squared current that cancels the T ln T bow of VBE. It
-follows equations 4 to 13 of the section "Second-Order Temperature Compensated Bandgap
-Reference Voltage Source" in the reference by Yu, Peng, Wang and Lv. The core's Ia
-enters a stack of two diode-connected NMOS, M27 over M29, which sets the gate of M30 at
-two gate-source voltages. M30 sits over the diode M28 at node x. A PMOS mirror, M50 to
-M51, copies IPTAT into x, so M28 carries IPTAT more than M30. The sum of the M30
-current and a copy of the M28 current flows out of the sum node, the core's 2 Ia flows
-in, and the PMOS diode M53 supplies the difference Isq. M54 mirrors Isq with A = 1 to
-the isq port through the cascode M55.
+gcr_squarer makes the IPTAT-squared current that cancels the T ln T bow of VBE. It
+follows equations 4 to 13 of section 3 of the first reference, "Design of an All-CMOS
+Second-Order Temperature Compensated Bandgap Reference". The core's Ia enters the
+diode stack M27 over M29, which sets the gate of M30 at two gate-source voltages. M30
+sits over the diode M28 at node x, and M51 copies IPTAT from the input diode M50 into
+x, so M28 carries IPTAT more than M30. The M30 current and the M40 copy of M28 flow
+out of the sum node ia2, the core's 2 Ia flows in, and the PMOS diode M53 supplies
+the difference, Isq = A IPTAT^2/(8 Ia). M54 mirrors it with A = 1 into the isq port,
+which is tied to the R3/R4 tap, through the cascode M55.
 
-Every NMOS body is tied to VSS, and the sources of M27 and M30 sit about 0.7 V above
-it. Without a correction this body effect pulls K_eff down to about 0.7 and raises the
-temperature exponent of Isq to about 3. M27 is therefore 28/7 against 15/7 for M29
-and M30, and M28 and its copy M40 are 25/7. These ratios were set from the
-temperature run so that the exponent lands near 1.94.
+The four loop devices and M40 are whole numbers of one 2.5/7 um finger, so that the
+layout can draw them as a common-centroid quad with dummies. Every NMOS body is at VSS
+and the sources of M27 and M30 sit about 0.7 V above it. M27 has 11 fingers against 6
+of M29 and M30, and M28 and M40 have 10, which offsets that body effect and keeps the
+exponent of Isq near 1.9.
 
-The M30 current passes the cascode M42 and the M40 copy passes the cascodes M41 and
-M45, so the sum node can follow VDDA without moving the loop. M41 takes its gate from
-ia and keeps the M40 drain near x. M42 and M45 take their gates from casc, a node
-about 0.4 V above ia made by M52 and the long diodes M43 and M44. M45 was added because
-at ff and 85 C a single cascode with 2.3 V across it drew a drain current beyond its
-channel current that grew with VDDA, which raised the supply sensitivity of isq to
-7.5 nA/V.
+M42 and M45 cascode the loop outputs with their gates at casc, about 0.4 V above ia,
+made by M52 and the long diodes M43 and M44. M53 and M54 are 4/20 so that M53 drops
+about 1.1 V and keeps ia2 low enough for the core's 2 Ia cascode (XMI2C) to stay
+saturated at 3.0 V. M55 takes its gate from outbias, which the long diode M56 sets
+about 1.6 V under VDDA with a tenth of IPTAT copied by M57 from M44, so M54 keeps about
+0.4 V of saturation margin.
+
+=============== ============ ==================================================
+Device          W/L (um)     Reason
+=============== ============ ==================================================
+M27             11 x 2.5/7   1.83 times M29, offsets its body effect
+M29, M30        6 x 2.5/7    inversion coefficient near 5 at Ia, 105 um2 each
+M28, M40        10 x 2.5/7   1.67 times M30, offsets its body effect
+M50, M51        8/14         IPTAT input and copy, 112 um2
+M53, M54        4/20         VSG near 1.1 V, A = 1
+M55             20/2         cascode, keeps M54 under 3.3 V
+M56             0.5/40       sets outbias about 1.6 V under VDDA
+M57             1/20         copy of M44, IPTAT/10
+=============== ============ ==================================================
 
 Squarer ports
 -------------
@@ -45,113 +56,77 @@ VSS     ground    ground and substrate
 en      input     high while running
 en_b    input     high in power-down
 ia      inout     Ia from the core, 1.3 uA, sits near 1.5 V
-ia2     inout     2 Ia from the core, 2.6 uA, sits near VDDA - 0.8 V
+ia2     inout     2 Ia from the core, 2.6 uA, sits near VDDA - 1.1 V
 iptat   inout     IPTAT sunk by the core's npn copy, sits near VDDA - 1.2 V
-isq     output    A Isq into the R3/R4 tap, about 0.47 uA at 27 C
+isq     output    A Isq into the R3/R4 tap, about 0.48 uA at 27 C
 ======= ========= =====================================================
 
-Squarer in operation
---------------------
+When en is low and en_b is high, M60 and M61 pull iptat and ia2 to VDDA and M62 to
+M66 pull ia, the stack middle, x, casc and casc_mid to VSS. M57 is then off, so
+outbias rises to VDDA and M55 is off as well.
 
-When the core runs, isq is about 0.34, 0.47 and 0.66 uA at -20, 27 and 85 C. If you
-need another A, change the width of M54 and M55 together. The supply current of the
-cell counts Ia, 2 Ia, the mirror branches and the casc bias. The IPTAT current through
-M50 belongs to the core's budget and is left out of the budget figure below.
+Start-up
+--------
 
-When en is low and en_b is high, M60 and M61 pull iptat and the sum node to VDDA and
-M62 to M66 pull ia, the stack middle, x and the casc nodes to VSS. The core is off at
-the same time, so the inputs carry no current and every path from VDDA to VSS passes
-two off devices or one long-channel device.
+gcr_startup kicks the core on PD release and keeps kicking while the core is dead.
+The kick capacitor CK lifts the kick node on the rising edge of en, and the weak
+pull-up MPU1 and MPU2 holds it up afterwards. The mirror MD and MK1 turns the kick
+current towards VDDA, where MPK2 injects it into node A (na) and MPK3 into the bias
+NMOS gate (bn). MPS copies an eighth of IPTAT from the squarer's input diode into the
+sense diode MNS, and MS, twice MNS, takes the whole pull-up current once IPTAT passes
+about 0.6 uA. The sense was a quarter of IPTAT with MS equal to MNS, which drew
+0.67 uA at typical against the plan's 0.5 uA; the release point is unchanged.
 
-PD level shifter design
------------------------
+PD level shifter
+----------------
 
-gcr_pdshift turns PD, a 1.2 V logic input in the VDDD domain, into the enables en and
-en_b at VDDA level. All devices are hv MOS. An inverter on VDDD, M1 and M2, makes
-pd_inv. The latch has weak cross-coupled PMOS M3 and M4 (0.45/10) and strong NMOS
-pull-downs M5 and M6 (8/0.5). M5 takes pd_inv and sets the running state, M6 takes PD
-and sets power-down. Two inverters from each latch node drive en and en_b into 0.3 pF.
-
-The VDDD presence sense is a chain of four long PMOS, M8, M9, M18 and M19, that pulls
-off_node up with about 0.1 uA. While VDDD is present and PD is low, M5 holds off_node
-low against it, and this is the only static current of the cell. When VDDD falls below
-about 0.4 to 0.6 V, M5 lets go, off_node rises, and M7 pulls on_node down, so the
-latch enters power-down whatever it held before. In power-down off_node is high and the
-chain carries no current. The same chain sets power-down when VDDA ramps up with VDDD
-at 0 V.
-
-PD level shifter ports
-----------------------
-
-======= ========= ==========================================
-Port    Direction Function
-======= ========= ==========================================
-VDDA    supply    3.0 to 3.6 V
-VDDD    supply    1.08 to 1.32 V, logic supply of M1 only
-VSS     ground    ground and substrate
-PD      input     high powers the macro down
-en      output    VDDA while running, 0 V in power-down
-en_b    output    0 V while running, VDDA in power-down
-======= ========= ==========================================
+gcr_pdshift turns PD, a 1.2 V input in the VDDD domain, into en and en_b at VDDA
+level with hv devices alone. The inverter M1 and M2 on VDDD makes pd_inv. The latch
+has weak cross-coupled PMOS M3 and M4 (0.45/10) and strong NMOS pull-downs M5 and M6
+(8/0.5), and two inverters from each latch node drive en and en_b into 0.3 pF. The
+chain of four 0.45/100 PMOS M8, M9, M18 and M19 pulls off_node up with about 0.1 uA,
+so when VDDD falls below about 0.4 to 0.6 V, M5 lets go, M7 pulls on_node down and the
+latch enters power-down, whatever it held before. The same chain sets power-down when
+VDDA ramps up with VDDD at 0 V.
 
 Block results
 -------------
 
-Every figure below was printed by the named testbench through ``scripts/blockrun.py``.
-The crossings are the slow corner with ``--vdd 3.6 --vddd 1.08`` and, for sf,
-``--process sf``.
+Each row of the section "Squarer, start-up and level shifter" of signoff/blocks.toml
+holds one of these figures. squarer_temp, squarer_headroom, startup_kick and
+pdshift_toggle run at all 15 corners, the others at the locked corners.
 
-================================ ================ =========== =========== ===========
-Figure                           Testbench        typical     slow        fast
-================================ ================ =========== =========== ===========
-Isq at -20 C (nA)                squarer_temp     337.1       335.5       339.1
-Isq at 27 C (nA)                 squarer_temp     470.5       468.1       473.2
-Isq at 85 C (nA)                 squarer_temp     661.8       658.4       665.5
-Exponent p of Isq against T      squarer_temp     1.944       1.943       1.943
-Largest log-fit residual (%)     squarer_temp     0.14        0.13        0.15
-K_eff at 27 C                    squarer_temp     1.223       1.217       1.230
-Budget without IPTAT (uA)        squarer_supply   7.06        6.45        7.88
-VDDA pin current (uA)            squarer_supply   9.06        8.14        10.26
-Smallest saturation margin (V)   squarer_supply   0.192       0.176       0.211
-isq change at 100 Hz (nA/V)      squarer_supply   0.87        0.68        1.96
-Power-down current (nA)          squarer_supply   0.003       0.00003     0.26
-Correct levels (0 or 1)          pdshift_toggle   1           1           1
-Delay PD low to running (ns)     pdshift_toggle   16.8        19.2        16.2
-Delay PD high to power-down (ns) pdshift_toggle   15.7        17.2        16.3
-Slowest en edge, 10 to 90% (ns)  pdshift_toggle   1.9         2.1         1.9
-Pull-down over latch PMOS        pdshift_toggle   82          44          120
-Running current (nA)             pdshift_toggle   101.8       87.9        110.5
-Power-down current (nA)          pdshift_toggle   0.002       0.00003     0.21
-All four VDDD-lost cases (0/1)   pdshift_vddd     1           1           1
-VDDD at which en drops (V)       pdshift_vddd     0.48        0.59        0.36
-Cold ramp in power-down (0/1)    pdshift_ramp     1           1           1
-Slow ramp, en follows (0/1)      pdshift_ramp     1           1           1
-VDDA from which en follows (V)   pdshift_ramp     0.43        0.59        0.32
-================================ ================ =========== =========== ===========
+==================================== ================= ========== ========== ==========
+Figure                               Testbench         typical    slow       fast
+==================================== ================= ========== ========== ==========
+Isq at -20 C (nA)                    squarer_temp      344.2      342.2      346.4
+Isq at 27 C (nA)                     squarer_temp      477.9      475.2      480.8
+Isq at 85 C (nA)                     squarer_temp      668.9      665.3      672.6
+Exponent of Isq against T            squarer_temp      1.915      1.916      1.912
+K_eff at 27 C                        squarer_temp      1.243      1.236      1.250
+Exponent against IPTAT, 1.5 to 2.5   squarer_sweep     1.875      1.891      1.854
+Budget without IPTAT (uA)            squarer_supply    7.30       6.65       8.15
+Isq change at 100 Hz (nA/V)          squarer_supply    0.78       0.70       1.30
+Power-down current (nA)              squarer_supply    0.003      0.00004    0.24
+Smallest saturation margin (V)       squarer_headroom  0.176      0.126      0.257
+Kick into node A, core dead (uA)     startup_kick      1.17       0.99       1.29
+Start-up current, core running (uA)  startup_kick      0.42       0.40       0.43
+Pull-down over latch PMOS            pdshift_toggle    82         44         120
+==================================== ================= ========== ========== ==========
 
-The squarer_sweep testbench sweeps IPTAT from 0.5 to 3 uA at the typical corner. It
-gives Isq of 46, 131, 470 and 1023 nA at 0.5, 1, 2 and 3 uA, an exponent of 1.92 from
-1.5 to 2.5 uA and 1.78 over the whole sweep. K_eff falls from 1.92 at 0.5 uA to 1.18 at
-3 uA, because a small flat residue of the subtraction dominates at low IPTAT.
+The smallest saturation margin of squarer_headroom is that of the core's XMI2C at every
+corner. It is 0.113 V at its lowest, at sf_3v6_cold, and it was -0.067 V at slow
+before M53 and M54 were made 4/20. At ss_3v6_cold and sf_3v6_cold the pull-down of
+the level shifter is 30 and 33 times the latch PMOS, and pdshift_toggle switches both
+ways.
 
-At the level-shifter crossings, ss and sf at -20 C with VDDA at 3.6 V and VDDD at
-1.08 V, pdshift_toggle gives the following.
-
-================================ =========== ===========
-Figure                           ss, 3.6 V   sf, 3.6 V
-================================ =========== ===========
-Correct levels (0 or 1)          1           1
-Delay PD low to running (ns)     16.4        14.3
-Delay PD high to power-down (ns) 14.5        14.2
-Slowest en edge, 10 to 90% (ns)  1.9         1.5
-Pull-down over latch PMOS        30          33
-Running current (nA)             135.1       149.5
-Power-down current (nA)          0.00005     0.003
-================================ =========== ===========
+squarer_mismatch gives the squarer's share of the VREF sigma at slow (3.0 V, -20 C)
+over 40 samples: 1.08 mV, from an Isq sigma of 24.2 nA through R4 (44.5 kohm at that
+corner), with flat Ia and an ideal PTAT input. The IPTAT copy ratio of the core is not
+in this figure.
 
 Runs not done
 -------------
 
-No mismatch runs, no layout and no extraction were done for either cell. The
-saturation margin covers the signal devices of the squarer but the inversion
-coefficient of the loop devices was not printed.
+No layout and no extraction of gcr_squarer exist yet. The share of the core's IPTAT
+copy in the VREF sigma is left to the core's own testbenches.
