@@ -19,12 +19,12 @@ N -200 -700 1200 -700 {lab=VDDA}
 N -200 320 820 320 {lab=VSS}
 
 T {Dead-loop sense} 0 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 -620 0 0 {name=MPS l=14u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -620 0 0 {name=MPS l=14u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 100 -650 100 -700 {lab=VDDA}
 N 100 -620 100 -650 {lab=VDDA}
 N -200 -620 60 -620 {lab=iptat}
 N 100 -590 100 170 {lab=sense}
-T {1/14: an eighth of the
+T {1.2/14: 0.15 IPTAT from the
 squarer's IPTAT diode,
 zero while the diodes
 are off} -100 -580 0 0 0.18 0.18 {}
@@ -36,10 +36,10 @@ N 140 100 100 100 {lab=sense}
 N 140 200 260 200 {lab=sense}
 T {1/4: diode of
 the IPTAT sense} -60 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 200 0 0 {name=MS l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 200 0 0 {name=MS l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 300 200 300 230 {lab=VSS}
 N 300 230 300 320 {lab=VSS}
-T {2/4: twice the sense
+T {1.5/4: 1.5 times the sense
 diode, takes the pull-up
 current once IPTAT
 passes about 0.6 uA} 240 240 0 0 0.18 0.18 {}

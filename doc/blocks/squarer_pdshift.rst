@@ -72,10 +72,12 @@ gcr_startup kicks the core on PD release and keeps kicking while the core is dea
 The kick capacitor CK lifts the kick node on the rising edge of en, and the weak
 pull-up MPU1 and MPU2 holds it up afterwards. The mirror MD and MK1 turns the kick
 current towards VDDA, where MPK2 injects it into node A (na) and MPK3 into the bias
-NMOS gate (bn). MPS copies an eighth of IPTAT from the squarer's input diode into the
-sense diode MNS, and MS, twice MNS, takes the whole pull-up current once IPTAT passes
-about 0.6 uA. The sense was a quarter of IPTAT with MS equal to MNS, which drew
-0.67 uA at typical against the plan's 0.5 uA; the release point is unchanged.
+NMOS gate (bn). MPS (1.2/14) copies 0.15 IPTAT from the squarer's input diode into
+the sense diode MNS, and MS, 1.5 times MNS, takes the whole pull-up current once IPTAT
+passes about 0.6 uA. The sense was a quarter of IPTAT with MS equal to MNS, which drew
+0.67 uA at typical against the plan's 0.5 uA. A sense of an eighth of IPTAT with MS
+twice MNS drew 0.42 uA, but the operating point of vref_temp at typical then failed to
+converge at -20 C, so the present sizes lie between the two.
 
 PD level shifter
 ----------------
@@ -110,7 +112,7 @@ Isq change at 100 Hz (nA/V)          squarer_supply    0.78       0.70       1.3
 Power-down current (nA)              squarer_supply    0.003      0.00004    0.24
 Smallest saturation margin (V)       squarer_headroom  0.176      0.126      0.257
 Kick into node A, core dead (uA)     startup_kick      1.17       0.99       1.29
-Start-up current, core running (uA)  startup_kick      0.42       0.40       0.43
+Start-up current, core running (uA)  startup_kick      0.47       0.45       0.48
 Pull-down over latch PMOS            pdshift_toggle    82         44         120
 ==================================== ================= ========== ========== ==========
 
@@ -119,6 +121,9 @@ corner. It is 0.113 V at its lowest, at sf_3v6_cold, and it was -0.067 V at slow
 before M53 and M54 were made 4/20. At ss_3v6_cold and sf_3v6_cold the pull-down of
 the level shifter is 30 and 33 times the latch PMOS, and pdshift_toggle switches both
 ways.
+
+With these cells in the whole macro, ``signoff sim signoff/gavcurveref.toml vref_temp
+--corner typical`` gives VREF of 1.186 V at 27 C and a box TC of 0.62 ppm/C.
 
 squarer_mismatch gives the squarer's share of the VREF sigma at slow (3.0 V, -20 C)
 over 40 samples: 1.08 mV, from an Isq sigma of 24.2 nA through R4 (44.5 kohm at that
