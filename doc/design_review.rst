@@ -3,7 +3,7 @@ Plan review
 
 The plan of gavcurveref was reviewed before design work by readers who had only the requirements and the plan, and a second reading added three cases later. Each case below was worked through in numbers against the plan. The table gives the failing case, its severity, the fix that the design carries, the test or run that covers it and what that run gives now. Every figure names its bench and corner. Figures marked "schematic" come from the leaf schematics with junction areas and estimated wire loads, because no cell is drawn yet.
 
-Runs named "signoff run" are the whole sign-off, ``signoff run signoff/gavcurveref.toml``, as ``make test`` calls it. Runs named "blocks" were made with ``make blocks``, which calls ``scripts/blocks.py``.
+Runs named "signoff run" are the whole sign-off, ``signoff run`` on signoff/gavcurveref.toml and on signoff/blocks.toml, as ``make test`` calls it. Runs named "blocks" are rows of signoff/blocks.toml, run with ``make blocks``, ``make crossings`` or ``signoff sim signoff/blocks.toml BENCH``.
 
 Plan findings
 -------------
@@ -23,25 +23,25 @@ Plan findings
      - serious
      - Current-mode core: R1 from each diode node to VSS, VREF = (R3+R4) I0 + R4 Isq.
      - vref_temp at typical; block run npn_vbe.
-     - Met, schematic. vref_temp (signoff run) at typical gives vref_27c_v = 1.1856 V and tc_box_ppm = 0.49 in the same run. npn_vbe (blocks, typical) gives 0.6994, 0.6286 and 0.5376 V at -20, 27 and 85 C for one unit at 0.25 uA, -1.54 mV/K.
+     - Met, schematic. vref_temp (signoff run) at typical gives vref_27c_v = 1.1877 V and tc_box_ppm = 0.53 in the same run. npn_vbe (blocks, typical) gives 0.6994, 0.6286 and 0.5376 V at -20, 27 and 85 C for one unit at 0.25 uA, -1.54 mV/K.
    * - 2
      - A beta-multiplier Ia rises with temperature, so Isq = IPTAT^2/(8 Ia) bends the same way as the VBE bow.
      - serious
      - Ia is a copy of the core leg current I0, which is flat to within 170 ppm/K.
      - Block run squarer_temp; vref_squarer_open with the squarer output closed and opened.
-     - Met, schematic. squarer_temp (blocks) gives Ia = 1.3 uA and p = 1.944 at typical, 1.943 at slow and fast, with K_eff = 1.22. vref_squarer_open (blocks, typical) spans 0.061 mV over -20 to 85 C closed and 13.5 mV opened.
+     - Met, schematic. squarer_temp (blocks) gives an exponent p of 1.912 to 1.916 at all 15 corners, with K_eff = 1.243 at typical. vref_squarer_open (blocks, row squarer_bow_removed) shows that the squarer removes 99.5, 86.8 and 93.6% of the bow at typical, slow and fast.
    * - 3
      - With Q1 as one instance the delta-VBE sigma is about 2.3 mV, and only about 32 of 40 seeds land.
      - serious
      - Q1, Q2 and the IPTAT copy are 8, 64 and 8 separate instances; squarer loop devices have at least 105 um2.
      - mismatch row; block run array_delta_vbe over 40 seeds.
-     - Met, schematic. array_delta_vbe (blocks, slow, seeds 1 to 40) gives a sigma of 0.83 mV. The mismatch row (signoff run, slow, 3.0 V, -20 C, 40 samples) lands 39 of 40 seeds (0.975). Their VREF has a mean of 1.1945 V and a sigma of 11.3 mV, and the seed that misses lands at 1.2224 V, 3.1% above the typical 1.1856 V. An earlier run with an input pair of 10/10 in gcr_opamp gave a sigma of 13.4 mV; the pair is now 20/20, and opamp_offset (blocks, typical, seeds 1 to 20) gives an offset sigma of 0.53 mV.
+     - Met, schematic. Q1, Q2 and the copy are now 16, 128 and 16 instances (finding 16). array_delta_vbe (blocks, slow, 40 samples) gives a delta-VBE sigma of 0.509 mV, against 0.83 mV with 8 and 64. The mismatch row (signoff run, slow, 3.0 V, -20 C, 40 samples) lands 40 of 40 seeds, with a VREF sigma of 7.39 mV, against 39 of 40 and 11.3 mV in the first circuit.
    * - 4
      - With a Miller capacitor to a VSS-referenced node the leg gates follow VSS above the loop bandwidth, and 45 dB at 100 Hz needs about 65 dB of op-amp gain at ff, 85 C.
      - moderate
      - The second stage sinks the current of a diode-connected leg master, so the leg gates follow VDDA. The compensation (8 pF and 78 kohm) returns to VSS at the first-stage output, not to the leg gates, because a Miller capacitor there would couple VDDA into the first stage.
      - psrr at every corner; block run opamp_ac with the real leg load.
-     - psrr_100hz met, schematic: 79.1, 80.1 and 77.2 dB at typical, slow and fast (signoff run). opamp_ac (blocks) gives 68.9 dB at typical and 68.7 dB at ff, 85 C, 3.0 V, short of the plan's 70 dB, and stands in signoff/pending. psrr_100khz (stretch, signoff run) gives 24.0, 23.8 and 24.4 dB against 25 dB.
+     - psrr_100hz met, schematic: 77.3, 77.6 and 76.3 dB at typical, slow and fast (signoff run). The changed plan measures PSRR directly and no longer budgets 70 dB of op-amp gain. psrr_100khz (stretch, signoff run) gives 17.1, 17.1 and 17.3 dB against 25 dB.
    * - 5
      - Current injected at the R3/R4 tap also flowed through an output bipolar in the first plan, which a model would miss.
      - moderate
@@ -53,25 +53,25 @@ Plan findings
      - serious
      - Every gate node of the op-amp and the bias has a defined power-down level, and each stage has its own series switch.
      - supply at fast: mean from 100 us to 1 ms after PD entry, and the peak in the first 10 us.
-     - Met, schematic. supply (signoff run, fast) gives ipd_na = 2.43 nA against 100 nA, and ipd_peak_ua = 377 uA while the clamps pull the leg gates and casp to VDDA.
+     - Met, schematic. supply (signoff run, fast) gives ipd_na = 2.28 nA against 100 nA.
    * - 7
      - At VDDA = 3.6 V rail-driven switches, the level shifter and the VREF pull-down see 3.6 V, above the 3.3 V rating.
      - moderate
      - Signal-path devices keep every pair at 3.3 V or below; switches and the level shifter see the rail, stated as a rating of the macro.
      - A stress run over wake, supply and power_up at fast and at ss, 3.6 V, -20 C.
-     - Not run yet; it stands in signoff/pending.
+     - Not met. The stress run (R9 below) shows signal-path devices above 3.3 V, and the rows stand in signoff/pending.
    * - 8
      - A level shifter sized at ss, 3.0 V can ignore PD at 3.6 V with 1.08 V in, or at sf.
      - serious
      - Pull-downs sized at ss and sf, -20 C, VDDA 3.6 V, VDDD 1.08 V.
      - Block run pdshift_toggle at those crossings.
-     - Met, schematic. pdshift_toggle (blocks) switches both ways with a pull-down to latch ratio of 82 at typical, 30 at ss and 33 at sf, both at -20 C, 3.6 V and 1.08 V.
+     - Met, schematic. pdshift_toggle (blocks) switches both ways at every corner, with a pull-down to latch ratio of 30.0 at ss_3v6_cold and 32.6 at sf_3v6_cold, both at 3.6 V and 1.08 V.
    * - 9
      - With VDDD absent the latch keeps its power-up state, so the macro can come up on, off or half on.
      - moderate
      - A VDDD presence sense, a chain of four long PMOS, holds the latch in power-down while VDDD is absent.
      - power_up with VDDD held at 0 V for 50 us after VDDA, with PD low and with PD high.
-     - Met, schematic. power_up (signoff run) gives vref_absent_v of 1.2, 0.9 and 2.0 uV at typical, slow and fast, and the same for vref_pdhigh_v, against 0.1 V.
+     - Met, schematic. power_up (signoff run) gives vref_absent_v of 1.2, 0.9 and 1.9 uV at typical, slow and fast, and the same for vref_pdhigh_v, against 0.1 V.
 
 Second reading
 --------------
@@ -97,13 +97,239 @@ Second reading
      - serious
      - power_up also runs VDDD first with PD low and VDDA rising over 10 ms, and reports the VREF furthest from 1.2 V of the two orders.
      - power_up row at every corner.
-     - Met, schematic. power_up (signoff run) gives vref_v = 1.1856, 1.1904 and 1.1817 V at typical, slow and fast, the worse of the two orders.
+     - Met, schematic. power_up (signoff run) gives vref_v = 1.1877, 1.1925 and 1.1837 V at typical, slow and fast, the worse of the two orders.
    * - 12
      - Wake-up after the shortest permitted power-down (2 us) is never tested, so a slow kick reset passes.
      - moderate
      - The wake bench releases PD after a settled power-down and again after a 2 us pulse, and reports the slower.
      - wake_time row at every corner.
-     - Met, schematic. wake (signoff run) gives 10.3, 13.1 and 8.3 us at typical, slow and fast for the slower release, against 20 us. The release after the 2 us pulse is the faster one at every corner.
+     - Met, schematic. wake (signoff run) gives 13.7, 16.6 and 13.3 us at typical, slow and fast for the slower release, against 20 us.
+
+Review of the changed plan
+--------------------------
+
+After the first circuit the plan changed in its op-amp, unit geometry, block benches and mismatch budget, and a further reading tried to break those parts. Its four findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - 13
+     - A Miller capacitor across a second stage loaded by the diode-connected leg master couples the VDDA-following leg gates into the first-stage output, about 9 dB of PSRR at 100 kHz.
+     - serious
+     - A Miller form around a VSS-referenced NMOS second stage with a cascoded PMOS load, driving the NMOS that sinks the master's current. The shunt form stays the alternative.
+     - loop, psrr and wake at the three corners for both forms.
+     - Not met by the Miller form, which found no operating point in loop and psrr (failures.rst). The macro keeps the shunt form, whose leg gates follow VDDA. The table of both forms is below. The pending row opamp_miller records it.
+   * - 14
+     - One rppd unit of R1 moves the slope by about 28 uV/K, so a balance half a unit off the grid leaves about 12 ppm/C.
+     - serious
+     - One rppd unit of 2 by 13 um for every resistor, with steps of a half and a quarter unit made of units in parallel.
+     - vref_temp at typical on the whole-unit schematic.
+     - Met, schematic. One unit of R1 now moves the slope by about 15 uV/K, and the quarter-unit step by about 3.8 uV/K, 3.2 ppm/C of box TC. R1A and R1B are 115 units in series with two in parallel and four in parallel (115.75 units). vref_temp (signoff run, typical) gives tc_box_ppm = 0.53.
+   * - 15
+     - At 3.0 V, ss, -20 C the Ia leg's cascode and the two stacked loop devices leave 0.1 to 0.3 V, and when it runs out Ia falls and Isq rises.
+     - moderate
+     - Every squarer and Ia-leg saturation margin is printed at slow and at every crossing and kept above 50 mV.
+     - squarer_headroom (blocks) at all 15 corners, row squarer_sat_margin.
+     - Met, schematic. The first run found the 2 Ia cascode XMI2C 67 mV out of saturation at slow. After the change of the squarer's sum diode (failures.rst), the smallest margin is 0.104 V, at XMI2C at sf, 3.6 V, -20 C, and 0.117 V at slow, in squarer_headroom (blocks) with the merged cells. Every squarer device keeps 0.29 V or more.
+   * - 16
+     - The IPTAT copy of 8 instances against Q1's 8 has about 5% ratio sigma, squared in Isq, and the VREF sigma at -20 C is about 12.5 mV.
+     - moderate
+     - A sigma budget of 8 mV at -20 C, with Q1, Q2 and the copy at 16, 128 and 16 instances and each block's share measured.
+     - Block runs with 40 samples at slow (blocks), and the rows mismatch_landing and mismatch_sigma.
+     - Met, schematic. See the shares table below. mismatch (signoff run, slow, 3.0 V, -20 C, 40 samples) lands 40 of 40 seeds with a VREF sigma of 7.39 mV.
+
+Shares of the VREF sigma at slow, 3.0 V, -20 C, each from 40 samples in signoff/blocks.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and cause
+     - Row
+     - Block figure
+     - Share of VREF sigma
+   * - Delta-VBE of the 16 and 128 instances
+     - delta_vbe_vref_sigma
+     - 0.509 mV
+     - 4.49 mV
+   * - Op-amp input offset (32/32 pair, 24/75 load)
+     - opamp_vref_sigma_share
+     - 0.297 mV
+     - 2.70 mV
+   * - Leg mirror ratios
+     - mirror_vref_sigma
+     - one 9/18 finger a unit
+     - 2.25 mV
+   * - Squarer loop and output mirror
+     - squarer_vref_sigma
+     - 24.2 nA of Isq
+     - 1.08 mV
+   * - IPTAT copy against Q1
+     - copy_vref_sigma
+     - 3.43%
+     - 0.94 mV
+   * - R1A against R1B
+     - resistor_vref_sigma
+     - 0.050%
+     - 0.50 mV
+
+Their root sum of squares is 6.0 mV. The whole macro gives 7.39 mV, because the shares were taken one block at a time with the rest ideal and the leg ratio errors also move the squarer's inputs.
+
+Repairs from the review of the first circuit
+--------------------------------------------
+
+A review of the first circuit's netlists and waveforms found ten faults. Each row gives the case, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - R1
+     - Every leaf schematic joined its devices through net labels alone, so no topology could be read from a rendered sheet.
+     - moderate
+     - Each leaf is drawn by hand with wires, VDDA at the top and VSS at the bottom, with the size reasons beside the devices. The schematic writer and its four generators are gone.
+     - netgen comparing each redrawn netlist with the one before it, and a rendered sheet of each cell.
+     - Done. ``netgen -batch lvs`` with the kit's setup, between the netlists before the redraw and those of the redraw commits, ended "Circuits match uniquely" for all six cells, before any circuit change.
+   * - R2
+     - The op-amp was compensated by 8 pF and 78 kohm to VSS, not the Miller form that the specification names, and the first stage slewed that capacitor for a third of the wake time.
+     - moderate
+     - The Miller form of finding 13, measured against the shunt form.
+     - loop, psrr and wake at three corners for both forms.
+     - Not met. The Miller form woke in 22.1 us at typical and found no operating point in loop and psrr, so the shunt form stays (see the table below and the pending row opamp_miller).
+   * - R3
+     - scripts/blockrun.py wrote the kit's .lib lines and mismatch sections beside signoff.
+     - moderate
+     - The block benches run through signoff/blocks.toml with its own corners, from make blocks and make crossings. Both scripts are deleted.
+     - signoff run on signoff/blocks.toml in CI.
+     - Done. Spreads come from rows with samples and a statistic.
+   * - R4
+     - benches/loop.sp repeated the assembly's six instances without its wire loads.
+     - moderate
+     - The assembly is gavcurveref_open, the macro with its loop open between the op-amp output and the leg gates, and gavcurveref closes it with one net. The loop bench opens only that net.
+     - loop row at three corners.
+     - Done. loop (signoff run) gives 62.8, 66.8 and 57.6 degrees at typical, slow and fast.
+   * - R5
+     - R1A and R1B ended in half units, and the mirror mixed 9 um and 4.5 um fingers.
+     - serious
+     - Finding 14.
+     - vref_temp at typical.
+     - Done. Every mirror device is made of one 9/18 finger (cascodes one 4.5/2 finger), and the four squarer loop devices of one 2.5/7 finger.
+   * - R6
+     - The crossings of the specification's ranges had not been run, and power_up stopped with 'timestep too small' at fs, 3.6 V, -20 C.
+     - serious
+     - Each block's shortest bench, vref_temp and power_up at twelve crossings of signoff/blocks.toml. The enable edges of gcr_pdshift were slowed to 20 to 80 ns (10 to 90%).
+     - make crossings, and the same rows in signoff run on signoff/blocks.toml.
+     - Done. See corners.rst. The stall did not come back at the crossing, and the same stall in the stress run at fast went away with the slower enable edges.
+   * - R7
+     - mismatch_landing passed with one seed to spare, at 11.3 mV of sigma, and nothing held the typical VREF of the window to the circuit.
+     - serious
+     - Finding 16, the row mismatch_sigma (at most 8 mV), and the row vref_typical_held, which keeps vref_27c within 1 mV of benches/vref_typical.inc.
+     - signoff run on signoff/gavcurveref.toml.
+     - Met, schematic. 40 of 40 seeds land, with a sigma of 7.39 mV. vref_27c is 0.11 mV above the typical 1.1876 V.
+   * - R8
+     - Squarer headroom at slow.
+     - moderate
+     - Finding 15.
+     - squarer_sat_margin at all 15 corners.
+     - Met, schematic, 0.104 V at least, at sf, 3.6 V, -20 C.
+   * - R9
+     - No run checked the voltages across devices (plan finding 7).
+     - moderate
+     - The stress run in gavcurveref/stress.py, with its tests in tests/test_stress.py.
+     - stress at fast and at ss, 3.6 V, -20 C, with rows stress_signal_path, stress_rail_devices and three bipolar rows.
+     - Not met. The bipolars stay within their ratings, but signal devices see up to 7.42 V and the start-up pull-up up to 12.9 V (see the stress section below).
+   * - R10
+     - No planted circuit fault.
+     - moderate
+     - tests/faults/q2_array_short.patch leaves Q2 at 64 instances beside 16 in Q1.
+     - The [[fault]] q2_array_short, which must fail vref_27c.
+     - Done. signoff run catches it.
+
+Op-amp forms
+------------
+
+Both forms were run through ``signoff sim signoff/gavcurveref.toml BENCH --corner C`` on the schematic. The shunt form with the 20/20 pair is the first circuit. The shunt form with the 32/32 pair and 24/75 load is the one in the macro, measured before the core's new units were merged. The Miller form is the attempt of finding 13, with the 32/32 pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Shunt, 20/20 (typical, slow, fast)
+     - Shunt, 32/32 (typical, slow, fast)
+     - Miller, 32/32, typical
+   * - Phase margin
+     - 93.1, 95.9, 88.9 deg
+     - 77.9, 80.1, 74.1 deg
+     - no operating point
+   * - PSRR at 100 Hz, 3.0 V
+     - 79.1, 80.1, 77.2 dB
+     - 77.5, 77.8, 76.6 dB
+     - no operating point
+   * - PSRR at 100 kHz, 3.0 V
+     - 24.0, 23.8, 24.4 dB
+     - 18.4, 18.3, 18.6 dB
+     - no operating point
+   * - Wake to 0.5%
+     - 10.3, 13.1, 8.3 us
+     - 14.1, 16.6, 12.2 us
+     - 22.1 us
+
+With the core's new units merged as well, signoff run gives 62.8, 66.8 and 57.6 degrees, 77.3, 77.6 and 76.3 dB at 100 Hz, 17.1, 17.1 and 17.3 dB at 100 kHz, and 13.7, 16.6 and 13.3 us of wake. The larger input pair and load add gate capacitance on nodes A and B and on the mirror node of the first stage, which costs phase margin, wake time and rejection at 100 kHz, in exchange for the offset share of the mismatch budget.
+
+Stress run
+----------
+
+``make stress`` runs gavcurveref.stress at fast and at ss, 3.6 V, -20 C. It writes a deck that saves the terminal nets of every hv MOS and npn13G2, runs the power_up order with VDDD late followed by a power-down entry and both wake releases, the power-up with PD high, and the slow VDDA ramp with VDDD first, and prints the worst of each terminal pair. The devices that see the rail by design are listed in the script, and stress_report.txt in the run folder lists every device.
+
+The figures below are from ``signoff run signoff/blocks.toml``, with the devices grouped as gavcurveref/stress.py groups them: the level shifter and every device gated by en or en_b (the PD switches, the start-up pull-up among them) see the rail by design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast
+     - ss, 3.6 V, -20 C
+     - Worst device
+   * - Worst terminal pair, signal path
+     - at most 3.3 V
+     - 5.44 V
+     - 7.42 V
+     - squarer M54 at fast, op-amp input M1 at ss
+   * - Worst terminal pair, rail devices
+     - at most 3.6 V
+     - 12.9 V
+     - 12.5 V
+     - start-up pull-up XMPU1
+   * - Worst VCE, npn13G2
+     - at most 1.4 V
+     - 1.24 V
+     - 1.33 V
+     - IPTAT copy QC
+   * - Worst reverse VBE, npn13G2
+     - at most 1.0 V
+     - 0.09 V
+     - 0.07 V
+     - Q1
+   * - Worst VCB, npn13G2
+     - at most 3.8 V
+     - 0.95 V
+     - 0.87 V
+     - IPTAT copy QC
+
+Every excursion above the rail happens in the power-up sequence, at an edge of the enables or of PD. The worst rail device is the start-up pull-up XMPU1, a 0.3/100 PMOS in series with a second one and switched by en_b. When en_b falls, the quasi-static charge model of the 100 um channel takes the whole inversion charge from its terminals at once, and the node between the two devices, with about 8 fF of its own, swings to -13 V. Three changes were tried on that case at fast. Slowing the enable edges to 20 to 80 ns left 12.9 V. Holding the pull-up gates at VSS behind a short 1/1 switch gave 16.0 V. The kit's non-quasi-static model of the same two devices (rfmode = 1), as a diagnosis only, gave 5.4 V, which shows that most of the swing comes from the quasi-static charge partition of the long channels. The signal-path devices over 3.3 V are the long input pair of the op-amp and the long output mirror of the squarer, whose source and drain nodes are kicked past the rails at the same edges. Only the slower enable edges are kept, because they also removed a 'timestep too small' stall at fast. The rows stay in signoff/pending with these figures.
 
 Findings from the first design runs
 -----------------------------------

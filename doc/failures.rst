@@ -49,3 +49,53 @@ First-order balance on whole units
 ----------------------------------
 
 With R1 made of 56 units and R2 of 8, the whole macro at the typical corner gave a box TC of 13.3 ppm/C, almost all of it a linear slope of +15.4 uV/K with the curvature already removed. One unit of R1 moves the slope by about 28 uV/K, so whole units cannot reach the balance. R1 is now 55 units and a half unit of the same width, which gave 0.49 ppm/C in the same bench.
+
+Miller op-amp had no operating point in the macro
+-------------------------------------------------
+
+The specification's Miller form of gcr_opamp (an NMOS common-source second stage with a cascoded PMOS load, 8 pF and a nulling resistor across it, driving the NMOS that sinks the leg master's current) ran in the wake bench, where it settled at VREF = 1.1850 V. The loop and psrr benches, which need an operating point, could not find one at the typical corner. ngspice stopped at the first iteration with a NaN from the npn13G2 temperature-limiting function, and dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed after it. A shorter common-source device, a load without its cascode, a larger input pair, nodesets at the running levels of the wake bench, more gmin and source steps, a transient operating point over 200 us and 1 Gohm shunts did not help. The cause was not found. The macro keeps the shunt form, and doc/design_review.rst gives both sets of figures.
+
+Offset bench settled with the leg master off
+--------------------------------------------
+
+opamp_offset closes the op-amp in unity feedback around the leg master. In 1 of 40 seeds with the 20/20 pair, and in 5 of 40 after the pair grew to 32/32, the operating point settled with gate at VDDA and the master off, which is a second solution of that loop. The bench now sets nodesets on gate, inp and stage1 near the running point.
+
+Power-down bench called the op-amp with eight nodes
+---------------------------------------------------
+
+bias_powerdown instantiated gcr_opamp without its stage1 port, which ngspice took as a port count error. The instance now names every port.
+
+Parallel resistor group split by a wire's width
+-----------------------------------------------
+
+In gcr_core, an unlabelled wire that joined two bus instances of rppd took the width of the first bus pin, so the group of four units in parallel became two separate branches. The value came out the same only by chance. That wire now carries a net label (r1aq and r1bq), and netgen sees the group of four.
+
+Larger bipolar arrays moved the balance
+---------------------------------------
+
+With Q1, Q2 and the IPTAT copy at 16, 128 and 16 instances, the unit current halved, and VREF at typical fell to 1.150 V with a slope of -52.9 uV/K. R3 was set first for VREF, because R4 times Isq has its own linear term and a later change of R3 moved the slope by 6.6 uV/K. R1 was then set for the slope, at 115.75 units.
+
+Core 2 Ia cascode out of saturation at slow
+-------------------------------------------
+
+At slow, the cascode XMI2C of the 2 Ia leg was 67 mV out of saturation. The squarer's sum diode M53 held ia2 only 0.89 V under VDDA. M53 and M54 are now 4/20, which puts ia2 about 1.1 V under VDDA, and the output cascode M55 has its own gate bias from a long diode M56 fed with a tenth of IPTAT by M57. The smallest margin of the stack is now 0.113 V.
+
+Start-up sense over its current budget
+--------------------------------------
+
+The start-up sense copied a quarter of IPTAT and drew 0.67 uA at typical against its 0.5 uA. A sense of 1/14 with MS at 2/4 drew 0.42 uA, but the vref_temp operating point at typical then failed at -20 C with 'timestep too small'. A sense of 1.5/14 drew 0.54 uA. The sense is now 1.2/14 with MS at 1.5/4, which draws 0.47 uA and keeps the release near 0.6 uA of IPTAT.
+
+Power-up stall at fast when the enables switched
+------------------------------------------------
+
+The stress run's power-up sequence at fast stopped with 'timestep too small' at an npn13G2 of the IPTAT copy, 154.3 us in, where VDDD passes about 0.55 V and the level shifter flips. It is the stall that power_up of the first circuit met at fs, 3.6 V, -20 C. The last inverters of gcr_pdshift switched en and en_b in a few ns, and so switched every gate of the macro at once while the bipolars were at zero current. Those inverters are now 1/8, which gives edges of 20 to 80 ns, and the stress run at fast and power_up at every corner and crossing run through.
+
+Nodes kicked past the rails at the enable edges
+-----------------------------------------------
+
+The stress run found the node between the two 0.3/100 PMOS of the start-up pull-up at -13 V and the sources of the op-amp's long input pair and of the squarer's long output mirror kicked 1 to 4 V past the rails, all at edges of the enables or of PD. The quasi-static charge model of a long channel takes its whole inversion charge from its terminals at the edge, and these nodes have a few fF of their own. The kit's non-quasi-static model of the pull-up devices cut the swing from 12.9 V to 5.4 V. This is not mended yet, and the stress rows stand in signoff/pending.
+
+Headroom bench stalled in gmin stepping at slow
+-----------------------------------------------
+
+After the cells were merged, squarer_headroom found no operating point at slow, stalling in gmin stepping, while psrr found one for the same macro at the same corner. The bench now sets nodesets on VREF, nodes A and B and the leg gates.

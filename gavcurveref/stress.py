@@ -31,6 +31,10 @@ MOS_PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
 RAIL_DEVICES = {
     "xdut.xblocks.xpdshift.*": "level shifter, switches between VSS and VDDA",
 }
+RAIL_GATES = {
+    "xdut.xblocks.en": "PD switch, gate driven to VSS in power-down",
+    "xdut.xblocks.en_b": "PD switch, gate driven to VDDA in power-down",
+}
 
 
 @dataclass
@@ -167,14 +171,14 @@ def device_stress(device, record):
             "vcb": float(np.max(wave["c"] - wave["b"]))}
 
 
-def rail_reason(name, rail=RAIL_DEVICES):
+def rail_reason(device, rail=RAIL_DEVICES, rail_gates=RAIL_GATES):
     for pattern, reason in rail.items():
-        if fnmatch.fnmatchcase(name, pattern):
+        if fnmatch.fnmatchcase(device.name, pattern):
             return reason
-    return None
+    return rail_gates.get(device.terminals.get("g"))
 
 
-def measure(folder, netlists, top=TOP, rail=RAIL_DEVICES, cases=CASES):
+def measure(folder, netlists, top=TOP, rail=RAIL_DEVICES, rail_gates=RAIL_GATES, cases=CASES):
     """Figures of the stress run from its raw files and its netlist."""
     folder = Path(folder)
     devices = flatten(parse_netlist(netlists), top)
@@ -196,7 +200,7 @@ def measure(folder, netlists, top=TOP, rail=RAIL_DEVICES, cases=CASES):
         if device.kind == "npn":
             groups["npn"][device.name] = pairs
         else:
-            groups["rail" if rail_reason(device.name, rail) else "signal"][device.name] = pairs
+            groups["rail" if rail_reason(device, rail, rail_gates) else "signal"][device.name] = pairs
 
     figures = {"stress_devices": len(devices)}
     report = []

@@ -55,9 +55,14 @@ def test_cases_in_both_orders(stress_folder):
 
 
 def test_rail_device_counts_as_signal_when_not_listed(stress_folder):
-    figures, _ = measure(stress_folder, [stress_folder / "stress.sp"], rail={})
+    figures, _ = measure(stress_folder, [stress_folder / "stress.sp"], rail={}, rail_gates={})
     assert figures["stress_signal_max_v"] == pytest.approx(3.9, abs=1e-6)
     assert "stress_rail_max_v" not in figures
+
+
+def test_switch_counts_as_rail_by_its_gate(stress_folder):
+    with pytest.raises(MeasurementError, match="no signal-path MOS"):
+        measure(stress_folder, [stress_folder / "stress.sp"], rail=RAIL, rail_gates={"xdut.gate": "enable stand-in"})
 
 
 def test_missing_node_fails(stress_folder, tmp_path):

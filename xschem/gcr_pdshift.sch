@@ -121,18 +121,18 @@ C {lab_pin.sym} 1000 -350 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {0.5/0.5: small
 load on the latch} 910 -320 0 0 0.18 0.18 {}
 N 1000 -440 1160 -440 {lab=en_b_pre}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -500 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -500 0 0 {name=M16 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1200 -530 1200 -700 {lab=VDDA}
 N 1200 -500 1200 -530 {lab=VDDA}
 N 1160 -500 1160 -380 {lab=en_b_pre}
 N 1200 -470 1200 -410 {lab=en_b}
-T {4/0.5: 0.3 pF
-in under 20 ns} 1240 -560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -380 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/8: edges of 20 to 80 ns,
+so that ns edges on 0.3 pF of
+switch gates do not kick the core} 1240 -560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -380 0 0 {name=M17 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1200 -380 1200 -350 {lab=VSS}
 C {lab_pin.sym} 1200 -350 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {2/0.5: 0.3 pF
-in under 20 ns} 1240 -360 0 0 0.18 0.18 {}
+T {1/8: matched to its PMOS} 1240 -360 0 0 0.18 0.18 {}
 N 1200 -440 1460 -440 {lab=en_b}
 C {capa.sym} 1380 -380 0 0 {name=Cw2 value=20f m=1}
 N 1380 -410 1380 -440 {lab=en_b}
@@ -155,19 +155,19 @@ N 1000 230 1000 320 {lab=VSS}
 T {0.5/0.5: small
 load on the latch} 910 250 0 0 0.18 0.18 {}
 N 1000 140 1160 140 {lab=en_pre}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 80 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 80 0 0 {name=M12 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1200 50 1200 80 {lab=VDDA}
 N 1200 50 1200 10 {lab=VDDA}
 C {lab_pin.sym} 1200 10 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 N 1160 80 1160 200 {lab=en_pre}
 N 1200 110 1200 170 {lab=en}
-T {4/0.5: 0.3 pF
-in under 20 ns} 1240 -10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/8: edges of 20 to 80 ns,
+so that ns edges on 0.3 pF of
+switch gates do not kick the core} 1240 -10 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=M13 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1200 200 1200 230 {lab=VSS}
 N 1200 230 1200 320 {lab=VSS}
-T {2/0.5: 0.3 pF
-in under 20 ns} 1240 240 0 0 0.18 0.18 {}
+T {1/8: matched to its PMOS} 1240 240 0 0 0.18 0.18 {}
 N 1200 140 1460 140 {lab=en}
 C {capa.sym} 1380 200 0 0 {name=Cw1 value=20f m=1}
 N 1380 170 1380 140 {lab=en}

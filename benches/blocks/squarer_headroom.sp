@@ -9,6 +9,10 @@ vpd pd_source 0 dc 0
 .include $ROOT/benches/supplies.inc
 xdut vdda vddd 0 pd vref gavcurveref
 
+* Guide the operating point to the running state
+* At slow the search from zero stalled in gmin stepping, so start it near VREF and the diode level.
+.nodeset v(vref)=1.19 v(xdut.xblocks.na)=0.7 v(xdut.xblocks.nb)=0.7 v(xdut.gate)={vdd-1.1}
+
 .control
 set num_threads=1
 echo "squarer_headroom: operating point"

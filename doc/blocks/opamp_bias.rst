@@ -117,8 +117,11 @@ an NMOS common-source second stage (W/L 2/4, 1.1 uA) under a cascoded PMOS
 load on bp and casp, an 8 pF Miller capacitor with a 78 or 156 kohm nulling
 resistor, and the pair inputs swapped for the extra inversion was built and
 run. Its block benches work (opamp_ac at typical gives 81 degrees of
-estimated phase margin with 156 kohm), and the whole-macro wake bench settles
-in 9.3 us at typical. The whole-macro loop and psrr benches, which start
+estimated phase margin with 156 kohm). The whole-macro wake bench on that
+schematic, ``signoff sim signoff/gavcurveref.toml wake --corner typical``,
+settles in 22.1 us at VREF = 1.185 V, over the 20 us of wake_time, because the
+second stage multiplies the 8 pF by its gain and so slows the loop more than
+the same capacitor to VSS does. The whole-macro loop and psrr benches, which start
 from an operating point, find none: gmin stepping, source stepping and the
 transient operating point all fail. Three changes were tried, a short
 common-source device (W/L 0.5/1), a load without its cascode, and the larger

@@ -86,6 +86,10 @@ gcr_pdshift turns PD, a 1.2 V input in the VDDD domain, into en and en_b at VDDA
 level with hv devices alone. The inverter M1 and M2 on VDDD makes pd_inv. The latch
 has weak cross-coupled PMOS M3 and M4 (0.45/10) and strong NMOS pull-downs M5 and M6
 (8/0.5), and two inverters from each latch node drive en and en_b into 0.3 pF. The
+second inverters (M12 with M13, and M16 with M17) are 1/8, which gives en and en_b
+edges of 20 to 80 ns (10 to 90%, stress run at fast and at ss, 3.6 V, -20 C). With 4/0.5 and 2/0.5 devices the edges took a few ns, and the
+power_up sequence at fast stopped with 'timestep too small' at the IPTAT copy when
+VDDD came up and the enables switched every gate of the macro at once. The
 chain of four 0.45/100 PMOS M8, M9, M18 and M19 pulls off_node up with about 0.1 uA,
 so when VDDD falls below about 0.4 to 0.6 V, M5 lets go, M7 pulls on_node down and the
 latch enters power-down, whatever it held before. The same chain sets power-down when

@@ -1,0 +1,82 @@
+Corners and crossings
+=====================
+
+The specification binds its rows at three corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, with resistors, capacitors and bipolars at wcs) and fast (ff, 3.6 V, 85 C, at bcs). Before those corners count as closed, each block's shortest bench runs once at the crossings that the specification's ranges allow. The crossings are corners of signoff/blocks.toml, and ``make crossings`` runs opamp_ac, squarer_temp, pdshift_toggle, vref_temp and power_up at all of them. ``signoff run signoff/blocks.toml``, which CI calls, runs the same rows with startup_kick and squarer_headroom at every corner too.
+
+Crossings
+---------
+
+VDDD is 1.08 V at every crossing, because the level shifter is weakest there. Where a crossing names no passive or bipolar corner, those are typical.
+
+======================= ======= ====== ====== ========= =========
+Crossing                Process VDDA   Temp   Passives  Bipolars
+======================= ======= ====== ====== ========= =========
+ff_3v0_hot              ff      3.0 V  85 C   bcs       bcs
+sf_3v0_cold             sf      3.0 V  -20 C  typical   typical
+sf_3v6_hot              sf      3.6 V  85 C   typical   typical
+fs_3v0_cold             fs      3.0 V  -20 C  typical   typical
+fs_3v6_hot              fs      3.6 V  85 C   typical   typical
+ss_rwcs_hbcs            ss      3.0 V  -20 C  wcs       bcs
+ss_rbcs_hwcs            ss      3.0 V  -20 C  bcs       wcs
+ff_rwcs_hbcs            ff      3.6 V  85 C   wcs       bcs
+ff_rbcs_hwcs            ff      3.6 V  85 C   bcs       wcs
+fs_3v6_cold_rwcs_hbcs   fs      3.6 V  -20 C  wcs       bcs
+ss_3v6_cold             ss      3.6 V  -20 C  wcs       wcs
+sf_3v6_cold             sf      3.6 V  -20 C  typical   typical
+======================= ======= ====== ====== ========= =========
+
+fs_3v6_cold_rwcs_hbcs is the case where power_up of the first circuit stopped with 'timestep too small'. ss_3v6_cold and sf_3v6_cold are the level shifter's strongest latch (plan review finding 8) and the cold stress corner.
+
+Box TC and VREF at every corner
+-------------------------------
+
+vref_temp sweeps -20 to 85 C at each corner's supply, so a crossing's own temperature does not enter it, and sf_3v6_cold gives the same figures as sf_3v6_hot. The figures below are from the schematic, in ``signoff run signoff/blocks.toml`` (rows crossing_vref_27c and crossing_tc_box). The specification binds the box TC at typical only, so crossing_tc_box is a stretch row at 15 ppm/C that gates nothing.
+
+===================== ========== ========== ==========
+Corner                VREF 27 C  TC ppm/C   power_up  
+===================== ========== ========== ==========
+typical               1.1877 V   0.53       1.1877 V  
+slow                  1.1934 V   13.33      1.1925 V  
+fast                  1.1843 V   8.07       1.1837 V  
+ff_3v0_hot            1.1842 V   8.23       1.1836 V  
+sf_3v0_cold           1.1876 V   0.69       1.1876 V  
+sf_3v6_hot            1.1877 V   0.60       1.1876 V  
+fs_3v0_cold           1.1877 V   0.58       1.1877 V  
+fs_3v6_hot            1.1878 V   0.62       1.1878 V  
+ss_rwcs_hbcs          1.1780 V   26.10      1.1794 V  
+ss_rbcs_hwcs          1.1994 V   29.55      1.1976 V  
+ff_rwcs_hbcs          1.1783 V   24.68      1.1766 V  
+ff_rbcs_hwcs          1.1997 V   31.02      1.2017 V  
+fs_3v6_cold_rwcs_hbcs 1.1782 V   25.03      1.1796 V  
+ss_3v6_cold           1.1934 V   13.46      1.1926 V  
+sf_3v6_cold           1.1877 V   0.60       1.1876 V  
+===================== ========== ========== ==========
+
+The MOS corners hardly move the TC. sf and fs give 0.58 to 0.69 ppm/C against 0.53 ppm/C at typical, because the op-amp holds nodes A and B equal whatever its devices are, and the legs and the squarer set ratios rather than levels. The bipolar and resistor corners set the spread. The first-order balance of R1 against R2 cancels the slope of VBE/R1 with that of IPTAT, and it is set for typical bipolars and resistors. A bipolar corner moves VBE and its slope, and a resistor corner moves the rppd temperature coefficient that VREF follows, so each leaves a linear slope. A straight-line fit to each sweep of that run leaves at most 0.11 mV, against spans of 1.0 to 3.9 mV, and the slope is -0.4 uV/K at typical, +15.5 uV/K at slow, -10.0 uV/K at fast, -31.1 uV/K at ss_rwcs_hbcs and +36.8 uV/K at ff_rbcs_hwcs. When both move together, as at slow and fast, they partly cancel, which leaves 13.3 and 8.1 ppm/C. When they move against each other they add, which gives 24.7 to 31.0 ppm/C. An untrimmed part at such a crossing stays inside the specification's VREF window, but its TC is set by the slope, which a later trim of R3+R4 does not remove.
+
+Block benches at the crossings
+------------------------------
+
+Each block's shortest bench passed at every corner in the same run. opamp_ac gives the op-amp's open-loop gain at 100 Hz into its real leg load and its estimated phase margin, squarer_temp the exponent of Isq against absolute temperature and K_eff at 27 C, pdshift_toggle the pull-down to latch ratio of the level shifter, and startup_kick and pdshift_toggle whether the start-up releases and the enables reach their levels. squarer_headroom gives at least 0.104 V of saturation margin, at sf_3v6_cold, in a run of that bench alone after a nodeset was added (see below).
+
+===================== =========== ========== ============ ========== ========== =============
+Corner                Op-amp gain Op-amp PM  Isq exponent K_eff      Pull ratio Start, levels
+===================== =========== ========== ============ ========== ========== =============
+typical               69.4 dB     79.5 deg   1.915        1.243      82.0       yes          
+slow                  68.1 dB     83.4 deg   1.916        1.236      43.7       yes          
+fast                  69.8 dB     75.3 deg   1.912        1.250      120.0      yes          
+ff_3v0_hot            69.8 dB     75.1 deg   1.913        1.249      86.6       yes          
+sf_3v0_cold           69.5 dB     80.3 deg   1.916        1.239      46.7       yes          
+sf_3v6_hot            69.2 dB     79.3 deg   1.915        1.240      40.5       yes          
+fs_3v0_cold           69.4 dB     80.1 deg   1.914        1.245      71.4       yes          
+fs_3v6_hot            69.0 dB     79.1 deg   1.913        1.246      58.0       yes          
+ss_rwcs_hbcs          68.1 dB     83.4 deg   1.916        1.236      43.7       yes          
+ss_rbcs_hwcs          70.7 dB     76.6 deg   1.916        1.236      43.7       yes          
+ff_rwcs_hbcs          68.0 dB     82.1 deg   1.912        1.250      60.3       yes          
+ff_rbcs_hwcs          69.8 dB     75.3 deg   1.912        1.250      60.3       yes          
+fs_3v6_cold_rwcs_hbcs 68.4 dB     83.8 deg   1.913        1.246      49.1       yes          
+ss_3v6_cold           68.3 dB     83.9 deg   1.915        1.237      30.0       yes          
+sf_3v6_cold           69.6 dB     80.7 deg   1.915        1.240      32.6       yes          
+===================== =========== ========== ============ ========== ========== =============
+
+In the first whole run of signoff/blocks.toml, squarer_headroom found no operating point at slow, with the search stalled in gmin stepping, while psrr of the same macro at the same corner found one. The bench now sets nodesets on VREF, nodes A and B and the leg gates, which start the search near the running state.

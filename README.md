@@ -1,8 +1,8 @@
 # gavcurveref
 
-gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip. The ADC control powers it down between frames with PD, and it is back within 0.5% in about 10 us.
+gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip. The ADC control powers it down between frames with PD, and it is back within 0.5% in 13 to 17 us.
 
-A Kuijk pair of npn13G2 (8 and 64 units) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A copy of I0 into R3+R4 gives VREF. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0, and injects the result at the R3/R4 tap, which cancels the T ln T bow of VBE. A two-stage op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
+A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A copy of I0 into R3+R4 gives VREF. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0, and injects the result at the R3/R4 tap, which cancels the T ln T bow of VBE. A two-stage op-amp, compensated by 8 pF and 78 kohm from its first-stage output to VSS, holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
 
 ```
  VDDD   PD (high = off)
@@ -26,21 +26,25 @@ A Kuijk pair of npn13G2 (8 and 64 units) sets IPTAT = VT ln 8 / R2, and an rppd 
 
 ## Results
 
-Every figure below is from the leaf schematics with junction areas and estimated wire loads, in the whole-macro benches of `signoff run signoff/gavcurveref.toml` (as `make test` runs it). No cell is drawn yet, so no figure is extracted, although the specification binds vref_27c, tc_box and psrr_100hz on the extracted netlist.
+Every figure below is from the leaf schematics with junction areas and estimated wire loads, in ``signoff run signoff/gavcurveref.toml`` as ``make test`` runs it. No cell is drawn yet, so no figure is extracted, although the specification binds vref_27c, tc_box and psrr_100hz on the extracted netlist.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| VREF at 27 C | 1.10 to 1.30 V | 1.1856 V | 1.1913 V | 1.1823 V | met, schematic |
-| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.49 ppm/C | | | met, schematic |
-| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 39 of 40 | | met, schematic |
-| PSRR at 100 Hz, 3.0 V | at least 45 dB | 79.1 dB | 80.1 dB | 77.2 dB | met, schematic |
-| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 24.0 dB | 23.8 dB | 24.4 dB | missed, schematic |
-| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 10.3 us | 13.1 us | 8.3 us | met, schematic |
-| Supply current, 3.3 V, 27 C | at most 80 uA | 39.2 uA | | | met, schematic |
-| Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.43 nA | met, schematic |
-| Core loop phase margin | at least 45 deg | 93.2 deg | 96.0 deg | 88.9 deg | met, schematic |
-| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1856 V | 1.1904 V | 1.1817 V | met, schematic |
+| VREF at 27 C | 1.10 to 1.30 V | 1.1877 V | 1.1934 V | 1.1843 V | met, schematic |
+| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.53 ppm/C | | | met, schematic |
+| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 40 of 40 | | met, schematic |
+| VREF sigma of those seeds (own row) | at most 8 mV | | 7.39 mV | | met, schematic |
+| VREF at 27 C against the typical 1.1876 V (own row) | within 1 mV | +0.11 mV | | | met, schematic |
+| PSRR at 100 Hz, 3.0 V | at least 45 dB | 77.3 dB | 77.6 dB | 76.3 dB | met, schematic |
+| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 17.1 dB | 17.1 dB | 17.3 dB | missed, schematic |
+| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 13.7 us | 16.6 us | 13.3 us | met, schematic |
+| Supply current, 3.3 V, 27 C | at most 80 uA | 37.8 uA | | | met, schematic |
+| Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.28 nA | met, schematic |
+| Core loop phase margin | at least 45 deg | 62.8 deg | 66.8 deg | 57.6 deg | met, schematic |
+| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | met, schematic |
 | Model against the extracted curve | at most 0.4 mV | | | | not built |
+
+signoff/blocks.toml holds the block benches, the crossings of doc/corners.rst and the stress run, each with rows of the project's own. Their figures are in doc/design_review.rst, doc/corners.rst and the notes in doc/blocks.
 
 The corners are those of signoff/gavcurveref.limits.toml: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -20 C with worst-case passives and bipolars; fast is ff, 3.6 V, 85 C with best-case passives and bipolars. What is still unmet or not built stands in signoff/pending, which CI prints.
 
@@ -54,7 +58,13 @@ The corners are those of signoff/gavcurveref.limits.toml: typical is tt, 3.3 V, 
 | PD | input | VDDD logic | high powers the macro down, minimum pulse 2 us either way |
 | VREF | output | about 1.19 V | reference into up to 2 pF, pulled to VSS while PD is high or VDDD is absent |
 
-The PD switches and the level shifter see the full VDDA of up to 3.6 V across their terminals, 9% above the 3.3 V rating of the process specification for sg13_hv devices. Signal-path devices are meant to stay at or below 3.3 V, which is not yet checked by a run.
+## Ratings
+
+The PD switches and the level shifter see the full VDDA of up to 3.6 V across their terminals, 9% above the 3.3 V rating of the process specification for sg13_hv devices. This is a rating of the macro: run it at VDDA of 3.6 V at most. The devices that see the rail by design are listed in gavcurveref/stress.py. `make stress` runs the whole macro through power-up in both supply orders, power-down entry and two wake releases at fast and at ss, 3.6 V, -20 C, and prints the worst gate-source, gate-drain and drain-source voltage of every hv MOS and the worst VCE, reverse VBE and VCB of every npn13G2. The signal-path devices are meant to stay at or below 3.3 V. They do not yet, as doc/design_review.rst and signoff/pending say.
+
+## Op-amp compensation
+
+The specification names a plain two-stage Miller op-amp. The macro has a two-stage op-amp whose compensation, 8 pF in series with 78 kohm, returns from the first-stage output to VSS. The second stage sinks the current of the diode-connected leg master, so the leg gates follow VDDA above the loop bandwidth, which the supply rejection needs. A Miller form was built around a VSS-referenced NMOS second stage with a cascoded PMOS load. It woke in the wake bench, but the loop and psrr benches found no operating point in any of the attempts that doc/failures.rst lists, so it could not be judged and the shunt form stays. doc/design_review.rst gives the figures of both forms.
 
 ## Getting started
 
@@ -62,10 +72,23 @@ You need the tools listed below on the PATH and the ihp-sg13g2 kit under `$PDK_R
 
 ```
 make sim     # the whole macro at typical: VREF, TC, supply current and wake time
-make test    # pytest of the measurement code, then signoff run, whole
+make test    # pytest of the measurement code, then signoff run, whole, on every configuration in signoff/
 ```
 
-Both targets first install the Python packages of requirements.txt and netlist the leaf cells from their xschem schematics into build/netlist. Further targets are `make wake` (PD released with a 1 ns edge, prints the settling time), `make corners` (every bench at every corner), `make mc SEEDS=40 VDD=3.0` (the mismatch bench at slow) and `make blocks` (the block runs of the plan review). `make layout`, `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
+Both targets first install the Python packages of requirements.txt and netlist the leaf cells from their xschem schematics into build/netlist. The other targets are listed below.
+
+| Target | Does |
+|---|---|
+| `make wake` | releases PD with a 1 ns edge and prints the settling time |
+| `make corners` | runs every whole-macro bench at every locked corner |
+| `make mc SEEDS=40 VDD=3.0` | runs the mismatch bench at slow with fixed seeds |
+| `make blocks` | runs the block benches of signoff/blocks.toml at their own corners |
+| `make crossings` | runs each block's shortest bench, vref_temp and power_up at the twelve crossings of signoff/blocks.toml |
+| `make stress` | prints the worst device voltages at fast and at ss, 3.6 V, -20 C |
+
+`make layout`, `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
+
+The macro has no logic, so the logic checks of the specification (a self-checking bench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
 
 ## Tools
 
@@ -81,10 +104,10 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells; gcr_core and gcr_startup are written by hand, the other four are written by their .py scripts with scripts/schematic.py |
+| xschem | the six leaf cells, each drawn by hand with its wires and the reason for each size |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches and, in blocks/, the block testbenches |
-| gavcurveref | measurement code (box TC, PSRR, settling, phase margin) and the bench post scripts |
-| tests | pytest cases, with their inputs in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the plan review, design failures and block notes |
+| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, device stress) and the bench post scripts |
+| tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
+| signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml and the pending list |
+| doc | the plan review, the crossings, design failures and block notes |
