@@ -57,7 +57,7 @@ The MOS corners hardly move the TC. sf and fs give 0.58 to 0.69 ppm/C against 0.
 Block benches at the crossings
 ------------------------------
 
-Each block's shortest bench passed at every corner in the same run. opamp_ac gives the op-amp's open-loop gain at 100 Hz into its real leg load and its estimated phase margin, squarer_temp the exponent of Isq against absolute temperature and K_eff at 27 C, pdshift_toggle the pull-down to latch ratio of the level shifter, and startup_kick and pdshift_toggle whether the start-up releases and the enables reach their levels. squarer_headroom gives at least 0.104 V of saturation margin, at sf_3v6_cold, in a run of that bench alone after a nodeset was added (see below).
+Each block's shortest bench passed at every corner in the same run. opamp_ac gives the op-amp's open-loop gain at 100 Hz into its real leg load and its estimated phase margin, squarer_temp the exponent of Isq against absolute temperature and K_eff at 27 C, pdshift_toggle the pull-down to latch ratio of the level shifter, and startup_kick and pdshift_toggle whether the start-up releases and the enables reach their levels. squarer_headroom gives at least 0.104 V of saturation margin, at sf_3v6_cold, in the same signoff run after a nodeset was added to it (see below).
 
 ===================== =========== ========== ============ ========== ========== =============
 Corner                Op-amp gain Op-amp PM  Isq exponent K_eff      Pull ratio Start, levels
