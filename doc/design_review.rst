@@ -173,13 +173,13 @@ Shares of the VREF sigma at slow, 3.0 V, -20 C, each from 40 samples in signoff/
    * - IPTAT copy against Q1
      - copy_vref_sigma
      - 3.43%
-     - 0.94 mV
+     - 0.96 mV
    * - R1A against R1B
      - resistor_vref_sigma
      - 0.050%
      - 0.50 mV
 
-Their root sum of squares is 6.0 mV. The whole macro gives 7.39 mV, because the shares were taken one block at a time with the rest ideal and the leg ratio errors also move the squarer's inputs.
+Their root sum of squares is 5.9 mV. The whole macro gives 7.39 mV, because the shares were taken one block at a time with the rest ideal and the leg ratio errors also move the squarer's inputs.
 
 Repairs from the review of the first circuit
 --------------------------------------------

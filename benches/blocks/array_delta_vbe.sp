@@ -25,12 +25,12 @@ xq1_15 a a 0 0 npn13G2 Nx=1
 set num_threads=1
 
 * Core unit counts and its operating point at slow, -20 C
-* v_r34 is (R3+R4) I0 and v_sq is R4 Isq, from vref_squarer_open at slow (VREF 1.1924 V, R4 Isq 13.76 mV at -20 C).
+* v_r34 is (R3+R4) I0 and v_sq is R4 Isq, from vref_squarer_open at slow (VREF 1.1925 V, R4 Isq 14.01 mV at -20 C).
 let n1 = 115.75
 let n2 = 16
 let n34 = 134
-let v_r34 = 1.1786
-let v_sq = 0.01376
+let v_r34 = 1.1785
+let v_sq = 0.01401
 
 op
 let vbe1 = v(a)

@@ -40,7 +40,7 @@ xqc_15 c a 0 0 npn13G2 Nx=1
 set num_threads=1
 
 * R4 Isq from vref_squarer_open at slow, -20 C
-let v_sq = 0.01376
+let v_sq = 0.01401
 
 op
 let vbe1 = v(a)

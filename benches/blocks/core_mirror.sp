@@ -33,8 +33,8 @@ set num_threads=1
 let n1 = 115.75
 let n2 = 16
 let n34 = 134
-let v_r34 = 1.1786
-let v_sq = 0.01376
+let v_r34 = 1.1785
+let v_sq = 0.01401
 let dvbe = 0.04536
 
 op

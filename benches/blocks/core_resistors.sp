@@ -17,8 +17,8 @@ let n1 = 115.75
 let n2 = 16
 let n3 = 110
 let n4 = 24
-let v_r34 = 1.1786
-let v_sq = 0.01376
+let v_r34 = 1.1785
+let v_sq = 0.01401
 let dvbe = 0.04536
 
 op

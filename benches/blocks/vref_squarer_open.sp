@@ -23,6 +23,17 @@ set num_threads=1
 * Sweep with the squarer closed
 dc temp -20 85 5
 let vclosed = v(vref)
+
+* Check the sweep and the running core before any figure
+let points = length(vclosed)
+if points <> 22
+  echo "vref_squarer_open: the closed sweep stopped after $&points points"
+  quit 1
+end
+if minimum(vclosed) < 1.0 | maximum(vclosed) > 1.4
+  echo "vref_squarer_open: the core has not started with the squarer closed"
+  quit 1
+end
 meas dc vref_closed_m20c_v find vclosed at=-20
 meas dc vref_closed_27c_v find vclosed at=27
 meas dc vref_closed_85c_v find vclosed at=85
@@ -39,6 +50,15 @@ alterparam closed = 0
 reset
 dc temp -20 85 5
 let vopen = v(vref)
+let points = length(vopen)
+if points <> 22
+  echo "vref_squarer_open: the opened sweep stopped after $&points points"
+  quit 1
+end
+if minimum(vopen) < 1.0 | maximum(vopen) > 1.4
+  echo "vref_squarer_open: the core has not started with the squarer opened"
+  quit 1
+end
 meas dc vref_open_m20c_v find vopen at=-20
 meas dc vref_open_27c_v find vopen at=27
 meas dc vref_open_85c_v find vopen at=85

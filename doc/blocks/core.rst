@@ -87,53 +87,33 @@ is why Q1, Q2 and QC are drawn as 16, 128 and 16 separate instances. They carry
 Results
 -------
 
-Every figure below is from the schematic netlist of gcr_core with the other leaf
-cells as schematics. The whole-macro figures come from
-``signoff sim signoff/gavcurveref.toml BENCH --corner CORNER -j 2`` and the block
-figures from ``signoff sim signoff/blocks.toml BENCH --corner slow --samples 40 -j 2``.
+Every figure below is from the schematic netlists of all six leaf cells as they are now, in ``signoff run`` on signoff/gavcurveref.toml and signoff/blocks.toml as ``make test`` runs it, except the four mismatch shares, which come from ``signoff sim signoff/blocks.toml array_delta_vbe core_copy_ratio core_mirror core_resistors --corner slow --samples 40``.
 
 =========================================== ========== ==========
 Figure                                      Corner     Value
 =========================================== ========== ==========
-vref_temp vref_27c_v                        typical    1.1876 V
-vref_temp tc_box_ppm                        typical    1.27 ppm/C
-vref_temp vref_27c_v                        slow       1.1933 V
-vref_temp tc_box_ppm                        slow       14.3 ppm/C
-vref_temp vref_27c_v                        fast       1.1842 V
-vref_temp tc_box_ppm                        fast       6.45 ppm/C
-vref_squarer_open bow_removed_pct           typical    98.9%
-vref_squarer_open r4_isq_m20c_mv            slow       13.76 mV
-wake settle_us                              typical    8.84 us
-wake settle_us                              slow       10.06 us
-wake settle_us                              fast       8.23 us
-loop phase_margin_deg                       typical    75.2 deg
-loop phase_margin_deg                       slow       79.6 deg
-loop phase_margin_deg                       fast       69.8 deg
-psrr psrr_100hz_db, 3.0 V                   typical    78.8 dB
-psrr psrr_100khz_db, 3.0 V                  typical    23.1 dB
-supply idd_ua                               typical    37.8 uA
-supply ipd_na                               fast       2.43 nA
-power_up vref_v                             typical    1.1876 V
+vref_temp vref_27c_v                        typical    1.1877 V
+vref_temp tc_box_ppm                        typical    0.53 ppm/C
+vref_temp vref_27c_v                        slow       1.1934 V
+vref_temp vref_27c_v                        fast       1.1843 V
+vref_squarer_open bow_removed_pct           typical    99.5%
+vref_squarer_open bow_removed_pct           slow       86.8%
+vref_squarer_open bow_removed_pct           fast       93.6%
+vref_squarer_open r4_isq_m20c_mv            slow       14.01 mV
+npn_vbe vbe_27c_v                           typical    0.6286 V
 =========================================== ========== ==========
 
-The whole-macro mismatch run,
-``signoff sim signoff/gavcurveref.toml mismatch --corner slow --samples 40 --at vdd=3.0 -j 2``,
-lands 40 of 40 seeds within 3% of the typical 1.1876 V. Their VREF has a mean of
-1.1920 V and a sigma of 7.41 mV, from 1.1806 to 1.2097 V.
+The whole-macro mismatch row lands 40 of 40 seeds within 3% of the typical 1.1876 V at slow, 3.0 V, -20 C, with a VREF sigma of 7.39 mV.
 
-The mismatch shares below are sigmas over seeds 1 to 40 at slow, -20 C. Each deck
-refers its device figure to VREF with the linearized core equation, which is derived
-in the deck's comments, and takes (R3+R4) I0 = 1.1786 V and R4 Isq = 13.76 mV from
-vref_squarer_open at slow.
+The mismatch shares below are sigmas over 40 seeds at slow, -20 C. Each deck refers its device figure to VREF with the linearized core equation, which is derived in the deck's comments, and takes (R3+R4) I0 = 1.1785 V and R4 Isq = 14.01 mV from vref_temp and vref_squarer_open at slow, typed in.
 
 ================================ ================== ==================
 Share                            Device sigma       Share of VREF sigma
 ================================ ================== ==================
 Delta VBE (array_delta_vbe)      0.509 mV           4.49 mV
-IPTAT copy (core_copy_ratio)     3.43%              0.94 mV
-Leg mirror (core_mirror)         0.11% (leg A)      2.25 mV
+IPTAT copy (core_copy_ratio)     3.43%              0.96 mV
+Leg mirror (core_mirror)         one 9/18 finger    2.25 mV
 Resistor ratios (core_resistors) 0.050% (R1A/R1B)   0.50 mV
 ================================ ================== ==================
 
-The op-amp offset enters VREF with the same gain as delta VBE, about 9.4 at slow,
--20 C, and is measured in the op-amp's own runs.
+The op-amp offset enters VREF with the same gain as delta VBE, about 9.4 at slow, -20 C, and is measured in the op-amp's own runs.

@@ -164,7 +164,13 @@ Results
 
 Every figure is from the schematic. The whole-macro figures come from
 ``signoff sim signoff/gavcurveref.toml BENCH --corner NAME -j 2`` (psrr at
-3.0 V), the block figures from ``signoff sim signoff/blocks.toml``.
+3.0 V), the block figures from ``signoff sim signoff/blocks.toml``. The
+whole-macro figures below were taken with the core of the first circuit (8
+and 64 bipolars and the mixed fingers), before the core's new units were
+merged. With every cell as it is now, ``signoff run`` gives 62.8, 66.8 and
+57.6 degrees of phase margin, 77.3, 77.6 and 76.3 dB at 100 Hz, 17.1, 17.1
+and 17.3 dB at 100 kHz and 13.7, 16.6 and 13.3 us of wake at typical, slow
+and fast, as README.md lists. The block figures are the same in both.
 
 .. list-table:: Whole macro, before (20/20 pair, 16/50 load) and after (32/32, 24/75)
    :header-rows: 1

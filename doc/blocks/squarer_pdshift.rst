@@ -100,7 +100,7 @@ Block results
 
 Each row of the section "Squarer, start-up and level shifter" of signoff/blocks.toml
 holds one of these figures. squarer_temp, squarer_headroom, startup_kick and
-pdshift_toggle run at all 15 corners, the others at the locked corners.
+pdshift_toggle run at all 15 corners, the others at the locked corners. The figures are from the schematics of all six cells as they are now, in ``signoff run signoff/blocks.toml``.
 
 ==================================== ================= ========== ========== ==========
 Figure                               Testbench         typical    slow       fast
@@ -114,20 +114,20 @@ Exponent against IPTAT, 1.5 to 2.5   squarer_sweep     1.875      1.891      1.8
 Budget without IPTAT (uA)            squarer_supply    7.30       6.65       8.15
 Isq change at 100 Hz (nA/V)          squarer_supply    0.78       0.70       1.30
 Power-down current (nA)              squarer_supply    0.003      0.00004    0.24
-Smallest saturation margin (V)       squarer_headroom  0.176      0.126      0.257
+Smallest saturation margin (V)       squarer_headroom  0.172      0.117      0.258
 Kick into node A, core dead (uA)     startup_kick      1.17       0.99       1.29
 Start-up current, core running (uA)  startup_kick      0.47       0.45       0.48
 Pull-down over latch PMOS            pdshift_toggle    82         44         120
 ==================================== ================= ========== ========== ==========
 
 The smallest saturation margin of squarer_headroom is that of the core's XMI2C at every
-corner. It is 0.113 V at its lowest, at sf_3v6_cold, and it was -0.067 V at slow
+corner. It is 0.104 V at its lowest, at sf_3v6_cold, and it was -0.067 V at slow
 before M53 and M54 were made 4/20. At ss_3v6_cold and sf_3v6_cold the pull-down of
 the level shifter is 30 and 33 times the latch PMOS, and pdshift_toggle switches both
 ways.
 
-With these cells in the whole macro, ``signoff sim signoff/gavcurveref.toml vref_temp
---corner typical`` gives VREF of 1.186 V at 27 C and a box TC of 0.62 ppm/C.
+With these cells in the whole macro, ``signoff run signoff/gavcurveref.toml`` gives
+VREF of 1.1877 V at 27 C and a box TC of 0.53 ppm/C at typical.
 
 squarer_mismatch gives the squarer's share of the VREF sigma at slow (3.0 V, -20 C)
 over 40 samples: 1.08 mV, from an Isq sigma of 24.2 nA through R4 (44.5 kohm at that
@@ -138,4 +138,4 @@ Runs not done
 -------------
 
 No layout and no extraction of gcr_squarer exist yet. The share of the core's IPTAT
-copy in the VREF sigma is left to the core's own testbenches.
+copy in the VREF sigma is measured by core_copy_ratio (doc/blocks/core.rst).
