@@ -4,6 +4,9 @@ CELLS := gcr_core gcr_opamp gcr_bias gcr_startup gcr_squarer gcr_pdshift
 CONFIG := signoff/gavcurveref.toml
 BLOCKS := signoff/blocks.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := gcr_core gcr_squarer
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 PYTHON ?= python3
 SEEDS ?= 40
 VDD ?= 3.0
@@ -75,7 +78,16 @@ test: deps netlist
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-layout pex model yield datasheet:
+# Draw the matched cells in Magic and add EXTBlock over their resistors
+layout: $(LAYOUTS)
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+pex model yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
