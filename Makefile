@@ -87,7 +87,16 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
 
-pex model yield datasheet:
+# Extract both cells, then run vref_temp and psrr at typical on the schematics and on the extracted netlists
+pex: deps netlist layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for bench in vref_temp psrr; do \
+	  signoff sim $(CONFIG) $$bench --corner typical --schematic --out build/pex/$$bench.schematic || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner typical --out build/pex/$$bench.extracted || exit 1; \
+	  $(PYTHON) -m gavcurveref.pex build/pex/$$bench.schematic/spec build/pex/$$bench.extracted/spec || exit 1; \
+	done
+
+model yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
