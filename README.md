@@ -85,6 +85,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make blocks` | runs the block benches of signoff/blocks.toml at their own corners |
 | `make crossings` | runs each block's shortest bench, vref_temp and power_up at the twelve crossings of signoff/blocks.toml |
 | `make stress` | prints the worst device voltages at fast and at ss, 3.6 V, -20 C |
+| `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 
 `make layout`, `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
 
@@ -97,7 +98,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | signoff | the project's sign-off; only a run that ends SIGNOFF PASS is signed off |
 | ngspice | every simulation, one thread a run |
 | xschem | netlists the leaf cells |
-| Python 3.11 with numpy, scipy, spicelib and pytest | the measurement code and its tests; spicelib reads the ngspice raw files |
+| Python 3.11 with numpy, scipy, spicelib, klayout and pytest | the measurement code and its tests; spicelib reads the ngspice raw files and klayout the GDS files |
 | make | the targets above |
 
 ## Layout of the project
@@ -107,7 +108,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | xschem | the six leaf cells, each drawn by hand with its wires and the reason for each size |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches and, in blocks/, the block testbenches |
-| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, device stress) and the bench post scripts |
+| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, device stress, layout rules) and the bench post scripts |
 | tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml and the pending list |
-| doc | the plan review, the crossings, design failures and block notes |
+| doc | the plan review, the crossings, design failures, block notes and layout |
