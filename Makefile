@@ -18,7 +18,6 @@ BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdsh
 CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up
 CROSSINGS := ff_3v0_hot,sf_3v0_cold,sf_3v6_hot,fs_3v0_cold,fs_3v6_hot,ss_rwcs_hbcs,ss_rbcs_hwcs,ff_rwcs_hbcs,ff_rbcs_hwcs,fs_3v6_cold_rwcs_hbcs,ss_3v6_cold,sf_3v6_cold
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RULE_CELLS := gcr_core gcr_squarer
 
 .PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield datasheet clean
 
@@ -72,13 +71,16 @@ stress: deps netlist
 	signoff sim $(BLOCKS) stress
 
 # Measure LU.b and the wide-metal spacing on the drawn cells
-rules: deps
-	$(PYTHON) -m gavcurveref.rules $(RULE_CELLS:%=build/gds/%.gds)
+rules: deps layout
+	$(PYTHON) -m gavcurveref.rules $(LAYOUTS)
 
-# Test the measurement code, then sign off every configuration
-test: deps netlist
+# Test the measurement code, measure the own rules, then sign off every configuration
+test: deps netlist layout
 	$(PYTHON) -m pytest -v tests
-	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	status=0; \
+	echo "make test: own rule measurements"; \
+	$(PYTHON) -m gavcurveref.rules $(LAYOUTS) || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "make test: signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
