@@ -7,6 +7,7 @@ E {}
 T {IPTAT squarer} -200 -900 0 0 0.6 0.6 {}
 T {Translinear loop M27, M29, M30, M28 of one unit finger 2.5/7: Isq = A IPTAT^2 / (8 Ia), A = 1 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
 T {Every NMOS body is at VSS and every PMOS body at VDDA} -200 -795 0 0 0.25 0.25 {}
+T {Wire loads come from the extracted layout} 700 -795 0 0 0.25 0.25 {}
 
 C {iopin.sym} -200 -700 2 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 320 2 0 {name=p2 lab=VSS}
@@ -38,23 +39,11 @@ N 200 -540 -200 -540 {lab=iptat}
 T {8/14: port near VDDA - 1.1 V,
 112 um2} 270 -650 0 0 0.18 0.18 {}
 N 240 -540 1560 -540 {lab=iptat}
-C {capa.sym} -100 -480 0 0 {name=Cw2 value=10f m=1}
-N -100 -510 -100 -540 {lab=iptat}
-C {lab_pin.sym} -100 -450 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {route from the npn copy} -180 -430 0 0 0.18 0.18 {}
 
 N -200 -400 2300 -400 {lab=ia2}
-C {capa.sym} -100 -340 0 0 {name=Cw4 value=10f m=1}
-N -100 -370 -100 -400 {lab=ia2}
-C {lab_pin.sym} -100 -310 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {route from the 2 Ia leg} -180 -290 0 0 0.18 0.18 {}
 
 T {Ia stack} 300 -160 0 0 0.25 0.25 {}
 N -200 -100 420 -100 {lab=ia}
-C {capa.sym} -100 -40 0 0 {name=Cw3 value=10f m=1}
-N -100 -70 -100 -100 {lab=ia}
-C {lab_pin.sym} -100 -10 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {route from the Ia leg} -180 10 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=M27 l=7u w=27.5u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 0 350 0 {lab=VSS}
 C {lab_pin.sym} 350 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
@@ -219,10 +208,6 @@ N 2500 -470 2500 -400 {lab=isq}
 N 2500 -400 2960 -400 {lab=isq}
 T {20/2: cascode, keeps
 M54 under 3.3 V} 2620 -540 0 0 0.18 0.18 {}
-C {capa.sym} 2600 -340 0 0 {name=Cw1 value=20f m=1}
-N 2600 -370 2600 -400 {lab=isq}
-C {lab_pin.sym} 2600 -310 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {route to the R3/R4 tap} 2620 -300 0 0 0.18 0.18 {}
 T {stack_mid} 430 120 0 0 0.2 0.2 {layer=4}
 T {x} 970 80 0 0 0.2 0.2 {layer=4}
 T {drain30} 810 -120 0 0 0.2 0.2 {layer=4}
@@ -250,3 +235,34 @@ N 2760 100 2760 200 {lab=casc_mid}
 T {1/20: copy of M44, IPTAT/10;
 off in power-down with casc_mid} 2820 240 0 0 0.18 0.18 {}
 T {outbias} 2810 -100 0 0 0.2 0.2 {layer=4}
+
+T {Layout dummies} 2100 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MDN[33:0] l=7u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2220 170 2220 200 {lab=VSS}
+N 2220 200 2220 230 {lab=VSS}
+N 2220 230 2220 260 {lab=VSS}
+N 2220 260 2220 320 {lab=VSS}
+N 2180 200 2180 260 {lab=VSS}
+N 2180 260 2220 260 {lab=VSS}
+T {34 x 2.5/7: ring and row ends
+of the quad, shorted} 2240 240 0 0 0.18 0.18 {}
+
+N 2800 -700 3560 -700 {lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -620 0 0 {name=MDP1[1:0] l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3320 -700 3320 -650 {lab=VDDA}
+N 3320 -650 3320 -620 {lab=VDDA}
+N 3320 -620 3320 -590 {lab=VDDA}
+N 3320 -590 3320 -560 {lab=VDDA}
+N 3320 -560 3280 -560 {lab=VDDA}
+N 3280 -560 3280 -620 {lab=VDDA}
+T {8/14: ends of
+M50 and M51, shorted} 3240 -530 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -620 0 0 {name=MDP2[1:0] l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3520 -700 3520 -650 {lab=VDDA}
+N 3520 -650 3520 -620 {lab=VDDA}
+N 3520 -620 3520 -590 {lab=VDDA}
+N 3520 -590 3520 -560 {lab=VDDA}
+N 3520 -560 3480 -560 {lab=VDDA}
+N 3480 -560 3480 -620 {lab=VDDA}
+T {4/20: ends of
+M53 and M54, shorted} 3440 -470 0 0 0.18 0.18 {}
