@@ -4,7 +4,9 @@ Squarer, start-up and PD level shifter
 gcr_squarer, gcr_startup and gcr_pdshift are drawn by hand in ``xschem/`` and are
 checked by the testbenches in ``benches/blocks/``, which run through
 ``signoff sim signoff/blocks.toml BENCH --corner NAME``. Every figure below names its
-testbench and corner and comes from the schematics with junction areas and wire loads.
+testbench and corner and comes from the schematics with junction areas. The
+gcr_startup and gcr_pdshift schematics carry estimated wire loads. gcr_squarer is
+drawn, so its schematic has none, and its extracted capacitance is in doc/layout.rst.
 
 Squarer design
 --------------
@@ -137,5 +139,7 @@ in this figure.
 Runs not done
 -------------
 
-No layout and no extraction of gcr_squarer exist yet. The share of the core's IPTAT
+The block testbenches run on the schematic of gcr_squarer, which has no wire loads
+since the cell is drawn. The whole-macro benches run on its extracted netlist, and
+doc/layout.rst gives the layout and the cell's own row. The share of the core's IPTAT
 copy in the VREF sigma is measured by core_copy_ratio (doc/blocks/core.rst).
