@@ -35,6 +35,9 @@ N 420 -680 820 -680 {lab=VDDA}
 N 820 -680 1220 -680 {lab=VDDA}
 N 1220 -680 1620 -680 {lab=VDDA}
 N 1620 -680 2020 -680 {lab=VDDA}
+N 2020 -680 2460 -680 {lab=VDDA}
+N 2460 -680 2520 -680 {lab=VDDA}
+N 2520 -680 2560 -680 {lab=VDDA}
 C {lab_pin.sym} -240 -680 0 0 {name=l1 lab=VDDA}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -600 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -71,9 +74,6 @@ N -80 -400 -80 -540 {lab=gate}
 N -80 -400 -120 -400 {lab=gate}
 N -120 -400 -160 -400 {lab=gate}
 C {lab_pin.sym} -160 -400 0 0 {name=l4 lab=gate}
-N -120 -400 -120 -370 {lab=gate}
-C {capa.sym} -120 -340 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} -120 -310 0 0 {name=l5 lab=VSS}
 
 N -80 -540 -20 -540 {lab=gate}
 N -20 -540 380 -540 {lab=gate}
@@ -89,9 +89,6 @@ N 1180 -430 1580 -430 {lab=casp}
 N 1580 -430 1980 -430 {lab=casp}
 N 1980 -430 2100 -430 {lab=casp}
 C {lab_pin.sym} 2100 -430 0 1 {name=l6 lab=casp}
-N 2100 -430 2100 -400 {lab=casp}
-C {capa.sym} 2100 -370 0 0 {name=Cw6 value=10f}
-C {lab_pin.sym} 2100 -340 0 0 {name=l52 lab=VSS}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MA l=18u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 -680 420 -650 {lab=VDDA}
@@ -184,9 +181,6 @@ T {Kuijk pair} 160 -320 0 0 0.3 0.3 {}
 N 420 -360 320 -360 {lab=na}
 N 320 -360 260 -360 {lab=na}
 C {lab_pin.sym} 260 -360 0 0 {name=l14 lab=na}
-N 320 -360 320 -330 {lab=na}
-C {capa.sym} 320 -300 0 0 {name=Cw2 value=15f}
-C {lab_pin.sym} 320 -270 0 0 {name=l15 lab=VSS}
 N 420 -360 420 -310 {lab=na}
 N 420 -310 420 -290 {lab=na}
 N 380 -260 380 -310 {lab=na}
@@ -238,13 +232,11 @@ C {lab_pin.sym} 850 140 0 1 {name=l25 lab=VSS}
 N 820 170 820 460 {lab=VSS}
 T {128 units: 1:8 ratio,
 ln 8 in delta VBE} 840 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} 800 90 0 0 {name=l55 lab=q2}
 
 N 820 -360 920 -360 {lab=nb}
 N 920 -360 1000 -360 {lab=nb}
 C {lab_pin.sym} 920 -360 0 1 {name=l26 lab=nb}
-N 920 -360 920 -330 {lab=nb}
-C {capa.sym} 920 -300 0 0 {name=Cw3 value=15f}
-C {lab_pin.sym} 920 -270 0 0 {name=l27 lab=VSS}
 N 1000 -360 1000 -190 {lab=nb}
 C {sg13g2_pr/rppd.sym} 1000 -160 0 0 {name=R1B[114] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -130 0 0 {name=l28 lab=r1b[113]}
@@ -277,9 +269,6 @@ N 1220 100 1220 130 {lab=tap}
 N 1220 100 1300 100 {lab=tap}
 N 1300 100 1360 100 {lab=tap}
 C {lab_pin.sym} 1360 100 0 1 {name=l36 lab=tap}
-N 1300 100 1300 130 {lab=tap}
-C {capa.sym} 1300 160 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 1300 190 0 0 {name=l37 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=R4[23] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 190 0 0 {name=l38 lab=r4n[22]}
 C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R4[22:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -294,9 +283,6 @@ the squared current} 1340 330 0 0 0.2 0.2 {}
 N 1220 -360 1380 -360 {lab=VREF}
 N 1380 -360 1520 -360 {lab=VREF}
 C {lab_pin.sym} 1520 -360 0 1 {name=l42 lab=VREF}
-N 1380 -360 1380 -330 {lab=VREF}
-C {capa.sym} 1380 -300 0 0 {name=Cw4 value=15f}
-C {lab_pin.sym} 1380 -270 0 0 {name=l43 lab=VSS}
 N 1520 -360 1520 -290 {lab=VREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=MNV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -260 0 0 {name=l44 lab=en_b}
@@ -318,11 +304,8 @@ C {lab_pin.sym} 1830 0 0 1 {name=l47 lab=VSS}
 T {4/2: cascode, holds VCE
 near 1 V under BVCEO} 1860 -50 0 0 0.2 0.2 {}
 N 1800 30 1800 70 {}
+C {lab_wire.sym} 1800 50 3 0 {name=l56 lab=qc}
 N 1800 70 1800 110 {}
-N 1800 70 1900 70 {}
-N 1900 70 1900 100 {}
-C {capa.sym} 1900 130 0 0 {name=Cw7 value=5f}
-C {lab_pin.sym} 1900 160 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1780 140 0 0 {name=QC[15:0] model=npn13G2 spiceprefix=X Nx=1}
 N 1760 140 1720 140 {lab=na}
 C {lab_pin.sym} 1720 140 0 0 {name=l49 lab=na}
@@ -340,4 +323,51 @@ N 1000 460 1220 460 {lab=VSS}
 N 1220 460 1520 460 {lab=VSS}
 N 1520 460 1800 460 {lab=VSS}
 C {lab_pin.sym} 260 460 0 0 {name=l51 lab=VSS}
-T {Every resistor is made of one rppd unit, 2 um by 13 um. Mirror fingers are 9/18, cascode fingers 4.5/2. Cw1 to Cw7 are estimated wire loads.} 260 500 0 0 0.2 0.2 {}
+T {Every resistor is made of one rppd unit, 2 um by 13 um. Mirror fingers are 9/18, cascode fingers 4.5/2. The dummies stand for the dummy units of the layout.} 260 500 0 0 0.2 0.2 {}
+
+T {Row dummies} 2440 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -600 0 0 {name=MDM[1:0] l=18u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2520 -680 2520 -630 {lab=VDDA}
+N 2560 -680 2560 -600 {lab=VDDA}
+N 2560 -600 2560 -540 {lab=VDDA}
+N 2560 -540 2560 -480 {lab=VDDA}
+N 2560 -480 2560 -420 {lab=VDDA}
+N 2520 -600 2560 -600 {lab=VDDA}
+N 2520 -570 2520 -540 {lab=VDDA}
+N 2520 -540 2560 -540 {lab=VDDA}
+N 2480 -600 2460 -600 {lab=VDDA}
+N 2460 -600 2460 -680 {lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -480 0 0 {name=MDC[1:0] l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2520 -540 2520 -510 {lab=VDDA}
+N 2520 -480 2560 -480 {lab=VDDA}
+N 2520 -450 2520 -420 {lab=VDDA}
+N 2520 -420 2560 -420 {lab=VDDA}
+N 2480 -480 2460 -480 {lab=VDDA}
+N 2460 -480 2460 -600 {lab=VDDA}
+T {one 9/18 and one 4.5/2 finger
+at each end of the leg rows,
+every pin on VDDA} 2640 -580 0 0 0.2 0.2 {}
+
+T {Dummies} 2040 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 2100 300 0 0 {name=QD[55:0] model=npn13G2 spiceprefix=X Nx=1}
+N 2080 300 2060 300 {lab=VSS}
+N 2060 300 2060 460 {lab=VSS}
+N 2120 330 2120 460 {lab=VSS}
+N 2120 300 2150 300 {lab=VSS}
+N 2120 270 2150 270 {lab=VSS}
+N 2150 270 2150 300 {lab=VSS}
+N 2150 300 2150 460 {lab=VSS}
+C {sg13g2_pr/rppd.sym} 2300 320 0 0 {name=RD[7:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 2300 350 2300 460 {lab=VSS}
+N 2300 290 2300 260 {lab=VSS}
+N 2300 260 2360 260 {lab=VSS}
+N 2360 260 2360 460 {lab=VSS}
+N 1800 460 2060 460 {lab=VSS}
+N 2060 460 2120 460 {lab=VSS}
+N 2120 460 2150 460 {lab=VSS}
+N 2150 460 2300 460 {lab=VSS}
+N 2300 460 2360 460 {lab=VSS}
+T {56 units: the dummy
+ring of the npn array} 2000 480 0 0 0.2 0.2 {}
+T {8 units: one at
+each resistor row end} 2260 480 0 0 0.2 0.2 {}

@@ -20,8 +20,8 @@ IPTAT, and the NMOS cascode MNC on ``casn`` holds its collector near 0.8 V, belo
 bipolar's BVCEO, while it passes IPTAT out on ``iptat``.
 
 In power-down, MPG lifts the leg gates to VDDA and MNV holds VREF at VSS. The
-schematic keeps estimated wire loads on gate, casp, na, nb, VREF, tap and the QC
-collector.
+schematic carries the dummy units of the drawn cell and no estimated wire loads,
+because extraction gives them, as the gcr_core section of Layout describes.
 
 Ports
 -----
