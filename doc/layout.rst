@@ -21,7 +21,7 @@ The first runs the script in Magic and then adds EXTBlock over the rppd bodies. 
 npn13G2 array
 ~~~~~~~~~~~~~
 
-Q1, Q2 and QC share one array of 12 by 18 units of the kit's npn13G2 cell at a pitch of 7.1 um by 7.6 um. The 10 by 16 active field is framed by a ring of 56 dummy units. Every column holds exactly one Q1 and one QC unit, and the map is point-symmetric about the centre of the array, so Q1, Q2 and QC all have their centroid at that centre.
+Q1, Q2 and QC share one array of 12 by 18 units of the kit's npn13G2 cell at a pitch of 7.1 um by 7.6 um. The 10 by 16 active field is framed by a ring of 56 dummy units. Every active column holds exactly one Q1 and one QC unit, and the map is point-symmetric about the centre of the array, so Q1, Q2 and QC all have their centroid at that centre.
 
 ======= ============================================
 Letter  Unit
@@ -144,7 +144,7 @@ The schematic of gcr_core carries the dummies of the layout, each with every pin
 Results
 ~~~~~~~
 
-The figures below are from ``signoff run signoff/gcr_core.toml -j 2``. The row ``delta_vbe_error`` runs benches/cells/core_delta_vbe.sp, which holds the leg gates and the cascode gates with sources through 10 kohm, sweeps the leg gates until na and nb balance as the op-amp would hold them, and compares V(na) minus V(q2) with kT/q ln 8 at the run's temperature. The row allows 0 to +4.5%. The same figures come from the schematic with ``signoff sim signoff/gcr_core.toml core_delta_vbe --corner typical,slow,fast --schematic``, because extraction adds only capacitance.
+The figures below are from ``signoff run signoff/gcr_core.toml -j 2``. The row ``delta_vbe_error`` runs benches/cells/core_delta_vbe.sp, which holds the leg gates and the cascode gates with sources through 10 kohm, sweeps the leg gates until na and nb balance as the op-amp would hold them, and compares V(na) minus V(q2) with kT/q ln 8 at the run's temperature. The plan expects kT/q ln 8 exactly. The schematic gives +1.4 to +3.3%, and the row allows 0 to +4.5%, which leaves at least 1.2% beside each of those figures. The same figures come from the schematic with ``signoff sim signoff/gcr_core.toml core_delta_vbe --corner typical,slow,fast --schematic``, because extraction adds only capacitance.
 
 ========================= ===================================
 Check                     Result
