@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan of gavcurveref was reviewed before design work by readers who had only the requirements and the plan, and a second reading added three cases later. Each case below was worked through in numbers against the plan. The table gives the failing case, its severity, the fix that the design carries, the test or run that covers it and what that run gives now. Every figure names its bench and corner. Figures marked "schematic" come from the leaf schematics with junction areas and estimated wire loads, because no cell is drawn yet.
+The plan of gavcurveref was reviewed before design work by readers who had only the requirements and the plan, and a second reading added three cases later. Each case below was worked through in numbers against the plan. The table gives the failing case, its severity, the fix that the design carries, the test or run that covers it and what that run gives now. Every figure names its bench and corner. Figures marked "schematic" come from the leaf schematics with junction areas and estimated wire loads, from runs made before gcr_core and gcr_squarer were drawn. doc/layout.rst gives the figures on their extracted netlists.
 
 Runs named "signoff run" are the whole sign-off, ``signoff run`` on signoff/gavcurveref.toml and on signoff/blocks.toml, as ``make test`` calls it. Runs named "blocks" are rows of signoff/blocks.toml, run with ``make blocks``, ``make crossings`` or ``signoff sim signoff/blocks.toml BENCH``.
 
@@ -253,9 +253,9 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
    * - R10
      - No planted circuit fault.
      - moderate
-     - tests/faults/q2_array_short.patch leaves Q2 at 64 instances beside 16 in Q1.
+     - tests/faults/q2_array_short.patch leaves Q2 at 64 instances beside 16 in Q1. Since gcr_core is drawn, the patch sizes Q2 at 64 in the schematic and in the layout's unit map alike, so LVS still matches and only the whole-macro benches on the extracted core can see it.
      - The [[fault]] q2_array_short, which must fail vref_27c.
-     - Done. signoff run catches it.
+     - Done. ``signoff run signoff/gavcurveref.toml --only faults -j 3`` catches it on the extracted core, with VREF at 1.0088 to 1.0181 V.
 
 Op-amp forms
 ------------

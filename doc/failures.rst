@@ -99,3 +99,28 @@ Headroom bench stalled in gmin stepping at slow
 -----------------------------------------------
 
 After the cells were merged, squarer_headroom found no operating point at slow, stalling in gmin stepping, while psrr found one for the same macro at the same corner. The bench now sets nodesets on VREF, nodes A and B and the leg gates.
+
+npn13G2 array too dense for the pSD spacing
+-------------------------------------------
+
+The first gcr_core array set the npn13G2 units at a 7.0 um pitch, and the kit's DRC deck reported 204 pSD.b errors, because the pSD of neighbouring units lay 0.30 um apart against the 0.31 um rule. The units now sit at a 7.1 um pitch across the rows.
+
+Metal2 under the minimum area at a small switch
+-----------------------------------------------
+
+The Metal2 landing on the bottom gate contact of MPG, the 1/0.5 PD switch of gcr_core, was under the 0.144 um2 minimum area (M2.d). That landing is now drawn longer.
+
+Delta-VBE sweep too slow on the extracted core
+----------------------------------------------
+
+The cell's own delta-VBE testbench swept the leg gates in 0.5 mV steps, and on the extracted netlist of gcr_core each point took about 0.5 s, about 10 minutes a corner. It now sweeps in 5 mV steps over the window where na and nb balance, and the figure moves by less than 0.001% at every corner.
+
+Source resistance tilted the squarer's own ratio
+------------------------------------------------
+
+The testbench of gcr_squarer's own row first fed Ia and 2 Ia through 200 Mohm, and K_eff came out at 1.276 against about 1.243 in the block testbench. The source resistors added about 9 nA to Ia but only about 5 nA to 2 Ia, and Isq is the difference of the loop currents and 2 Ia, so the imbalance showed up in full. The sources are now 1 Gohm, about what a cascoded leg gives.
+
+Rule measurement hid the gap between two wide lines
+---------------------------------------------------
+
+The first wide-metal spacing measurement used a shielded separation check, and two wide Metal2 lines 0.23 um apart gave no violation, because the edge of each wide part lies on the edge of its own line and hides the gap. The check now runs without shielding, and a test case with two wide lines covers it.

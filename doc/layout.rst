@@ -168,7 +168,7 @@ The pair gives a little more than kT/q ln 8 at every corner, by 1.4 to 3.3%. The
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/core_LAYOUTSLIP.patch types the first Q1 unit of the npn map as Q2, so the drawn pair becomes 15:129. signoff applies it to a copy, rebuilds the GDS with ``make build/gds/gcr_core.gds``, and LVS catches it: XQ1[15] has 16 emitters in the schematic and 15 in the layout.
+tests/faults/q1_unit_drawn_as_q2.patch types the first Q1 unit of the npn map as Q2, so the drawn pair becomes 15:129. signoff applies it to a copy, rebuilds the GDS with ``make build/gds/gcr_core.gds``, and LVS catches it: XQ1[15] has 16 emitters in the schematic and 15 in the layout.
 
 gcr_squarer
 -----------
@@ -268,6 +268,47 @@ equal those of the schematic. K_eff lies 0.5% above that of the block testbench
 squarer_temp (1.243 at typical), because the source resistances add about 1.8 nA
 to Ia but only about 1.1 nA to 2 Ia, and Isq is the difference of the loop
 currents and 2 Ia. With 200 Mohm sources the same effect gave 1.276.
+
+Whole macro on the extracted cells
+----------------------------------
+
+signoff/gavcurveref.toml gives gcr_core and gcr_squarer their layout keys, so every whole-macro testbench simulates the netlists that Magic extracts from build/gds in the same run, with capacitance only, and the other four blocks as schematics. A run fails when either GDS is missing. signoff labels such mixed runs "on the schematic" in its table, because four blocks are still schematics, but the run folders show both drawn cells as "extracted by Magic".
+
+The table sets the figures that extraction moves beside those of the schematics. The extracted figures come from the clean pass of ``signoff run signoff/gavcurveref.toml --only faults -j 3``, which runs every row as a full sign-off does. The schematic figures come from ``signoff sim signoff/gavcurveref.toml BENCH --corner CORNER --schematic -j 1``, one testbench at one corner at a time. The schematics of the drawn cells no longer carry estimated wire loads, so the schematic column is the circuit without the wiring of gcr_core and gcr_squarer.
+
+============================ ======== =========== =========== ===========
+Figure                       Corner   Schematic   Extracted   Change
+============================ ======== =========== =========== ===========
+VREF at 27 C                 typical  1.187713 V  1.187712 V  -0.001 mV
+VREF at 27 C                 slow     1.193383 V  1.193381 V  -0.002 mV
+VREF at 27 C                 fast     1.184290 V  1.184289 V  -0.001 mV
+Box TC, -20 to 85 C          typical  0.535 ppm/C 0.533 ppm/C -0.002
+PSRR at 100 Hz, 3.0 V        typical  77.28 dB    76.93 dB    -0.35 dB
+PSRR at 100 Hz, 3.0 V        slow     77.60 dB    77.20 dB    -0.41 dB
+PSRR at 100 Hz, 3.0 V        fast     76.34 dB    76.09 dB    -0.24 dB
+Wake to 0.5%                 typical  13.71 us    13.80 us    +0.09 us
+Wake to 0.5%                 slow     16.61 us    16.70 us    +0.09 us
+Wake to 0.5%                 fast     13.30 us    13.36 us    +0.06 us
+Loop phase margin            typical  62.90 deg   62.66 deg   -0.24 deg
+Loop phase margin            slow     66.89 deg   66.69 deg   -0.20 deg
+Loop phase margin            fast     57.68 deg   57.44 deg   -0.24 deg
+============================ ======== =========== =========== ===========
+
+The DC figures do not move, because extraction adds capacitance only. The 4.0 pF of wiring in gcr_core and the 1.0 pF in gcr_squarer load the leg gates, the diode nodes and the squarer's inputs, which costs a few tenths of a dB of supply rejection and adds under 0.1 us to the wake time. ``make pex`` prints the same comparison for vref_temp and psrr at typical.
+
+Mismatch on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All 40 fixed seeds of the mismatch row still land within 3% of the typical VREF on the extracted cells, but their VREF sigma at slow, 3.0 V, -20 C rose from 7.68 mV on the schematics to 9.42 mV, above the 8 mV of the project's own row mismatch_sigma. The extracted netlist holds a separate device for every finger and every unit, so each seed draws a new set of mismatches for gcr_core and gcr_squarer, and the two sets of 40 samples share little (the correlation of their VREF values is 0.26). To tell a real change from chance, the same bench ran with 120 seeds on both netlists, with ``signoff sim signoff/gavcurveref.toml mismatch --corner slow --samples 120 --at vdd=3.0 -j 3`` and the same with ``--schematic``.
+
+============= ============= =============== =============
+Netlist       Seeds 1 to 40 Seeds 41 to 120 All 120 seeds
+============= ============= =============== =============
+Schematic     7.68 mV       7.51 mV         7.55 mV
+Extracted     9.42 mV       8.21 mV         8.64 mV
+============= ============= =============== =============
+
+The ratio of the two variances over 120 seeds is 1.31, below the 1.43 at which an F test at 5% would call them different, so 120 seeds do not show that extraction widens the spread. Either way the 40 seeds of the row miss its 8 mV on the extracted cells, and the row stands in signoff/pending with its figure. The largest shares of the sigma are the delta-VBE of the npn13G2 pair (4.5 mV) and the op-amp offset (2.7 mV), so a larger array or a larger input pair are the ways to bring it back.
 
 Rule measurements
 -----------------

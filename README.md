@@ -12,7 +12,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
  +-------------+
  +-------------+ bp  +-----------+ gate  +------------------------------+
  | gcr_bias    |---->| gcr_opamp |------>| gcr_core                     |--> VREF
- | beta mult.  |     +-----------+       | Q1 8 units, Q2 64 units,     |    (2 pF)
+ | beta mult.  |     +-----------+       | Q1 16 units, Q2 128 units,   |    (2 pF)
  +-------------+       ^  na, nb         | R1 x2, R2, R3+R4 with tap,   |
    ^ bn                +-----------------| cascoded legs, IPTAT copy    |
  +-------------+ na                      +------------------------------+
@@ -26,23 +26,30 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-Every figure below is from the leaf schematics with junction areas and estimated wire loads, in ``signoff run signoff/gavcurveref.toml`` as ``make test`` runs it. No cell is drawn yet, so no figure is extracted, although the specification binds vref_27c, tc_box and psrr_100hz on the extracted netlist.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from the clean pass of ``signoff run signoff/gavcurveref.toml --only faults -j 3``, which runs every row as ``make test`` does. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| VREF at 27 C | 1.10 to 1.30 V | 1.1877 V | 1.1934 V | 1.1843 V | met, schematic |
-| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.53 ppm/C | | | met, schematic |
-| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 40 of 40 | | met, schematic |
-| VREF sigma of those seeds (own row) | at most 8 mV | | 7.39 mV | | met, schematic |
-| VREF at 27 C against the typical 1.1876 V (own row) | within 1 mV | +0.11 mV | | | met, schematic |
-| PSRR at 100 Hz, 3.0 V | at least 45 dB | 77.3 dB | 77.6 dB | 76.3 dB | met, schematic |
-| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 17.1 dB | 17.1 dB | 17.3 dB | missed, schematic |
-| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 13.7 us | 16.6 us | 13.3 us | met, schematic |
-| Supply current, 3.3 V, 27 C | at most 80 uA | 37.8 uA | | | met, schematic |
-| Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.28 nA | met, schematic |
-| Core loop phase margin | at least 45 deg | 62.8 deg | 66.8 deg | 57.6 deg | met, schematic |
-| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | met, schematic |
-| Model against the extracted curve | at most 0.4 mV | | | | not built |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| VREF at 27 C | 1.10 to 1.30 V | 1.1877 V | 1.1934 V | 1.1843 V | extracted core and squarer | met |
+| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.53 ppm/C | | | extracted core and squarer | met |
+| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 40 of 40 | | extracted core and squarer | met |
+| VREF sigma of those seeds (own row) | at most 8 mV | | 9.42 mV | | extracted core and squarer | missed, in signoff/pending |
+| VREF at 27 C against the typical 1.1876 V (own row) | within 1 mV | +0.11 mV | | | extracted core and squarer | met |
+| PSRR at 100 Hz, 3.0 V | at least 45 dB | 76.9 dB | 77.2 dB | 76.1 dB | extracted core and squarer | met |
+| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 16.9 dB | 16.9 dB | 17.0 dB | extracted core and squarer | missed |
+| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 13.8 us | 16.7 us | 13.4 us | extracted core and squarer | met |
+| Supply current, 3.3 V, 27 C | at most 80 uA | 37.8 uA | | | extracted core and squarer | met |
+| Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.29 nA | extracted core and squarer | met |
+| Core loop phase margin | at least 45 deg | 62.7 deg | 66.7 deg | 57.4 deg | extracted core and squarer | met |
+| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted core and squarer | met |
+| Model against the extracted curve | at most 0.4 mV | | | | | not built |
+
+The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
+
+| Cell row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gcr_core delta-VBE against kT/q ln 8 | 0 to +4.5% | +2.26% | +1.44% | +3.27% | extracted | met |
+| gcr_squarer K_eff = 8 Ia Isq / IPTAT^2 at 27 C | 1.1 to 1.4 | 1.249 | 1.240 | 1.259 | extracted | met |
 
 signoff/blocks.toml holds the block benches, the crossings of doc/corners.rst and the stress run, each with rows of the project's own. Their figures are in doc/design_review.rst, doc/corners.rst and the notes in doc/blocks.
 
@@ -87,7 +94,11 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make stress` | prints the worst device voltages at fast and at ss, 3.6 V, -20 C |
 | `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 
-`make layout`, `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
+| `make layout` | draws gcr_core and gcr_squarer with their Magic scripts into build/gds |
+| `make rules` | measures LU.b and the wide-metal spacing on both GDS files with the project's own script |
+| `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
+
+`make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
 
 The macro has no logic, so the logic checks of the specification (a self-checking bench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
 
@@ -98,6 +109,8 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | signoff | the project's sign-off; only a run that ends SIGNOFF PASS is signed off |
 | ngspice | every simulation, one thread a run |
 | xschem | netlists the leaf cells |
+| Magic | draws gcr_core and gcr_squarer from their Tcl scripts, and extracts them under signoff |
+| KLayout and netgen | run the kit's DRC deck and the LVS match under signoff |
 | Python 3.11 with numpy, scipy, spicelib, klayout and pytest | the measurement code and its tests; spicelib reads the ngspice raw files and klayout the GDS files |
 | make | the targets above |
 
@@ -106,9 +119,10 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | Folder | Contents |
 |---|---|
 | xschem | the six leaf cells, each drawn by hand with its wires and the reason for each size |
+| layout | the Magic scripts of gcr_core and gcr_squarer and the EXTBlock step for their GDS |
 | spice | the hand-written assembly gavcurveref.spice |
-| benches | the whole-macro testbenches and, in blocks/, the block testbenches |
+| benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin, device stress, layout rules) and the bench post scripts |
 | tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml and the pending list |
+| signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml, the drawn cells' configurations gcr_core.toml and gcr_squarer.toml, and the pending list |
 | doc | the plan review, the crossings, design failures, block notes and layout |
