@@ -92,10 +92,8 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make blocks` | runs the block benches of signoff/blocks.toml at their own corners |
 | `make crossings` | runs each block's shortest bench, vref_temp and power_up at the twelve crossings of signoff/blocks.toml |
 | `make stress` | prints the worst device voltages at fast and at ss, 3.6 V, -20 C |
-| `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
-
 | `make layout` | draws gcr_core and gcr_squarer with their Magic scripts into build/gds |
-| `make rules` | measures LU.b and the wide-metal spacing on both GDS files with the project's own script |
+| `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 
 `make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
