@@ -103,9 +103,15 @@ pex: deps netlist layout
 	  $(PYTHON) -m gavcurveref.pex build/pex/$$bench.schematic/spec build/pex/$$bench.extracted/spec || exit 1; \
 	done
 
-model yield datasheet:
+model yield:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# Run the model at three corners, then write the datasheet from the last sign-off run
+RUNS ?= build/signoff
+datasheet: deps
+	for corner in typical slow fast; do $(MAKE) model CORNER=$$corner || exit 1; done
+	$(PYTHON) -m gavcurveref.datasheet --runs $(RUNS)
 
 clean:
 	rm -rf build

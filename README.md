@@ -98,7 +98,9 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make rules` | measures LU.b and the wide-metal spacing on both GDS files with the project's own script |
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 
-`make model`, `make yield` and `make datasheet` are not built yet and exit with an error that says so.
+`make model` and `make yield` are not built yet and exit with an error that says so.
+
+`make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. Until the model, the yield run and the noise and output-impedance testbenches exist, it stops at the first of them.
 
 The macro has no logic, so the logic checks of the specification (a self-checking bench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
 
