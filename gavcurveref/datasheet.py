@@ -121,6 +121,7 @@ class Inputs:
     doc: Path
     macro: Run
     blocks: Run
+    cells: dict
     reports: dict
     readme: dict
     limits_corners: list
@@ -235,7 +236,7 @@ def load_run(runs, name, config):
 
 def read_report(runs, name):
     path = Path(runs) / name / "report.json"
-    text = read_text(path, "report of the cell's sign-off run")
+    text = read_text(path, "report of the sign-off run")
     try:
         report = json.loads(text)
     except json.JSONDecodeError as error:
@@ -280,7 +281,7 @@ def condition(folder_name, corner):
             words.append(f"{value} C")
         else:
             words.append(f"{key} {value}".strip())
-    return f"{corner}, {', '.join(words)}"
+    return f"{corner} ({', '.join(words)})"
 
 
 def bench_folders(run, bench, corner):
@@ -313,7 +314,7 @@ def folder_netlist(folder):
         if found and found.group(1) in CELLS:
             (extracted if found.group(2) else schematic).append(found.group(1))
     if not extracted and not schematic:
-        return "kit devices only"
+        return "kit devices, schematic"
     if not extracted:
         return "schematic"
     if sorted(extracted) == sorted(DRAWN) and len(schematic) == len(CELLS) - len(DRAWN):
@@ -383,6 +384,7 @@ def read_model_curve(path):
 
 def read_yield(doc):
     path = Path(doc) / "yield_summary.csv"
+    print(f"datasheet: reading {path}", file=sys.stderr)
     text = read_text(path, "yield summary of make yield")
     lines = text.splitlines()
     if not lines[0].startswith("#"):
@@ -412,26 +414,17 @@ def check_png(path, what):
 
 # Gather
 
-def gather(root, configs, runs, models, doc):
-    root, configs, runs, models, doc = Path(root), Path(configs), Path(runs), Path(models), Path(doc)
-    macro = load_run(runs, "gavcurveref", configs / "gavcurveref.toml")
-    blocks = load_run(runs, "blocks", configs / "blocks.toml")
-    reports = {}
-    for cell in DRAWN:
-        print(f"datasheet: reading {runs / cell / 'report.json'}", file=sys.stderr)
-        reports[cell] = read_report(runs, cell)
-    _, limits_corners = load_config(configs / "gavcurveref.limits.toml")
-    folders = {}
-
-    # Read VREF over temperature
+def read_vref(macro, folders):
     vref = {}
     for corner in CORNERS:
         folder = one_folder(macro, "vref_temp", corner)
         folders[("vref_temp", corner)] = [folder]
         record = read_wave(folder / "vref_temp.raw", "dc", ["v(vref)"], "temp-sweep")
         vref[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
+    return vref
 
-    # Read the model beside the transistor curve
+
+def read_models(macro, models):
     model = {}
     for corner in CORNERS:
         path = models / corner / "spec" / "model" / corner / "model_curve.csv"
@@ -439,9 +432,10 @@ def gather(root, configs, runs, models, doc):
         table = read_model_curve(path)
         model[corner] = Curve(corner, table[:, 0], table[:, 2],
                               {"transistor": table[:, 1], "error_mv": table[:, 3], "path": path})
-    macro.figure("model_agreement", "slow")
+    return model
 
-    # Read the supply rejection
+
+def read_psrr(macro, folders):
     psrr = {}
     for corner in CORNERS:
         folder = one_folder(macro, "psrr", corner)
@@ -449,8 +443,10 @@ def gather(root, configs, runs, models, doc):
         record = read_wave(folder / "psrr.raw", "ac", ["v(vref)", "v(vdda)"], "frequency")
         ratio = np.abs(record["v(vdda)"]) / np.abs(record["v(vref)"])
         psrr[corner] = Curve(condition(folder.name, corner), record.scale, 20 * np.log10(ratio))
+    return psrr
 
-    # Read the wake after each PD release
+
+def read_wake(macro, folders):
     wake = {}
     for corner in CORNERS:
         folder = one_folder(macro, "wake", corner)
@@ -466,57 +462,104 @@ def gather(root, configs, runs, models, doc):
         slowest = max(found, key=lambda release: release.settle)
         wake[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"],
                              {"release": slowest, "count": len(found)})
+    return wake
 
-    # Read the noise rows and their spectra
+
+def read_noise(macro, folders):
     noise = {}
     for name in NOISE_ROWS:
         macro.row(name)
-    noise_bench = macro.row(NOISE_ROWS[0])["figure"].split(".")[0]
+    bench = macro.row(NOISE_ROWS[0])["figure"].split(".")[0]
     for corner in macro.row_corners(NOISE_ROWS[0]):
         for name in NOISE_ROWS:
             macro.figure(name, corner)
-        folder = one_folder(macro, noise_bench, corner)
-        folders[(noise_bench, corner)] = [folder]
+        folder = one_folder(macro, bench, corner)
+        folders[(bench, corner)] = [folder]
         record = read_wave(folder / "noise_spectrum.raw", "noise", ["onoise_spectrum"], "frequency")
         noise[corner] = Curve(condition(folder.name, corner), record.scale, np.abs(record["onoise_spectrum"]))
+    return noise
 
-    # Read the output impedance rows and their sweeps
+
+def read_zout(macro, folders):
     zout = {}
-    zout_rows = sorted({row for row, _ in macro.figures if row.startswith("zout")})
-    if not zout_rows:
+    rows = sorted({row for row, _ in macro.figures if row.startswith("zout")})
+    if not rows:
         raise DatasheetError(f"{macro.folder / 'spec' / 'values.csv'}: no row whose name begins with zout")
-    zout_bench = macro.row(zout_rows[0])["figure"].split(".")[0]
-    zout_corners = sorted({corner for row, corner in macro.figures if row in zout_rows},
-                          key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
-    for corner in zout_corners:
-        folder = one_folder(macro, zout_bench, corner)
-        folders[(zout_bench, corner)] = [folder]
+    bench = macro.row(rows[0])["figure"].split(".")[0]
+    corners = sorted({corner for row, corner in macro.figures if row in rows},
+                     key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
+    for corner in corners:
+        folder = one_folder(macro, bench, corner)
+        folders[(bench, corner)] = [folder]
         record = read_wave(folder / "zout.raw", "ac", ["v(vref)"], "frequency")
-        zout[corner] = Curve(condition(folder.name, corner), record.scale, np.abs(record["v(vref)"]),
-                             {"rows": zout_rows})
+        zout[corner] = Curve(condition(folder.name, corner), record.scale, np.abs(record["v(vref)"]), {"rows": rows})
+    return zout
 
-    # Read each mismatch seed's landing and VREF
-    mismatch_bench = macro.row("mismatch_landing")["figure"].split(".")[0]
-    seed_folders = bench_folders(macro, mismatch_bench, "slow")
+
+def read_seeds(macro, folders):
+    bench = macro.row("mismatch_landing")["figure"].split(".")[0]
+    seed_folders = bench_folders(macro, bench, "slow")
     if not seed_folders:
-        raise DatasheetError(f"{macro.folder / 'spec' / mismatch_bench}: no seed at slow")
-    seeds = [read_post(folder / "post.log", ["landed", "vref_v"]) for folder in seed_folders]
-    folders[(mismatch_bench, "slow")] = seed_folders
+        raise DatasheetError(f"{macro.folder / 'spec' / bench}: no seed at slow")
+    folders[(bench, "slow")] = seed_folders
+    return [read_post(folder / "post.log", ["landed", "vref_v"]) for folder in seed_folders]
 
-    # Read the yield run of the model
-    print(f"datasheet: reading {doc / 'yield_summary.csv'}", file=sys.stderr)
-    yield_comment, yield_header, yield_rows = read_yield(doc)
+
+def check_pictures(doc):
     for cell in DRAWN:
         check_png(doc / "img" / f"{cell}_layout.png", f"layout picture of {cell}")
 
-    readme = readme_parts(root)
-    return Inputs(root, runs, models, doc, macro, blocks, reports, readme, limits_corners, vref, model, psrr,
-                  wake, noise, zout, seeds, yield_comment, yield_header, yield_rows, folders)
+
+def gather(root, configs, runs, models, doc):
+    """Read every input, and name every one that is missing or garbled."""
+    root, configs, runs, models, doc = Path(root), Path(configs), Path(runs), Path(models), Path(doc)
+    problems = []
+
+    def attempt(reader, *args):
+        try:
+            return reader(*args)
+        except DatasheetError as error:
+            problems.append(str(error))
+            return None
+
+    # Read the sign-off runs, which every section needs
+    macro = attempt(load_run, runs, "gavcurveref", configs / "gavcurveref.toml")
+    blocks = attempt(load_run, runs, "blocks", configs / "blocks.toml")
+    cells = {cell: attempt(load_run, runs, cell, configs / f"{cell}.toml") for cell in DRAWN}
+    limits = attempt(load_config, configs / "gavcurveref.limits.toml")
+    if macro is None or blocks is None or None in cells.values() or limits is None:
+        raise DatasheetError("\n  ".join(["the sign-off runs cannot be read:"] + problems))
+    reports = {cell: (run.folder / "report.json", run.report) for cell, run in cells.items()}
+
+    # Read the curves, the model, the seeds and the yield run
+    folders = {}
+    parts = {
+        "vref": attempt(read_vref, macro, folders),
+        "model": attempt(read_models, macro, models),
+        "agreement": attempt(macro.figure, "model_agreement", "slow"),
+        "psrr": attempt(read_psrr, macro, folders),
+        "wake": attempt(read_wake, macro, folders),
+        "noise": attempt(read_noise, macro, folders),
+        "zout": attempt(read_zout, macro, folders),
+        "seeds": attempt(read_seeds, macro, folders),
+        "yield": attempt(read_yield, doc),
+        "pictures": attempt(check_pictures, doc) or True,
+        "readme": attempt(readme_parts, root),
+    }
+    if problems:
+        count = f"{len(problems)} input{'s' if len(problems) > 1 else ''} missing or unreadable:"
+        raise DatasheetError("\n  ".join([count] + problems))
+    yield_comment, yield_header, yield_rows = parts["yield"]
+    return Inputs(root, runs, models, doc, macro, blocks, cells, reports, parts["readme"], limits[1], parts["vref"],
+                  parts["model"], parts["psrr"], parts["wake"], parts["noise"], parts["zout"], parts["seeds"],
+                  yield_comment, yield_header, yield_rows, folders)
 
 
 # Text helpers
 
 def show(value, unit=""):
+    if unit == "V" and abs(value) < 0.1:
+        return show(value * 1e3, "mV") if abs(value) >= 1e-4 else f"{value * 1e6:.3g} uV"
     if unit == "V":
         text = f"{value:.4f}"
     elif abs(value) >= 1000:
@@ -540,6 +583,11 @@ def show_ohm(value):
     return f"{value:.3g} ohm"
 
 
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def summary(run, names):
     """Say in one sentence which rows have which status."""
     groups = {}
@@ -547,7 +595,7 @@ def summary(run, names):
         groups.setdefault(run.verdict(name)[1], []).append(f"`{name}`")
     parts = []
     for status, group in groups.items():
-        listed = group[0] if len(group) == 1 else f"{', '.join(group[:-1])} and {group[-1]}"
+        listed = listing(group)
         parts.append(f"{listed} {'is' if len(group) == 1 else 'are'} {status}")
     return (", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]) + "."
 
@@ -608,20 +656,12 @@ def report_figure(path, report, name):
 
 
 def report_check(path, report, name):
-    """Return the status of a check such as drc or lvs."""
-    checks = report.get("checks")
-    if isinstance(checks, dict):
-        checks = [dict(value, name=key) if isinstance(value, dict) else {"name": key, "status": value}
-                  for key, value in checks.items()]
-    if not isinstance(checks, list):
-        raise DatasheetError(f"{path}: no list of checks")
-    for check in checks:
-        if isinstance(check, dict) and check.get("name") == name:
-            status = check.get("status", check.get("verdict"))
-            if not isinstance(status, str):
-                raise DatasheetError(f"{path}: check {name} has no status")
-            return status
-    raise DatasheetError(f"{path}: no check {name}")
+    """Return the status of a check such as drc or lvs, with what its first item says."""
+    check = report.get("checks", {}).get(name) if isinstance(report.get("checks"), dict) else None
+    if not isinstance(check, dict) or not isinstance(check.get("status"), str):
+        raise DatasheetError(f"{path}: no check {name} with a status")
+    items = [item for item in check.get("items", []) if isinstance(item, dict) and item.get("text")]
+    return f"{check['status']}, {items[0]['text']}" if items else check["status"]
 
 
 # Plots
@@ -665,18 +705,23 @@ def plot_vref(plt, inputs, path):
 
 
 def plot_wake(plt, inputs, path):
-    figure, axis = plt.subplots(figsize=(6.0, 3.0))
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(7.2, 3.0))
     for corner, curve in inputs.wake.items():
         release = curve.extra["release"]
+        colour = CORNER_COLOURS[corner]
         window = (curve.x >= release.time - 1e-6) & (curve.x <= min(release.end, release.time + 30e-6))
-        axis.plot((curve.x[window] - release.time) * 1e6, curve.y[window], color=CORNER_COLOURS[corner],
-                  label=f"{corner}, {release.settle * 1e6:.1f} us")
-        for sign in (-1, 1):
-            axis.axhline(release.final * (1 + sign * SETTLE_TOLERANCE), color=CORNER_COLOURS[corner],
-                         linestyle=":", linewidth=0.6)
-    axis.set_xlabel("Time after PD release (us)")
-    axis.set_ylabel("VREF (V)")
-    axis.legend(loc="lower right")
+        time = (curve.x[window] - release.time) * 1e6
+        whole.plot(time, curve.y[window], color=colour, label=f"{corner}, {release.settle * 1e6:.1f} us")
+        near.plot(time, (curve.y[window] / release.final - 1) * 100, color=colour, label=corner)
+        near.axvline(release.settle * 1e6, color=colour, linestyle=":", linewidth=0.8)
+    for sign in (-1, 1):
+        near.axhline(sign * SETTLE_TOLERANCE * 100, color="black", linestyle="--", linewidth=0.6)
+    near.set_ylim(-3 * SETTLE_TOLERANCE * 100, 3 * SETTLE_TOLERANCE * 100)
+    whole.set_xlabel("Time after PD release (us)")
+    whole.set_ylabel("VREF (V)")
+    whole.legend(loc="upper right")
+    near.set_xlabel("Time after PD release (us)")
+    near.set_ylabel("VREF against its final value (%)")
     save(plt, figure, path)
 
 
@@ -719,8 +764,8 @@ def source(inputs, bench, corners):
         folders = inputs.folders[(bench, corner)]
         kinds.update(folder_netlist(folder) for folder in folders)
         place = condition(re.sub(r"_sample_\d+$", "", folders[0].name), corner)
-        places.append(place if len(folders) == 1 else f"{place}, {len(folders)} seeds")
-    return (f"bench {bench} of `signoff run signoff/gavcurveref.toml` at {'; '.join(places)}, on the "
+        places.append(place if len(folders) == 1 else f"{place} with {len(folders)} seeds")
+    return (f"bench {bench} of `signoff run signoff/gavcurveref.toml` at {listing(places)}, on the "
             f"{' and '.join(sorted(kinds))} netlist, run folders {inputs.runs / 'gavcurveref' / 'spec' / bench}")
 
 
@@ -789,12 +834,14 @@ def section_results(inputs):
     block_names = [name for name in blocks.rows
                    if name not in CROSSING_ROWS and not name.startswith(STRESS_PREFIX)
                    and set(blocks.row_corners(name)) & set(CORNERS)]
-    cells = []
+    cells, cell_rows = [], []
     for cell in DRAWN:
         path, report = inputs.reports[cell]
         cells.append([cell, show(report_figure(path, report, f"{cell}.area_um2"), "um2"),
                       show(report_figure(path, report, f"{cell}.wiring_fF"), "fF"),
                       report_check(path, report, "drc"), report_check(path, report, "lvs")])
+        run = inputs.cells[cell]
+        cell_rows += result_rows(run, list(run.rows))
     return f"""## Results
 
 The table gives every row of the whole macro at the three corners. The rows come from `signoff run signoff/gavcurveref.toml` in {macro.folder}, which ended {macro.verdict_line()}. Its whole-macro testbenches simulate the netlists that Magic extracts from gcr_core and gcr_squarer in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The model row compares the error model with the extracted curve. The Netlist column gives what the runs of each row simulated, as their run folders record it. signoff itself calls the whole-macro runs "on the schematic", because four blocks are schematics. A blank cell is a corner at which the row is not judged, and a stretch row gates nothing.
@@ -811,9 +858,13 @@ The block testbenches of `signoff run signoff/blocks.toml` in {blocks.folder}, w
 
 ### Drawn cells
 
-gcr_core and gcr_squarer are drawn in Magic. The figures below come from the reports of `signoff run signoff/gcr_core.toml` and `signoff run signoff/gcr_squarer.toml` in {inputs.runs}. DRC is the kit's KLayout deck, and LVS is Magic against netgen.
+gcr_core and gcr_squarer are drawn in Magic. The figures below come from the reports of `signoff run signoff/gcr_core.toml` and `signoff run signoff/gcr_squarer.toml` in {inputs.runs}, which ended {inputs.cells['gcr_core'].verdict_line()} and {inputs.cells['gcr_squarer'].verdict_line()}. DRC is the kit's KLayout deck, and LVS is Magic against netgen.
 
 {markdown_table(["Cell", "Area", "Wiring capacitance", "DRC", "LVS"], cells)}
+
+Each drawn cell also has a row of its own on the cell alone, simulated on the netlist that Magic extracts from it in the same run.
+
+{markdown_table(header, cell_rows)}
 """
 
 
@@ -849,7 +900,7 @@ The model takes VBE(T), the PTAT and squared-current coefficients, Ia, the op-am
 
 ### Crossings
 
-The specification binds the TC at the typical corner only. The crossings of the specification's ranges are corners of signoff/blocks.toml, where vref_temp and power_up run on the schematics of all six blocks (`signoff run signoff/blocks.toml`, run folders {blocks.folder / 'spec' / 'vref_temp'} and {blocks.folder / 'spec' / 'power_up'}). Each crossing sweeps temperature at its own supply, so its own temperature does not enter the TC. The bipolar and resistor corners leave a linear slope that a later trim of R3+R4 does not remove, so expect the larger TC figures wherever those corners apply. Of these rows, {crossing_status}.
+The specification binds the TC at the typical corner only. The crossings of the specification's ranges are corners of signoff/blocks.toml, where vref_temp and power_up run on the schematics of all six blocks (`signoff run signoff/blocks.toml`, run folders {blocks.folder / 'spec' / 'vref_temp'} and {blocks.folder / 'spec' / 'power_up'}). Each crossing sweeps temperature at its own supply, so its own temperature does not enter the TC. The bipolar and resistor corners leave a linear slope that a later trim of R3+R4 does not remove, so expect the larger TC figures wherever those corners apply. Of these rows, {crossing_status}
 
 {markdown_table(["Corner", "Process", "VDDA", "Passives and bipolars", "VREF at 27 C", "Box TC", "VREF after power-up"], crossing_rows)}
 """
@@ -976,9 +1027,17 @@ def section_power(inputs, image):
     idd = macro.figure("supply_current", "typical")
     ipd = macro.figure("powerdown_current", "fast")
     counts = {curve.extra["count"] for curve in inputs.wake.values()}
+    peaks = {}
+    for corner, curve in inputs.wake.items():
+        release = curve.extra["release"]
+        after = (curve.x >= release.time) & (curve.x <= release.end)
+        peaks[corner] = float(curve.y[after].max())
+    highest = max(peaks, key=peaks.get)
     return f"""## Power-down and wake
 
 Drive PD high between frames. PD high, or VDDD absent, opens every DC path from VDDA to VSS and pulls VREF to VSS. When you release PD, the level shifter enables the blocks, a capacitor kick starts the core and the bias, and the core loop settles. VREF is within 0.5% of its final value after {min(wakes.values()):.1f} to {max(wakes.values()):.1f} us, the longest at the {slowest} corner. Release PD at least that long before the first conversion of a frame, or 20 us before it to cover the specification's limit. Keep PD high or low for at least 2 us at a time.
+
+VREF is not monotonic during the wake. It rises as high as {peaks[highest]:.2f} V ({listing(f"{peaks[corner]:.2f} V at {corner}" for corner in peaks)}) before the core loop brings it back, so an ADC input that sees VREF must tolerate that level, or be held off VREF until the wake time has passed.
 
 The supply current while running is {show(idd.value, idd.unit)} at 3.3 V, 27 C and typical, and the power-down current is {show(ipd.value, ipd.unit)} at 3.6 V, 85 C and fast, averaged from 100 us to 1 ms after PD entry. Over a frame period T in which the macro runs for a time t_on, including the wake, its mean current is (I_run t_on + I_pd (T - t_on)) / T.
 
@@ -986,7 +1045,7 @@ The supply current while running is {show(idd.value, idd.unit)} at 3.3 V, 27 C a
 
 ![VREF after PD release]({image})
 
-The plot shows the slower of the {' or '.join(str(count) for count in sorted(counts))} releases of each run, with its 0.5% band dotted. The curves are from {source(inputs, 'wake', CORNERS)}, with a 1 ns PD edge and 2 pF on VREF.
+The plot shows the slower of the {' or '.join(str(count) for count in sorted(counts))} releases of each run. The right-hand plot shows the last part of the wake against the final value, with the 0.5% band dashed and each settling time dotted. The curves are from {source(inputs, 'wake', CORNERS)}, with a 1 ns PD edge and 2 pF on VREF.
 """
 
 
@@ -1003,12 +1062,13 @@ def section_ratings(inputs):
         rows.append([spec.get("about", name), f"{limit} {spec.get('unit', '')}".strip(),
                      *where_of(blocks, name, corners), row_netlist(blocks, name), status])
     misses = unmet(blocks, names)
-    missed = f"Not every stress row is met. {summary(blocks, misses)}" if misses else "Every stress row is met."
+    missed = (f"Not every stress row is met, so the ratings above are not yet shown to hold. {summary(blocks, misses)}"
+              if misses else "Every stress row is met.")
     return f"""## Ratings
 
 Run the macro at a VDDA of 3.6 V at most. The PD switches and the level shifter see the full VDDA across their terminals, up to 3.6 V, which is 9% above the 3.3 V rating that the process specification gives sg13_hv devices. This is a rating of the macro. The signal-path devices are meant to stay at or below 3.3 V, and the npn13G2 devices within the least BVCEO, BVEBO and BVCBO of the process specification.
 
-The stress testbench of `signoff run signoff/blocks.toml` (run folders {blocks.folder / 'spec' / 'stress'}) takes the macro through power-up in both supply orders, power-down entry and two wake releases, and gives the worst voltage of every device.
+The stress testbench of `signoff run signoff/blocks.toml` (run folders {blocks.folder / 'spec' / 'stress'}, {row_netlist(blocks, names[0])} netlists of all six blocks, at {listing(corners)}) takes the macro through power-up in both supply orders, power-down entry and two wake releases, and gives the worst voltage of every device.
 
 {markdown_table(["Row", "Limit", *corners, "Netlist", "Status"], rows)}
 

@@ -38,15 +38,15 @@ def folder_name(spec, corner):
     return name + ("_sample_1" if "samples" in spec else "")
 
 
-def cells_text(bench, extracted):
+def cells_text(bench, listed, extracted):
     lines = [f"* The cells of bench {bench}"]
-    for cell in CELLS:
-        lines.append(f"* {cell}, extracted by Magic" if extracted and cell in DRAWN else f"* {cell}")
+    for cell in listed:
+        lines.append(f"* {cell}, extracted by Magic" if cell in extracted else f"* {cell}")
         lines.append(f".subckt {cell} a b\n.ends {cell}")
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, config, figures, extracted):
+def write_run(folder, config, figures, listed, extracted):
     """Write values.csv, table.md, report.json and a cells.spice for every run of a configuration."""
     rows, corners = config_rows(config)
     values = [["row", "where", "value", "unit", "netlist"]]
@@ -60,13 +60,16 @@ def write_run(folder, config, figures, extracted):
             values.append([spec["name"], corner, value, unit, "schematic"])
             run = folder / "spec" / bench / folder_name(spec, corner)
             run.mkdir(parents=True, exist_ok=True)
-            (run / "cells.spice").write_text(cells_text(bench, extracted))
+            (run / "cells.spice").write_text(cells_text(bench, listed, extracted))
         table.append(f"| {spec['about']} | at most 1000 | 1 | {unit} | typical | 1 | 1 | met on the schematic |")
         items.append({"name": spec["name"], "status": "pass", "text": "test case"})
     with open(folder / "spec" / "values.csv", "w", newline="") as stream:
         csv.writer(stream).writerows(values)
     (folder / "spec" / "table.md").write_text("\n".join(table) + "\n")
-    report = {"verdict": "PASS", "checks": {"spec": {"status": "pass", "items": items}}}
+    report = {"verdict": "PASS", "figures": {}, "checks": {}}
+    if (CASE / f"{folder.name}_report.json").is_file():
+        report = json.loads((CASE / f"{folder.name}_report.json").read_text())
+    report["checks"]["spec"] = {"status": "pass", "items": items}
     (folder / "report.json").write_text(json.dumps(report))
 
 
@@ -93,11 +96,10 @@ def complete_case(tmp_path_factory):
     with open(CASE / "figures.csv") as stream:
         figures = {(row["row"], row["corner"]): float(row["value"]) for row in csv.DictReader(stream)}
     runs = base / "runs"
-    for name, extracted in (("gavcurveref", True), ("blocks", False)):
-        write_run(runs / name, configs / f"{name}.toml", figures, extracted)
+    write_run(runs / "gavcurveref", configs / "gavcurveref.toml", figures, CELLS, DRAWN)
+    write_run(runs / "blocks", configs / "blocks.toml", figures, CELLS, ())
     for cell in DRAWN:
-        (runs / cell).mkdir()
-        shutil.copy(CASE / f"{cell}_report.json", runs / cell / "report.json")
+        write_run(runs / cell, configs / f"{cell}.toml", figures, (cell,), (cell,))
 
     # Write the post logs of four mismatch seeds, one of which misses
     spec = runs / "gavcurveref" / "spec"
@@ -193,7 +195,8 @@ def test_complete_case_figures(case):
     assert "1.1843 to 1.1934 V over the three corners" in text
     assert "back within 0.5% of its final value 13.4 to 16.7 us" in text
     assert "extracted gcr_core and gcr_squarer, other blocks schematic" in text
-    assert "| 96,234 um2 | 4,033 fF | pass | pass |" in text
+    assert "| 96,234 um2 | 4,033 fF | pass, no violation | pass, 635 devices and 14 ports match |" in text
+    assert "| extracted gcr_squarer | met |" in text
 
     # Check the largest model error of the case curve
     assert "| slow | 0.12 mV |" in text
@@ -207,7 +210,7 @@ def test_complete_case_figures(case):
     # Check the seed spread, whose sample sigma of 0.0012, 1.1901, 1.1935 and 1.1962 V is 596.04 mV
     assert "In this run 3 of 4 seeds landed. Their VREF lies between 0.0012 and 1.1962 V" in text
     assert "a sample sigma of 596.04 mV" in text
-    assert "at slow, -20 C, VDDA 3.0 V, 4 seeds, on the extracted" in text
+    assert "at slow (-20 C, VDDA 3.0 V) with 4 seeds, on the extracted" in text
 
 
 # Missing and garbled inputs
@@ -238,7 +241,7 @@ def test_garbled_model_line_fails(case):
 
 @pytest.mark.parametrize("victim, reason", [
     ("runs/gavcurveref/spec/noise/typical/noise_spectrum.raw", "raw file is missing"),
-    ("runs/gcr_squarer/report.json", "report of the cell's sign-off run is missing"),
+    ("runs/gcr_squarer/report.json", "report of the sign-off run is missing"),
     ("doc/yield_summary.csv", "yield summary of make yield is missing"),
     ("doc/img/yield_histogram.png", "yield histogram of make yield is missing"),
     ("runs/blocks/spec/table.md", "table.md of the run is missing"),
