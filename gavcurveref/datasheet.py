@@ -189,7 +189,8 @@ def read_table(path):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     if header != TABLE_HEADER:
-        raise DatasheetError(f"{path}: header is '{lines[0]}' where the columns {', '.join(TABLE_HEADER)} were expected")
+        expected = ", ".join(TABLE_HEADER)
+        raise DatasheetError(f"{path}: header is '{lines[0]}' where the columns {expected} were expected")
     entries = {}
     for number, line in enumerate(lines[2:], start=3):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
@@ -398,7 +399,8 @@ def read_yield(doc):
         raise DatasheetError(f"{path}, line 2: garbled header '{lines[1]}'")
     for number, row in enumerate(rows[1:], start=3):
         if len(row) != len(header):
-            raise DatasheetError(f"{path}, line {number}: garbled, {len(row)} fields where the header has {len(header)}")
+            raise DatasheetError(f"{path}, line {number}: garbled, {len(row)} fields "
+                                 f"where the header has {len(header)}")
     histogram = Path(doc) / "img" / "yield_histogram.png"
     check_png(histogram, "yield histogram of make yield")
     return lines[0].lstrip("#").strip(), header, [[cell.strip() for cell in row] for row in rows[1:]]
@@ -431,7 +433,7 @@ def read_models(macro, models):
         print(f"datasheet: reading {path}", file=sys.stderr)
         table = read_model_curve(path)
         model[corner] = Curve(corner, table[:, 0], table[:, 2],
-                              {"transistor": table[:, 1], "error_mv": table[:, 3], "path": path})
+                              {"error_mv": table[:, 3], "path": path})
     return model
 
 
@@ -536,16 +538,16 @@ def gather(root, configs, runs, models, doc):
     parts = {
         "vref": attempt(read_vref, macro, folders),
         "model": attempt(read_models, macro, models),
-        "agreement": attempt(macro.figure, "model_agreement", "slow"),
         "psrr": attempt(read_psrr, macro, folders),
         "wake": attempt(read_wake, macro, folders),
         "noise": attempt(read_noise, macro, folders),
         "zout": attempt(read_zout, macro, folders),
         "seeds": attempt(read_seeds, macro, folders),
         "yield": attempt(read_yield, doc),
-        "pictures": attempt(check_pictures, doc) or True,
         "readme": attempt(readme_parts, root),
     }
+    attempt(macro.figure, "model_agreement", "slow")
+    attempt(check_pictures, doc)
     if problems:
         count = f"{len(problems)} input{'s' if len(problems) > 1 else ''} missing or unreadable:"
         raise DatasheetError("\n  ".join([count] + problems))
