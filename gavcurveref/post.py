@@ -28,6 +28,7 @@ class Release:
     final: float
     last_sample: float
     settle: float | None
+    peak: float
 
 
 def check_running(vref, where):
@@ -72,7 +73,8 @@ def releases(path):
             settle = settling_time(time[segment], vref[segment], release, SETTLE_TOLERANCE, final)
         except NotSettledError:
             settle = None
-        found.append(Release(release, end, final, float(vref[segment][-1]), settle))
+        after = segment & (time >= release)
+        found.append(Release(release, end, final, float(vref[segment][-1]), settle, float(np.max(vref[after]))))
     return found
 
 
@@ -116,7 +118,7 @@ def wake(folder):
 
     settles = [release.settle * 1e6 for release in found]
     return {"settle_us": max(settles), "settle_first_us": settles[0], "settle_last_us": settles[-1],
-            "vref_v": found[-1].final}
+            "vref_v": found[-1].final, "peak_v": max(release.peak for release in found)}
 
 
 def typical_vref(root):

@@ -101,11 +101,23 @@ def test_wake(ngspice, post, parse, tmp_path):
     middle = math.log((1.2 - 1.2 * math.exp(-10)) / 0.006)
     last = math.log((1.25 - 1.2 * math.exp(-0.5)) / 0.00625)
     found = parse(result.stdout)
-    assert list(found) == ["settle_us", "settle_first_us", "settle_last_us", "vref_v"]
+    assert list(found) == ["settle_us", "settle_first_us", "settle_last_us", "vref_v", "peak_v"]
     assert found["settle_us"] == pytest.approx(middle, abs=0.01)
     assert found["settle_first_us"] == pytest.approx(first, abs=0.01)
     assert found["settle_last_us"] == pytest.approx(last, abs=0.01)
     assert found["vref_v"] == pytest.approx(1.25, abs=1e-6)
+    assert found["peak_v"] == pytest.approx(1.25, abs=1e-3)
+
+
+def test_wake_overshoot(ngspice, post, parse, tmp_path):
+    ngspice("wake.sp", tmp_path, {"52.501u {level})": "52.501u 3.0 54u 3.0 54.001u {level})"})
+    result = post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # Drive to 3.0 V for 1.5 time constants from the half-discharged start
+    start = 1.2 * math.exp(-0.5)
+    peak = 3.0 - (3.0 - start) * math.exp(-1.5)
+    assert parse(result.stdout)["peak_v"] == pytest.approx(peak, abs=0.01)
 
 
 def test_wake_dead_core(ngspice, post, tmp_path):
