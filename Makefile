@@ -12,6 +12,8 @@ SEEDS ?= 40
 VDD ?= 3.0
 CORNER ?= slow
 N ?= 20000
+BLOCK_RUNS ?= build/yield/blocks
+YIELD_BENCHES := array_delta_vbe opamp_offset core_mirror core_copy_ratio core_resistors squarer_mismatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := vref_temp psrr wake supply loop power_up
 BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdshift_toggle
@@ -103,7 +105,31 @@ pex: deps netlist layout
 	  $(PYTHON) -m gavcurveref.pex build/pex/$$bench.schematic/spec build/pex/$$bench.extracted/spec || exit 1; \
 	done
 
-model yield datasheet:
+# Fit the error model at one corner and print it beside the transistor curve
+model: deps netlist layout
+	@case "$(CORNER)" in \
+	  ss|slow) name=slow ;; tt|typical) name=typical ;; ff|fast) name=fast ;; \
+	  *) echo "make model: CORNER=$(CORNER) is none of ss, tt, ff, slow, typical or fast" >&2; exit 1 ;; \
+	esac; \
+	echo "make model: signoff sim $(CONFIG) model --corner $$name -j 1 --out build/model/$$name"; \
+	status=0; \
+	signoff sim $(CONFIG) model --corner $$name -j 1 --out build/model/$$name || status=1; \
+	echo "make model: run build/model/$$name/spec/model/$$name, $$name corner, extracted gcr_core and gcr_squarer, other blocks as schematics"; \
+	$(PYTHON) -m gavcurveref.model --table build/model/$$name/spec/model/$$name/model_curve.csv || status=1; \
+	exit $$status
+
+# Run the model with mismatch samples and write the committed yield summary
+yield: deps netlist layout
+	for name in slow typical; do \
+	  signoff sim $(CONFIG) model --corner $$name -j 1 --out build/model/$$name || exit 1; \
+	done
+	test -d $(BLOCK_RUNS)/spec/squarer_mismatch || \
+	  signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j 1 --out $(BLOCK_RUNS)
+	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) \
+	  --slow build/model/slow/spec/model/slow --typical build/model/typical/spec/model/typical \
+	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
