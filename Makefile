@@ -120,13 +120,14 @@ model: deps netlist layout
 
 # Run the model with mismatch samples and write the committed yield summary
 yield: deps netlist layout
-	for name in slow typical; do \
+	for name in slow typical fast; do \
 	  signoff sim $(CONFIG) model --corner $$name -j 1 --out build/model/$$name || exit 1; \
 	done
 	test -d $(BLOCK_RUNS)/spec/squarer_mismatch || \
 	  signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j 1 --out $(BLOCK_RUNS)
 	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) \
 	  --slow build/model/slow/spec/model/slow --typical build/model/typical/spec/model/typical \
+	  --fast build/model/fast/spec/model/fast \
 	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png
 
 datasheet:

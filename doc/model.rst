@@ -47,6 +47,8 @@ Vos(T)           model_opamp.sp, gcr_opamp and gcr_bias   node B at the core's l
                                                           load, node A moved until the master carries the core's I0
 K(T)             model_squarer.sp, gcr_squarer            the core's Ia, 2 Ia and IPTAT at each temperature, isq into
                                                           the tap with I0 and R4 of 24 rppd units
+Isq per leg      model_squarer.sp, two more copies of     as K, with Ia and then 2 Ia 1% above the core's
+error            gcr_squarer
 VREF noise       model_macro.sp, whole macro              .noise of VREF at the corner's temperature
 ================ ======================================== ============================================================
 
@@ -149,14 +151,14 @@ K doubled                                           8.58
 
 Every path that the model follows is needed for the 0.4 mV. The QC base current is
 the largest, because it changes the current ratio of Q1 and Q2 by 1/beta, which grows
-from about 0.2% at -20 C to 0.4% at 85 C in the slow corner's bipolar model.
+from 0.20% at -20 C to 0.39% at 85 C in the bipolar run of the slow corner.
 
 Yield
 -----
 
 ``make yield N=20000`` draws N mismatch samples of the model's parameters at slow and
 at typical, with one fixed seed, and writes doc/yield_summary.csv and
-doc/img/yield_histogram.png. It reruns the model bench at both corners and reads the
+doc/img/yield_histogram.png. It reruns the model bench at the three corners and reads the
 sample runs of the block benches from BLOCK_RUNS (build/yield/blocks, which it fills
 with ``signoff sim signoff/blocks.toml ... --corner slow --samples 40 -j 1`` when
 empty). The committed summary was made with
@@ -168,7 +170,7 @@ Parameter drawn                    Block run (40 samples at slow, -20 C)   Sprea
 ================================== ======================================= ================================
 Delta-VBE of the array             array_delta_vbe, delta_vbe_mv           sigma, scaled with T
 Op-amp offset                      opamp_offset, offset_mv                 sigma
-Leg A, output and Ia leg errors    core_mirror, leg_a, leg_out, leg_ia     covariance of the three
+Leg A, output, Ia and 2 Ia legs    core_mirror, leg_*_pct                  covariance of the four
 IPTAT copy ratio                   core_copy_ratio, copy_ratio_pct         sigma
 R1A against R1B                    core_resistors, r1a_r1b_pct             sigma
 Squarer output                     squarer_mismatch, isq_na                sigma over mean
@@ -189,14 +191,16 @@ Figure                                                   Value
 Samples                                                  20000
 Landed within 3% of 1.1876 V at slow, 3.0 V, -20 C       20000 of 20000
 Model VREF at slow, -20 C, without mismatch              1.19251 V
-Model VREF sigma at slow, -20 C                          6.42 mV
+Model VREF sigma at slow, -20 C                          6.39 mV
 Mismatch bench sigma, 40 seeds, extracted cells          9.42 mV
 Mismatch bench sigma, 40 seeds, schematics               7.68 mV
 Box TC at typical without mismatch                       0.54 ppm/C
-Box TC at typical, median of the samples                 13.8 ppm/C
-Box TC at typical, 95th percentile                       40.1 ppm/C
-Share of samples at most 15 ppm/C at typical             53.7%
-Share of samples at most 8 ppm/C at typical              30.5%
+Box TC at typical, median of the samples                 13.7 ppm/C
+Box TC at typical, 95th percentile                       39.6 ppm/C
+Share of samples at most 15 ppm/C at typical             54.1%
+Share of samples at most 8 ppm/C at typical              30.8%
+Box TC at slow without mismatch (process corner)         13.5 ppm/C
+Box TC at fast without mismatch (process corner)         7.9 ppm/C
 ======================================================== =================
 
 =================== ============ =====================
@@ -204,7 +208,7 @@ Group               Model alone  Block run (40 seeds)
 =================== ============ =====================
 Delta-VBE           4.81 mV      4.49 mV
 Op-amp offset       3.39 mV      2.70 mV
-Leg mirror          2.23 mV      2.25 mV
+Leg mirror          2.19 mV      2.25 mV (no 2 Ia leg)
 IPTAT copy          0.97 mV      0.96 mV
 R1A against R1B     0.27 mV      0.50 mV (all ratios)
 Squarer             0.99 mV      1.08 mV
@@ -216,18 +220,25 @@ delta-VBE and the squarer's current, where opamp_offset multiplies by a fixed 9.
 The resistor block figure holds every ratio and the model only R1A against R1B.
 
 The box TC spreads widely at typical because a delta-VBE error is an area ratio and
-grows with absolute temperature, so each sample's slope moves by about 15 ppm/C per
+grows with absolute temperature, so each sample's box TC moves by about 17 ppm/C per
 sigma of delta-VBE. The specification binds the TC of the circuit without mismatch,
 which is 0.54 ppm/C here, so this spread judges no row. It says that an untrimmed part
 meets 15 ppm/C only about half the time, which the planned 4-bit trim of R3+R4 does
 not address, because it trims the level and not the slope.
 
+The two extra squarers give the change of Isq with an error of the Ia leg and of the
+2 Ia leg. Isq is the loop's sum less the 2 Ia leg's current, so both legs move it by
+about 2 Ia times their error, 21 nA per percent of the Ia leg and -23 nA per percent of
+the 2 Ia leg at slow, -20 C. A model of the form K IPTAT^2/Ia alone would move it by
+-3.4 nA per percent of the Ia leg and not at all with the 2 Ia leg, so the yield draw uses
+the simulated changes.
+
 The model's sigma is lower than the transistor figures. The draw leaves out what no
 block run gives per sample. Those are the ratios of R2, R3 and R4 to R1 (only R1A
-against R1B is printed), the 2 Ia leg apart from the squarer's own run, the bias,
-start-up and cascode mismatch, and the process. Process is held at each corner,
+against R1B is printed), the bias, start-up and cascode mismatch, and the process. Process is held at each corner,
 because the model's parameters exist at three corners only, so no process samples are
-drawn. The model cannot tell whether a sample starts up.
+drawn. The summary gives the model's box TC at slow and fast without mismatch in their
+place. The model cannot tell whether a sample starts up.
 
 Tests
 -----

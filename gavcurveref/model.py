@@ -33,11 +33,11 @@ MASTER_FINGERS = 4
 OUTPUT_FINGERS = 4
 IA_FINGERS = 1
 IA2_FINGERS = 2
-N_RATIO = Q2_UNITS / Q1_UNITS
 
 # Q1 currents of the bipolar run, wide enough for every corner
 CURRENT_LEVELS = np.geomspace(0.6e-6, 4.0e-6, 9)
 NOMINAL_TEMP = 27.0
+MISMATCH_TEMP = -20.0
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
 # Plausible ranges of the block results
@@ -45,6 +45,7 @@ VBE_RANGE = (0.3, 1.0)
 K_RANGE = (0.05, 0.5)
 VOS_LIMIT = 0.01
 RUNNING_VREF = (0.9, 1.5)
+SQUARER_CASES = (("", 1.0, 1.0), ("_ia", 1.01, 1.0), ("_ia2", 1.0, 1.01))
 NOISE_BANDS = {"noise_0p1hz_10hz_uvrms_estimate": (0.1, 10.0),
                "noise_10hz_100khz_uvrms_estimate": (10.0, 100e3)}
 
@@ -61,6 +62,8 @@ class Parameters:
     unit_ohm: np.ndarray
     k_squarer: np.ndarray
     vos: np.ndarray
+    isq_per_ia: np.ndarray | None = None
+    isq_per_ia2: np.ndarray | None = None
 
 
 def check_parameters(params, squarer=True):
@@ -109,6 +112,7 @@ class Mismatch:
     leg_a: object = 0.0
     leg_out: object = 0.0
     leg_ia: object = 0.0
+    leg_ia2: object = 0.0
     copy: object = 0.0
     r1a_r1b: object = 0.0
     squarer: object = 0.0
@@ -151,8 +155,8 @@ def solve_core(params, mismatch=None):
         r2 = R2_UNITS * params.unit_ohm[index]
         vos = params.vos[index] + np.asarray(mismatch.vos)
 
-        # Scale the delta-VBE error with absolute temperature, as an area ratio does
-        delta_vbe_error = np.asarray(mismatch.delta_vbe) * (temp + 273.15) / (params.temps[0] + 273.15)
+        # Scale the delta-VBE error, drawn at -20 C, with absolute temperature, as an area ratio does
+        delta_vbe_error = np.asarray(mismatch.delta_vbe) * (temp + 273.15) / (MISMATCH_TEMP + 273.15)
 
         def currents(log_iq1):
             iq1 = np.exp(log_iq1)
@@ -194,7 +198,7 @@ def solve_core(params, mismatch=None):
         rows["i0"].append(i0)
         copy = QC_UNITS / Q1_UNITS * (1 + np.asarray(mismatch.copy))
         rows["iptat"].append(collector_qc(np.log(iq1)) * copy)
-        rows["ia"].append(i0 * IA_FINGERS / LEG_FINGERS * (1 + np.asarray(mismatch.leg_ia)))
+        rows["ia"].append(i0 * IA_FINGERS / LEG_FINGERS)
     return Core(**{name: np.array(values, dtype=float) for name, values in rows.items()})
 
 
@@ -210,11 +214,21 @@ def vref_model(params, mismatch=None):
     r34_over_r2 = (R3_UNITS + R4_UNITS) / R2_UNITS * copy
     r4 = R4_UNITS * params.unit_ohm.reshape(shape)
 
+    # Square the IPTAT copy
+    isq = params.k_squarer.reshape(shape) * (1 + np.asarray(mismatch.squarer)) * core.iptat ** 2 / core.ia
+
+    # Add the Ia and 2 Ia leg errors through the squarer's own response to each
+    # Isq is the loop's sum less 2 Ia, so a leg error moves it by about 2 Ia times the error, not by -Isq times it.
+    for error, response in ((mismatch.leg_ia, params.isq_per_ia), (mismatch.leg_ia2, params.isq_per_ia2)):
+        if np.any(np.asarray(error) != 0):
+            if response is None:
+                raise MeasurementError("a leg error of Ia or 2 Ia needs the squarer's response to it")
+            isq = isq + response.reshape(shape) * np.asarray(error)
+
     # Sum the three paths to VREF
     # VT ln N is the delta-VBE at the currents that Q1 and Q2 carry, so it includes the QC base current.
     # The leg currents are referred to leg B, so its branch (R1B, R2 and Q2) gives I0.
     vt_ln_n = core.vna - core.vq2
-    isq = params.k_squarer.reshape(shape) * (1 + np.asarray(mismatch.squarer)) * core.iptat ** 2 / core.ia
     vref = r34_over_r1 * (core.vna + vos) + r34_over_r2 * (vt_ln_n + vos) + r4 * isq
     return vref, core, isq
 
@@ -352,24 +366,26 @@ def squarer_deck(header, netlist, corner, sweep, core):
     lines = [f"gavcurveref model, squarer at {corner['name']}"]
     lines += setup_lines(header, netlist, corner)
     lines += ["",
-              "xsq vdda 0 en en_b ia ia2 iptat isq gcr_squarer",
               "vvdda vdda 0 {vdd}",
               "ven en 0 {vdd}",
-              "venb en_b 0 0",
-              "",
-              "* Feed Ia, 2 Ia and IPTAT as the core's cascoded legs and npn copy do",
-              f"bia vdda ia I = {pwl_of_temperature(temps, core.ia)}",
-              f"bia2 vdda ia2 I = {pwl_of_temperature(temps, ia2)}",
-              f"biptat iptat 0 I = {pwl_of_temperature(temps, core.iptat)}",
-              "",
-              "* Load isq with the tap, where I0 from R3 also flows into R4",
-              "vmeter isq tap 0",
-              f"bi0 vdda tap I = {pwl_of_temperature(temps, core.i0)}"]
-    nodes = ["tap"] + [f"r4_{i}" for i in range(R4_UNITS - 1)] + ["0"]
-    lines += [f"xr4_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=2e-6 l=13e-6 m=1 b=0" for i in range(R4_UNITS)]
+              "venb en_b 0 0"]
+
+    # Repeat the squarer with Ia, then 2 Ia, a step above the core's
+    for suffix, ia_scale, ia2_scale in SQUARER_CASES:
+        lines += ["",
+                  f"* Squarer with Ia times {ia_scale:g} and 2 Ia times {ia2_scale:g}",
+                  f"xsq{suffix} vdda 0 en en_b ia{suffix} ia2{suffix} iptat{suffix} isq{suffix} gcr_squarer",
+                  f"bia{suffix} vdda ia{suffix} I = {pwl_of_temperature(temps, core.ia * ia_scale)}",
+                  f"bia2{suffix} vdda ia2{suffix} I = {pwl_of_temperature(temps, ia2 * ia2_scale)}",
+                  f"biptat{suffix} iptat{suffix} 0 I = {pwl_of_temperature(temps, core.iptat)}",
+                  f"vmeter{suffix} isq{suffix} tap{suffix} 0",
+                  f"bi0{suffix} vdda tap{suffix} I = {pwl_of_temperature(temps, core.i0)}"]
+        nodes = [f"tap{suffix}"] + [f"r4{suffix}_{i}" for i in range(R4_UNITS - 1)] + ["0"]
+        lines += [f"xr4{suffix}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=2e-6 l=13e-6 m=1 b=0" for i in range(R4_UNITS)]
+    meters = " ".join(f"i(vmeter{suffix})" for suffix, _, _ in SQUARER_CASES)
     lines += [".control", "set num_threads=1", "set filetype=binary",
               f"dc temp {start:g} {stop:g} {step:g}",
-              "write model_squarer.raw i(vmeter) v(tap) v(ia) v(iptat)",
+              f"write model_squarer.raw {meters}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -446,11 +462,14 @@ def read_bipolar(folder, temps, levels=CURRENT_LEVELS):
 
 
 def read_squarer(folder, temps, core):
-    record = read_sweep(Path(folder) / "model_squarer.raw", ["i(vmeter)"], temps)
-    isq = record["i(vmeter)"]
+    """K of the squarer and its current's change per relative error of the Ia and 2 Ia legs."""
+    names = [f"i(vmeter{suffix})" for suffix, _, _ in SQUARER_CASES]
+    record = read_sweep(Path(folder) / "model_squarer.raw", names, temps)
+    isq, ia_step, ia2_step = (record[name] for name in names)
     if np.any(isq <= 0):
         raise MeasurementError("model_squarer.raw: the squarer delivers no current into the tap")
-    return isq * core.ia / core.iptat ** 2
+    return (isq * core.ia / core.iptat ** 2, (ia_step - isq) / (SQUARER_CASES[1][1] - 1),
+            (ia2_step - isq) / (SQUARER_CASES[2][2] - 1))
 
 
 def read_opamp(folder, temps, core):
@@ -507,7 +526,9 @@ def first_pass(folder, temps):
 def load_parameters(folder, temps):
     """Rebuild the model's parameters from the block runs in a run folder."""
     params, first = first_pass(folder, temps)
-    return replace(params, vos=read_opamp(folder, temps, first), k_squarer=read_squarer(folder, temps, first))
+    k_squarer, isq_per_ia, isq_per_ia2 = read_squarer(folder, temps, first)
+    return replace(params, vos=read_opamp(folder, temps, first), k_squarer=k_squarer, isq_per_ia=isq_per_ia,
+                   isq_per_ia2=isq_per_ia2)
 
 
 def read_transistor(folder, temps):

@@ -25,7 +25,7 @@ TRANSISTOR_SIGMA_MV = {"extracted": 9.42, "schematic": 7.68}
 BLOCK_FIGURES = {
     "array_delta_vbe": (["delta_vbe_mv"], "delta_vbe_vref_mv"),
     "opamp_offset": (["offset_mv"], "vref_share_mv"),
-    "core_mirror": (["leg_a_pct", "leg_out_pct", "leg_ia_pct"], "mirror_vref_mv"),
+    "core_mirror": (["leg_a_pct", "leg_out_pct", "leg_ia_pct", "leg_ia2_pct"], "mirror_vref_mv"),
     "core_copy_ratio": (["copy_ratio_pct"], "copy_vref_mv"),
     "core_resistors": (["r1a_r1b_pct"], "resistor_vref_mv"),
     "squarer_mismatch": (["isq_na"], "vref_share_mv"),
@@ -80,11 +80,12 @@ def draw(spread, count, rng, only=None):
     def normal(name, sigma):
         return rng.normal(0.0, sigma, count) if only in (None, name) else np.zeros(count)
 
-    mirror = rng.multivariate_normal(np.zeros(3), spread["mirror"], count) if only in (None, "mirror") \
-        else np.zeros((count, 3))
+    legs = len(spread["mirror"])
+    mirror = rng.multivariate_normal(np.zeros(legs), spread["mirror"], count) if only in (None, "mirror") \
+        else np.zeros((count, legs))
     return Mismatch(delta_vbe=normal("delta_vbe", spread["delta_vbe"]),
                     vos=normal("vos", spread["vos"]),
-                    leg_a=mirror[:, 0], leg_out=mirror[:, 1], leg_ia=mirror[:, 2],
+                    leg_a=mirror[:, 0], leg_out=mirror[:, 1], leg_ia=mirror[:, 2], leg_ia2=mirror[:, 3],
                     copy=normal("copy", spread["copy"]),
                     r1a_r1b=normal("r1a_r1b", spread["r1a_r1b"]),
                     squarer=normal("squarer", spread["squarer"]))
@@ -105,7 +106,7 @@ def box_tc_ppm(temps, curves, nominal=27.0):
     return (curves.max(axis=0) - curves.min(axis=0)) / reference / (temps[-1] - temps[0]) * 1e6
 
 
-def summarise(slow, typical, samples, count, rng):
+def summarise(slow, typical, fast, samples, count, rng):
     """Every figure of the summary, in its order."""
     temps = slow.temps
     cold = int(np.argmin(np.abs(temps - temps[0])))
@@ -144,6 +145,10 @@ def summarise(slow, typical, samples, count, rng):
         rows.append((f"share_{group}_block_mv", float(np.std(block, ddof=1)), "mV",
                      f"{bench}, {len(block)} samples"))
 
+    for name, params in (("slow", slow), ("fast", fast)):
+        curve = vref_model(params)[0][:, None]
+        rows.append((f"{name}_nominal_tc_ppm", float(box_tc_ppm(params.temps, curve)[0]), "ppm/C",
+                     f"model at {name}, no mismatch, process corner"))
     rows += [("typical_nominal_tc_ppm", nominal_tc, "ppm/C", "model at typical, no mismatch"),
              ("typical_tc_mean_ppm", float(np.mean(tc)), "ppm/C", "box method, -20 to 85 C"),
              ("typical_tc_median_ppm", float(np.median(tc)), "ppm/C", "box method, -20 to 85 C"),
@@ -195,6 +200,7 @@ def main(argv=None):
     parser.add_argument("--blocks", required=True, help="signoff run folder of the block benches with samples")
     parser.add_argument("--slow", required=True, help="model run folder at the slow corner")
     parser.add_argument("--typical", required=True, help="model run folder at the typical corner")
+    parser.add_argument("--fast", required=True, help="model run folder at the fast corner")
     parser.add_argument("--csv", required=True)
     parser.add_argument("--histogram", required=True)
     args = parser.parse_args(argv)
@@ -204,13 +210,16 @@ def main(argv=None):
 
     try:
         temps = temperature_grid()[3]
-        print(f"yield_run: reading the model runs {args.slow} and {args.typical}", file=sys.stderr, flush=True)
+        print(f"yield_run: reading the model runs {args.slow}, {args.typical} and {args.fast}", file=sys.stderr,
+              flush=True)
         slow = load_parameters(args.slow, temps)
         typical = load_parameters(args.typical, temps)
+        fast = load_parameters(args.fast, temps)
         print(f"yield_run: reading the block samples in {args.blocks}", file=sys.stderr, flush=True)
         samples = read_block_samples(args.blocks)
         print(f"yield_run: drawing {args.samples} samples", file=sys.stderr, flush=True)
-        rows, vref_cold, tc, target = summarise(slow, typical, samples, args.samples, np.random.default_rng(SEED))
+        rows, vref_cold, tc, target = summarise(slow, typical, fast, samples, args.samples,
+                                                 np.random.default_rng(SEED))
         command = (f"python3 -m gavcurveref.yield_run --samples {args.samples} (make yield N={args.samples}), "
                    f"block samples from {args.blocks}")
         write_csv(args.csv, rows, command)

@@ -211,3 +211,26 @@ def test_block_samples_need_every_figure(tmp_path):
         read_figures(log, ["vref_share_mv"])
     with pytest.raises(MeasurementError, match="sample runs"):
         read_block_samples(tmp_path)
+
+
+def test_command_without_a_corner_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_table_of_a_garbled_curve_fails():
+    assert model.main(["--table", str(CASES / "model" / "curve_garbled.csv")]) == 1
+
+
+def test_leg_errors_of_ia_move_isq_by_the_squarer_response():
+    params, _ = flat_tables(0.65 - 1.5e-3 * (TEMPS - 27), np.full(len(TEMPS), 0.05),
+                            isq_target=np.full(len(TEMPS), 0.4e-6))
+    with pytest.raises(MeasurementError, match="response"):
+        vref_model(params, model.Mismatch(leg_ia2=0.01))
+    params = replace(params, isq_per_ia=np.full(len(TEMPS), 2.0e-6), isq_per_ia2=np.full(len(TEMPS), -2.3e-6))
+    _, _, isq = vref_model(params)
+    _, _, moved = vref_model(params, model.Mismatch(leg_ia=0.01, leg_ia2=0.01))
+    print("Ia and 2 Ia legs 1% high move Isq by", (moved - isq)[0] * 1e9, "nA")
+    assert np.allclose(moved - isq, -0.3e-6 * 0.01, rtol=1e-9)
