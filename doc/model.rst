@@ -133,9 +133,9 @@ Attempts
 
 The first attempt, the model as described above, met the row at 0.0100 mV at slow.
 Because the margin is wide, the table below shows what each path is worth. Each line
-removes one path from the same slow run's block results and recomputes the error
-(``python3 -m gavcurveref.model --measure-only`` in that run folder, with the change
-made in the parameters). These are not separate attempts.
+removes one path from the block results of the same slow run and recomputes the
+error with the functions of gavcurveref.model, with no new simulation. These are not
+separate attempts.
 
 =================================================== ===============
 Model at slow                                       max_error_mv
