@@ -12,6 +12,7 @@ import numpy as np
 from gavcurveref import MeasurementError
 from gavcurveref.measure import (NotSettledError, box_tc_ppm, edges, gain_db, phase_margin_deg, psrr_db,
                                  settling_time, value_at, window_mean, window_peak, worst_case)
+from gavcurveref.noise import band_rms, figure_name, read_summary
 from gavcurveref.rawdata import read_raw
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,11 @@ RUNNING_VREF = (0.9, 1.5)
 SETTLE_TOLERANCE = 0.005
 FINAL_WINDOW = 1e-6
 PD_HIGH_MINIMUM = 0.5
+NOISE_BANDS = {"0p1_10hz": (0.1, 10), "10hz_100khz": (10, 100e3)}
+NOISE_AGREEMENT = 0.02
+NOISE_LEADERS = 5
+RESISTOR_NOISE = re.compile(r"\.nr1_body thermal noise$")
+ZOUT_POINTS = {"100hz": 100, "10khz": 10e3, "100khz": 100e3, "1mhz": 1e6}
 
 
 @dataclass
@@ -221,6 +227,60 @@ def power_up(folder):
             "vref_pdhigh_v": window_peak(time, record["v(vref)"], start, time[-1])}
 
 
+def noise(folder):
+    point = read_raw(folder / "noise_op.raw", "op", ["v(vref)"])
+    vref = point.value("v(vref)")
+    check_running(vref, "at the operating point")
+
+    record = read_raw(folder / "noise_spectrum.raw", "noise", ["onoise_spectrum"], scale="frequency")
+    figures = {"vref_v": vref}
+    leaders = {}
+    for band, (low, high) in NOISE_BANDS.items():
+        rms = band_rms(record.scale, record["onoise_spectrum"], low, high)
+        summary = read_summary(folder / f"noise_{band}.txt")
+
+        # Hold the spectrum's integral to the band run's own total
+        if abs(rms / summary.total - 1) > NOISE_AGREEMENT:
+            raise MeasurementError(f"{record.path}: {rms * 1e6:.4g} uV rms from {low:g} to {high:g} Hz against "
+                                   f"{summary.total * 1e6:.4g} uV rms in {summary.path.name}")
+
+        # Make sure the rppd resistors are not silent
+        if not any(RESISTOR_NOISE.search(name) and value > 0 for name, value in summary.sources.items()):
+            raise MeasurementError(f"{summary.path}: no rppd resistor adds thermal noise, so the run is not trusted")
+
+        figures[f"noise_{band}_uv"] = rms * 1e6
+        leaders[band] = (summary.total, summary.top(NOISE_LEADERS))
+
+    # Name the leading devices of each band
+    for band, (total, top) in leaders.items():
+        for device, share in top:
+            print(f"post: noise {band} {device} {share * 1e6:.4g} uV rms, "
+                  f"{100 * (share / total) ** 2:.1f}% of the power", file=sys.stderr)
+            figures[f"noise_{band}_{figure_name(device)}_uv"] = share * 1e6
+    return figures
+
+
+def zout(folder):
+    point = read_raw(folder / "zout_op.raw", "op", ["v(vref)"])
+    vref = point.value("v(vref)")
+    check_running(vref, "at the operating point")
+
+    # Take the DC resistance from the slope of the current steps
+    steps = read_raw(folder / "zout_dc.raw", "dc", ["v(vref)"])
+    current, level = steps.scale, steps["v(vref)"]
+    if len(current) < 2 or np.ptp(current) <= 0:
+        raise MeasurementError(f"{steps.path}: the injected current is not stepped")
+    for value in level:
+        check_running(value, "with the test current injected")
+    slope = np.polyfit(current, level, 1)[0]
+
+    record = read_raw(folder / "zout.raw", "ac", ["v(vref)"], scale="frequency")
+    figures = {"vref_v": vref, "zout_dc_kohm": slope / 1e3}
+    for label, freq in ZOUT_POINTS.items():
+        figures[f"zout_{label}_kohm"] = 10 ** (gain_db(record.scale, record["v(vref)"], freq) / 20) / 1e3
+    return figures
+
+
 BENCHES = {
     "vref_temp": vref_temp,
     "psrr": psrr,
@@ -229,6 +289,8 @@ BENCHES = {
     "supply": supply,
     "loop": loop,
     "power_up": power_up,
+    "noise": noise,
+    "zout": zout,
 }
 
 

@@ -17,6 +17,7 @@ PLOT_NAMES = {
     "dc": "dc transfer characteristic",
     "ac": "ac analysis",
     "tran": "transient analysis",
+    "noise": "noise spectral density curves",
 }
 
 REQUIRED_KEYS = ("plotname", "flags", "no. variables", "no. points")
