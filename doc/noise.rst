@@ -23,9 +23,10 @@ capacitance.
 Running the benches
 -------------------
 
-Both benches run the whole macro, with the extracted gcr_core and
-gcr_squarer and the other blocks as schematics, at the typical, slow and
-fast corners.
+Both benches simulate the whole macro, with the extracted gcr_core and
+gcr_squarer and the other blocks as schematics, and ``signoff run`` judges
+them at the typical, slow and fast corners. You run one bench at one corner
+as follows.
 
 ::
 
