@@ -89,8 +89,6 @@ def complete_case(tmp_path_factory):
     configs.mkdir()
     for path in (ROOT / "signoff").glob("*.toml"):
         shutil.copy(path, configs / path.name)
-    macro_config = configs / "gavcurveref.toml"
-    macro_config.write_text(macro_config.read_text() + (CASE / "added_rows.toml").read_text())
 
     # Write the sign-off runs
     with open(CASE / "figures.csv") as stream:
@@ -117,7 +115,7 @@ def complete_case(tmp_path_factory):
         simulate("psrr.sp", spec / "psrr" / f"{corner}_vdd_3.0")
         simulate("wake.sp", spec / "wake" / corner)
         simulate("datasheet/zout.sp", spec / "zout" / corner)
-    simulate("datasheet/noise.sp", spec / "noise" / "typical")
+        simulate("datasheet/noise.sp", spec / "noise" / corner)
 
     # Write the model curves, the yield summary and the pictures
     for corner in CORNERS:
