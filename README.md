@@ -26,7 +26,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from the clean pass of ``signoff run signoff/gavcurveref.toml --only faults -j 3``, which runs every row as ``make test`` does. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from the ``signoff run signoff/gavcurveref.toml`` that ``make test`` makes in .ci/run on a clean clone. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,11 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.29 nA | extracted core and squarer | met |
 | Core loop phase margin | at least 45 deg | 62.7 deg | 66.7 deg | 57.4 deg | extracted core and squarer | met |
 | VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted core and squarer | met |
-| Model against the extracted curve | at most 0.4 mV | | | | | not built |
+| Highest VREF after a PD release (own row) | at most 1.30 V | 3.06 V | 2.78 V | 3.34 V | extracted core and squarer | missed, in signoff/pending |
+| Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV | 0.011 mV | 0.010 mV | 0.012 mV | model against extracted core and squarer | met |
+| VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 52.9 uV | 49.8 uV | 57.4 uV | extracted core and squarer | missed, in signoff/pending |
+| VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 478.6 uV | 451.5 uV | 512.0 uV | extracted core and squarer | missed, in signoff/pending |
+| DC output resistance at VREF (own row) | at most 1887 kohm | 229.8 kohm | | | extracted core and squarer | met |
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
@@ -96,9 +100,10 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 
-`make model` and `make yield` are not built yet and exit with an error that says so.
+| `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
+| `make yield N=20000` | draws N mismatch samples of the model's parameters and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png |
 
-`make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. Until the model, the yield run and the noise and output-impedance testbenches exist, it stops at the first of them.
+`make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
 
 The macro has no logic, so the logic checks of the specification (a self-checking bench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
 
