@@ -127,7 +127,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | layout | the Magic scripts of gcr_core and gcr_squarer and the EXTBlock step for their GDS |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
-| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, device stress, layout rules) and the bench post scripts |
+| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator |
 | tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml, the drawn cells' configurations gcr_core.toml and gcr_squarer.toml, and the pending list |
-| doc | the plan review, the crossings, design failures, block notes and layout |
+| doc | the plan review, the crossings, design failures, block notes, layout, the error model, noise and output impedance, the yield summary and the generated datasheet |
