@@ -116,7 +116,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | xschem | netlists the leaf cells |
 | Magic | draws gcr_core and gcr_squarer from their Tcl scripts, and extracts them under signoff |
 | KLayout and netgen | run the kit's DRC deck and the LVS match under signoff |
-| Python 3.11 with numpy, scipy, spicelib, klayout and pytest | the measurement code and its tests; spicelib reads the ngspice raw files and klayout the GDS files |
+| Python 3.11 with numpy, scipy, spicelib, klayout, matplotlib and pytest | the measurement code, the model and their tests; spicelib reads the ngspice raw files, klayout the GDS files, and matplotlib draws the datasheet and yield plots |
 | make | the targets above |
 
 ## Layout of the project
