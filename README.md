@@ -43,10 +43,10 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | Core loop phase margin | at least 45 deg | 62.7 deg | 66.7 deg | 57.4 deg | extracted core and squarer | met |
 | VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted core and squarer | met |
 | Highest VREF after a PD release (own row) | at most 1.30 V | 3.06 V | 2.78 V | 3.34 V | extracted core and squarer | missed, in signoff/pending |
-| Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV | 0.011 mV | 0.010 mV | 0.012 mV | model against extracted core and squarer | met |
+| Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV | | 0.010 mV | | model against extracted core and squarer | met |
 | VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 52.9 uV | 49.8 uV | 57.4 uV | extracted core and squarer | missed, in signoff/pending |
 | VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 478.6 uV | 451.5 uV | 512.0 uV | extracted core and squarer | missed, in signoff/pending |
-| DC output resistance at VREF (own row) | at most 1887 kohm | 229.8 kohm | | | extracted core and squarer | met |
+| DC output resistance at VREF (own row) | at most 1887 kohm | 229.8 kohm | 250.8 kohm | 209.3 kohm | extracted core and squarer | met |
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
