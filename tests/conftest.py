@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from gavcurveref import post as post_module
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -63,6 +65,18 @@ def post():
 @pytest.fixture
 def parse():
     return figures
+
+
+@pytest.fixture
+def post_in_process(capsys):
+    """Run a post command inside the test process, so that monkeypatched paths hold."""
+    def run(bench, folder):
+        capsys.readouterr()
+        code = post_module.main([bench, "--dir", str(folder)])
+        captured = capsys.readouterr()
+        print(captured.err, end="")
+        return code, captured
+    return run
 
 
 @pytest.fixture(scope="session")

@@ -19,13 +19,6 @@ def white_rms(resistance, low, high):
     return math.sqrt(4 * BOLTZMANN * KELVIN * resistance * (high - low))
 
 
-def run_in_process(capsys, bench, folder):
-    capsys.readouterr()
-    code = post_module.main([bench, "--dir", str(folder)])
-    captured = capsys.readouterr()
-    print(captured.err, end="")
-    return code, captured
-
 
 @pytest.fixture
 def builtin_resistors(monkeypatch):
@@ -140,9 +133,9 @@ def test_instance_names(name, cell):
 
 # Noise bench
 
-def test_noise(ngspice, parse, capsys, builtin_resistors, tmp_path):
+def test_noise(ngspice, parse, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path)
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 0
     found = parse(captured.out)
     low = white_rms(DIVIDER, 0.1, 10)
@@ -160,47 +153,47 @@ def test_noise(ngspice, parse, capsys, builtin_resistors, tmp_path):
     assert "noise 0p1_10hz rbot" in captured.err
 
 
-def test_noise_dead_core(ngspice, capsys, builtin_resistors, tmp_path):
+def test_noise_dead_core(ngspice, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path, {"dc 4.76": "dc 1.0"})
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "core has not started at the operating point" in captured.err
 
 
-def test_noise_truncated_spectrum(ngspice, capsys, builtin_resistors, tmp_path):
+def test_noise_truncated_spectrum(ngspice, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path)
     raw = tmp_path / "noise_spectrum.raw"
     raw.write_bytes(raw.read_bytes()[:-100])
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "noise_spectrum.raw: truncated" in captured.err
 
 
-def test_noise_short_spectrum(ngspice, capsys, builtin_resistors, tmp_path):
+def test_noise_short_spectrum(ngspice, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path, {"dec 20 0.1 100k": "dec 20 1 100k"})
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "band 0.1 to 10 Hz is not inside the spectrum" in captured.err
 
 
-def test_noise_missing_summary(ngspice, capsys, builtin_resistors, tmp_path):
+def test_noise_missing_summary(ngspice, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path)
     (tmp_path / "noise_10hz_100khz.txt").unlink()
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "noise_10hz_100khz.txt: noise summary is missing" in captured.err
 
 
-def test_noise_band_run_disagrees(ngspice, capsys, builtin_resistors, tmp_path):
+def test_noise_band_run_disagrees(ngspice, post_in_process, builtin_resistors, tmp_path):
     ngspice("noise.sp", tmp_path, {"dec 20 10 100k 1": "dec 20 10 50k 1"})
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "from 10 to 100000 Hz against" in captured.err
 
 
-def test_noise_needs_resistor_noise(ngspice, capsys, tmp_path):
+def test_noise_needs_resistor_noise(ngspice, post_in_process, tmp_path):
     ngspice("noise.sp", tmp_path)
-    code, captured = run_in_process(capsys, "noise", tmp_path)
+    code, captured = post_in_process("noise", tmp_path)
     assert code == 1 and captured.out == ""
     assert "no rppd resistor adds thermal noise" in captured.err
 

@@ -150,51 +150,44 @@ def project(tmp_path, monkeypatch):
     return root
 
 
-def run_in_process(capsys, bench, folder):
-    capsys.readouterr()
-    code = post_module.main([bench, "--dir", str(folder)])
-    captured = capsys.readouterr()
-    print(captured.err, end="")
-    return code, captured
-
 
 @pytest.mark.parametrize("level, landed", [("1.19", 1), ("1.215", 1), ("1.165", 1), ("1.235", 0), ("1.145", 0),
                                            ("0.2", 0)])
-def test_mismatch_landing(ngspice, parse, capsys, project, tmp_path, level, landed):
+def test_mismatch_landing(ngspice, parse, post_in_process, project, tmp_path, level, landed):
     ngspice("mismatch.sp", tmp_path, {".param level = 1.19": f".param level = {level}"})
-    code, captured = run_in_process(capsys, "mismatch", tmp_path)
+    code, captured = post_in_process("mismatch", tmp_path)
     assert code == 0
     assert parse(captured.out) == {"landed": landed, "vref_v": pytest.approx(float(level), abs=1e-6)}
 
 
-def test_mismatch_never_settled(ngspice, parse, capsys, project, tmp_path):
+def test_mismatch_never_settled(ngspice, parse, post_in_process, project, tmp_path):
     ngspice("mismatch.sp", tmp_path, {".param r_drive = 1k": ".param r_drive = 20k"})
-    code, captured = run_in_process(capsys, "mismatch", tmp_path)
+    code, captured = post_in_process("mismatch", tmp_path)
     assert code == 0
     found = parse(captured.out)
     assert found["landed"] == 0
     assert found["vref_v"] == pytest.approx(1.19 * (1 - math.exp(-(30 - 5.0005) / 20)), abs=1e-4)
 
 
-def test_mismatch_needs_typical_vref(ngspice, capsys, project, tmp_path):
+def test_mismatch_needs_typical_vref(ngspice, post_in_process, project, tmp_path):
     ngspice("mismatch.sp", tmp_path)
     (project / "benches" / "vref_typical.inc").write_text(".param vref_typ = 1.19\n")
-    code, captured = run_in_process(capsys, "mismatch", tmp_path)
+    code, captured = post_in_process("mismatch", tmp_path)
     assert code == 1 and captured.out == ""
     assert "expected one '.param vref_typical = number' line, found 0" in captured.err
 
 
-def test_mismatch_needs_one_release(ngspice, capsys, project, tmp_path):
+def test_mismatch_needs_one_release(ngspice, post_in_process, project, tmp_path):
     ngspice("wake.sp", tmp_path)
     (tmp_path / "wake.raw").rename(tmp_path / "mismatch.raw")
-    code, captured = run_in_process(capsys, "mismatch", tmp_path)
+    code, captured = post_in_process("mismatch", tmp_path)
     assert code == 1 and captured.out == ""
     assert "3 PD releases where the bench makes one" in captured.err
 
 
-def test_vref_temp_offset_from_typical(ngspice, parse, capsys, project, tmp_path):
+def test_vref_temp_offset_from_typical(ngspice, parse, post_in_process, project, tmp_path):
     ngspice("vref_temp.sp", tmp_path, {".param r_top = 175k": ".param r_top = 176k"})
-    code, captured = run_in_process(capsys, "vref_temp", tmp_path)
+    code, captured = post_in_process("vref_temp", tmp_path)
     assert code == 0
     found = parse(captured.out)
     expected = (np.interp(27, TEMPS, divider_vref(TEMPS, top=176e3)) - 1.19) * 1e3
@@ -202,10 +195,10 @@ def test_vref_temp_offset_from_typical(ngspice, parse, capsys, project, tmp_path
     assert found["vref_typical_offset_mv"] == pytest.approx(expected, abs=1e-3)
 
 
-def test_vref_temp_needs_typical_vref(ngspice, capsys, project, tmp_path):
+def test_vref_temp_needs_typical_vref(ngspice, post_in_process, project, tmp_path):
     ngspice("vref_temp.sp", tmp_path)
     (project / "benches" / "vref_typical.inc").unlink()
-    code, captured = run_in_process(capsys, "vref_temp", tmp_path)
+    code, captured = post_in_process("vref_temp", tmp_path)
     assert code == 1 and captured.out == ""
     assert "typical VREF file is missing" in captured.err
 
