@@ -727,34 +727,29 @@ def plot_wake(plt, inputs, path):
     save(plt, figure, path)
 
 
-def plot_psrr(plt, inputs, path):
+def plot_spectrum(plt, curves, path, ylabel, scale=1.0, log_y=True):
     figure, axis = plt.subplots(figsize=(6.0, 3.0))
-    for corner, curve in inputs.psrr.items():
-        axis.semilogx(curve.x, curve.y, color=CORNER_COLOURS[corner], label=curve.label)
+    for corner, curve in curves.items():
+        axis.plot(curve.x, curve.y * scale, color=CORNER_COLOURS.get(corner, "black"), label=curve.label)
+    axis.set_xscale("log")
+    if log_y:
+        axis.set_yscale("log")
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
+    axis.set_ylabel(ylabel)
     axis.legend(loc="best")
     save(plt, figure, path)
+
+
+def plot_psrr(plt, inputs, path):
+    plot_spectrum(plt, inputs.psrr, path, "PSRR (dB)", log_y=False)
 
 
 def plot_noise(plt, inputs, path):
-    figure, axis = plt.subplots(figsize=(6.0, 3.0))
-    for corner, curve in inputs.noise.items():
-        axis.loglog(curve.x, curve.y * 1e9, color=CORNER_COLOURS.get(corner, "black"), label=curve.label)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Output noise (nV/sqrt(Hz))")
-    axis.legend(loc="best")
-    save(plt, figure, path)
+    plot_spectrum(plt, inputs.noise, path, "Output noise (nV/sqrt(Hz))", scale=1e9)
 
 
 def plot_zout(plt, inputs, path):
-    figure, axis = plt.subplots(figsize=(6.0, 3.0))
-    for corner, curve in inputs.zout.items():
-        axis.loglog(curve.x, curve.y, color=CORNER_COLOURS.get(corner, "black"), label=curve.label)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("|Zout| of VREF (ohm)")
-    axis.legend(loc="best")
-    save(plt, figure, path)
+    plot_spectrum(plt, inputs.zout, path, "|Zout| of VREF (ohm)")
 
 
 # Sections
