@@ -129,3 +129,8 @@ VREF overshoot after PD release
 -------------------------------
 
 The datasheet's wake plot showed VREF rising to 3.06 V at typical, 2.78 V at slow and 3.34 V at fast for about 4 us after each PD release, before the loop brings it to 1.19 V (wake runs of the CI sign-off on the extracted gcr_core and gcr_squarer). A diagnosis run of the wake testbench at typical with the inner nets saved shows the sequence. The leg gates stay at VDDA for about 4 us while the op-amp's first-stage output charges its 8 pF shunt compensation from VSS. When the core starts, that output overshoots to 0.90 V against its settled 0.69 V, the second stage then sinks many times the master's current, and the leg gates fall to 1.46 V against their settled 2.21 V. Every leg, the output leg included, then carries several times I0, so VREF follows into R3+R4 until the loop recovers. A limit on the second stage's sink current does not help, because any excess of the output leg's current over I0 appears on VREF in full. The row wake_peak holds the highest VREF after a release to the 1.30 V top of the output range, and it stands in signoff/pending. This is not mended yet.
+
+Device totals of the noise summary were wrong
+---------------------------------------------
+
+With pts_per_summary, ngspice prints a total for each device beside its noise sources. For the kit's compiled models of the sg13_hv MOS and of rppd that total was wrong, with 62.8 mV given for the op-amp's XM1 while its sources summed to 182 uV. The sources themselves add up to onoise_total. The noise post code now sums each device's sources, reads the flicker source that ngspice lists twice only once per listing, and fails when the shares do not make up the total within 1%.
