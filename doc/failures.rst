@@ -133,4 +133,4 @@ The datasheet's wake plot showed VREF rising to 3.06 V at typical, 2.78 V at slo
 Device totals of the noise summary were wrong
 ---------------------------------------------
 
-With pts_per_summary, ngspice prints a total for each device beside its noise sources. For the kit's compiled models of the sg13_hv MOS and of rppd that total was wrong, with 62.8 mV given for the op-amp's XM1 while its sources summed to 182 uV. The sources themselves add up to onoise_total. The noise post code now sums each device's sources, reads the flicker source that ngspice lists twice only once per listing, and fails when the shares do not make up the total within 1%.
+With pts_per_summary, ngspice prints a total for each device beside its noise sources. For the kit's compiled models of the sg13_hv MOS and of rppd that total was wrong, with 62.8 mV given for the op-amp's XM1 while its sources summed to 182 uV. The sources themselves add up to onoise_total. The noise post code now sums each device's sources, adds both of the two flicker entries that ngspice lists for each MOS, and fails when the shares do not make up the total within 1%.
