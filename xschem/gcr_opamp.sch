@@ -38,10 +38,10 @@ C {lab_pin.sym} 240 -350 0 0 {name=l1 lab=en_b}
 C {lab_pin.sym} 280 -350 0 1 {name=l2 lab=VDDA}
 T {W/L 2/1: tail series switch} 320 -390 0 0 0.2 0.2 {}
 N 280 -420 280 -380 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -260 0 0 {name=M9 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -260 0 0 {name=M9 l=10u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -260 0 1 {name=l3 lab=VDDA}
-T {W/L 4/10: tail 2.3 uA,
-twice the bias branch} 320 -300 0 0 0.2 0.2 {}
+T {W/L 4/10 m 3: tail 6.9 uA,
+six bias branches for pair gm} 320 -300 0 0 0.2 0.2 {}
 N 280 -320 280 -290 {}
 N 180 -260 240 -260 {}
 N 280 -230 280 -200 {}
@@ -49,101 +49,43 @@ N 200 -200 230 -200 {}
 N 230 -200 280 -200 {}
 N 280 -200 440 -200 {}
 N 440 -200 470 -200 {}
-N 470 -200 700 -200 {}
-N 700 -200 730 -200 {}
 
 T {Input pair} 20 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -130 0 0 {name=M1 l=32u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 32/32: area for 0.33 mV
-offset sigma at slow, -20 C,
-and low flicker noise} 20 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -130 0 0 {name=M1 l=8u w=256u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 256/8: weak inversion
+for gm and white noise,
+2048 um2 for offset and flicker} 0 -60 0 0 0.2 0.2 {}
 N 100 -130 160 -130 {}
 N 200 -200 200 -160 {}
 N 200 -130 230 -130 {}
 N 230 -200 230 -130 {}
-N 230 -130 230 -30 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -130 0 0 {name=M2 l=32u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 32/32: area for 0.33 mV
-offset sigma at slow, -20 C,
-and low flicker noise} 490 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -130 0 0 {name=M2 l=8u w=256u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 256/8: matches M1} 490 -170 0 0 0.2 0.2 {}
 N 340 -130 400 -130 {}
 N 440 -200 440 -160 {}
 N 440 -130 470 -130 {}
 N 470 -200 470 -130 {}
-N 470 -130 470 -30 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -30 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 10/2: cascode
-for gain} 60 -20 0 0 0.2 0.2 {}
-N 200 -100 200 -60 {}
-N 200 -30 230 -30 {}
-N 160 -30 160 40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -30 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 10/2: cascode
-for gain} 490 -60 0 0 0.2 0.2 {}
-N 440 -100 440 -60 {}
-N 440 -30 470 -30 {}
-N 400 -30 400 40 {}
-N 160 40 400 40 {}
-N 400 40 600 40 {}
-N 600 40 700 40 {}
 
 T {Mirror load} 250 390 0 0 0.3 0.3 {}
-N 200 0 200 220 {}
+N 200 -100 200 220 {}
 N 200 220 200 290 {}
 N 200 290 200 310 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 340 0 1 {name=M5 l=75u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 340 0 1 {name=M5 l=30u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 340 0 0 {name=l4 lab=VSS}
-T {W/L 24/75: W/L kept at 0.32
-for headroom, area for offset} 250 240 0 0 0.2 0.2 {}
+T {W/L 30/30: gm a third of the pair's,
+small gate so the mirror wakes fast} 250 240 0 0 0.2 0.2 {}
 N 200 370 200 460 {}
 N 240 340 400 340 {}
 N 240 290 240 340 {}
 N 200 290 240 290 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 340 0 0 {name=M6 l=75u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 340 0 0 {name=M6 l=30u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 340 0 1 {name=l5 lab=VSS}
-T {W/L 24/75: W/L kept at 0.32
-for headroom, area for offset} 450 370 0 0 0.2 0.2 {}
+T {W/L 30/30: matches M5} 450 370 0 0 0.2 0.2 {}
 N 440 370 440 460 {}
-N 440 0 440 120 {}
+N 440 -100 440 120 {}
 N 440 120 440 220 {}
 N 440 220 440 310 {}
 N 440 120 470 120 {}
-
-T {Cascode gate} 620 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -130 0 0 {name=M11 l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 1/30: sets cascode
-gate below tail} 740 -150 0 0 0.2 0.2 {}
-N 700 -200 700 -160 {}
-N 700 -130 730 -130 {}
-N 730 -200 730 -130 {}
-N 660 -130 660 -80 {}
-N 660 -80 700 -80 {}
-N 700 -100 700 -80 {}
-N 700 -80 700 40 {}
-N 700 40 700 310 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 1 {name=M12 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 340 0 0 {name=l6 lab=VSS}
-T {W/L 1/20: 0.28 uA
-for the cascode gate} 720 180 0 0 0.2 0.2 {}
-N 700 370 700 460 {}
-N 740 340 740 290 {}
-N 740 290 860 290 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -350 0 0 {name=M17 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 -350 0 0 {name=l7 lab=bp}
-C {lab_pin.sym} 900 -350 0 1 {name=l8 lab=VDDA}
-T {W/L 1/10: 0.57 uA,
-fast on wake} 920 -320 0 0 0.2 0.2 {}
-N 900 -420 900 -380 {}
-N 900 -320 900 290 {}
-N 900 290 900 310 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 340 0 0 {name=M18 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 340 0 1 {name=l9 lab=VSS}
-T {W/L 1/10: small gate
-for a fast wake} 920 400 0 0 0.2 0.2 {}
-N 860 340 860 290 {}
-N 860 290 900 290 {}
-N 900 370 900 460 {}
 
 T {Power-down clamps} 20 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 250 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -158,11 +100,6 @@ C {lab_pin.sym} 540 250 0 1 {name=l13 lab=VSS}
 T {W/L 1/1: clamp} 550 300 0 0 0.2 0.2 {}
 N 440 220 540 220 {}
 N 540 280 540 460 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 70 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 70 0 0 {name=l14 lab=en_b}
-C {lab_pin.sym} 600 70 0 1 {name=l15 lab=VSS}
-T {W/L 1/1: clamp} 610 120 0 0 0.2 0.2 {}
-N 600 100 600 460 {}
 
 T {Second stage} 1440 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -350 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -181,11 +118,16 @@ C {lab_pin.sym} 1500 200 0 1 {name=l19 lab=VSS}
 T {W/L 4/1: second-stage
 series switch} 1560 160 0 0 0.2 0.2 {}
 N 1500 230 1500 270 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M7 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M7 l=4u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 300 0 1 {name=l20 lab=VSS}
-T {W/L 24/4 ng 2: sinks
-the 5.2 uA master current} 1560 370 0 0 0.2 0.2 {}
-N 1500 330 1500 460 {}
+T {W/L 96/4 ng 8: sinks the 5.2 uA
+master current at a low Vgs, so the
+degeneration fits under the pair} 1560 370 0 0 0.2 0.2 {}
+N 1500 330 1500 370 {}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=230e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {59 kohm: degenerates M7 for
+less loop gain and a gentle wake} 1540 450 0 0 0.2 0.2 {}
+N 1500 430 1500 460 {}
 C {lab_pin.sym} 1130 260 0 0 {name=l21 lab=stage1}
 N 1130 260 1200 260 {}
 N 1200 260 1440 260 {}
@@ -193,10 +135,10 @@ N 1440 260 1440 300 {}
 N 1440 300 1460 300 {}
 
 C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {78 kohm: zero near
-250 kHz for phase margin} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 380 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-T {8 pF to VSS: dominant pole,
+T {78 kohm: zero near 120 kHz
+damps the start-up overshoot} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 380 0 0 {name=C1 model=cap_cmim w=108e-6 l=108e-6 m=1 spiceprefix=X}
+T {17.5 pF to VSS: dominant pole,
 leg gates follow VDDA} 1010 350 0 0 0.2 0.2 {}
 N 1200 320 1200 350 {}
 N 1200 410 1200 460 {}

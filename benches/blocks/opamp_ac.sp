@@ -66,31 +66,20 @@ echo "opamp_ac: operating point found"
 * Find the op-amp headroom
 let margin_m1 = abs(@n.xopamp.xm1.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm1.nsg13_hv_pmos[vdss])
 let margin_m2 = abs(@n.xopamp.xm2.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm2.nsg13_hv_pmos[vdss])
-let margin_m3 = abs(@n.xopamp.xm3.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm3.nsg13_hv_pmos[vdss])
-let margin_m4 = abs(@n.xopamp.xm4.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm4.nsg13_hv_pmos[vdss])
 let margin_m9 = abs(@n.xopamp.xm9.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm9.nsg13_hv_pmos[vdss])
-let margin_m11 = abs(@n.xopamp.xm11.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm11.nsg13_hv_pmos[vdss])
 let margin_m5 = @n.xopamp.xm5.nsg13_hv_nmos[vds] - @n.xopamp.xm5.nsg13_hv_nmos[vdss]
 let margin_m6 = @n.xopamp.xm6.nsg13_hv_nmos[vds] - @n.xopamp.xm6.nsg13_hv_nmos[vdss]
 let margin_m7 = @n.xopamp.xm7.nsg13_hv_nmos[vds] - @n.xopamp.xm7.nsg13_hv_nmos[vdss]
-let margin_m12 = @n.xopamp.xm12.nsg13_hv_nmos[vds] - @n.xopamp.xm12.nsg13_hv_nmos[vdss]
-print margin_m1 margin_m2 margin_m3 margin_m4 margin_m9 margin_m11 margin_m5 margin_m6 margin_m7
-let margins = vector(9)
+print margin_m1 margin_m2 margin_m9 margin_m5 margin_m6 margin_m7
+let margins = vector(6)
 let margins[0] = margin_m1
 let margins[1] = margin_m2
-let margins[2] = margin_m3
-let margins[3] = margin_m4
-let margins[4] = margin_m9
-let margins[5] = margin_m11
-let margins[6] = margin_m5
-let margins[7] = margin_m6
-let margins[8] = margin_m7
+let margins[2] = margin_m9
+let margins[3] = margin_m5
+let margins[4] = margin_m6
+let margins[5] = margin_m7
 let opamp_min_margin_v = vecmin(margins)
-
-* Report the cascode-bias sink apart
-* M12 only sets the cascode gate and may leave saturation when the input common mode is low and hot.
-let cascode_bias_sink_margin_v = margin_m12
-print opamp_min_margin_v cascode_bias_sink_margin_v
+print opamp_min_margin_v
 
 * Sweep the open loop
 ac dec 40 1 100meg
