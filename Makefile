@@ -13,6 +13,8 @@ VDD ?= 3.0
 CORNER ?= slow
 N ?= 20000
 BLOCK_RUNS ?= build/yield/blocks
+MODEL_RUNS ?= build/yield/model
+JOBS ?= 2
 YIELD_BENCHES := array_delta_vbe opamp_offset core_mirror core_copy_ratio core_resistors squarer_mismatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := vref_temp psrr wake supply loop power_up
@@ -118,17 +120,24 @@ model: deps netlist layout
 	$(PYTHON) -m gavcurveref.model --table build/model/$$name/spec/model/$$name/model_curve.csv || status=1; \
 	exit $$status
 
-# Run the model with mismatch samples and write the committed yield summary
+# Run the model with mismatch and process samples and write the committed yield summary
+# signoff sim also exits non-zero when a row of these benches is missed, so the target stops then as well.
 yield: deps netlist layout
-	for name in slow typical fast; do \
-	  signoff sim $(CONFIG) model --corner $$name -j 1 --out build/model/$$name || exit 1; \
-	done
-	test -d $(BLOCK_RUNS)/spec/squarer_mismatch || \
-	  signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j 1 --out $(BLOCK_RUNS)
-	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) \
-	  --slow build/model/slow/spec/model/slow --typical build/model/typical/spec/model/typical \
-	  --fast build/model/fast/spec/model/fast \
-	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png
+	@echo "make yield: model bench at slow, typical and fast, each at 3.0 and 3.3 V, into $(MODEL_RUNS)"
+	signoff sim $(CONFIG) model --corner slow,typical,fast --at vdd=3.0,3.3 -j $(JOBS) --out $(MODEL_RUNS) || \
+	  { echo "make yield: FAILED, a model run failed or missed its row, see $(MODEL_RUNS)/spec/model" >&2; exit 1; }
+	@if test -d $(BLOCK_RUNS)/spec/squarer_mismatch; then \
+	  echo "make yield: reading the block sample runs already in $(BLOCK_RUNS)"; \
+	else \
+	  echo "make yield: block benches with 40 samples at slow on $(JOBS) cores into $(BLOCK_RUNS)"; \
+	  echo "signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j $(JOBS) --out $(BLOCK_RUNS)"; \
+	  signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j $(JOBS) --out $(BLOCK_RUNS) || \
+	    { echo "make yield: FAILED, a block sample run failed or missed its row, see $(BLOCK_RUNS)/spec" >&2; \
+	      exit 1; }; \
+	fi
+	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) --models $(MODEL_RUNS) \
+	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png || \
+	  { echo "make yield: FAILED, the yield summary could not be written" >&2; exit 1; }
 
 # Run the model at three corners, then write the datasheet from the last sign-off run
 RUNS ?= build/signoff

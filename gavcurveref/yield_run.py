@@ -8,15 +8,27 @@ from pathlib import Path
 import numpy as np
 
 from gavcurveref import MeasurementError
-from gavcurveref.model import Mismatch, load_parameters, temperature_grid, vref_model
+from gavcurveref.model import Mismatch, Parameters, load_parameters, temperature_grid, vref_model
 from gavcurveref.post import PROJECT_ROOT, typical_vref
 
 SEED = 1
+PROCESS_SEED = 2
 WINDOW = 0.03
 TC_LIMIT = 15.0
 TC_STRETCH = 8.0
 MINIMUM_SAMPLES = 10
 CHUNK = 2000
+
+# Process corners of the kit, placed at -3 and +3 sigma of one process variable
+CORNERS = ("slow", "typical", "fast")
+CORNER_SIGMAS = 3.0
+
+# Supplies of the landing share and of the TC spread
+LANDING_VDD = 3.0
+TC_VDD = 3.3
+
+# Round each sample's process variable to this step so that samples sharing a value are solved at once
+PROCESS_STEP = 0.01
 
 # Whole-macro mismatch sigma at slow, 3.0 V, -20 C over the 40 fixed seeds (Layout, Mismatch on the extracted cells)
 TRANSISTOR_SIGMA_MV = {"extracted": 9.42, "schematic": 7.68}
@@ -53,13 +65,25 @@ def read_block_samples(folder, corner="slow"):
     """Collect every sample's figures of the block benches in a signoff run folder."""
     folder = Path(folder)
     samples = {}
+    counts = {}
     for bench, (names, share) in BLOCK_FIGURES.items():
-        logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
-        if len(logs) < MINIMUM_SAMPLES:
-            raise MeasurementError(f"{folder / 'spec' / bench}: {len(logs)} sample runs at {corner}, "
+        runs = (folder / "spec" / bench).glob(f"{corner}_sample_*")
+        numbers = sorted(int(run.name.rsplit("_", 1)[1]) for run in runs if run.name.rsplit("_", 1)[1].isdigit())
+        if len(numbers) < MINIMUM_SAMPLES:
+            raise MeasurementError(f"{folder / 'spec' / bench}: {len(numbers)} sample runs at {corner}, "
                                    f"at least {MINIMUM_SAMPLES} needed")
+
+        # Refuse a gap in the numbering, which a lost run would leave
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise MeasurementError(f"{folder / 'spec' / bench}: the sample runs at {corner} are not numbered "
+                                   f"1 to {len(numbers)}")
+        logs = [folder / "spec" / bench / f"{corner}_sample_{number}" / "run.log" for number in numbers]
         rows = [read_figures(log, names + [share]) for log in logs]
         samples[bench] = {name: np.array([row[name] for row in rows]) for name in names + [share]}
+        counts[bench] = len(numbers)
+    if len(set(counts.values())) != 1:
+        raise MeasurementError(f"{folder}: the block benches hold different numbers of samples "
+                               f"({', '.join(f'{bench} {count}' for bench, count in counts.items())})")
     return samples
 
 
@@ -101,39 +125,153 @@ def evaluate(params, mismatch):
     return np.concatenate(curves, axis=1)
 
 
+def model_runs(folder):
+    """Name the model run of each process corner at the landing supply and at the TC supply."""
+    runs = {}
+    missing = []
+    for vdd in (LANDING_VDD, TC_VDD):
+        for corner in CORNERS:
+            run = Path(folder) / "spec" / "model" / f"{corner}_vdd_{vdd:.1f}"
+            runs[corner, vdd] = run
+            if not run.is_dir():
+                missing.append(run.name)
+    if missing:
+        raise MeasurementError(f"{folder}: the model runs {', '.join(missing)} are missing")
+    return runs
+
+
+def load_corners(folder, temps):
+    """Fit the model's parameters at the three corners, for each of the two supplies."""
+    runs = model_runs(folder)
+    corners = {}
+    for vdd in (LANDING_VDD, TC_VDD):
+        for corner in CORNERS:
+            print(f"yield_run: reading the model run {runs[corner, vdd]}", file=sys.stderr, flush=True)
+            corners.setdefault(vdd, {})[corner] = load_parameters(runs[corner, vdd], temps)
+    return corners
+
+
+def process_parameters(corners, position):
+    """Parameters at a process position in sigmas, on the quadratic through slow, typical and fast.
+
+    Slow sits at -3 sigma and fast at +3 sigma, so each table value follows its own parabola
+    through the three fits and meets each fit exactly at its corner.
+    """
+    slow, typical, fast = (corners[name] for name in CORNERS)
+    for name in ("temps", "levels"):
+        if not (np.array_equal(getattr(slow, name), getattr(typical, name))
+                and np.array_equal(getattr(fast, name), getattr(typical, name))):
+            raise MeasurementError(f"the three corner fits do not share their {name}")
+    unit = position / CORNER_SIGMAS
+    weights = (unit * (unit - 1) / 2, 1 - unit * unit, unit * (unit + 1) / 2)
+    values = {"temps": typical.temps, "levels": typical.levels}
+    for name in Parameters.__dataclass_fields__:
+        if name in values:
+            continue
+        tables = [getattr(fit, name) for fit in (slow, typical, fast)]
+        if all(table is None for table in tables):
+            values[name] = None
+            continue
+        if any(table is None for table in tables):
+            raise MeasurementError(f"{name} is missing from some of the three corner fits")
+        tables = [np.asarray(table, dtype=float) for table in tables]
+        if len({table.shape for table in tables}) != 1:
+            raise MeasurementError(f"{name} has different shapes at the three corners")
+        values[name] = sum(weight * table for weight, table in zip(weights, tables))
+    return Parameters(**values)
+
+
+def coldest(params, count=3):
+    """Keep the coldest few points of the grid, which is all that the landing share reads.
+
+    The model solves each temperature on its own, so VREF at -20 C is the same as on the whole grid.
+    """
+    values = {}
+    for name in Parameters.__dataclass_fields__:
+        value = getattr(params, name)
+        values[name] = value if name == "levels" or value is None else np.asarray(value)[:count]
+    return Parameters(**values)
+
+
+def evaluate_process(corners, positions, mismatch):
+    """VREF over the grid for every sample at its own process position and mismatch."""
+    steps = np.rint(np.asarray(positions) / PROCESS_STEP).astype(int)
+    curves = None
+    for step in np.unique(steps):
+        members = np.flatnonzero(steps == step)
+        part = Mismatch(**{name: np.broadcast_to(np.asarray(value, dtype=float), steps.shape)[members]
+                           for name, value in vars(mismatch).items()})
+        params = process_parameters(corners, step * PROCESS_STEP)
+        curve = evaluate(params, part)
+        if curves is None:
+            curves = np.empty((curve.shape[0], len(steps)))
+        curves[:, members] = curve
+    return curves
+
+
 def box_tc_ppm(temps, curves, nominal=27.0):
     reference = np.array([np.interp(nominal, temps, curve) for curve in curves.T])
     return (curves.max(axis=0) - curves.min(axis=0)) / reference / (temps[-1] - temps[0]) * 1e6
 
 
-def summarise(slow, typical, fast, samples, count, rng):
-    """Every figure of the summary, in its order."""
+def landing_rows(prefix, about, vref_cold, target, count):
+    landed = np.abs(vref_cold - target) <= WINDOW * target
+    return [(f"{prefix}_mean_vref_m20c_v", float(np.mean(vref_cold)), "V", about),
+            (f"{prefix}_sigma_vref_m20c_mv", float(np.std(vref_cold, ddof=1) * 1e3), "mV", about),
+            (f"{prefix}_landed_share", float(np.mean(landed)), "", f"{about}, within {WINDOW:.0%} of typical VREF"),
+            (f"{prefix}_landed_count", int(np.sum(landed)), "", f"{about}, of {count}")]
+
+
+def tc_rows(prefix, about, tc):
+    return [(f"{prefix}_tc_mean_ppm", float(np.mean(tc)), "ppm/C", about),
+            (f"{prefix}_tc_median_ppm", float(np.median(tc)), "ppm/C", about),
+            (f"{prefix}_tc_p95_ppm", float(np.percentile(tc, 95)), "ppm/C", about),
+            (f"{prefix}_tc_max_ppm", float(np.max(tc)), "ppm/C", about),
+            (f"{prefix}_tc_share_within_15", float(np.mean(tc <= TC_LIMIT)), "", f"{about}, at most 15 ppm/C"),
+            (f"{prefix}_tc_share_within_8", float(np.mean(tc <= TC_STRETCH)), "", f"{about}, at most 8 ppm/C")]
+
+
+def summarise(corners, samples, count, rng, process_rng):
+    """Every figure of the summary, in its order, and the samples that the histogram shows."""
+    landing = corners[LANDING_VDD]
+    typical_supply = corners[TC_VDD]
+    slow = landing["slow"]
+    typical = typical_supply["typical"]
     temps = slow.temps
     cold = int(np.argmin(np.abs(temps - temps[0])))
     spread = spreads(samples)
     target = typical_vref(PROJECT_ROOT)
-
-    # Run the slow corner with every group
     mismatch = draw(spread, count, rng)
+    positions = process_rng.standard_normal(count)
+    rows = [("samples", count, "", f"each with a mismatch draw (seed {SEED}) and a process draw "
+                                   f"(seed {PROCESS_SEED})"),
+            ("process_corner_sigmas", CORNER_SIGMAS, "sigma",
+             "slow and fast corners as -3 and +3 sigma of one process variable"),
+            ("typical_vref_v", target, "V", "benches/vref_typical.inc")]
+
+    # Land the mismatch draw at the slow corner
+    print("yield_run: mismatch only, slow corner", file=sys.stderr, flush=True)
     vref_cold = evaluate(slow, mismatch)[cold]
-    landed = np.abs(vref_cold - target) <= WINDOW * target
-    nominal_cold = float(vref_model(slow)[0][cold])
+    rows.append(("slow_nominal_vref_m20c_v", float(vref_model(slow)[0][cold]), "V",
+                 "model at slow, 3.0 V, -20 C, no mismatch"))
+    rows += landing_rows("slow", "mismatch only, model at slow, 3.0 V, -20 C", vref_cold, target, count)
 
-    # Run the typical corner with the same draw
-    tc = box_tc_ppm(typical.temps, evaluate(typical, mismatch))
-    nominal_tc = float(box_tc_ppm(typical.temps, vref_model(typical)[0][:, None])[0])
+    # Land the process and mismatch draws at 3.0 V, -20 C
+    print(f"yield_run: process and mismatch at {LANDING_VDD:.1f} V, -20 C", file=sys.stderr, flush=True)
+    landing_cold = {name: coldest(params) for name, params in landing.items()}
+    process_cold = evaluate_process(landing_cold, positions, mismatch)[cold]
+    process_alone = evaluate_process(landing_cold, positions, Mismatch())[cold]
+    rows.append(("process_nominal_vref_m20c_v", float(vref_model(landing["typical"])[0][cold]), "V",
+                 "model at typical process, 3.0 V, -20 C, no mismatch"))
+    rows.append(("process_alone_sigma_vref_m20c_mv", float(np.std(process_alone, ddof=1) * 1e3), "mV",
+                 "process only, 3.0 V, -20 C"))
+    rows += landing_rows("process", "process and mismatch, 3.0 V, -20 C", process_cold, target, count)
 
-    rows = [("samples", count, "", "mismatch draws, seed 1"),
-            ("typical_vref_v", target, "V", "benches/vref_typical.inc"),
-            ("slow_nominal_vref_m20c_v", nominal_cold, "V", "model at slow, 3.0 V, -20 C, no mismatch"),
-            ("slow_mean_vref_m20c_v", float(np.mean(vref_cold)), "V", "model at slow, 3.0 V, -20 C"),
-            ("slow_sigma_vref_m20c_mv", float(np.std(vref_cold, ddof=1) * 1e3), "mV",
-             "model at slow, 3.0 V, -20 C"),
-            ("slow_landed_share", float(np.mean(landed)), "", f"within {WINDOW:.0%} of typical VREF"),
-            ("slow_landed_count", int(np.sum(landed)), "", f"of {count}")]
+    # Set the model's sigmas beside the transistor mismatch sigma
     for netlist, sigma in TRANSISTOR_SIGMA_MV.items():
         rows.append((f"transistor_sigma_{netlist}_mv", sigma, "mV",
-                     f"mismatch bench, 40 seeds, {netlist} gcr_core and gcr_squarer"))
+                     f"mismatch only, mismatch bench at slow, 3.0 V, -20 C, 40 seeds, {netlist} gcr_core and "
+                     f"gcr_squarer"))
 
     # Compare each group's share with the block run's own figure
     for group, bench in (("delta_vbe", "array_delta_vbe"), ("vos", "opamp_offset"), ("mirror", "core_mirror"),
@@ -141,22 +279,28 @@ def summarise(slow, typical, fast, samples, count, rng):
                          ("squarer", "squarer_mismatch")):
         share = evaluate(slow, draw(spread, min(count, 4000), np.random.default_rng(SEED), only=group))[cold]
         block = samples[bench][BLOCK_FIGURES[bench][1]]
-        rows.append((f"share_{group}_model_mv", float(np.std(share, ddof=1) * 1e3), "mV", "model, this group alone"))
+        rows.append((f"share_{group}_model_mv", float(np.std(share, ddof=1) * 1e3), "mV",
+                     "mismatch only, model at slow, this group alone"))
         rows.append((f"share_{group}_block_mv", float(np.std(block, ddof=1)), "mV",
                      f"{bench}, {len(block)} samples"))
 
-    for name, params in (("slow", slow), ("fast", fast)):
-        curve = vref_model(params)[0][:, None]
-        rows.append((f"{name}_nominal_tc_ppm", float(box_tc_ppm(params.temps, curve)[0]), "ppm/C",
-                     f"model at {name}, no mismatch, process corner"))
-    rows += [("typical_nominal_tc_ppm", nominal_tc, "ppm/C", "model at typical, no mismatch"),
-             ("typical_tc_mean_ppm", float(np.mean(tc)), "ppm/C", "box method, -20 to 85 C"),
-             ("typical_tc_median_ppm", float(np.median(tc)), "ppm/C", "box method, -20 to 85 C"),
-             ("typical_tc_p95_ppm", float(np.percentile(tc, 95)), "ppm/C", "box method, -20 to 85 C"),
-             ("typical_tc_max_ppm", float(np.max(tc)), "ppm/C", "box method, -20 to 85 C"),
-             ("typical_tc_share_within_15", float(np.mean(tc <= TC_LIMIT)), "", "share at most 15 ppm/C"),
-             ("typical_tc_share_within_8", float(np.mean(tc <= TC_STRETCH)), "", "share at most 8 ppm/C")]
-    return rows, vref_cold, tc, target
+    # Take the corners' own box TC at the TC supply
+    for name in CORNERS:
+        curve = vref_model(typical_supply[name])[0][:, None]
+        rows.append((f"{name}_nominal_tc_ppm", float(box_tc_ppm(temps, curve)[0]), "ppm/C",
+                     f"model at {name} process, {TC_VDD:.1f} V, no mismatch"))
+
+    # Spread the box TC of the mismatch draw at typical
+    print("yield_run: mismatch only, typical corner", file=sys.stderr, flush=True)
+    tc = box_tc_ppm(temps, evaluate(typical, mismatch))
+    rows += tc_rows("typical", "mismatch only, model at typical, 3.3 V, box method, -20 to 85 C", tc)
+
+    # Spread the box TC of the process and mismatch draws at 3.3 V
+    print(f"yield_run: process and mismatch at {TC_VDD:.1f} V", file=sys.stderr, flush=True)
+    process_tc = box_tc_ppm(temps, evaluate_process(typical_supply, positions, mismatch))
+    rows += tc_rows("process", "process and mismatch, 3.3 V, box method, -20 to 85 C", process_tc)
+    histogram = {"mismatch": (vref_cold, tc), "process": (process_cold, process_tc)}
+    return rows, histogram, target
 
 
 def write_csv(path, rows, command):
@@ -169,21 +313,27 @@ def write_csv(path, rows, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_histogram(path, vref_cold, tc, target, count):
+def write_histogram(path, histogram, target, count, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
-    left.hist(vref_cold * 1e3, bins=60, color="tab:blue")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
+    labels = {"mismatch": "mismatch at slow (left) or typical (right)", "process": "process and mismatch"}
+    colours = {"mismatch": "tab:blue", "process": "tab:orange"}
+
+    # Draw VREF at 3.0 V, -20 C and the box TC at 3.3 V
+    for name, (vref_cold, tc) in histogram.items():
+        left.hist(vref_cold * 1e3, bins=60, histtype="step", color=colours[name], label=labels[name])
+        right.hist(tc, bins=60, histtype="step", color=colours[name], label=labels[name])
     for bound in (1 - WINDOW, 1 + WINDOW):
         left.axvline(bound * target * 1e3, color="tab:red", linestyle="--", linewidth=1)
-    left.set_xlabel("VREF at slow, 3.0 V, -20 C (mV)")
-    left.set_ylabel("samples")
-    right.hist(tc, bins=60, color="tab:green")
     right.axvline(TC_LIMIT, color="tab:red", linestyle="--", linewidth=1)
-    right.set_xlabel("Box TC at typical (ppm/C)")
-    figure.suptitle(f"Error model, {count} mismatch samples", fontsize=10)
+    left.set_xlabel("VREF at 3.0 V, -20 C (mV)")
+    left.set_ylabel("samples")
+    right.set_xlabel("Box TC at 3.3 V (ppm/C)")
+    right.legend(fontsize=7, loc="upper right")
+    figure.suptitle(f"Error model, {count} samples ({run})", fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -194,13 +344,12 @@ def write_histogram(path, vref_cold, tc, target, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.yield_run",
-                                     description="Draw mismatch samples of the model's parameters and write the "
-                                                 "yield summary.")
+                                     description="Draw mismatch and process samples of the model's parameters "
+                                                 "and write the yield summary.")
     parser.add_argument("--samples", type=int, default=20000)
     parser.add_argument("--blocks", required=True, help="signoff run folder of the block benches with samples")
-    parser.add_argument("--slow", required=True, help="model run folder at the slow corner")
-    parser.add_argument("--typical", required=True, help="model run folder at the typical corner")
-    parser.add_argument("--fast", required=True, help="model run folder at the fast corner")
+    parser.add_argument("--models", required=True,
+                        help="signoff run folder of the model bench at slow, typical and fast, at 3.0 and 3.3 V")
     parser.add_argument("--csv", required=True)
     parser.add_argument("--histogram", required=True)
     args = parser.parse_args(argv)
@@ -210,23 +359,21 @@ def main(argv=None):
 
     try:
         temps = temperature_grid()[3]
-        print(f"yield_run: reading the model runs {args.slow}, {args.typical} and {args.fast}", file=sys.stderr,
-              flush=True)
-        slow = load_parameters(args.slow, temps)
-        typical = load_parameters(args.typical, temps)
-        fast = load_parameters(args.fast, temps)
+        corners = load_corners(args.models, temps)
         print(f"yield_run: reading the block samples in {args.blocks}", file=sys.stderr, flush=True)
         samples = read_block_samples(args.blocks)
         print(f"yield_run: drawing {args.samples} samples", file=sys.stderr, flush=True)
-        rows, vref_cold, tc, target = summarise(slow, typical, fast, samples, args.samples,
-                                                 np.random.default_rng(SEED))
-        command = (f"python3 -m gavcurveref.yield_run --samples {args.samples} (make yield N={args.samples}), "
-                   f"block samples from {args.blocks}")
+        rows, histogram, target = summarise(corners, samples, args.samples, np.random.default_rng(SEED),
+                                            np.random.default_rng(PROCESS_SEED))
+        command = (f"make yield N={args.samples} (python3 -m gavcurveref.yield_run --samples {args.samples}), "
+                   f"block runs {args.blocks}, model runs {args.models}")
         write_csv(args.csv, rows, command)
-        write_histogram(args.histogram, vref_cold, tc, target, args.samples)
+        write_histogram(args.histogram, histogram, target, args.samples,
+                        f"make yield N={args.samples}, block runs {args.blocks}")
     except (MeasurementError, OSError) as error:
         print(f"yield_run: cannot be judged: {error}", file=sys.stderr)
         return 1
+    print(f"yield_run: wrote {args.csv} and {args.histogram}", file=sys.stderr)
     for name, value, unit, _ in rows:
         print(f"{name} = {value:.6g}" if not isinstance(value, (int, np.integer)) else f"{name} = {value}")
     return 0
