@@ -156,14 +156,38 @@ from 0.20% at -20 C to 0.39% at 85 C in the bipolar run of the slow corner.
 Yield
 -----
 
-``make yield N=20000`` draws N mismatch samples of the model's parameters at slow and
-at typical, with one fixed seed, and writes doc/yield_summary.csv and
-doc/img/yield_histogram.png. It reruns the model bench at the three corners and reads the
-sample runs of the block benches from BLOCK_RUNS (build/yield/blocks, which it fills
-with ``signoff sim signoff/blocks.toml ... --corner slow --samples 40 -j 1`` when
-empty). The committed summary was made with
-``make yield N=20000 BLOCK_RUNS=/tmp/cirun/main/build/signoff/blocks``, the block
-samples of a whole ``signoff run signoff/blocks.toml`` of main.
+``make yield N=20000`` draws N samples of the model's parameters, each with a
+mismatch draw and a process draw, and writes doc/yield_summary.csv and
+doc/img/yield_histogram.png. The first line of the summary and the title of the
+histogram name the command and the block runs that made them.
+
+The target runs the model bench at slow, typical and fast, each at 3.0 and at 3.3 V,
+with ``signoff sim signoff/gavcurveref.toml model --corner slow,typical,fast
+--at vdd=3.0,3.3 -j 2 --out build/yield/model``. It then reads the sample runs of the
+block benches from BLOCK_RUNS. When that folder holds no runs yet, the target fills it
+with ``signoff sim signoff/blocks.toml ... --corner slow --samples 40 -j 2``, which
+takes about a minute. Both signoff sims use JOBS cores.
+
+============ ===================== ====================================================
+Variable     Default               Meaning
+============ ===================== ====================================================
+N            20000                 samples drawn
+JOBS         2                     cores of each signoff sim
+BLOCK_RUNS   build/yield/blocks    block sample runs, made when missing, else read again
+MODEL_RUNS   build/yield/model     model runs at the three corners and both supplies
+============ ===================== ====================================================
+
+The target stops with a message that names the folder to look in when a signoff sim
+exits non-zero. signoff sim does so when a run fails and also when a row of those
+benches is missed, so a missed block row stops the target as well. The yield run
+itself refuses a missing model run, a block run with a missing or garbled figure, a gap
+in the numbering of the sample runs, and block benches with unequal numbers of samples.
+Remove BLOCK_RUNS after a failed block run, because a folder that exists is read again.
+
+Mismatch draw
+~~~~~~~~~~~~~
+
+Each mismatch group is drawn from the block runs with 40 samples at slow, -20 C.
 
 ================================== ======================================= ================================
 Parameter drawn                    Block run (40 samples at slow, -20 C)   Spread
@@ -176,35 +200,108 @@ R1A against R1B                    core_resistors, r1a_r1b_pct             sigma
 Squarer output                     squarer_mismatch, isq_na                sigma over mean
 ================================== ======================================= ================================
 
-The summary gives the share of samples within 3% of the typical VREF (from
-benches/vref_typical.inc) at slow, 3.0 V, -20 C, their VREF sigma, the model's share
-of each group beside the block run's own figure, and the box TC over -20 to 85 C at
-typical. It sets the model's sigma beside the whole macro's mismatch bench over the
-same 40 fixed seeds, 9.42 mV with the extracted cells and 7.68 mV with the
-schematics (Layout, Mismatch on the extracted cells).
+The mismatch draw uses seed 1, as before the process draw was added, so the
+mismatch-only figures of the summary are those of the earlier yield run.
 
-The committed summary gives these figures.
+Process draw
+~~~~~~~~~~~~
 
-======================================================== =================
-Figure                                                   Value
-======================================================== =================
-Samples                                                  20000
-Landed within 3% of 1.1876 V at slow, 3.0 V, -20 C       20000 of 20000
-Model VREF at slow, -20 C, without mismatch              1.19251 V
-Model VREF sigma at slow, -20 C                          6.39 mV
-Mismatch bench sigma, 40 seeds, extracted cells          9.42 mV
-Mismatch bench sigma, 40 seeds, schematics               7.68 mV
-Box TC at typical without mismatch                       0.54 ppm/C
-Box TC at typical, median of the samples                 13.7 ppm/C
-Box TC at typical, 95th percentile                       39.6 ppm/C
-Share of samples at most 15 ppm/C at typical             54.1%
-Share of samples at most 8 ppm/C at typical              30.8%
-Box TC at slow without mismatch (process corner)         13.5 ppm/C
-Box TC at fast without mismatch (process corner)         7.9 ppm/C
-======================================================== =================
+signoff draws mismatch only, and the model has parameters at the three locked corners
+alone. Each sample therefore draws one standard normal process variable x (seed 2).
+Every table value of the model, VBE1, VBE2, the QC currents, the unit resistance, K,
+Vos and the squarer's response to the Ia and 2 Ia legs, follows its own parabola in x
+through the fits at slow (x = -3), typical (x = 0) and fast (x = +3). The parabola
+meets each corner fit exactly. The 0.27% of samples beyond 3 sigma are extrapolated on
+it. Samples are rounded to 0.01 sigma of x and solved in groups, which moves VREF by at
+most about 0.01 mV, since the slow fit lies 4.9 mV from typical at 3.0 V, -20 C.
+
+The corners are taken as the 3-sigma points because the kit says so. Each statistical
+library of the IHP SG13G2 ngspice models (HV MOS, resistors, capacitors and HBT) opens
+with a note that its values are one-sigma deviations, a third of the min-max range, and
+the kit's corner libraries put ss and ff, and wcs and bcs, at that minimum and
+maximum. Three pairs show it.
+
+========================================= ========= ============= ================
+Kit parameter                             Typical   Corners       Statistical sigma
+========================================= ========= ============= ================
+rppd sheet resistance (res wcs, bcs)      260 ohm   286, 234 ohm  3.3%
+HV MOS oxide thickness factor (ss, ff)    1.00      1.04, 0.96    0.0133
+HBT saturation current factor (wcs, bcs)  1.00      0.74, 1.26    0.087
+========================================= ========= ============= ================
+
+The SG13G2 process specification was not read for this, because no PDF text tool is
+installed on this machine.
+
+One variable moves the MOS, the resistors and the bipolars together from slow to fast.
+This is an assumption. The model bench runs only the three locked corners, and
+``signoff sim --at`` sets the supply, the temperature and parameters but not the res,
+cap and hbt corners, so no run here gives the model's parameters with one family
+moved alone. Independent families would partly cancel where their effects on VREF
+have opposite signs.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+Supply and temperature are not process, so each sample is judged at the conditions
+that its figure names. The landing share and the VREF sigma are taken at 3.0 V,
+-20 C, and the box TC at 3.3 V over -20 to 85 C. Every block deck of the model sweeps
+the vref_temp grid, so a corner's own temperature enters only the whole-macro noise
+run and its operating point, which the yield run does not read. The corner's supply does enter, because the
+op-amp and squarer decks run from {vdd}. The target therefore fits every corner at
+both supplies with ``--at vdd=3.0,3.3``. VDDD stays at each corner's own value, which
+only the whole-macro deck uses. The supply moves the fits little. Vos at 27 C and
+typical is 0.0401 mV at 3.0 V and 0.0411 mV at 3.3 V, and K is 0.15486 and 0.15493.
+
+Results
+~~~~~~~
+
+The committed summary was made with ``make yield N=20000`` and the default
+BLOCK_RUNS, so it reads the block runs that the target made itself in
+build/yield/blocks. Those block runs print the same figures as the block runs of the
+CI's sign-off run of main, which the earlier summary read, and the mismatch-only figures
+are unchanged. On a fresh clone with JOBS=2 the whole target took 243 s.
+
+================================================ ================== ====================
+Landing at 3.0 V, -20 C                          Mismatch only      Process and mismatch
+================================================ ================== ====================
+Process                                          slow corner        drawn around typical
+Model VREF without mismatch                      1.19251 V          1.18761 V
+Mean VREF of the samples                         1.19252 V          1.18772 V
+VREF sigma                                       6.39 mV            6.53 mV
+Landed within 3% of 1.1876 V                     20000 of 20000     20000 of 20000
+================================================ ================== ====================
+
+The transistor figures come from the mismatch testbench over the same 40 fixed seeds
+at slow, 3.0 V, -20 C (Layout, Mismatch on the extracted cells). signoff draws no
+process, so no transistor run gives a process sigma.
+
+=================================================================== ==============
+VREF sigma at 3.0 V, -20 C                                          Sigma
+=================================================================== ==============
+Model, mismatch only, slow corner                                   6.39 mV
+Model, process alone                                                1.32 mV
+Model, process and mismatch                                         6.53 mV
+Mismatch testbench, 40 seeds, extracted gcr_core and gcr_squarer    9.42 mV
+Mismatch testbench, 40 seeds, schematics                            7.68 mV
+=================================================================== ==============
+
+================================================ ================== ====================
+Box TC at 3.3 V, -20 to 85 C                     Mismatch only      Process and mismatch
+================================================ ================== ====================
+Process                                          typical corner     drawn around typical
+Median of the samples                            13.7 ppm/C         13.8 ppm/C
+Mean of the samples                              16.1 ppm/C         16.4 ppm/C
+95th percentile                                  39.6 ppm/C         40.4 ppm/C
+Largest                                          74.7 ppm/C         77.0 ppm/C
+Share at most 15 ppm/C                           54.1%              53.35%
+Share at most 8 ppm/C                            30.8%              30.5%
+================================================ ================== ====================
+
+Without mismatch, the model's box TC at 3.3 V is 0.54 ppm/C at typical, 13.5 ppm/C at
+slow and 8.0 ppm/C at fast. These are the process draw's corner points.
 
 =================== ============ =====================
-Group               Model alone  Block run (40 seeds)
+Mismatch group      Model alone  Block run (40 seeds)
 =================== ============ =====================
 Delta-VBE           4.81 mV      4.49 mV
 Op-amp offset       3.39 mV      2.70 mV
@@ -214,15 +311,23 @@ R1A against R1B     0.27 mV      0.50 mV (all ratios)
 Squarer             0.99 mV      1.08 mV
 =================== ============ =====================
 
+The group shares are taken at slow, 3.0 V, -20 C with mismatch only.
+
+Process adds little. Alone it gives 1.32 mV of VREF sigma at 3.0 V, -20 C, and with
+the 6.39 mV of mismatch it gives 6.53 mV, close to their root sum of squares. The
+process draw centres VREF on the typical fit, 4.8 mV below the slow corner, so every
+sample still lands. The TC spread hardly moves, because the delta-VBE mismatch sets
+it, and the share within 15 ppm/C falls from 54.1% to 53.35%.
+
 The op-amp's share is larger in the model. Its gain from Vos to VREF is about 11.4 at
 slow, -20 C, because Vos also shifts the current split through R1B, and with it VBE1,
 delta-VBE and the squarer's current, where opamp_offset multiplies by a fixed 9.09.
 The resistor block figure holds every ratio and the model only R1A against R1B.
 
-The box TC spreads widely at typical because a delta-VBE error is an area ratio and
-grows with absolute temperature, so each sample's box TC moves by about 17 ppm/C per
-sigma of delta-VBE. The specification binds the TC of the circuit without mismatch,
-which is 0.54 ppm/C here, so this spread judges no row. It says that an untrimmed part
+The box TC spreads widely because a delta-VBE error is an area ratio and grows with
+absolute temperature, so each sample's box TC moves by about 17 ppm/C per sigma of
+delta-VBE. The specification binds the TC of the circuit without mismatch, which is
+0.54 ppm/C at typical, so this spread judges no row. It says that an untrimmed part
 meets 15 ppm/C only about half the time, which the planned 4-bit trim of R3+R4 does
 not address, because it trims the level and not the slope.
 
@@ -233,12 +338,10 @@ the 2 Ia leg at slow, -20 C. A model of the form K IPTAT^2/Ia alone would move i
 -3.4 nA per percent of the Ia leg and not at all with the 2 Ia leg, so the yield draw uses
 the simulated changes.
 
-The model's sigma is lower than the transistor figures. The draw leaves out what no
-block run gives per sample. Those are the ratios of R2, R3 and R4 to R1 (only R1A
-against R1B is printed), the bias, start-up and cascode mismatch, and the process. Process is held at each corner,
-because the model's parameters exist at three corners only, so no process samples are
-drawn. The summary gives the model's box TC at slow and fast without mismatch in their
-place. The model cannot tell whether a sample starts up.
+The model's mismatch sigma is lower than the transistor figures. The draw leaves out
+what no block run gives per sample. Those are the ratios of R2, R3 and R4 to R1 (only
+R1A against R1B is printed), and the bias, start-up and cascode mismatch. The model
+cannot tell whether a sample starts up.
 
 Tests
 -----
@@ -251,3 +354,13 @@ every branch equation, the noise bands of a flat and a 1/f spectrum, and the
 temperature grid of vref_temp. A missing or truncated bipolar run, garbled tables,
 a garbled noise file, a garbled model curve and block samples with a missing figure
 must each fail. The inputs are in tests/cases/model.
+
+tests/test_yield.py checks the process draw in a few seconds without the kit. The
+interpolation must meet the slow, typical and fast fits exactly at -3, 0 and +3 sigma
+and follow the parabola between and beyond them. When the three corner fits are equal,
+the process-and-mismatch figures must equal the mismatch-only figures, which are those
+of the yield run before the process draw. Process held at typical must give the
+mismatch-only curves of the typical fit, and a process spread must widen the VREF
+sigma. A missing model run, corner fits on different grids, a lost block sample run and
+block benches with unequal numbers of samples must each fail. The block log that it
+copies is in tests/cases/yield.

@@ -99,9 +99,8 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make layout` | draws gcr_core and gcr_squarer with their Magic scripts into build/gds |
 | `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
-
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
-| `make yield N=20000` | draws N mismatch samples of the model's parameters and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png |
+| `make yield N=20000` | draws N samples of the model's parameters, each with mismatch and process, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the block sample runs that it reads |
 
 `make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
 
