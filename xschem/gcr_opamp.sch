@@ -124,9 +124,9 @@ T {W/L 96/4 ng 8: sinks the 5.2 uA
 master current at a low Vgs, so the
 degeneration fits under the pair} 1560 370 0 0 0.2 0.2 {}
 N 1500 330 1500 370 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=230e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {59 kohm: degenerates M7 for
-less loop gain and a gentle wake} 1540 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {29 kohm: degenerates M7 for a gentler
+wake, the most that keeps 60 dB of gain} 1540 450 0 0 0.2 0.2 {}
 N 1500 430 1500 460 {}
 C {lab_pin.sym} 1130 260 0 0 {name=l21 lab=stage1}
 N 1130 260 1200 260 {}
