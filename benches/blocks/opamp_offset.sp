@@ -46,9 +46,10 @@ let offset_mv = (v(inp) - v(inn))*1000
 print offset_mv
 
 * Refer the offset to VREF
-* An offset between nodes A and B adds to the delta-VBE over R2, so IPTAT moves by Vos/R2
-* and VREF by (R3+R4)/R2 times Vos, with R3+R4 near 250 kohm and R2 near 27.5 kohm.
-let core_gain = 250k/27.5k
+* An offset between nodes A and B moves IPTAT by Vos/R2 and also the current through R1B,
+* so VREF moves by about 11.4 Vos at slow, -20 C, as the error model fits it, and not by
+* the 8.4 of (R3+R4)/R2 alone.
+let core_gain = 11.4
 let vref_share_mv = offset_mv*core_gain
 print core_gain vref_share_mv
 .endc

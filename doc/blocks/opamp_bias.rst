@@ -5,25 +5,36 @@ Design
 ------
 
 gcr_opamp holds node A and node B of the core equal. Its first stage is a
-PMOS pair (M1 and M2, W/L 32/32) with PMOS cascodes (M3 and M4) and an NMOS
-mirror load (M5 and M6, W/L 24/75). The cascode gate vc is set by a long
-PMOS diode (M11) from the tail, so it follows the input common mode. The
-first-stage output stage1 drives M7, whose drain sinks the leg master's
-5.2 uA from gate through the series switch M8. Raising inp above inn raises
-the current in M7 and lowers gate, so inp is tied to node A.
+PMOS pair (M1 and M2, W/L 256/8, 16 fingers) on a 6.9 uA tail (M9, three
+4/10 devices on bp) with an NMOS mirror load (M5 and M6, W/L 30/30). The
+first-stage output stage1 drives M7 (W/L 96/4, 8 fingers), whose source
+returns to VSS through a 29 kohm rppd (R2) and whose drain sinks the leg
+master's 5.2 uA from gate through the series switch M8. Raising inp above
+inn raises the current in M7 and lowers gate, so inp is tied to node A.
 
-The dominant pole is set at stage1 by an 8 pF cap_cmim (C1) in series with a
-78 kohm rppd (R1) to VSS. The capacitor returns to VSS, so M7 carries a
+The dominant pole is set at stage1 by a 17.5 pF cap_cmim (C1) in series with
+a 78 kohm rppd (R1) to VSS. The capacitor returns to VSS, so M7 carries a
 constant current above the loop bandwidth and the diode-connected master
 makes gate follow VDDA.
 
-The pair and its load are sized for offset. An op-amp offset Vos moves VREF
-by (R3+R4)/R2 times Vos, about 9.1 Vos, and the VREF mismatch budget leaves
-the op-amp at most 3 mV of VREF sigma at slow, 3.0 V, -20 C, which is
-0.33 mV of input offset sigma. The pair grew from 20/20 to 32/32 and the load
-from 16/50 to 24/75. The load keeps its W/L of 0.32 so that stage1 and d1 keep
-their headroom, and only its area grows. The larger pair also lowers the
-flicker noise that the pair and its load add at VREF.
+The pair runs in weak inversion, where its transconductance is close to
+I/(n kT/q) for the least current. The op-amp's input noise and offset reach
+VREF about eleven times larger, because a voltage between nodes A and B
+moves I0 by that voltage over the difference of the two nodes' impedances,
+about 22 kohm, into R3+R4. The wide pair and the higher tail therefore cut
+the op-amp's white noise at VREF about threefold against the 32/32 pair at
+2.3 uA, and its 2048 um2 of gate halves the pair's flicker noise. The load
+has a third of the pair's transconductance, so it adds little noise or
+offset, and its small gate lets the mirror node reach its level within a
+microsecond of a PD release. The pair's cascodes and their gate bias are
+gone, because the weak-inversion pair leaves too little headroom for them at
+fast, 85 C.
+
+R2 linearises M7. Without it, stage1 winds up while the leg gates slew down
+after a PD release, and M7 then sinks several times the master's current,
+so that VREF overshoots. R2 also divides the op-amp's gain into the leg load,
+and 29 kohm is the largest value that keeps the block row opamp_gain_100hz
+at 60 dB or more at every corner and crossing.
 
 gcr_bias is a beta multiplier with a 4:1 NMOS pair (M1 and M2) in weak
 inversion and a 49 kohm rppd (R1) under M2, running about 1.1 uA in each
@@ -103,7 +114,8 @@ Power-down
 ----------
 
 When en is low and en_b is high, bp and casp are pulled to VDDA, bn and casn
-to VSS, and gate to VDDA. Inside the op-amp stage1, d1 and vc go to VSS.
+to VSS, and gate to VDDA. Inside the op-amp, stage1 and the mirror node go to
+VSS.
 Every branch has its own series switch (M7, M8, M11 and M14 in gcr_bias, M8
 and M10 in gcr_opamp) in addition to its mirror device, whose gate is then
 off. The switches in series with M2, M12 and M7 sit on the drain side, so
@@ -162,17 +174,14 @@ corner, for example:
 Results
 -------
 
-Every figure is from the schematic. The whole-macro figures come from
-``signoff sim signoff/gavcurveref.toml BENCH --corner NAME -j 2`` (psrr at
-3.0 V), the block figures from ``signoff sim signoff/blocks.toml``. The
-whole-macro figures below were taken with the core of the first circuit (8
-and 64 bipolars and the mixed fingers), before the core's new units were
-merged. With every cell as it is now, ``signoff run`` gives 62.8, 66.8 and
-57.6 degrees of phase margin, 77.3, 77.6 and 76.3 dB at 100 Hz, 17.1, 17.1
-and 17.3 dB at 100 kHz and 13.7, 16.6 and 13.3 us of wake at typical, slow
-and fast, as README.md lists. The block figures are the same in both.
+Every figure in this section is from the op-amp and bias schematics. The
+block figures come from ``signoff sim signoff/blocks.toml BENCH --corner
+NAME``, the whole-macro figures from ``signoff sim signoff/gavcurveref.toml
+BENCH --corner NAME -j 1`` with the extracted gcr_core and gcr_squarer (psrr
+at 3.0 V), each run on the op-amp as it is now. README.md lists the figures of
+the last whole ``signoff run``.
 
-.. list-table:: Whole macro, before (20/20 pair, 16/50 load) and after (32/32, 24/75)
+.. list-table:: Whole macro, 32/32 pair with cascodes (before) and the pair of today (after)
    :header-rows: 1
 
    * - Figure
@@ -180,54 +189,63 @@ and fast, as README.md lists. The block figures are the same in both.
      - Slow
      - Fast
    * - Loop phase margin (deg), before
-     - 93.1
-     - 95.9
-     - 88.9
+     - 62.7
+     - 66.7
+     - 57.4
    * - Loop phase margin (deg), after
-     - 77.9
-     - 80.1
-     - 74.1
-   * - Loop unity gain (kHz), before
-     - 167
-     - 159
-     - 171
+     - 66.5
+     - 66.1
+     - 66.9
    * - Loop unity gain (kHz), after
-     - 135
-     - 125
-     - 141
+     - 387
+     - 402
+     - 358
    * - PSRR at 100 Hz (dB), before
-     - 79.1
-     - 80.1
+     - 76.9
      - 77.2
+     - 76.1
    * - PSRR at 100 Hz (dB), after
-     - 77.5
-     - 77.8
-     - 76.6
+     - 78.4
+     - 81.2
+     - 74.3
    * - PSRR at 100 kHz (dB), before
-     - 24.0
-     - 23.8
-     - 24.4
+     - 16.9
+     - 16.9
+     - 17.0
    * - PSRR at 100 kHz (dB), after
-     - 18.4
-     - 18.3
-     - 18.6
-   * - Wake to 0.5% (us), before
-     - 10.3
-     - 13.1
-     - 8.3
-   * - Wake to 0.5% (us), after
-     - 14.1
-     - 16.6
-     - 12.2
-   * - VREF in wake (V), after
-     - 1.1855
-     - 1.1903
-     - 1.1814
+     - 33.3
+     - 33.0
+     - 33.5
+   * - Noise 10 Hz to 100 kHz (uV rms), before
+     - 478.6
+     - 451.5
+     - 512.0
+   * - Noise 10 Hz to 100 kHz (uV rms), after
+     - 161.6
+     - 153.3
+     - 170.9
+   * - Noise 0.1 to 10 Hz (uV rms), before
+     - 52.9
+     - 49.8
+     - 57.4
+   * - Noise 0.1 to 10 Hz (uV rms), after
+     - 41.3
+     - 40.8
+     - 41.9
+   * - Box TC (ppm/C), after
+     - 2.47
+     - 15.4
+     - 5.30
+   * - VREF at 27 C (V), after
+     - 1.1875
+     - 1.1931
+     - 1.1841
 
-The supply current after the change is 39.2 uA at typical and the
-power-down current 2.42 nA at fast, as before.
+The before figures are those of the CI sign-off of the previous op-amp. The
+supply current at typical is 41.0 uA, and the power-down current at fast
+2.35 nA (supply bench, every corner).
 
-.. list-table:: Block figures after the change
+.. list-table:: Block figures
    :header-rows: 1
 
    * - Figure
@@ -235,42 +253,43 @@ power-down current 2.42 nA at fast, as before.
      - Value
    * - Input offset sigma, 40 seeds, slow
      - opamp_offset
-     - 0.297 mV
+     - 0.215 mV
    * - VREF sigma share, 40 seeds, slow
      - opamp_offset
-     - 2.70 mV
+     - 2.45 mV
    * - Input offset sigma, 20 seeds, typical
      - opamp_offset
-     - 0.295 mV
+     - 0.243 mV
    * - Gain at 100 Hz, worst of 15 corners
      - opamp_ac
-     - 68.0 dB
+     - 61.1 dB (ff, res wcs, hbt bcs)
    * - Estimated phase margin, worst of 15 corners
      - opamp_ac
-     - 75.1 degrees
+     - 87.0 degrees
+   * - Smallest saturation margin, worst of 15 corners
+     - opamp_ac
+     - 0.166 V (sf, 3.6 V, 85 C)
    * - Op-amp current including M7, typical
      - opamp_wake
-     - 8.02 uA
+     - 11.2 uA
    * - Bias current, typical
      - opamp_wake
      - 4.86 uA
    * - Loop to 1%, worst of three corners
      - opamp_wake
-     - 16.6 us (slow)
-   * - Leakage, fast
-     - bias_powerdown
-     - 0.114 nA
+     - 14.0 us (slow)
+
+opamp_vref_sigma_share multiplies the offset by 11.4, the gain from Vos to
+VREF that the error model fits at slow, -20 C. It is larger than (R3+R4)/R2,
+about 8.4, because Vos also moves the current through R1B and with it VBE1.
 
 Open points
 -----------
 
-The larger pair cost the stretch PSRR at 100 kHz about 5.5 dB and the wake
-about 3.5 us, because its gate capacitance loads nodes A and B.
+After a PD release VREF still overshoots for a few microseconds, to 1.56 V at
+slow (wake bench, extracted cells), because stage1 winds up while the leg
+gates slew to their threshold. doc/failures.rst lists the attempts.
 
-M3 leaves saturation at sf, 3.6 V, 85 C (-25 mV in opamp_ac) and has 14 mV
-of margin at ff, 85 C. M12, the sink that sets vc, is out of saturation at
-every corner, down to -0.26 V at ff, 85 C. It only biases vc.
-
-The current spike when en falls reaches 140 to 170 uA for a few microseconds
-(ipd_peak_ua in bias_powerdown), because the clamps pull the leg gates and
+The current spike when en falls reaches 160 to 310 uA for a few microseconds
+(ipd_peak_ua in the supply bench), because the clamps pull the leg gates and
 casp to VDDA.
