@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Two-stage op-amp} -160 -600 0 0 0.6 0.6 {}
-T {Compensation returns to VSS so that gate
-follows VDDA above the loop bandwidth} 1100 520 0 0 0.25 0.25 {}
+T {The Miller loop closes around the VSS-referenced
+second stage, so gate follows VDDA through the master} 1100 520 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -420 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -160 460 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -320 0 0 {name=p3 lab=en}
 C {ipin.sym} -100 -280 0 0 {name=p4 lab=en_b}
-C {ipin.sym} 100 -130 0 0 {name=p5 lab=inp}
-C {ipin.sym} 340 -130 0 0 {name=p6 lab=inn}
+C {ipin.sym} 100 -130 0 0 {name=p5 lab=inn}
+C {ipin.sym} 340 -130 0 0 {name=p6 lab=inp}
 C {ipin.sym} 180 -260 0 0 {name=p7 lab=bp}
 C {opin.sym} 1700 0 0 0 {name=p8 lab=gate}
 C {opin.sym} 470 120 0 0 {name=p9 lab=stage1}
@@ -101,7 +101,57 @@ T {W/L 1/1: clamp} 550 300 0 0 0.2 0.2 {}
 N 440 220 540 220 {}
 N 540 280 540 460 {}
 
-T {Second stage} 1440 -260 0 0 0.3 0.3 {}
+T {Second stage} 940 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -350 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -350 0 0 {name=l23 lab=en_b}
+C {lab_pin.sym} 1020 -350 0 1 {name=l24 lab=VDDA}
+T {W/L 2/1: load series switch} 1060 -390 0 0 0.2 0.2 {}
+N 1020 -420 1020 -380 {}
+N 1020 -320 1020 -290 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=M12 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -260 0 0 {name=l25 lab=bp}
+C {lab_pin.sym} 1020 -260 0 1 {name=l26 lab=VDDA}
+T {W/L 4/10: 2.3 uA load,
+like the tail} 1060 -300 0 0 0.2 0.2 {}
+N 1020 -230 1020 20 {}
+N 1020 20 1020 200 {}
+N 1020 200 1020 270 {}
+C {lab_pin.sym} 1020 -100 0 1 {name=l27 lab=o2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 300 0 1 {name=l20 lab=VSS}
+T {W/L 4/4: common source,
+gm for the Miller loop} 840 320 0 0 0.2 0.2 {}
+N 1020 330 1020 370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=l28 lab=en}
+C {lab_pin.sym} 1020 400 0 1 {name=l29 lab=VSS}
+T {W/L 2/1: series switch} 830 420 0 0 0.2 0.2 {}
+N 1020 430 1020 460 {}
+C {lab_pin.sym} 880 260 0 0 {name=l21 lab=stage1}
+N 880 260 960 260 {}
+N 960 260 960 300 {}
+N 960 300 980 300 {}
+N 960 260 1200 260 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 400 0 0 {name=M17 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 400 0 0 {name=l30 lab=en_b}
+C {lab_pin.sym} 1100 400 0 1 {name=l31 lab=VSS}
+T {W/L 1/1: clamp} 1110 440 0 0 0.2 0.2 {}
+N 1020 200 1100 200 {}
+N 1100 200 1100 370 {}
+N 1100 430 1100 460 {}
+
+T {Miller network} 1160 -40 0 0 0.3 0.3 {}
+N 1020 20 1200 20 {}
+N 1200 20 1200 50 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 80 0 0 {name=C1 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+T {12 pF across M7: dominant
+pole at stage1} 1290 60 0 0 0.2 0.2 {}
+N 1200 110 1200 160 {}
+C {sg13g2_pr/rppd.sym} 1200 190 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {78 kohm: nulling zero} 1290 180 0 0 0.2 0.2 {}
+N 1200 220 1200 260 {}
+
+T {Master sink} 1440 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -350 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -350 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 1500 -350 0 1 {name=l17 lab=VDDA}
@@ -115,33 +165,21 @@ N 1620 0 1700 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1500 200 0 1 {name=l19 lab=VSS}
-T {W/L 4/1: second-stage
-series switch} 1560 160 0 0 0.2 0.2 {}
+T {W/L 4/1: sink series switch} 1560 160 0 0 0.2 0.2 {}
 N 1500 230 1500 270 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M7 l=4u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 300 0 1 {name=l20 lab=VSS}
+N 1200 20 1440 20 {}
+N 1440 20 1440 300 {}
+N 1440 300 1460 300 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 300 0 0 {name=M18 l=4u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 300 0 1 {name=l32 lab=VSS}
 T {W/L 96/4 ng 8: sinks the 5.2 uA
 master current at a low Vgs, so the
-degeneration fits under the pair} 1560 370 0 0 0.2 0.2 {}
+degeneration fits under o2} 1560 370 0 0 0.2 0.2 {}
 N 1500 330 1500 370 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {29 kohm: degenerates M7 for a gentler
-wake, the most that keeps 60 dB of gain} 1540 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=230e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {59 kohm: linearises M18 against
+the wake overshoot} 1540 450 0 0 0.2 0.2 {}
 N 1500 430 1500 460 {}
-C {lab_pin.sym} 1130 260 0 0 {name=l21 lab=stage1}
-N 1130 260 1200 260 {}
-N 1200 260 1440 260 {}
-N 1440 260 1440 300 {}
-N 1440 300 1460 300 {}
-
-C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {78 kohm: zero near 120 kHz
-damps the start-up overshoot} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 380 0 0 {name=C1 model=cap_cmim w=108e-6 l=108e-6 m=1 spiceprefix=X}
-T {17.5 pF to VSS: dominant pole,
-leg gates follow VDDA} 1010 350 0 0 0.2 0.2 {}
-N 1200 320 1200 350 {}
-N 1200 410 1200 460 {}
 
 T {Wire load} 1620 -100 0 0 0.3 0.3 {}
 C {capa.sym} 1620 100 0 0 {name=Cw1 value=20f m=1}

@@ -70,14 +70,18 @@ let margin_m9 = abs(@n.xopamp.xm9.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm9.nsg13_
 let margin_m5 = @n.xopamp.xm5.nsg13_hv_nmos[vds] - @n.xopamp.xm5.nsg13_hv_nmos[vdss]
 let margin_m6 = @n.xopamp.xm6.nsg13_hv_nmos[vds] - @n.xopamp.xm6.nsg13_hv_nmos[vdss]
 let margin_m7 = @n.xopamp.xm7.nsg13_hv_nmos[vds] - @n.xopamp.xm7.nsg13_hv_nmos[vdss]
-print margin_m1 margin_m2 margin_m9 margin_m5 margin_m6 margin_m7
-let margins = vector(6)
+let margin_m12 = abs(@n.xopamp.xm12.nsg13_hv_pmos[vds]) - abs(@n.xopamp.xm12.nsg13_hv_pmos[vdss])
+let margin_m18 = @n.xopamp.xm18.nsg13_hv_nmos[vds] - @n.xopamp.xm18.nsg13_hv_nmos[vdss]
+print margin_m1 margin_m2 margin_m9 margin_m5 margin_m6 margin_m7 margin_m12 margin_m18
+let margins = vector(8)
 let margins[0] = margin_m1
 let margins[1] = margin_m2
 let margins[2] = margin_m9
 let margins[3] = margin_m5
 let margins[4] = margin_m6
 let margins[5] = margin_m7
+let margins[6] = margin_m12
+let margins[7] = margin_m18
 let opamp_min_margin_v = vecmin(margins)
 print opamp_min_margin_v
 
