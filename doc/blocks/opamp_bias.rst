@@ -4,18 +4,22 @@ Op-amp and bias
 Design
 ------
 
-gcr_opamp holds node A and node B of the core equal. Its first stage is a
-PMOS pair (M1 and M2, W/L 256/8, 16 fingers) on a 6.9 uA tail (M9, three
-4/10 devices on bp) with an NMOS mirror load (M5 and M6, W/L 30/30). The
-first-stage output stage1 drives M7 (W/L 96/4, 8 fingers), whose source
-returns to VSS through a 29 kohm rppd (R2) and whose drain sinks the leg
-master's 5.2 uA from gate through the series switch M8. Raising inp above
-inn raises the current in M7 and lowers gate, so inp is tied to node A.
+gcr_opamp holds node A and node B of the core equal. It is the plan's
+two-stage Miller op-amp. Its first stage is a PMOS pair (M1 and M2, W/L
+256/8, 16 fingers) on a 6.9 uA tail (M9, three 4/10 devices on bp) with an
+NMOS mirror load (M5 and M6, W/L 30/30). The second stage is a common-source
+NMOS (M7, W/L 4/4) on a 2.3 uA PMOS load (M12 on bp), and 12 pF of
+cap_cmim (C1) in series with a 78 kohm rppd nulling resistor (R1) run from
+its output o2 back to stage1. o2 drives M18 (W/L 96/4, 8 fingers), whose
+source returns to VSS through a 59 kohm rppd (R2) and whose drain sinks the
+leg master's 5.2 uA from gate through the series switch M8. The second stage
+inverts, so the pair's inputs are crossed. Raising inp above inn still
+raises the current in M18 and lowers gate, so inp is tied to node A.
 
-The dominant pole is set at stage1 by a 17.5 pF cap_cmim (C1) in series with
-a 78 kohm rppd (R1) to VSS. The capacitor returns to VSS, so M7 carries a
-constant current above the loop bandwidth and the diode-connected master
-makes gate follow VDDA.
+The Miller loop closes around M7, whose output o2 is referred to VSS, and not
+around the leg gates. gate is set by the diode-connected master and so
+follows VDDA above the loop bandwidth, which keeps the supply rejection at
+100 kHz.
 
 The pair runs in weak inversion, where its transconductance is close to
 I/(n kT/q) for the least current. The op-amp's input noise and offset reach
@@ -30,11 +34,11 @@ microsecond of a PD release. The pair's cascodes and their gate bias are
 gone, because the weak-inversion pair leaves too little headroom for them at
 fast, 85 C.
 
-R2 linearises M7. Without it, stage1 winds up while the leg gates slew down
-after a PD release, and M7 then sinks several times the master's current,
-so that VREF overshoots. R2 also divides the op-amp's gain into the leg load,
-and 29 kohm is the largest value that keeps the block row opamp_gain_100hz
-at 60 dB or more at every corner and crossing.
+R2 linearises M18, so that a step of o2 changes the master's current by about
+that step over 59 kohm. After a PD release o2 winds up while M18 pulls the
+leg gates down through their first volt, and the degeneration limits the
+excess current that follows. The op-amp keeps at least 67 dB of gain into
+the leg load with it.
 
 gcr_bias is a beta multiplier with a 4:1 NMOS pair (M1 and M2) in weak
 inversion and a 49 kohm rppd (R1) under M2, running about 1.1 uA in each
@@ -114,32 +118,68 @@ Power-down
 ----------
 
 When en is low and en_b is high, bp and casp are pulled to VDDA, bn and casn
-to VSS, and gate to VDDA. Inside the op-amp, stage1 and the mirror node go to
-VSS.
-Every branch has its own series switch (M7, M8, M11 and M14 in gcr_bias, M8
-and M10 in gcr_opamp) in addition to its mirror device, whose gate is then
-off. The switches in series with M2, M12 and M7 sit on the drain side, so
-that those devices do not see the full rail in power-down.
+to VSS, and gate to VDDA. Inside the op-amp, stage1, o2 and the mirror node
+go to VSS. Every branch has its own series switch (M7, M8, M11 and M14 in
+gcr_bias, M8, M10, M11 and M16 in gcr_opamp) in addition to its mirror
+device, whose gate is then off. The switches in series with M2 and M12 of
+gcr_bias and with M18 of gcr_opamp sit on the drain side, so that those
+devices do not see the full rail in power-down.
 
-Miller form
------------
+Shunt form
+----------
 
-The specification asks for a plain two-stage Miller op-amp. A version with
-an NMOS common-source second stage (W/L 2/4, 1.1 uA) under a cascoded PMOS
-load on bp and casp, an 8 pF Miller capacitor with a 78 or 156 kohm nulling
-resistor, and the pair inputs swapped for the extra inversion was built and
-run. Its block benches work (opamp_ac at typical gives 81 degrees of
-estimated phase margin with 156 kohm). The whole-macro wake bench on that
-schematic, ``signoff sim signoff/gavcurveref.toml wake --corner typical``,
-settles in 22.1 us at VREF = 1.185 V, over the 20 us of wake_time, because the
-second stage multiplies the 8 pF by its gain and so slows the loop more than
-the same capacitor to VSS does. The whole-macro loop and psrr benches, which start
-from an operating point, find none: gmin stepping, source stepping and the
-transient operating point all fail. Three changes were tried, a short
-common-source device (W/L 0.5/1), a load without its cascode, and the larger
-pair and load, and each still found no operating point in loop at typical.
-The shunt form is therefore kept. The Miller version stands in the history
-of this cell.
+Until the pair was redesigned, gcr_opamp used the plan's alternative, a
+capacitor from stage1 to VSS, because the Miller form found no operating
+point. That Miller version had a 32/32 pair with cascodes, an NMOS
+common-source second stage (W/L 2/4, 1.1 uA) under a cascoded PMOS load and
+8 pF with a 78 or 156 kohm nulling resistor. It woke in 22.1 us at typical,
+and the loop and psrr benches found no operating point with a shorter
+common-source device, a load without its cascode or a larger pair and load.
+
+With the weak-inversion pair, both forms work. The plan keeps the shunt
+form only if the Miller form misses a binding row, and the Miller form
+meets them all, so the op-amp is now the Miller form. The shunt form that was
+compared with it had 17.5 pF in series with 78 kohm from stage1 to VSS and
+M18's role taken by stage1 directly, degenerated by 29 kohm, the most that
+kept 60 dB of gain. Both sets of figures below come from ``signoff sim
+signoff/gavcurveref.toml BENCH --corner NAME -j 1`` with the extracted
+gcr_core and gcr_squarer, and from opamp_ac over the 15 corners of
+signoff/blocks.toml.
+
+.. list-table:: Shunt form against the Miller form (typical, slow, fast)
+   :header-rows: 1
+
+   * - Figure
+     - Shunt form
+     - Miller form
+   * - Loop phase margin (deg)
+     - 66.5, 66.1, 66.9
+     - 61.8, 66.9, 54.9
+   * - PSRR at 100 Hz (dB)
+     - 78.4, 81.2, 74.3
+     - 98.4, 93.5, 94.4
+   * - PSRR at 100 kHz (dB)
+     - 33.3, 33.0, 33.5
+     - 32.8, 31.0, 34.7
+   * - Wake to 0.5% (us)
+     - 15.3 at slow
+     - 10.8, 14.9, 9.4
+   * - Highest VREF after a PD release (V)
+     - 1.56 at slow
+     - 2.15, 2.27, 1.88
+   * - Noise 10 Hz to 100 kHz (uV rms)
+     - 161.6, 153.3, 170.9
+     - 172.5, 164.8, 181.2
+   * - Noise 0.1 to 10 Hz (uV rms)
+     - 41.3, 40.8, 41.9
+     - 41.3, 40.8, 42.0
+   * - Op-amp gain at 100 Hz, worst of 15 corners (dB)
+     - 61.1
+     - 67.2
+
+The shunt form overshoots less after a PD release and is a little quieter,
+while the Miller form rejects the supply far better at 100 Hz and has more
+gain. Neither meets the project's 1.30 V row on the overshoot.
 
 Running the benches
 -------------------
@@ -178,10 +218,11 @@ Every figure in this section is from the op-amp and bias schematics. The
 block figures come from ``signoff sim signoff/blocks.toml BENCH --corner
 NAME``, the whole-macro figures from ``signoff sim signoff/gavcurveref.toml
 BENCH --corner NAME -j 1`` with the extracted gcr_core and gcr_squarer (psrr
-at 3.0 V), each run on the op-amp as it is now. README.md lists the figures of
-the last whole ``signoff run``.
+at 3.0 V), each run on the op-amp as it is now. The before figures are those
+of the CI sign-off of the previous op-amp. README.md lists the figures of the
+last whole ``signoff run``.
 
-.. list-table:: Whole macro, 32/32 pair with cascodes (before) and the pair of today (after)
+.. list-table:: Whole macro, 32/32 pair with shunt compensation (before) and the Miller op-amp of today (after)
    :header-rows: 1
 
    * - Figure
@@ -193,37 +234,53 @@ the last whole ``signoff run``.
      - 66.7
      - 57.4
    * - Loop phase margin (deg), after
-     - 66.5
-     - 66.1
+     - 61.8
      - 66.9
+     - 54.9
    * - Loop unity gain (kHz), after
-     - 387
-     - 402
-     - 358
+     - 144
+     - 126
+     - 163
    * - PSRR at 100 Hz (dB), before
      - 76.9
      - 77.2
      - 76.1
    * - PSRR at 100 Hz (dB), after
-     - 78.4
-     - 81.2
-     - 74.3
+     - 98.4
+     - 93.5
+     - 94.4
    * - PSRR at 100 kHz (dB), before
      - 16.9
      - 16.9
      - 17.0
    * - PSRR at 100 kHz (dB), after
-     - 33.3
-     - 33.0
-     - 33.5
+     - 32.8
+     - 31.0
+     - 34.7
+   * - Wake to 0.5% (us), before
+     - 13.8
+     - 16.7
+     - 13.4
+   * - Wake to 0.5% (us), after
+     - 10.8
+     - 14.9
+     - 9.4
+   * - Highest VREF after a PD release (V), before
+     - 3.06
+     - 2.78
+     - 3.34
+   * - Highest VREF after a PD release (V), after
+     - 2.15
+     - 2.27
+     - 1.88
    * - Noise 10 Hz to 100 kHz (uV rms), before
      - 478.6
      - 451.5
      - 512.0
    * - Noise 10 Hz to 100 kHz (uV rms), after
-     - 161.6
-     - 153.3
-     - 170.9
+     - 172.5
+     - 164.8
+     - 181.2
    * - Noise 0.1 to 10 Hz (uV rms), before
      - 52.9
      - 49.8
@@ -231,19 +288,14 @@ the last whole ``signoff run``.
    * - Noise 0.1 to 10 Hz (uV rms), after
      - 41.3
      - 40.8
-     - 41.9
-   * - Box TC (ppm/C), after
-     - 2.47
-     - 15.4
-     - 5.30
+     - 42.0
    * - VREF at 27 C (V), after
-     - 1.1875
-     - 1.1931
-     - 1.1841
+     - 1.1871
+     - 1.1922
+     - 1.1826
 
-The before figures are those of the CI sign-off of the previous op-amp. The
-supply current at typical is 41.0 uA, and the power-down current at fast
-2.35 nA (supply bench, every corner).
+The box TC at typical is 3.92 ppm/C, the supply current at typical 43.1 uA
+and the power-down current at fast 2.43 nA (vref_temp and supply benches).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -262,22 +314,22 @@ supply current at typical is 41.0 uA, and the power-down current at fast
      - 0.243 mV
    * - Gain at 100 Hz, worst of 15 corners
      - opamp_ac
-     - 61.1 dB (ff, res wcs, hbt bcs)
+     - 67.2 dB (slow)
    * - Estimated phase margin, worst of 15 corners
      - opamp_ac
-     - 87.0 degrees
+     - 80.0 degrees (ss, res bcs, hbt wcs)
    * - Smallest saturation margin, worst of 15 corners
      - opamp_ac
      - 0.166 V (sf, 3.6 V, 85 C)
-   * - Op-amp current including M7, typical
+   * - Op-amp current including M18, typical
      - opamp_wake
-     - 11.2 uA
+     - 13.4 uA
    * - Bias current, typical
      - opamp_wake
      - 4.86 uA
    * - Loop to 1%, worst of three corners
      - opamp_wake
-     - 14.0 us (slow)
+     - 15.7 us (slow)
 
 opamp_vref_sigma_share multiplies the offset by 11.4, the gain from Vos to
 VREF that the error model fits at slow, -20 C. It is larger than (R3+R4)/R2,
@@ -286,8 +338,8 @@ about 8.4, because Vos also moves the current through R1B and with it VBE1.
 Open points
 -----------
 
-After a PD release VREF still overshoots for a few microseconds, to 1.56 V at
-slow (wake bench, extracted cells), because stage1 winds up while the leg
+After a PD release VREF still overshoots for a few microseconds, to 2.27 V at
+slow (wake bench, extracted cells), because the op-amp winds up while the leg
 gates slew to their threshold. doc/failures.rst lists the attempts.
 
 The current spike when en falls reaches 160 to 310 uA for a few microseconds
