@@ -157,3 +157,8 @@ Op-amp noise from a pair in strong inversion
 --------------------------------------------
 
 The first noise run gave 478.6 uV from 10 Hz to 100 kHz at typical against the plan's 150 uV, with the op-amp's pair, its load and the bias resistor in the lead. The 32/32 pair ran at W/L 1 in strong inversion on 1.15 uA a side, so its transconductance was about 8 uS, no more than that of the 24/75 load, and the cascode gate generator passed the bias current's noise into the first stage. The pair is now 256/8 in weak inversion on 3.45 uA a side, with a 30/30 load and no cascodes, and the op-amp's white noise at VREF fell about threefold. The same noise run gives 161.6 uV with the shunt form and 172.5 uV with the Miller form of today, and 41.3 uV from 0.1 to 10 Hz with either, where the core's PMOS leg mirrors now lead.
+
+Longer leg fingers cost phase margin
+------------------------------------
+
+To cut the flicker noise and the mismatch of the core's PMOS leg mirrors, the leg unit finger was tried at 6.5/25 instead of 9/18, with about the same gate area at half the W/L, in schematic and layout (DRC clean, LVS matched 635 devices, 351.7 by 280.6 um). On the schematics the legs' share of the noise from 0.1 to 10 Hz fell from 35.0 to 30.2 uV at typical, and the mirror share of the VREF sigma (core_mirror, 40 seeds at slow) from 2.25 to 1.63 mV. The kit's flicker model grows with the inversion level, so the noise fell less than gm/I. A 4.5/36 finger left only 23 mV of saturation margin at fast, because casp fixes the mirror's source-drain voltage while its saturation voltage grows with the overdrive, and a 9/36 finger doubled the load on the leg gates (40.5 degrees of phase margin, 29.1 us of wake at typical with the earlier op-amp). With the Miller op-amp of today, the 6.5/25 finger gave 37.3 uV from 0.1 to 10 Hz at typical but cut the phase margin at fast from 55.3 to 48.5 degrees and added 3.2 us of wake at fast (schematic runs of loop, noise and wake). The core keeps its 9/18 finger, and the noise row from 0.1 to 10 Hz stands in signoff/pending.
