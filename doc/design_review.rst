@@ -207,7 +207,7 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
      - moderate
      - The Miller form of finding 13, measured against the shunt form.
      - loop, psrr and wake at three corners for both forms.
-     - Not met. The Miller form woke in 22.1 us at typical and found no operating point in loop and psrr, so the shunt form stays (see the table below and the pending row opamp_miller).
+     - Met. The Miller form with the 32/32 pair woke in 22.1 us at typical and found no operating point in loop and psrr, so the shunt form stayed for a while. With the weak-inversion pair of finding R11, the Miller form finds its operating point, meets every binding row at the three corners, and is the op-amp now (see the op-amp forms below and doc/blocks/opamp_bias.rst).
    * - R3
      - scripts/blockrun.py wrote the kit's .lib lines and mismatch sections beside signoff.
      - moderate
@@ -256,6 +256,18 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
      - tests/faults/q2_array_short.patch leaves Q2 at 64 instances beside 16 in Q1. Since gcr_core is drawn, the patch sizes Q2 at 64 in the schematic and in the layout's unit map alike, so LVS still matches and only the whole-macro benches on the extracted core can see it.
      - The [[fault]] q2_array_short, which must fail vref_27c.
      - Done. ``signoff run signoff/gavcurveref.toml --only faults -j 3`` catches it on the extracted core, with VREF at 1.0088 to 1.0181 V.
+   * - R11
+     - VREF rose to about 3 V for 4 us after every PD release, and the noise from 10 Hz to 100 kHz was three times the plan's 150 uV.
+     - serious
+     - gcr_opamp redrawn: a 256/8 pair in weak inversion on a 6.9 uA tail, a 30/30 load that wakes within a microsecond, no cascodes, a degenerated master sink and the Miller form.
+     - wake, noise, loop and psrr at three corners with the extracted cells, opamp_ac at 15 corners, opamp_offset with 40 seeds.
+     - Partly met. The peak after a release fell to 2.15, 2.27 and 1.88 V and the noise to 172.5, 164.8 and 181.2 uV at typical, slow and fast. Both still miss the project's rows wake_peak and noise_10hz_100khz, which stand in signoff/pending with their attempts in doc/failures.rst.
+   * - R12
+     - The VREF sigma of the mismatch row was 9.42 mV on the extracted cells against the project's 8 mV.
+     - moderate
+     - The op-amp of finding R11, whose offset reaches VREF with less weight because its load adds a third of the pair's transconductance.
+     - mismatch at slow, 3.0 V, -20 C, 40 seeds, extracted cells.
+     - See signoff/pending and README.md for the figure of the last run.
 
 Op-amp forms
 ------------
@@ -287,6 +299,8 @@ Both forms were run through ``signoff sim signoff/gavcurveref.toml BENCH --corne
      - 22.1 us
 
 With the core's new units merged as well, signoff run gives 62.8, 66.8 and 57.6 degrees, 77.3, 77.6 and 76.3 dB at 100 Hz, 17.1, 17.1 and 17.3 dB at 100 kHz, and 13.7, 16.6 and 13.3 us of wake. The larger input pair and load add gate capacitance on nodes A and B and on the mirror node of the first stage, which costs phase margin, wake time and rejection at 100 kHz, in exchange for the offset share of the mismatch budget.
+
+The op-amp was then redrawn with a 256/8 pair in weak inversion and no cascodes (finding R11). With that first stage the Miller form of the plan, a common-source stage on a plain PMOS load whose output drives a degenerated sink for the leg master, finds its operating point at every corner. It meets every binding row, so it replaced the shunt form, as the plan asks. doc/blocks/opamp_bias.rst sets the figures of both forms with the new first stage side by side.
 
 Stress run
 ----------
