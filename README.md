@@ -2,7 +2,7 @@
 
 gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip. The ADC control powers it down between frames with PD, and it is back within 0.5% in 13 to 17 us.
 
-A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A copy of I0 into R3+R4 gives VREF. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0, and injects the result at the R3/R4 tap, which cancels the T ln T bow of VBE. A two-stage op-amp with a weak-inversion PMOS pair, compensated by 17.5 pF and 78 kohm from its first-stage output to VSS, holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
+A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A copy of I0 into R3+R4 gives VREF. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0, and injects the result at the R3/R4 tap, which cancels the T ln T bow of VBE. A two-stage Miller op-amp with a weak-inversion PMOS pair holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
 
 ```
  VDDD   PD (high = off)
@@ -75,7 +75,7 @@ The PD switches and the level shifter see the full VDDA of up to 3.6 V across th
 
 ## Op-amp compensation
 
-The specification names a plain two-stage Miller op-amp. The macro has a two-stage op-amp whose compensation, 17.5 pF in series with 78 kohm, returns from the first-stage output to VSS. The second stage sinks the current of the diode-connected leg master, so the leg gates follow VDDA above the loop bandwidth, which the supply rejection needs. A Miller form was built around a VSS-referenced NMOS second stage with a cascoded PMOS load. It woke in the wake bench, but the loop and psrr benches found no operating point in any of the attempts that doc/failures.rst lists, so it could not be judged and the shunt form stays. doc/design_review.rst gives the figures of both forms.
+gcr_opamp is the two-stage Miller op-amp that the specification names. Its common-source second stage carries 12 pF and a 78 kohm nulling resistor back to the first-stage output and drives the NMOS that sinks the current of the diode-connected leg master, so the leg gates follow VDDA above the loop bandwidth, which the supply rejection needs. An earlier Miller form found no operating point with the first op-amp, and the macro ran with the plan's alternative, a capacitor from the first-stage output to VSS, until the op-amp's pair was redesigned. doc/blocks/opamp_bias.rst gives the figures of both forms with the new pair.
 
 ## Getting started
 
