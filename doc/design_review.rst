@@ -125,7 +125,7 @@ After the first circuit the plan changed in its op-amp, unit geometry, block ben
      - serious
      - A Miller form around a VSS-referenced NMOS second stage with a cascoded PMOS load, driving the NMOS that sinks the master's current. The shunt form stays the alternative.
      - loop, psrr and wake at the three corners for both forms.
-     - Not met by the Miller form, which found no operating point in loop and psrr (failures.rst). The macro keeps the shunt form, whose leg gates follow VDDA. The table of both forms is below. The pending row opamp_miller records it.
+     - Met. The first Miller form found no operating point in loop and psrr (failures.rst), and the macro ran with the shunt form for a while. With the weak-inversion pair of finding R11, the Miller form around a common-source stage on a plain PMOS load, driving a degenerated sink for the master, meets every binding row, with 93.5 to 98.4 dB of PSRR at 100 Hz and 31.0 to 34.7 dB at 100 kHz (psrr bench, extracted cells), and it is the op-amp now.
    * - 14
      - One rppd unit of R1 moves the slope by about 28 uV/K, so a balance half a unit off the grid leaves about 12 ppm/C.
      - serious
