@@ -781,7 +781,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 VREF(T) = (R3+R4)/R1 VBE(T) + (R3+R4)/R2 (VT ln 8 + Vos) + R4 I_sq(T)
 ```
 
-with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. A two-stage op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are untrimmed.
+with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. A two-stage Miller op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are untrimmed.
 
 ## Block diagram
 
