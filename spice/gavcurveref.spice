@@ -16,7 +16,7 @@ xpdshift VDDA VDDD VSS PD en en_b gcr_pdshift
 
 * Bias, start-up and op-amp
 xbias VDDA VSS en en_b bn bp casp casn gcr_bias
-xstartup VDDA VSS en en_b iptat na bn gcr_startup
+xstartup VDDA VSS en en_b iptat na bn gate gcr_startup
 xopamp VDDA VSS en en_b na nb bp drive stage1 gcr_opamp
 
 * Core and squarer

@@ -68,6 +68,7 @@ is stiff at PD release} 690 -520 0 0 0.18 0.18 {}
 
 T {Kick capacitor, reset and mirror} 420 -360 0 0 0.3 0.3 {}
 N 300 -300 720 -300 {lab=kick}
+C {lab_pin.sym} 720 -300 0 1 {name=l15 sig_type=std_logic lab=kick}
 C {sg13g2_pr/cap_cmim.sym} 540 -240 0 0 {name=CK model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 N 540 -270 540 -300 {lab=kick}
 C {lab_pin.sym} 540 -210 0 0 {name=l5 sig_type=std_logic lab=en}
@@ -132,3 +133,70 @@ T {sense} 110 -100 0 0 0.2 0.2 {layer=4}
 T {pu} 310 -580 0 0 0.2 0.2 {layer=4}
 T {kick} 310 -330 0 0 0.2 0.2 {layer=4}
 T {turn} 830 -100 0 0 0.2 0.2 {layer=4}
+
+T {Leg-gate pre-bias, on only while kicking} 1620 -780 0 0 0.3 0.3 {}
+C {iopin.sym} 2300 -620 0 0 {name=p8 lab=gate}
+N 1200 -700 1900 -700 {lab=VDDA}
+N 820 320 2100 320 {lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -620 0 0 {name=MGU l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -620 0 0 {name=l8 sig_type=std_logic lab=en}
+N 1700 -650 1700 -700 {lab=VDDA}
+N 1700 -620 1700 -650 {lab=VDDA}
+N 1700 -590 1700 -540 {lab=compare}
+T {1/1: holds compare at
+VDDA in power-down} 1500 -660 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -620 0 1 {name=MGR l=18u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1900 -650 1900 -700 {lab=VDDA}
+N 1900 -620 1900 -650 {lab=VDDA}
+N 1900 -590 1900 -540 {lab=compare}
+N 1900 -540 1700 -540 {lab=compare}
+N 1940 -620 2100 -620 {lab=gate}
+N 2100 -620 2300 -620 {lab=gate}
+T {9/18: one leg finger on
+the leg gates, turns on
+where the legs do} 1950 -590 0 0 0.18 0.18 {}
+
+N 1700 -540 1700 -300 {lab=compare}
+N 1700 -300 2060 -300 {lab=compare}
+C {capa.sym} 1800 -270 0 0 {name=Cw3 value=5f}
+C {lab_pin.sym} 1800 -240 0 0 {name=l9 sig_type=std_logic lab=VSS}
+T {compare route} 1830 -220 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -300 0 0 {name=MGS l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2100 -620 2100 -330 {lab=gate}
+N 2100 -300 2160 -300 {lab=VDDA}
+C {lab_pin.sym} 2160 -300 0 1 {name=l10 sig_type=std_logic lab=VDDA}
+N 2100 -270 2100 30 {lab=sink}
+T {1/8: sinks from the leg
+gates while compare is low,
+1/2 settled slower and 1/20
+let VREF overshoot} 2130 -260 0 0 0.18 0.18 {}
+
+N 1700 -300 1700 -130 {lab=compare}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -100 0 0 {name=MGE l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -100 0 0 {name=l11 sig_type=std_logic lab=en}
+N 1700 -100 1760 -100 {lab=VSS}
+C {lab_pin.sym} 1760 -100 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 1700 -70 1700 30 {lab=mirror}
+T {1/1: second off device
+in power-down} 1500 -160 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 60 0 0 {name=MGK l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 60 0 0 {name=l12 sig_type=std_logic lab=kick}
+N 1700 60 1700 90 {lab=VSS}
+N 1700 90 1700 320 {lab=VSS}
+T {1/4: twice MD, about
+0.25 uA against the
+replica while kicking} 1500 120 0 0 0.18 0.18 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 60 0 0 {name=MGW l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 60 0 0 {name=l13 sig_type=std_logic lab=en}
+N 2100 60 2100 90 {lab=VSS}
+N 2100 90 2100 320 {lab=VSS}
+T {2/1: sink switch, second
+off device in power-down} 2130 100 0 0 0.18 0.18 {}
+
+T {compare} 1710 -420 0 0 0.2 0.2 {layer=4}
+T {sink} 2110 -100 0 0 0.2 0.2 {layer=4}

@@ -10,7 +10,7 @@ vpd pd_source 0 dc 0
 .param closed = 1
 xpdshift vdda vddd 0 pd en en_b gcr_pdshift
 xbias vdda 0 en en_b bn bp casp casn gcr_bias
-xstartup vdda 0 en en_b iptat na bn gcr_startup
+xstartup vdda 0 en en_b iptat na bn gate gcr_startup
 xopamp vdda 0 en en_b na nb bp gate stage1 gcr_opamp
 xcore vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
 xsquarer vdda 0 en en_b ia ia2 iptat isq gcr_squarer

@@ -81,6 +81,79 @@ passes about 0.6 uA. The sense was a quarter of IPTAT with MS equal to MNS, whic
 twice MNS drew 0.42 uA, but the operating point of vref_temp at typical then failed to
 converge at -20 C, so the present sizes lie between the two.
 
+Leg-gate pre-bias
+-----------------
+
+In power-down the op-amp's M13 and the core's MPG hold the leg gates at VDDA. On PD
+release the op-amp's second stage M7 would have to pull that node, about 7.5 pF,
+through its first volt before any leg conducts. The loop is open for that time and the
+op-amp winds up, so VREF overshot to 1.47 V at typical and 1.56 V at slow in the wake
+testbench. The pre-bias brings the leg gates down to a floor near the legs' threshold
+while the kick is on, so the legs conduct a little before the op-amp has woken.
+
+MGR is one leg finger, the same 9/18 PMOS as a unit of the core's legs, with its gate
+on the leg gates and its drain on the compare node. While the kick node is high, MGK
+pulls about 0.25 uA out of compare. As long as MGR carries less than that, compare
+stays low and MGS sinks current from the leg gates. When the leg gates reach the level
+at which one finger carries the MGK current, MGR lifts compare and MGS turns off. The
+leg gates therefore stop where each leg carries a fifth to a quarter of I0 at every
+corner, since MGR shares the legs' threshold.
+
+The floor only ever pulls the gates down. When the op-amp drives them lower, MGR
+lifts compare to VDDA and MGS stays off. The start-up can hold the legs at the floor
+and no higher, so it can never carry the loop as the first start-up did (Design
+failures, section "Start-up kick on the leg gates latched a wrong state"). The floor
+lies in the dead zone, where both diodes are off, so the kick into node A is still
+what turns the op-amp towards the running state. Once the sense ends the kick, MGK
+stops and MGR keeps compare at VDDA.
+
+In power-down MGU holds compare at VDDA, so MGS is off, and MGW opens the sink path
+below it. MGE and MGK in series block the path from compare to VSS. The pre-bias adds
+no current while the core runs, and about 0.06 nA to the power-down current at fast
+in the supply testbench.
+
+=============== ============ ==================================================
+Device          W/L (um)     Reason
+=============== ============ ==================================================
+MGR             9/18         one leg finger, turns on where the legs do
+MGK             1/4          twice MD, about 0.25 uA against MGR while kicking
+MGS             1/8          sink, 1/2 settled slower and 1/20 let VREF overshoot
+MGU             1/1          holds compare at VDDA in power-down
+MGE, MGW        1/1, 2/1     second off device in each power-down path
+=============== ============ ==================================================
+
+The table gives the wake testbench on the whole macro, with the extracted gcr_core and
+gcr_squarer, from ``signoff sim signoff/gavcurveref.toml wake --corner NAME -j 1``,
+before and after the pre-bias. VREF no longer rises above its final value, but it
+settles 0.3 to 1 us later. The op-amp still winds up while the kick into node A holds
+node A above node B, and when the kick ends VREF dips and the kick comes on once more
+before the loop settles.
+
+================================ ========== ========== ==========
+Figure                           typical    slow       fast
+================================ ========== ========== ==========
+Highest VREF, before (V)         1.471      1.560      1.314
+Highest VREF, with pre-bias (V)  1.188      1.192      1.184
+Settling, before (us)            11.9       15.3       8.9
+Settling, with pre-bias (us)     12.5       15.6       9.9
+================================ ========== ========== ==========
+
+Start-up ports
+--------------
+
+======= ========= =====================================================
+Port    Direction Function
+======= ========= =====================================================
+VDDA    supply    3.0 to 3.6 V
+VSS     ground    ground and substrate
+en      input     high while running
+en_b    input     low while running
+iptat   input     the squarer's IPTAT diode node, read by the sense
+na      inout     kick into node A while the core is dead
+bn      inout     kick into the bias NMOS gate
+gate    inout     leg gates, pulled down to the floor while kicking
+======= ========= =====================================================
+
 PD level shifter
 ----------------
 
@@ -103,6 +176,12 @@ Block results
 Each row of the section "Squarer, start-up and level shifter" of signoff/blocks.toml
 holds one of these figures. squarer_temp, squarer_headroom, startup_kick and
 pdshift_toggle run at all 15 corners, the others at the locked corners. The figures are from the schematics of all six cells as they are now, in ``signoff run signoff/blocks.toml``.
+The start-up rows come from ``signoff sim signoff/blocks.toml startup_kick --corner
+typical,slow,fast``, and the three pre-bias figures have no row of their own. In
+startup_kick the leg gates are a diode of four fingers, as the core's leg master, and
+15 more fingers as load, so the dead sink is the master's current at the floor. The
+running sink is mostly the current that charges MGR and MGS while the leg gates creep
+back up towards VDDA.
 
 ==================================== ================= ========== ========== ==========
 Figure                               Testbench         typical    slow       fast
@@ -119,6 +198,9 @@ Power-down current (nA)              squarer_supply    0.003      0.00004    0.2
 Smallest saturation margin (V)       squarer_headroom  0.172      0.117      0.258
 Kick into node A, core dead (uA)     startup_kick      1.17       0.99       1.29
 Start-up current, core running (uA)  startup_kick      0.47       0.45       0.48
+Leg-gate floor, VDDA - gate (V)      startup_kick      0.849      0.921      0.756
+Pre-bias sink, core dead (uA)        startup_kick      1.13       0.94       1.26
+Pre-bias sink, core running (nA)     startup_kick      1.20       0.99       1.50
 Pull-down over latch PMOS            pdshift_toggle    82         44         120
 ==================================== ================= ========== ========== ==========
 
