@@ -96,8 +96,9 @@ on the leg gates and its drain on the compare node. While the kick node is high,
 pulls about 0.25 uA out of compare. As long as MGR carries less than that, compare
 stays low and MGS sinks current from the leg gates. When the leg gates reach the level
 at which one finger carries the MGK current, MGR lifts compare and MGS turns off. The
-leg gates therefore stop where each leg carries a fifth to a quarter of I0 at every
-corner, since MGR shares the legs' threshold.
+leg gates therefore stop where each leg carries a fifth to a third of I0 at every
+corner of startup_kick, since MGR shares the legs' threshold. The most is 1.63 uA, at
+sf, 3.6 V, -20 C.
 
 The floor only ever pulls the gates down. When the op-amp drives them lower, MGR
 lifts compare to VDDA and MGS stays off. The start-up can hold the legs at the floor
@@ -137,6 +138,25 @@ Highest VREF, with pre-bias (V)  1.188      1.192      1.184
 Settling, before (us)            11.9       15.3       8.9
 Settling, with pre-bias (us)     12.5       15.6       9.9
 ================================ ========== ========== ==========
+
+Five sizings were tried in the same wake runs. A stronger MGK raises the floor, and at
+slow the legs then reached the sense threshold before the op-amp had taken over, so
+the kick dropped out and came back several times. A weaker MGS let VREF overshoot
+again, and a stronger one settled later. The table lists the highest VREF and the
+settling time of each, and a dash marks a corner that was not run.
+
+========== ========== ============== ============== ==============
+MGK        MGS        typical        slow           fast
+========== ========== ============== ============== ==============
+1/4        1/2        1.212 V, 13.3  1.192 V, 16.1  1.184 V, 10.4
+2.5/4      1/2        1.188 V, 13.5  1.192 V, 17.2  \-
+0.5/4      1/2        1.215 V, 13.0  1.192 V, 16.1  \-
+1/4        1/8        1.188 V, 12.5  1.192 V, 15.6  1.184 V, 9.9
+1/4        1/20       1.300 V, 12.4  1.274 V, 15.4  \-
+========== ========== ============== ============== ==============
+
+The settling times are in us. The fourth row is the circuit as drawn, and the last one
+misses the 1.30 V limit at typical by 0.2 mV.
 
 Start-up ports
 --------------
