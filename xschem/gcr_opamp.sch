@@ -108,19 +108,20 @@ C {lab_pin.sym} 1020 -350 0 1 {name=l24 lab=VDDA}
 T {W/L 2/1: load series switch} 1060 -390 0 0 0.2 0.2 {}
 N 1020 -420 1020 -380 {}
 N 1020 -320 1020 -290 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=M12 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=M12 l=10u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -260 0 0 {name=l25 lab=bp}
 C {lab_pin.sym} 1020 -260 0 1 {name=l26 lab=VDDA}
-T {W/L 4/10: 2.3 uA load,
-like the tail} 1060 -300 0 0 0.2 0.2 {}
+T {W/L 4/10 m 4: 9.2 uA load,
+so that o2 slews fast} 1060 -300 0 0 0.2 0.2 {}
 N 1020 -230 1020 20 {}
 N 1020 20 1020 200 {}
 N 1020 200 1020 270 {}
 C {lab_pin.sym} 1020 -100 0 1 {name=l27 lab=o2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M7 l=4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 300 0 1 {name=l20 lab=VSS}
-T {W/L 4/4: common source,
-gm for the Miller loop} 840 320 0 0 0.2 0.2 {}
+T {W/L 12/4: common source at the
+mirror's current density, so stage1
+sits at the level of the mirror node} 840 320 0 0 0.2 0.2 {}
 N 1020 330 1020 370 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=l28 lab=en}
