@@ -8,7 +8,7 @@ gcr_opamp holds node A and node B of the core equal. It is the plan's
 two-stage Miller op-amp. Its first stage is a PMOS pair (M1 and M2, W/L
 256/8, 16 fingers) on a 6.9 uA tail (M9, three 4/10 devices on bp) with an
 NMOS mirror load (M5 and M6, W/L 30/30). The second stage is a common-source
-NMOS (M7, W/L 4/4) on a 2.3 uA PMOS load (M12 on bp), and 12 pF of
+NMOS (M7, W/L 12/4) on a 9.2 uA PMOS load (M12, four 4/10 devices on bp), and 12 pF of
 cap_cmim (C1) in series with a 78 kohm rppd nulling resistor (R1) run from
 its output o2 back to stage1. o2 drives M18 (W/L 96/4, 8 fingers), whose
 source returns to VSS through a 59 kohm rppd (R2) and whose drain sinks the
@@ -35,10 +35,13 @@ gone, because the weak-inversion pair leaves too little headroom for them at
 fast, 85 C.
 
 R2 linearises M18, so that a step of o2 changes the master's current by about
-that step over 59 kohm. After a PD release o2 winds up while M18 pulls the
-leg gates down through their first volt, and the degeneration limits the
-excess current that follows. The op-amp keeps at least 67 dB of gain into
-the leg load with it.
+that step over 59 kohm. The second stage runs at 9.2 uA so that o2 slews at
+about 0.8 V/us into the Miller capacitor and follows the loop through the
+start, and M7 runs at the current density of the mirror load, so that stage1
+sits at the level of the mirror node and the pair sees no systematic offset
+from its drain voltages. Together with the start-up's pre-bias of the leg
+gates (doc/blocks/squarer_pdshift.rst), this lets VREF rise to its final
+level after a PD release without overshoot.
 
 gcr_bias is a beta multiplier with a 4:1 NMOS pair (M1 and M2) in weak
 inversion and a 49 kohm rppd (R1) under M2, running about 1.1 uA in each
