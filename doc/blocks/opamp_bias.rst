@@ -157,22 +157,22 @@ signoff/blocks.toml.
      - Miller form
    * - Loop phase margin (deg)
      - 66.5, 66.1, 66.9
-     - 61.8, 66.9, 54.9
+     - 80.5, 87.2, 72.4
    * - PSRR at 100 Hz (dB)
      - 78.4, 81.2, 74.3
-     - 98.4, 93.5, 94.4
+     - 89.3, 89.3, 91.2
    * - PSRR at 100 kHz (dB)
      - 33.3, 33.0, 33.5
-     - 32.8, 31.0, 34.7
+     - 34.3, 33.0, 36.2
    * - Wake to 0.5% (us)
-     - 15.3 at slow
-     - 10.8, 14.9, 9.4
+     - 12.5, 15.6, 9.9
+     - 9.4, 12.0, 6.5
    * - Highest VREF after a PD release (V)
-     - 1.56 at slow
-     - 2.15, 2.27, 1.88
+     - 1.19, 1.19, 1.18 (no overshoot)
+     - 1.19, 1.19, 1.19 (no overshoot)
    * - Noise 10 Hz to 100 kHz (uV rms)
      - 161.6, 153.3, 170.9
-     - 172.5, 164.8, 181.2
+     - 165.0, 156.0, 174.8
    * - Noise 0.1 to 10 Hz (uV rms)
      - 41.3, 40.8, 41.9
      - 41.3, 40.8, 42.0
@@ -180,9 +180,10 @@ signoff/blocks.toml.
      - 61.1
      - 67.2
 
-The shunt form overshoots less after a PD release and is a little quieter,
-while the Miller form rejects the supply far better at 100 Hz and has more
-gain. Neither meets the project's 1.30 V row on the overshoot.
+The wake figures of both forms include the start-up's pre-bias of the leg
+gates. With it, neither form overshoots after a PD release. The Miller form
+wakes faster, rejects the supply better at 100 Hz and has more gain, at the
+cost of 9.2 uA in its second stage, and the shunt form is a little quieter.
 
 Running the benches
 -------------------
@@ -237,53 +238,53 @@ last whole ``signoff run``.
      - 66.7
      - 57.4
    * - Loop phase margin (deg), after
-     - 61.8
-     - 66.9
-     - 54.9
+     - 80.5
+     - 87.2
+     - 72.4
    * - Loop unity gain (kHz), after
-     - 144
-     - 126
-     - 163
+     - 169
+     - 153
+     - 184
    * - PSRR at 100 Hz (dB), before
      - 76.9
      - 77.2
      - 76.1
    * - PSRR at 100 Hz (dB), after
-     - 98.4
-     - 93.5
-     - 94.4
+     - 89.3
+     - 89.3
+     - 91.2
    * - PSRR at 100 kHz (dB), before
      - 16.9
      - 16.9
      - 17.0
    * - PSRR at 100 kHz (dB), after
-     - 32.8
-     - 31.0
-     - 34.7
+     - 34.3
+     - 33.0
+     - 36.2
    * - Wake to 0.5% (us), before
      - 13.8
      - 16.7
      - 13.4
    * - Wake to 0.5% (us), after
-     - 10.8
-     - 14.9
      - 9.4
+     - 12.0
+     - 6.5
    * - Highest VREF after a PD release (V), before
      - 3.06
      - 2.78
      - 3.34
    * - Highest VREF after a PD release (V), after
-     - 2.15
-     - 2.27
-     - 1.88
+     - 1.187
+     - 1.192
+     - 1.187
    * - Noise 10 Hz to 100 kHz (uV rms), before
      - 478.6
      - 451.5
      - 512.0
    * - Noise 10 Hz to 100 kHz (uV rms), after
-     - 172.5
-     - 164.8
-     - 181.2
+     - 165.0
+     - 156.0
+     - 174.8
    * - Noise 0.1 to 10 Hz (uV rms), before
      - 52.9
      - 49.8
@@ -293,12 +294,15 @@ last whole ``signoff run``.
      - 40.8
      - 42.0
    * - VREF at 27 C (V), after
-     - 1.1871
-     - 1.1922
-     - 1.1826
+     - 1.1873
+     - 1.1930
+     - 1.1838
 
-The box TC at typical is 3.92 ppm/C, the supply current at typical 43.1 uA
-and the power-down current at fast 2.43 nA (vref_temp and supply benches).
+The box TC at typical is 2.54 ppm/C, the supply current at typical 48.6 uA
+and the power-down current at fast 2.62 nA (vref_temp and supply benches).
+The op-amp draws 18.8 uA at typical, more than the plan's 8 uA, for the
+noise of its pair and the slew of its second stage, and the macro stays well
+within the specification's 80 uA.
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -320,19 +324,19 @@ and the power-down current at fast 2.43 nA (vref_temp and supply benches).
      - 67.2 dB (slow)
    * - Estimated phase margin, worst of 15 corners
      - opamp_ac
-     - 80.0 degrees (ss, res bcs, hbt wcs)
+     - 105.3 degrees (ff, 3.0 V, 85 C)
    * - Smallest saturation margin, worst of 15 corners
      - opamp_ac
      - 0.166 V (sf, 3.6 V, 85 C)
    * - Op-amp current including M18, typical
      - opamp_wake
-     - 13.4 uA
+     - 18.8 uA
    * - Bias current, typical
      - opamp_wake
      - 4.86 uA
    * - Loop to 1%, worst of three corners
      - opamp_wake
-     - 15.7 us (slow)
+     - 10.5 us (slow)
 
 opamp_vref_sigma_share multiplies the offset by 11.4, the gain from Vos to
 VREF that the error model fits at slow, -20 C. It is larger than (R3+R4)/R2,
@@ -340,10 +344,6 @@ about 8.4, because Vos also moves the current through R1B and with it VBE1.
 
 Open points
 -----------
-
-After a PD release VREF still overshoots for a few microseconds, to 2.27 V at
-slow (wake bench, extracted cells), because the op-amp winds up while the leg
-gates slew to their threshold. doc/failures.rst lists the attempts.
 
 The current spike when en falls reaches 160 to 310 uA for a few microseconds
 (ipd_peak_ua in the supply bench), because the clamps pull the leg gates and
