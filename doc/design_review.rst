@@ -259,15 +259,15 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
    * - R11
      - VREF rose to about 3 V for 4 us after every PD release, and the noise from 10 Hz to 100 kHz was three times the plan's 150 uV.
      - serious
-     - gcr_opamp redrawn: a 256/8 pair in weak inversion on a 6.9 uA tail, a 30/30 load that wakes within a microsecond, no cascodes, a degenerated master sink and the Miller form.
-     - wake, noise, loop and psrr at three corners with the extracted cells, opamp_ac at 15 corners, opamp_offset with 40 seeds.
-     - Partly met. The peak after a release fell to 2.15, 2.27 and 1.88 V and the noise to 172.5, 164.8 and 181.2 uV at typical, slow and fast. Both still miss the project's rows wake_peak and noise_10hz_100khz, which stand in signoff/pending with their attempts in doc/failures.rst.
+     - gcr_opamp redrawn: a 256/8 pair in weak inversion on a 6.9 uA tail, a 30/30 load that wakes within a microsecond, no cascodes, the Miller form with a 9.2 uA second stage and a degenerated master sink. gcr_startup pre-biases the leg gates to the legs' threshold while its kick is on.
+     - wake, noise, loop and psrr at three corners with the extracted cells, opamp_ac at 15 corners, opamp_offset with 40 seeds, startup_kick at 15 corners.
+     - Partly met. VREF rises to its final level after a release with no overshoot (wake_peak met), and the noise fell to 165.0, 156.0 and 174.8 uV at typical, slow and fast, still above the plan's 150 uV. The noise rows stand in signoff/pending with their attempts in doc/failures.rst.
    * - R12
      - The VREF sigma of the mismatch row was 9.42 mV on the extracted cells against the project's 8 mV.
      - moderate
      - The op-amp of finding R11, whose offset reaches VREF with less weight because its load adds a third of the pair's transconductance.
      - mismatch at slow, 3.0 V, -20 C, 40 seeds, extracted cells.
-     - See signoff/pending and README.md for the figure of the last run.
+     - Met on the draw of today, 7.42 mV over the 40 seeds, with little margin (doc/layout.rst).
 
 Op-amp forms
 ------------
@@ -348,4 +348,4 @@ Every excursion above the rail happens in the power-up sequence, at an edge of t
 Findings from the first design runs
 -----------------------------------
 
-Design failures met while building the circuit are in failures.rst. Two changed the plan. The leg master is now the same size as a leg and carries I0, so a start-up current that stays below I0 can never take over the loop. The start-up no longer acts on the leg gates. It injects into node A and into the bias NMOS gate, and it stops once a quarter of IPTAT, mirrored from the squarer's input diode, outruns its pull-up.
+Design failures met while building the circuit are in failures.rst. Two changed the plan. The leg master is now the same size as a leg and carries I0, so a start-up current that stays below I0 can never take over the loop. The start-up injects into node A and into the bias NMOS gate, and it stops once a fraction of IPTAT, mirrored from the squarer's input diode, outruns its pull-up. It acts on the leg gates again only through the pre-bias of finding R11, a sink that stops at the legs' threshold, so it can never carry the loop.

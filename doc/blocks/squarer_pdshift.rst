@@ -125,7 +125,8 @@ MGE, MGW        1/1, 2/1     second off device in each power-down path
 
 The table gives the wake testbench on the whole macro, with the extracted gcr_core and
 gcr_squarer, from ``signoff sim signoff/gavcurveref.toml wake --corner NAME -j 1``,
-before and after the pre-bias. VREF no longer rises above its final value, but it
+before and after the pre-bias, with the shunt form of the op-amp that the macro had
+then. VREF no longer rises above its final value, but it
 settles 0.3 to 1 us later. The op-amp still winds up while the kick into node A holds
 node A above node B, and when the kick ends VREF dips and the kick comes on once more
 before the loop settles.
@@ -138,6 +139,10 @@ Highest VREF, with pre-bias (V)  1.188      1.192      1.184
 Settling, before (us)            11.9       15.3       8.9
 Settling, with pre-bias (us)     12.5       15.6       9.9
 ================================ ========== ========== ==========
+
+With the Miller op-amp of today, whose second stage runs at 9.2 uA, the same
+testbench settles in 9.4, 12.0 and 6.5 us at typical, slow and fast, and VREF
+again stays at its final level (doc/blocks/opamp_bias.rst).
 
 Five sizings were tried in the same wake runs. A stronger MGK raises the floor, and at
 slow the legs then reached the sense threshold before the op-amp had taken over, so
