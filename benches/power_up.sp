@@ -29,7 +29,8 @@ alterparam vdda_end = 10.1m
 alterparam vddd_start = 1u
 alterparam vddd_end = 11u
 reset
-tran 100n 10.3m 0 2u uic
+* Cap the step at 0.5 us: with 2 us steps the slow ramp stalled with 'timestep too small' at QC at cold corners
+tran 100n 10.3m 0 0.5u uic
 write power_up_slow.raw v(vref) v(vdda) v(vddd) v(pd)
 .endc
 
