@@ -197,3 +197,8 @@ Three attempts in gcr_bias were run with ``signoff sim signoff/blocks.toml stres
 The first attempt took every casp device under 3.3 V at fast, but the node above XMAC still sits at 3.31 V at ss, 3.6 V, -20 C. The second attempt was meant to bring casp to the middle of VDDA, yet casp decays with a time constant of milliseconds on a few nA and was still at 2.86 V when the VDDA ramp ended. The third attempt clamped casp at 2.34 V at the end of the ramp at ss, 3.6 V, -20 C, and the node above XMAC at 3.09 V. Both of the last two stopped the slow VDDA ramp at ss, 3.6 V, -20 C with 'timestep too small' at QC, 2.27 ms in, so their stress figure at that corner cannot be judged and they were dropped.
 
 The first attempt left the row missed, at 4.14 V at fast and 3.93 V at ss, 3.6 V, -20 C, because the start-up's XMK1 and the squarer's devices still see more than 3.3 V, and it did so by keeping a diode path from VDDA to VSS conducting a few nA in power-down, where the plan asks that every path be open. gcr_bias therefore keeps M18 and M20, and the row stress_signal_path stands in signoff/pending with these attempts.
+
+Slow supply ramp stalled at cold corners
+----------------------------------------
+
+After the Miller op-amp's second stage went to 9.2 uA, the slow VDDA ramp of power_up stopped with 'timestep too small' at the IPTAT copy QC, 2.1 to 2.7 ms into the ramp, at slow and at the cold crossings fs_3v0_cold, fs_3v6_cold_rwcs_hbcs, sf_3v6_cold, ss_3v6_cold and ss_rwcs_hbcs, and so did the stress run at ss, 3.6 V, -20 C. The stall came at the same instant with the trapezoidal method, and 5 fF wire loads on the op-amp's new nodes cleared it at slow but not at the crossings. With the second stage at 2.3 uA the ramp ran through, at 4.6 and 6.9 uA it stalled at one or two crossings. Capping the time step of the slow ramp at 0.5 us instead of 2 us ran all three failing crossings through with the 9.2 uA stage (power_up with ``--schematic``), so power_up and the stress deck now cap that step.

@@ -7,11 +7,13 @@ Design
 VREF is the leg current I0 flowing into R3 + R4, with the squarer's current
 entering at the tap. The node is therefore a current source into about
 230 kohm, loaded by the 2 pF of the column ADC inputs. Noise at VREF comes
-from the leg current, so every source that moves I0 appears at VREF with a
-gain near (R3+R4)/R2, about 8.4. The op-amp input pair and its mirror load
-set most of it, followed by the beta multiplier's resistor and the PMOS leg
-mirrors. Below a few hertz the flicker noise of the op-amp pair and of the
-leg mirrors dominates.
+from the leg current. A voltage between the core's nodes A and B moves I0 by
+that voltage over the difference of the two nodes' impedances, so the
+op-amp's input noise appears at VREF about eleven times larger. The op-amp's
+weak-inversion input pair and its mirror load set most of the white noise,
+followed by the core's PMOS leg mirrors, R2 and the bipolars. Below a few
+hertz the flicker noise of the leg mirrors, leg B above all, and of the
+op-amp pair dominates.
 
 The output impedance is R3 + R4 in parallel with the cascoded output leg,
 which is far larger, so it is close to R3 + R4 up to the pole that it forms
@@ -59,9 +61,9 @@ sparse`` because the KLU solver gives wrong noise results.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/gavcurveref.toml BENCH
---corner NAME -j 1`` with the extracted gcr_core and gcr_squarer. The noise
-runs use the corner's own supply (3.3, 3.0 and 3.6 V).
+The figures below come from ``signoff run signoff/gavcurveref.toml`` of
+commit 1df62f0 with the extracted gcr_core and gcr_squarer. The noise runs
+use the corner's own supply (3.3, 3.0 and 3.6 V).
 
 .. list-table:: Integrated noise at VREF (uV rms)
    :header-rows: 1
@@ -73,20 +75,18 @@ runs use the corner's own supply (3.3, 3.0 and 3.6 V).
      - Fast
    * - 0.1 to 10 Hz
      - 40
-     - 52.9
-     - 49.8
-     - 57.4
+     - 41.3
+     - 40.8
+     - 42.0
    * - 10 Hz to 100 kHz
      - 150
-     - 478.6
-     - 451.5
-     - 512.0
+     - 164.9
+     - 156.0
+     - 174.8
 
-Both noise rows are missed at every corner. The density has a white floor
-near 1.19 uV/sqrt(Hz) from 1 to 10 kHz at typical and rises to
-1.9 uV/sqrt(Hz) at 100 kHz, near the loop's unity-gain frequency. To reach
-150 uV rms over the wide band, the floor must fall below about
-0.47 uV/sqrt(Hz).
+Both noise rows are still missed at every corner, by 2 to 5% in the low band
+and 4 to 17% in the wide band. The op-amp's redesign took them down from 52.9
+and 478.6 uV at typical. doc/failures.rst lists the attempts since.
 
 .. list-table:: Leading devices at typical (uV rms at VREF)
    :header-rows: 1
@@ -95,31 +95,27 @@ near 1.19 uV/sqrt(Hz) from 1 to 10 kHz at typical and rises to
      - Device
      - Share
    * - 0.1 to 10 Hz
-     - xopamp.xm1, xopamp.xm2 (input pair)
-     - 24.1 each
-   * - 0.1 to 10 Hz
      - xcore.x71, x238, x241, x416 (MB fingers)
      - 14.1 each
+   * - 0.1 to 10 Hz
+     - xopamp.xm1, xopamp.xm2 (input pair)
+     - 12.3 each
+   * - 0.1 to 10 Hz
+     - xcore.x36, x122, x194, x362 (MO fingers)
+     - 8.4 each
    * - 10 Hz to 100 kHz
-     - xopamp.xm1
-     - 181.8
+     - xopamp.xm1, xopamp.xm2 (input pair)
+     - 60.0 and 59.6
    * - 10 Hz to 100 kHz
-     - xopamp.xm6 (mirror load)
-     - 175.7
+     - xopamp.xm5, xopamp.xm6 (mirror load)
+     - 39.3 and 39.4
    * - 10 Hz to 100 kHz
-     - xbias.xr1 (beta multiplier resistor)
-     - 175.5
-   * - 10 Hz to 100 kHz
-     - xopamp.xm2
-     - 170.9
-   * - 10 Hz to 100 kHz
-     - xopamp.xm5 (mirror load)
-     - 163.2
+     - xcore.x71, x238, x241, x416 (MB fingers)
+     - 36.5 each
 
 The names are those of the simulated netlists. In the extracted gcr_core,
 x71, x238, x241 and x416 are the four fingers of MB, and x36, x122, x194 and
-x362 those of MO. The same devices lead at slow and fast, where the mirror
-load M5 and M6 enters the top five of the low band at fast.
+x362 those of MO. The same devices lead at slow and fast.
 
 .. list-table:: Output impedance at VREF with the 2 pF load (kohm)
    :header-rows: 1
@@ -141,9 +137,9 @@ load M5 and M6 enters the top five of the low band at fast.
      - 250.5
      - 209.2
    * - 100 kHz
-     - 213.0
-     - 229.8
-     - 196.0
+     - 213.8
+     - 230.7
+     - 196.7
    * - 1 MHz
      - 62.2
      - 62.6

@@ -30,22 +30,22 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VREF at 27 C | 1.10 to 1.30 V | 1.1877 V | 1.1934 V | 1.1843 V | extracted core and squarer | met |
-| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 0.53 ppm/C | | | extracted core and squarer | met |
-| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 | | 40 of 40 | | extracted core and squarer | met |
-| VREF sigma of those seeds (own row) | at most 8 mV | | 9.42 mV | | extracted core and squarer | missed, in signoff/pending |
-| VREF at 27 C against the typical 1.1876 V (own row) | within 1 mV | +0.11 mV | | | extracted core and squarer | met |
-| PSRR at 100 Hz, 3.0 V | at least 45 dB | 76.9 dB | 77.2 dB | 76.1 dB | extracted core and squarer | met |
-| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 16.9 dB | 16.9 dB | 17.0 dB | extracted core and squarer | missed |
-| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 13.8 us | 16.7 us | 13.4 us | extracted core and squarer | met |
-| Supply current, 3.3 V, 27 C | at most 80 uA | 37.8 uA | | | extracted core and squarer | met |
-| Power-down current, 3.6 V, 85 C | at most 100 nA | | | 2.29 nA | extracted core and squarer | met |
-| Core loop phase margin | at least 45 deg | 62.7 deg | 66.7 deg | 57.4 deg | extracted core and squarer | met |
-| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted core and squarer | met |
-| Highest VREF after a PD release (own row) | at most 1.30 V | 3.06 V | 2.78 V | 3.34 V | extracted core and squarer | missed, in signoff/pending |
-| Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV | | 0.010 mV | | model against extracted core and squarer | met |
-| VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 52.9 uV | 49.8 uV | 57.4 uV | extracted core and squarer | missed, in signoff/pending |
-| VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 478.6 uV | 451.5 uV | 512.0 uV | extracted core and squarer | missed, in signoff/pending |
+| VREF at 27 C | 1.10 to 1.30 V | 1.1873 V | 1.1930 V | 1.1838 V | extracted core and squarer | met |
+| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 2.54 ppm/C |  |  | extracted core and squarer | met |
+| Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 |  | 40 of 40 |  | extracted core and squarer | met |
+| VREF sigma of those seeds (own row) | at most 8 mV |  | 7.42 mV |  | extracted core and squarer | met |
+| VREF at 27 C against the typical 1.1873 V (own row) | within 1 mV | -0.02 mV |  |  | extracted core and squarer | met |
+| PSRR at 100 Hz, 3.0 V | at least 45 dB | 89.3 dB | 89.3 dB | 91.2 dB | extracted core and squarer | met |
+| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 34.3 dB | 33.0 dB | 36.2 dB | extracted core and squarer | met |
+| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 9.4 us | 12.0 us | 6.5 us | extracted core and squarer | met |
+| Supply current, 3.3 V, 27 C | at most 80 uA | 48.6 uA |  |  | extracted core and squarer | met |
+| Power-down current, 3.6 V, 85 C | at most 100 nA |  |  | 2.62 nA | extracted core and squarer | met |
+| Core loop phase margin | at least 45 deg | 80.5 deg | 87.2 deg | 72.4 deg | extracted core and squarer | met |
+| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | POWERUP_T | POWERUP_S | POWERUP_F | extracted core and squarer | POWERUP_STATUS |
+| Highest VREF after a PD release (own row) | at most 1.30 V | 1.187 V | 1.192 V | 1.186 V | extracted core and squarer | met |
+| Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV |  | 0.010 mV |  | model against extracted core and squarer | met |
+| VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 41.3 uV | 40.8 uV | 42.0 uV | extracted core and squarer | missed, in signoff/pending |
+| VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 164.9 uV | 156.0 uV | 174.8 uV | extracted core and squarer | missed, in signoff/pending |
 | DC output resistance at VREF (own row) | at most 1887 kohm | 229.8 kohm | 250.8 kohm | 209.3 kohm | extracted core and squarer | met |
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
