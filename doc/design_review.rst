@@ -249,7 +249,7 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
      - moderate
      - The stress run in gavcurveref/stress.py, with its tests in tests/test_stress.py.
      - stress at fast and at ss, 3.6 V, -20 C, with rows stress_signal_path, stress_rail_devices and three bipolar rows.
-     - Not met. The bipolars stay within their ratings, but signal devices see up to 7.42 V and the start-up pull-up up to 12.9 V (see the stress section below).
+     - Not met. The bipolars stay within their ratings, but signal devices see up to 4.12 V and the start-up pull-up up to 12.9 V (see the stress section below).
    * - R10
      - No planted circuit fault.
      - moderate
@@ -307,7 +307,7 @@ Stress run
 
 ``make stress`` runs gavcurveref.stress at fast and at ss, 3.6 V, -20 C. It writes a deck that saves the terminal nets of every hv MOS and npn13G2, runs the power_up order with VDDD late followed by a power-down entry and both wake releases, the power-up with PD high, and the slow VDDA ramp with VDDD first, and prints the worst of each terminal pair. The devices that see the rail by design are listed in the script, and stress_report.txt in the run folder lists every device.
 
-The figures below are from ``signoff run signoff/blocks.toml``, with the devices grouped as gavcurveref/stress.py groups them: the level shifter and every device gated by en or en_b (the PD switches, the start-up pull-up among them) see the rail by design.
+The figures below are from ``signoff run signoff/blocks.toml`` of commit 1df62f0 at fast and from ``signoff sim signoff/blocks.toml stress --corner ss_3v6_cold`` of commit 5cbed8a at ss, 3.6 V, -20 C, the first after the slow ramp's step was capped, with the devices grouped as gavcurveref/stress.py groups them: the level shifter and every device gated by en or en_b (the PD switches, the start-up pull-up among them) see the rail by design.
 
 .. list-table::
    :header-rows: 1
@@ -319,31 +319,31 @@ The figures below are from ``signoff run signoff/blocks.toml``, with the devices
      - Worst device
    * - Worst terminal pair, signal path
      - at most 3.3 V
-     - 5.44 V
-     - 7.42 V
-     - squarer M54 at fast, op-amp input M1 at ss
+     - 4.12 V
+     - 4.11 V
+     - start-up XMK1 at fast, core leg cascode XMAC at ss
    * - Worst terminal pair, rail devices
      - at most 3.6 V
-     - 12.9 V
-     - 12.5 V
+     - 12.90 V
+     - 12.43 V
      - start-up pull-up XMPU1
    * - Worst VCE, npn13G2
      - at most 1.4 V
-     - 1.24 V
-     - 1.33 V
+     - 0.93 V
+     - 1.20 V
      - IPTAT copy QC
    * - Worst reverse VBE, npn13G2
      - at most 1.0 V
-     - 0.09 V
-     - 0.07 V
+     - 0.17 V
+     - 0.11 V
      - Q1
    * - Worst VCB, npn13G2
      - at most 3.8 V
-     - 0.95 V
-     - 0.87 V
+     - 0.72 V
+     - 0.71 V
      - IPTAT copy QC
 
-Every excursion above the rail happens in the power-up sequence, at an edge of the enables or of PD. The worst rail device is the start-up pull-up XMPU1, a 0.3/100 PMOS in series with a second one and switched by en_b. When en_b falls, the quasi-static charge model of the 100 um channel takes the whole inversion charge from its terminals at once, and the node between the two devices, with about 8 fF of its own, swings to -13 V. Three changes were tried on that case at fast. Slowing the enable edges to 20 to 80 ns left 12.9 V. Holding the pull-up gates at VSS behind a short 1/1 switch gave 16.0 V. The kit's non-quasi-static model of the same two devices (rfmode = 1), as a diagnosis only, gave 5.4 V, which shows that most of the swing comes from the quasi-static charge partition of the long channels. The signal-path devices over 3.3 V are the long input pair of the op-amp and the long output mirror of the squarer, whose source and drain nodes are kicked past the rails at the same edges. Only the slower enable edges are kept, because they also removed a 'timestep too small' stall at fast. The rows stay in signoff/pending with these figures.
+Every excursion above the rail happens in the power-up sequence, at an edge of the enables or of PD. The worst rail device is the start-up pull-up XMPU1, a 0.3/100 PMOS in series with a second one and switched by en_b. When en_b falls, the quasi-static charge model of the 100 um channel takes the whole inversion charge from its terminals at once, and the node between the two devices, with about 8 fF of its own, swings to -13 V. Three changes were tried on that case at fast. Slowing the enable edges to 20 to 80 ns left 12.9 V. Holding the pull-up gates at VSS behind a short 1/1 switch gave 16.0 V. The kit's non-quasi-static model of the same two devices (rfmode = 1), as a diagnosis only, gave 5.4 V, which shows that most of the swing comes from the quasi-static charge partition of the long channels. The signal-path devices over 3.3 V were first the long input pair of the op-amp and the long output mirror of the squarer, whose source and drain nodes are kicked past the rails at the same edges. With the op-amp's 8 um pair they are now the start-up's kick devices and the core's leg cascodes, which see the 3.6 V between casp and the nodes below them in power-down and more at the PD edges (doc/failures.rst gives three attempts on casp and casn). Only the slower enable edges are kept, because they also removed a 'timestep too small' stall at fast. The rows stay in signoff/pending with these figures.
 
 Findings from the first design runs
 -----------------------------------

@@ -26,7 +26,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from the ``signoff run signoff/gavcurveref.toml`` that ``make test`` makes in .ci/run on a clean clone. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from a ``signoff run signoff/gavcurveref.toml`` of commit 5cbed8a, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
