@@ -111,18 +111,18 @@ locked row model_agreement is judged at slow only.
 =========================================== ========== ========== ==========
 Figure                                      Slow       Typical    Fast
 =========================================== ========== ========== ==========
-max_error_mv                                0.0100     0.0114     0.0123
-Transistor VREF at 27 C (V)                 1.19338    1.18771    1.18429
-Model VREF at 27 C (V)                      1.19335    1.18769    1.18428
+max_error_mv                                0.0097     0.0110     0.0115
+Transistor VREF at 27 C (V)                 1.1930     1.1873     1.1838
+Model VREF at 27 C (V)                      1.1930     1.1872     1.1838
 VBE1 at 27 C (V)                            0.6157     0.6103     0.6070
-Q1 current at 27 C (uA)                     1.821      2.003      2.223
-Effective ln N at 27 C                      2.1254     2.1265     2.1271
-Slope of VT ln N (uV/K)                     192.3      192.6      192.7
+Q1 current at 27 C (uA)                     1.820      2.001      2.221
+Effective ln N at 27 C                      2.1253     2.1264     2.1270
+Slope of VT ln N (uV/K)                     192.3      192.5      192.7
 K at 27 C                                   0.1543     0.1549     0.1557
-Ia at 27 C (uA)                             1.163      1.270      1.404
-Vos at 27 C (mV)                            0.035      0.041      0.048
-Noise 0.1 to 10 Hz (uV rms, estimate)       49.8       52.9       57.4
-Noise 10 Hz to 100 kHz (uV rms, estimate)   452        479        512
+Ia at 27 C (uA)                             1.163      1.270      1.403
+Vos at 27 C (mV)                            0.002      0.003      0.003
+Noise 0.1 to 10 Hz (uV rms, estimate)       40.8       41.3       42.0
+Noise 10 Hz to 100 kHz (uV rms, estimate)   156        165        175
 =========================================== ========== ========== ==========
 
 The error is worst at 85 C at every corner. ln 8 is 2.0794, so the pair gives about
@@ -131,7 +131,7 @@ The error is worst at 85 C at every corner. ln 8 is 2.0794, so the pair gives ab
 Attempts
 ~~~~~~~~
 
-The first attempt, the model as described above, met the row at 0.0100 mV at slow.
+The first attempt, the model as described above, met the row at 0.0100 mV at slow with the first op-amp, and it meets it at 0.0097 mV with the op-amp of today.
 Because the margin is wide, the table below shows what each path is worth. Each line
 removes one path from the block results of the same slow run and recomputes the
 error with the functions of gavcurveref.model, with no new simulation. These are not
@@ -250,25 +250,25 @@ run and its operating point, which the yield run does not read. The corner's sup
 op-amp and squarer decks run from {vdd}. The target therefore fits every corner at
 both supplies with ``--at vdd=3.0,3.3``. VDDD stays at each corner's own value, which
 only the whole-macro deck uses. The supply moves the fits little. Vos at 27 C and
-typical is 0.0401 mV at 3.0 V and 0.0411 mV at 3.3 V, and K is 0.15486 and 0.15493.
+typical is 0.0030 mV at 3.0 V and 0.0028 mV at 3.3 V, and K is 0.15486 and 0.15493.
 
 Results
 ~~~~~~~
 
-The committed summary was made with ``make yield N=20000`` and the default
-BLOCK_RUNS, so it reads the block runs that the target made itself in
-build/yield/blocks. Those block runs print the same figures as the block runs of the
-CI's sign-off run of main, which the earlier summary read, and the mismatch-only figures
-are unchanged. On a fresh clone with JOBS=2 the whole target took 243 s.
+The committed summary was made with ``make yield N=20000
+BLOCK_RUNS=build/signoff/blocks``, which reads the block samples of the ``signoff run
+signoff/blocks.toml`` of commit 1df62f0, the circuit of this release. On a fresh clone
+with JOBS=2 and the default BLOCK_RUNS, the whole target took 243 s with the op-amp
+before its redesign.
 
 ================================================ ================== ====================
 Landing at 3.0 V, -20 C                          Mismatch only      Process and mismatch
 ================================================ ================== ====================
 Process                                          slow corner        drawn around typical
-Model VREF without mismatch                      1.19251 V          1.18761 V
-Mean VREF of the samples                         1.19252 V          1.18772 V
-VREF sigma                                       6.39 mV            6.53 mV
-Landed within 3% of 1.1876 V                     20000 of 20000     20000 of 20000
+Model VREF without mismatch                      1.19223 V          1.18729 V
+Mean VREF of the samples                         1.19224 V          1.18740 V
+VREF sigma                                       5.95 mV            6.10 mV
+Landed within 3% of 1.1873 V                     20000 of 20000     20000 of 20000
 ================================================ ================== ====================
 
 The transistor figures come from the mismatch testbench over the same 40 fixed seeds
@@ -278,33 +278,32 @@ process, so no transistor run gives a process sigma.
 =================================================================== ==============
 VREF sigma at 3.0 V, -20 C                                          Sigma
 =================================================================== ==============
-Model, mismatch only, slow corner                                   6.39 mV
-Model, process alone                                                1.32 mV
-Model, process and mismatch                                         6.53 mV
-Mismatch testbench, 40 seeds, extracted gcr_core and gcr_squarer    9.42 mV
-Mismatch testbench, 40 seeds, schematics                            7.68 mV
+Model, mismatch only, slow corner                                   5.95 mV
+Model, process alone                                                1.33 mV
+Model, process and mismatch                                         6.10 mV
+Mismatch testbench, 40 seeds, extracted gcr_core and gcr_squarer    7.42 mV
 =================================================================== ==============
 
 ================================================ ================== ====================
 Box TC at 3.3 V, -20 to 85 C                     Mismatch only      Process and mismatch
 ================================================ ================== ====================
 Process                                          typical corner     drawn around typical
-Median of the samples                            13.7 ppm/C         13.8 ppm/C
-Mean of the samples                              16.1 ppm/C         16.4 ppm/C
-95th percentile                                  39.6 ppm/C         40.4 ppm/C
-Largest                                          74.7 ppm/C         77.0 ppm/C
-Share at most 15 ppm/C                           54.1%              53.35%
-Share at most 8 ppm/C                            30.8%              30.5%
+Median of the samples                            13.8 ppm/C         13.9 ppm/C
+Mean of the samples                              16.3 ppm/C         16.5 ppm/C
+95th percentile                                  39.6 ppm/C         40.3 ppm/C
+Largest                                          75.4 ppm/C         76.3 ppm/C
+Share at most 15 ppm/C                           53.8%              53.3%
+Share at most 8 ppm/C                            30.4%              30.2%
 ================================================ ================== ====================
 
-Without mismatch, the model's box TC at 3.3 V is 0.54 ppm/C at typical, 13.5 ppm/C at
-slow and 8.0 ppm/C at fast. These are the process draw's corner points.
+Without mismatch, the model's box TC at 3.3 V is 2.40 ppm/C at typical, 11.4 ppm/C at
+slow and 11.0 ppm/C at fast. These are the process draw's corner points.
 
 =================== ============ =====================
 Mismatch group      Model alone  Block run (40 seeds)
 =================== ============ =====================
 Delta-VBE           4.81 mV      4.49 mV
-Op-amp offset       3.39 mV      2.70 mV
+Op-amp offset       2.45 mV      2.45 mV
 Leg mirror          2.19 mV      2.25 mV (no 2 Ia leg)
 IPTAT copy          0.97 mV      0.96 mV
 R1A against R1B     0.27 mV      0.50 mV (all ratios)
@@ -313,21 +312,22 @@ Squarer             0.99 mV      1.08 mV
 
 The group shares are taken at slow, 3.0 V, -20 C with mismatch only.
 
-Process adds little. Alone it gives 1.32 mV of VREF sigma at 3.0 V, -20 C, and with
-the 6.39 mV of mismatch it gives 6.53 mV, close to their root sum of squares. The
-process draw centres VREF on the typical fit, 4.8 mV below the slow corner, so every
+Process adds little. Alone it gives 1.33 mV of VREF sigma at 3.0 V, -20 C, and with
+the 5.95 mV of mismatch it gives 6.10 mV, close to their root sum of squares. The
+process draw centres VREF on the typical fit, 4.9 mV below the slow corner, so every
 sample still lands. The TC spread hardly moves, because the delta-VBE mismatch sets
-it, and the share within 15 ppm/C falls from 54.1% to 53.35%.
+it, and the share within 15 ppm/C falls from 53.8% to 53.3%.
 
-The op-amp's share is larger in the model. Its gain from Vos to VREF is about 11.4 at
-slow, -20 C, because Vos also shifts the current split through R1B, and with it VBE1,
-delta-VBE and the squarer's current, where opamp_offset multiplies by a fixed 9.09.
+The model and opamp_offset now agree on the op-amp's share. Its gain from Vos to VREF
+is about 11.4 at slow, -20 C, because Vos also shifts the current split through R1B,
+and with it VBE1, delta-VBE and the squarer's current, and opamp_offset multiplies by
+the same 11.4.
 The resistor block figure holds every ratio and the model only R1A against R1B.
 
 The box TC spreads widely because a delta-VBE error is an area ratio and grows with
 absolute temperature, so each sample's box TC moves by about 17 ppm/C per sigma of
 delta-VBE. The specification binds the TC of the circuit without mismatch, which is
-0.54 ppm/C at typical, so this spread judges no row. It says that an untrimmed part
+2.40 ppm/C at typical in the model, so this spread judges no row. It says that an untrimmed part
 meets 15 ppm/C only about half the time, which the planned 4-bit trim of R3+R4 does
 not address, because it trims the level and not the slope.
 

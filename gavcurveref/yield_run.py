@@ -31,7 +31,7 @@ TC_VDD = 3.3
 PROCESS_STEP = 0.01
 
 # Whole-macro mismatch sigma at slow, 3.0 V, -20 C over the 40 fixed seeds (Layout, Mismatch on the extracted cells)
-TRANSISTOR_SIGMA_MV = {"extracted": 9.42, "schematic": 7.68}
+TRANSISTOR_SIGMA_MV = {"extracted": 7.42}
 
 # Per-sample figures of the block runs, and the printed VREF share of each
 BLOCK_FIGURES = {

@@ -41,7 +41,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | Supply current, 3.3 V, 27 C | at most 80 uA | 48.6 uA |  |  | extracted core and squarer | met |
 | Power-down current, 3.6 V, 85 C | at most 100 nA |  |  | 2.62 nA | extracted core and squarer | met |
 | Core loop phase margin | at least 45 deg | 80.5 deg | 87.2 deg | 72.4 deg | extracted core and squarer | met |
-| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | POWERUP_T | POWERUP_S | POWERUP_F | extracted core and squarer | POWERUP_STATUS |
+| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1873 V | 1.1923 V | 1.1829 V | extracted core and squarer | met |
 | Highest VREF after a PD release (own row) | at most 1.30 V | 1.187 V | 1.192 V | 1.186 V | extracted core and squarer | met |
 | Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV |  | 0.010 mV |  | model against extracted core and squarer | met |
 | VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 41.3 uV | 40.8 uV | 42.0 uV | extracted core and squarer | missed, in signoff/pending |
