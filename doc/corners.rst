@@ -30,29 +30,29 @@ fs_3v6_cold_rwcs_hbcs is the case where power_up of the first circuit stopped wi
 Box TC and VREF at every corner
 -------------------------------
 
-vref_temp sweeps -20 to 85 C at each corner's supply, so a crossing's own temperature does not enter it, and sf_3v6_cold gives the same figures as sf_3v6_hot. The figures below are from the schematic, in ``signoff run signoff/blocks.toml`` (rows crossing_vref_27c and crossing_tc_box). The specification binds the box TC at typical only, so crossing_tc_box is a stretch row at 15 ppm/C that gates nothing.
+vref_temp sweeps -20 to 85 C at each corner's supply, so a crossing's own temperature does not enter it, and sf_3v6_cold gives the same figures as sf_3v6_hot. The figures below are from the schematic, in the ``signoff run signoff/blocks.toml`` that .ci/run made on a clean clone of commit 94daf39 (rows crossing_vref_27c and crossing_tc_box). The specification binds the box TC at typical only, so crossing_tc_box is a stretch row at 15 ppm/C that gates nothing.
 
 ===================== ========== ========== ==========
 Corner                VREF 27 C  TC ppm/C   power_up  
 ===================== ========== ========== ==========
-typical               1.1877 V   0.53       1.1877 V  
-slow                  1.1934 V   13.33      1.1925 V  
-fast                  1.1843 V   8.07       1.1837 V  
-ff_3v0_hot            1.1842 V   8.23       1.1836 V  
-sf_3v0_cold           1.1876 V   0.69       1.1876 V  
-sf_3v6_hot            1.1877 V   0.60       1.1876 V  
-fs_3v0_cold           1.1877 V   0.58       1.1877 V  
-fs_3v6_hot            1.1878 V   0.62       1.1878 V  
-ss_rwcs_hbcs          1.1780 V   26.10      1.1794 V  
-ss_rbcs_hwcs          1.1994 V   29.55      1.1976 V  
-ff_rwcs_hbcs          1.1783 V   24.68      1.1766 V  
-ff_rbcs_hwcs          1.1997 V   31.02      1.2017 V  
-fs_3v6_cold_rwcs_hbcs 1.1782 V   25.03      1.1796 V  
-ss_3v6_cold           1.1934 V   13.46      1.1926 V  
-sf_3v6_cold           1.1877 V   0.60       1.1876 V  
+typical               1.1873 V   2.54       1.1873 V
+slow                  1.1930 V   11.29      1.1923 V
+fast                  1.1838 V   11.14      1.1829 V
+ff_3v0_hot            1.1838 V   11.14      1.1829 V
+sf_3v0_cold           1.1872 V   2.57       1.1873 V
+sf_3v6_hot            1.1873 V   2.57       1.1870 V
+fs_3v0_cold           1.1873 V   2.50       1.1874 V
+fs_3v6_hot            1.1873 V   2.49       1.1871 V
+ss_rwcs_hbcs          1.1776 V   28.21      1.1791 V
+ss_rbcs_hwcs          1.1989 V   27.24      1.1973 V
+ff_rwcs_hbcs          1.1779 V   27.29      1.1759 V
+ff_rbcs_hwcs          1.1992 V   28.06      1.2010 V
+fs_3v6_cold_rwcs_hbcs 1.1778 V   27.62      1.1793 V
+ss_3v6_cold           1.1930 V   11.30      1.1923 V
+sf_3v6_cold           1.1873 V   2.57       1.1873 V
 ===================== ========== ========== ==========
 
-The MOS corners hardly move the TC. sf and fs give 0.58 to 0.69 ppm/C against 0.53 ppm/C at typical, because the op-amp holds nodes A and B equal whatever its devices are, and the legs and the squarer set ratios rather than levels. The bipolar and resistor corners set the spread. The first-order balance of R1 against R2 cancels the slope of VBE/R1 with that of IPTAT, and it is set for typical bipolars and resistors. A bipolar corner moves VBE and its slope, and a resistor corner moves the rppd temperature coefficient that VREF follows, so each leaves a linear slope. A straight-line fit to each sweep of that run leaves at most 0.11 mV, against spans of 1.0 to 3.9 mV, and the slope is -0.4 uV/K at typical, +15.5 uV/K at slow, -10.0 uV/K at fast, -31.1 uV/K at ss_rwcs_hbcs and +36.8 uV/K at ff_rbcs_hwcs. When both move together, as at slow and fast, they partly cancel, which leaves 13.3 and 8.1 ppm/C. When they move against each other they add, which gives 24.7 to 31.0 ppm/C. An untrimmed part at such a crossing stays inside the specification's VREF window, but its TC is set by the slope, which a later trim of R3+R4 does not remove.
+The MOS corners hardly move the TC. sf and fs give 2.49 to 2.57 ppm/C against 2.54 ppm/C at typical, because the op-amp holds nodes A and B equal whatever its devices are, and the legs and the squarer set ratios rather than levels. The bipolar and resistor corners set the spread. The first-order balance of R1 against R2 cancels the slope of VBE/R1 with that of IPTAT, and it is set for typical bipolars and resistors. A bipolar corner moves VBE and its slope, and a resistor corner moves the rppd temperature coefficient that VREF follows, so each leaves a linear slope. When both move together, as at slow and fast, they partly cancel, which leaves 11.3 and 11.1 ppm/C. When they move against each other they add, which gives 27.2 to 28.2 ppm/C. An untrimmed part at such a crossing stays inside the specification's VREF window, but its TC is set by the slope, which a later trim of R3+R4 does not remove.
 
 Block benches at the crossings
 ------------------------------
@@ -62,21 +62,21 @@ Each block's shortest bench passed at every corner in the same run. opamp_ac giv
 ===================== =========== ========== ============ ========== ========== =============
 Corner                Op-amp gain Op-amp PM  Isq exponent K_eff      Pull ratio Start, levels
 ===================== =========== ========== ============ ========== ========== =============
-typical               69.4 dB     79.5 deg   1.915        1.243      82.0       yes          
-slow                  68.1 dB     83.4 deg   1.916        1.236      43.7       yes          
-fast                  69.8 dB     75.3 deg   1.912        1.250      120.0      yes          
-ff_3v0_hot            69.8 dB     75.1 deg   1.913        1.249      86.6       yes          
-sf_3v0_cold           69.5 dB     80.3 deg   1.916        1.239      46.7       yes          
-sf_3v6_hot            69.2 dB     79.3 deg   1.915        1.240      40.5       yes          
-fs_3v0_cold           69.4 dB     80.1 deg   1.914        1.245      71.4       yes          
-fs_3v6_hot            69.0 dB     79.1 deg   1.913        1.246      58.0       yes          
-ss_rwcs_hbcs          68.1 dB     83.4 deg   1.916        1.236      43.7       yes          
-ss_rbcs_hwcs          70.7 dB     76.6 deg   1.916        1.236      43.7       yes          
-ff_rwcs_hbcs          68.0 dB     82.1 deg   1.912        1.250      60.3       yes          
-ff_rbcs_hwcs          69.8 dB     75.3 deg   1.912        1.250      60.3       yes          
-fs_3v6_cold_rwcs_hbcs 68.4 dB     83.8 deg   1.913        1.246      49.1       yes          
-ss_3v6_cold           68.3 dB     83.9 deg   1.915        1.237      30.0       yes          
-sf_3v6_cold           69.6 dB     80.7 deg   1.915        1.240      32.6       yes          
+typical               70.0 dB     111.0 deg  1.915        1.243      82.0       yes
+slow                  67.2 dB     113.0 deg  1.916        1.236      43.7       yes
+fast                  72.9 dB     106.3 deg  1.912        1.250      120.0      yes
+ff_3v0_hot            72.6 dB     105.3 deg  1.913        1.249      86.6       yes
+sf_3v0_cold           69.6 dB     112.5 deg  1.916        1.239      46.7       yes
+sf_3v6_hot            70.4 dB     109.2 deg  1.915        1.240      40.5       yes
+fs_3v0_cold           69.6 dB     112.0 deg  1.914        1.245      71.4       yes
+fs_3v6_hot            70.3 dB     108.8 deg  1.913        1.246      58.0       yes
+ss_rwcs_hbcs          67.2 dB     113.0 deg  1.916        1.236      43.7       yes
+ss_rbcs_hwcs          72.0 dB     108.1 deg  1.916        1.236      43.7       yes
+ff_rwcs_hbcs          68.1 dB     111.8 deg  1.912        1.250      60.3       yes
+ff_rbcs_hwcs          72.9 dB     106.3 deg  1.912        1.250      60.3       yes
+fs_3v6_cold_rwcs_hbcs 67.6 dB     115.2 deg  1.913        1.246      49.1       yes
+ss_3v6_cold           67.5 dB     114.4 deg  1.915        1.237      30.0       yes
+sf_3v6_cold           69.9 dB     113.7 deg  1.915        1.240      32.6       yes
 ===================== =========== ========== ============ ========== ========== =============
 
 In the first whole run of signoff/blocks.toml, squarer_headroom found no operating point at slow, with the search stalled in gmin stepping, while psrr of the same macro at the same corner found one. The bench now sets nodesets on VREF, nodes A and B and the leg gates, which start the search near the running state.

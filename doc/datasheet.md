@@ -2,7 +2,7 @@
 
 # gavcurveref datasheet
 
-gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2 for the column ADCs of an image-sensor chip. From a VDDA of 3.0 to 3.6 V it gives an untrimmed VREF of 1.1877 V at 27 C at the typical corner, and 1.1843 to 1.1934 V over the three corners. Its box-method TC over -20 to 85 C is 0.53 ppm/C at typical. You power it down between frames with PD, and VREF is back within 0.5% of its final value 13.4 to 16.7 us after PD is released.
+gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2 for the column ADCs of an image-sensor chip. From a VDDA of 3.0 to 3.6 V it gives an untrimmed VREF of 1.1873 V at 27 C at the typical corner, and 1.1838 to 1.1930 V over the three corners. Its box-method TC over -20 to 85 C is 2.54 ppm/C at typical. You power it down between frames with PD, and VREF is back within 0.5% of its final value 6.5 to 12.0 us after PD is released.
 
 A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 that is flat over temperature. The output leg copies I0 into R3 + R4. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia, which is taken from I0, and injects the result I_sq at the R3/R4 tap, where it flows through R4 alone. VREF is then
 
@@ -10,7 +10,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 VREF(T) = (R3+R4)/R1 VBE(T) + (R3+R4)/R2 (VT ln 8 + Vos) + R4 I_sq(T)
 ```
 
-with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. A two-stage op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are untrimmed.
+with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. A two-stage Miller op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are untrimmed.
 
 ## Block diagram
 
@@ -70,30 +70,30 @@ The table gives every row of the whole macro at the three corners. The rows come
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VREF at 27 C, untrimmed, every corner, extracted | at least 1.1, at most 1.3 V | 1.1877 V | 1.1934 V | 1.1843 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Box-method TC over -20 to 85 C, typical, extracted | at most 15 ppm/C | 0.533 ppm/C |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| VREF at 27 C, untrimmed, every corner, extracted | at least 1.1, at most 1.3 V | 1.1873 V | 1.1930 V | 1.1838 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Box-method TC over -20 to 85 C, typical, extracted | at most 15 ppm/C | 2.537 ppm/C |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 | Share of 40 mismatch seeds that start and land within 3% of typical VREF, 3.0 V, slow, -20 C | at least 0.95 |  | 1 |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| PSRR at 100 Hz, 3.0 V, every corner, extracted | at least 45 dB | 76.93 dB | 77.2 dB | 76.09 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| PD release to within 0.5% of final VREF into 2 pF, every corner | at most 20 us | 13.8 us | 16.7 us | 13.36 us | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Supply current, PD low, 3.3 V, 27 C, typical | at most 80 uA | 37.81 uA |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Power-down current from both supplies, PD high, 3.6 V, 85 C, fast | at most 100 nA |  |  | 2.294 nA | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Whole macro settles to a valid VREF after PD release, typical corner | at least 1.1, at most 1.3 V | 1.1877 V |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Whole macro settles to a valid VREF after PD release, every corner | at least 1.1, at most 1.3 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Phase margin of the core loop through the op-amp, 2 pF on VREF, every corner | at least 45 deg | 62.66 deg | 66.69 deg | 57.44 deg | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| VREF after the supply ramps with PD low, so that bias and core start by themselves, every corner | at least 1.1, at most 1.3 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Model VREF(T) minus its 27 C value against the extracted curve, worst point, slow corner | at most 0.4 mV |  | 0.00997 mV |  | model | met |
-| Box-method TC over -20 to 85 C, typical (stretch) | at most 8 ppm/C | 0.533 ppm/C |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met (stretch) |
-| PSRR at 100 kHz, 3.0 V, every corner (stretch) | at least 25 dB | 16.92 dB | 16.87 dB | 17.03 dB | extracted gcr_core and gcr_squarer, other blocks schematic | missed (stretch) |
-| vref_27c at typical minus the typical VREF that the mismatch window is centred on | at least -1, at most 1 mV | 0.1116 mV |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| VREF sigma of the 40 mismatch seeds, 3.0 V, slow, -20 C | at most 0.008 V |  | 9.423 mV |  | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
-| Highest VREF after a PD release, which must stay within the 1.10 to 1.30 V range of vref_27c, every corner | at most 1.3 V | 3.0618 V | 2.7809 V | 3.3368 V | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| PSRR at 100 Hz, 3.0 V, every corner, extracted | at least 45 dB | 89.35 dB | 89.34 dB | 91.21 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| PD release to within 0.5% of final VREF into 2 pF, every corner | at most 20 us | 9.416 us | 12 us | 6.497 us | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Supply current, PD low, 3.3 V, 27 C, typical | at most 80 uA | 48.55 uA |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Power-down current from both supplies, PD high, 3.6 V, 85 C, fast | at most 100 nA |  |  | 2.623 nA | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Whole macro settles to a valid VREF after PD release, typical corner | at least 1.1, at most 1.3 V | 1.1873 V |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Whole macro settles to a valid VREF after PD release, every corner | at least 1.1, at most 1.3 V | 1.1873 V | 1.1923 V | 1.1829 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Phase margin of the core loop through the op-amp, 2 pF on VREF, every corner | at least 45 deg | 80.5 deg | 87.22 deg | 72.41 deg | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| VREF after the supply ramps with PD low, so that bias and core start by themselves, every corner | at least 1.1, at most 1.3 V | 1.1873 V | 1.1923 V | 1.1829 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Model VREF(T) minus its 27 C value against the extracted curve, worst point, slow corner | at most 0.4 mV |  | 0.009738 mV |  | model | met |
+| Box-method TC over -20 to 85 C, typical (stretch) | at most 8 ppm/C | 2.537 ppm/C |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met (stretch) |
+| PSRR at 100 kHz, 3.0 V, every corner (stretch) | at least 25 dB | 34.29 dB | 32.99 dB | 36.22 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met (stretch) |
+| vref_27c at typical minus the typical VREF that the mismatch window is centred on | at least -1, at most 1 mV | -0.02158 mV |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| VREF sigma of the 40 mismatch seeds, 3.0 V, slow, -20 C | at most 0.008 V |  | 7.418 mV |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Highest VREF after a PD release, which must stay within the 1.10 to 1.30 V range of vref_27c, every corner | at most 1.3 V | 1.1873 V | 1.1923 V | 1.1865 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 | VREF stays at VSS while VDDA is up and VDDD is absent, every corner | at most 0.1 V | 5.39 uV | 4.22 uV | 6.93 uV | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 | VREF stays at VSS when the supplies come up with PD high, every corner | at most 0.1 V | 5.39 uV | 4.23 uV | 6.93 uV | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| VREF noise from 0.1 to 10 Hz, integrated from .noise (an estimate), every corner | at most 40 uV | 52.89 uV | 49.79 uV | 57.43 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
-| VREF noise from 10 Hz to 100 kHz, integrated from .noise (an estimate), every corner | at most 150 uV | 478.6 uV | 451.5 uV | 512 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| VREF noise from 0.1 to 10 Hz, integrated from .noise (an estimate), every corner | at most 40 uV | 41.33 uV | 40.8 uV | 42 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| VREF noise from 10 Hz to 100 kHz, integrated from .noise (an estimate), every corner | at most 150 uV | 165 uV | 156 uV | 174.8 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
 | DC output resistance at VREF, at most 20 us / ln(200) / 2 pF so that the output pole alone settles to 0.5% within the wake time, every corner | at most 1887 kohm | 229.8 kohm | 250.8 kohm | 209.3 kohm | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 
-Not every row is met. `psrr_100khz` is missed (stretch) and `mismatch_sigma`, `wake_peak`, `noise_0p1_10hz` and `noise_10hz_100khz` are missed, pending.
+Not every row is met. `noise_0p1_10hz` and `noise_10hz_100khz` are missed, pending.
 
 ### Block rows
 
@@ -108,24 +108,24 @@ The block testbenches of `signoff run signoff/blocks.toml` in /tmp/cirun/main/bu
 | IPTAT copy share of VREF sigma over 40 seeds, slow, -20 C | at most 2 mV |  | 0.9619 mV |  | kit devices, schematic | met |
 | Leg mirror share of VREF sigma over 40 seeds, slow, -20 C | at most 4 mV |  | 2.253 mV |  | kit devices, schematic | met |
 | Resistor ratio share of VREF sigma over 40 seeds, slow, -20 C | at most 2 mV |  | 0.5015 mV |  | kit devices, schematic | met |
-| Share of the VREF span over -20 to 85 C that the squarer removes, whole macro, schematic | at least 70 % | 99.54 % | 86.83 % | 93.64 % | schematic | met |
-| Open-loop gain of gcr_opamp into the leg load at 100 Hz | at least 60 dB | 69.43 dB | 68.09 dB | 69.85 dB | schematic | met |
-| Input offset sigma of gcr_opamp over 20 seeds | at most 1 mV | 0.2953 mV |  |  | schematic | met |
-| Input offset sigma of gcr_opamp over 40 seeds at slow | at most 0.33 mV |  | 0.2974 mV |  | schematic | met |
-| VREF sigma due to the op-amp offset, (R3+R4)/R2 times the input offset, 40 seeds at slow | at most 3 mV |  | 2.703 mV |  | schematic | met |
-| Phase margin of the op-amp into the leg load with the core feedback estimated, every corner and crossing | at least 45 deg | 79.52 deg | 83.45 deg | 75.34 deg | schematic | met |
-| Leg current within 1% of final after en rises, op-amp and bias with the leg load | at most 20 us | 12.32 us | 16.62 us | 12.31 us | schematic | met |
-| Leakage of gcr_bias and gcr_opamp from 100 us to 1 ms after en falls | at most 100 nA | 0.002005 nA | 0.0005156 nA | 0.1136 nA | schematic | met |
+| Share of the VREF span over -20 to 85 C that the squarer removes, whole macro, schematic | at least 70 % | 97.88 % | 89.06 % | 91.42 % | schematic | met |
+| Open-loop gain of gcr_opamp into the leg load at 100 Hz | at least 60 dB | 69.97 dB | 67.21 dB | 72.88 dB | schematic | met |
+| Input offset sigma of gcr_opamp over 20 seeds | at most 1 mV | 0.2432 mV |  |  | schematic | met |
+| Input offset sigma of gcr_opamp over 40 seeds at slow | at most 0.33 mV |  | 0.2151 mV |  | schematic | met |
+| VREF sigma due to the op-amp offset, 11.4 times the input offset as the error model fits it at slow, 40 seeds at slow | at most 3 mV |  | 2.453 mV |  | schematic | met |
+| Phase margin of the op-amp into the leg load with the core feedback estimated, every corner and crossing | at least 45 deg | 111 deg | 113 deg | 106.3 deg | schematic | met |
+| Leg current within 1% of final after en rises, op-amp and bias with the leg load | at most 20 us | 7.94 us | 10.47 us | 5.942 us | schematic | met |
+| Leakage of gcr_bias and gcr_opamp from 100 us to 1 ms after en falls | at most 100 nA | 0.00602 nA | 0.001014 nA | 0.3632 nA | schematic | met |
 | Exponent of Isq against absolute temperature, -20 to 85 C | at least 1.8, at most 2.2 | 1.915 | 1.916 | 1.912 | schematic | met |
 | Isq over IPTAT^2/(8 Ia) at 27 C, with A = 1 | at least 1.1, at most 1.4 | 1.243 | 1.236 | 1.25 | schematic | met |
 | Exponent of Isq against IPTAT from 1.5 to 2.5 uA | at least 1.8, at most 2.2 | 1.875 | 1.891 | 1.854 | schematic | met |
 | Squarer supply current without the IPTAT input, which the core carries | at most 8 uA | 7.298 uA |  |  | schematic | met |
 | Change of Isq with VDDA at 100 Hz | at most 5 nA/V | 0.7808 nA/V | 0.6995 nA/V | 1.296 nA/V | schematic | met |
 | Squarer supply current in power-down | at most 5 nA | 0.00271 nA | 3.7e-05 nA | 0.2369 nA | schematic | met |
-| Smallest VDS minus VDSAT of the squarer and of the core's Ia and 2 Ia legs, in the macro | at least 0.05 V | 0.1715 V | 0.1169 V | 0.2577 V | schematic | met |
+| Smallest VDS minus VDSAT of the squarer and of the core's Ia and 2 Ia legs, in the macro | at least 0.05 V | 0.1713 V | 0.1167 V | 0.2572 V | schematic | met |
 | Squarer share of the VREF sigma, R4 times Isq, with flat Ia and an ideal PTAT input | at most 2.5 mV |  | 1.077 mV |  | schematic | met |
 | Kick of at least 0.5 uA into node A while IPTAT is zero, under 20 nA once it runs | at least 1 | 1 | 1 | 1 | schematic | met |
-| Start-up supply current while the core runs | at most 0.5 uA | 0.4693 uA |  |  | schematic | met |
+| Start-up supply current while the core runs | at most 0.5 uA | 0.4681 uA |  |  | schematic | met |
 | Level-shifter pull-down strength over its latch PMOS | at least 2 | 82.04 | 43.66 | 120 | schematic | met |
 | en and en_b correct after PD high, low and high again | at least 1 | 1 | 1 | 1 | schematic | met |
 | Level-shifter current while running, the presence sense alone | at most 200 nA | 101.8 nA | 87.94 nA | 110.4 nA | schematic | met |
@@ -160,13 +160,13 @@ VREF is swept from -20 to 85 C in 5 C steps at each corner's supply. The box-met
 
 The curves on the left and the solid curves on the right are from bench vref_temp of `signoff run signoff/gavcurveref.toml` at typical, slow and fast, on the extracted gcr_core and gcr_squarer, other blocks schematic netlist, run folders /tmp/cirun/main/build/signoff/gavcurveref/spec/vref_temp. The dashed curves are the model's VREF(T) from `make model CORNER=typical`, `slow` and `fast` (`signoff sim signoff/gavcurveref.toml model --corner CORNER -j 1 --out build/model/CORNER`), read from build/model/typical/spec/model/typical/model_curve.csv, build/model/slow/spec/model/slow/model_curve.csv, build/model/fast/spec/model/fast/model_curve.csv.
 
-The model takes VBE(T), the PTAT and squared-current coefficients, Ia, the op-amp offset and the .noise spectrum from block runs at the same corner, and computes VREF(T) from the core equation. The specification binds its agreement with the extracted curve at the slow corner, where the sign-off run gives 0.00997 mV against at most 0.4 mV (met). The largest error that each model run writes beside its own transistor curve is below.
+The model takes VBE(T), the PTAT and squared-current coefficients, Ia, the op-amp offset and the .noise spectrum from block runs at the same corner, and computes VREF(T) from the core equation. The specification binds its agreement with the extracted curve at the slow corner, where the sign-off run gives 0.009738 mV against at most 0.4 mV (met). The largest error that each model run writes beside its own transistor curve is below.
 
 | Corner | Largest error | Points |
 |---|---|---|
-| typical | 0.0114 mV | -20 to 85 C, 22 points |
-| slow | 0.01 mV | -20 to 85 C, 22 points |
-| fast | 0.0123 mV | -20 to 85 C, 22 points |
+| typical | 0.011 mV | -20 to 85 C, 22 points |
+| slow | 0.0097 mV | -20 to 85 C, 22 points |
+| fast | 0.0115 mV | -20 to 85 C, 22 points |
 
 ### Crossings
 
@@ -174,30 +174,30 @@ The specification binds the TC at the typical corner only. The crossings of the 
 
 | Corner | Process | VDDA | Passives and bipolars | VREF at 27 C | Box TC | VREF after power-up |
 |---|---|---|---|---|---|---|
-| typical | tt | 3.3 V | typical | 1.1877 V | 0.535 ppm/C | 1.1877 V |
-| slow | ss | 3.0 V | res wcs, hbt wcs | 1.1934 V | 13.33 ppm/C | 1.1925 V |
-| fast | ff | 3.6 V | res bcs, hbt bcs | 1.1843 V | 8.069 ppm/C | 1.1837 V |
-| ff_3v0_hot | ff | 3.0 V | res bcs, hbt bcs | 1.1842 V | 8.233 ppm/C | 1.1836 V |
-| sf_3v0_cold | sf | 3.0 V | typical | 1.1876 V | 0.6865 ppm/C | 1.1876 V |
-| sf_3v6_hot | sf | 3.6 V | typical | 1.1877 V | 0.5958 ppm/C | 1.1876 V |
-| fs_3v0_cold | fs | 3.0 V | typical | 1.1877 V | 0.576 ppm/C | 1.1877 V |
-| fs_3v6_hot | fs | 3.6 V | typical | 1.1878 V | 0.6194 ppm/C | 1.1878 V |
-| ss_rwcs_hbcs | ss | 3.0 V | res wcs, hbt bcs | 1.1780 V | 26.1 ppm/C | 1.1794 V |
-| ss_rbcs_hwcs | ss | 3.0 V | res bcs, hbt wcs | 1.1994 V | 29.55 ppm/C | 1.1976 V |
-| ff_rwcs_hbcs | ff | 3.6 V | res wcs, hbt bcs | 1.1783 V | 24.68 ppm/C | 1.1766 V |
-| ff_rbcs_hwcs | ff | 3.6 V | res bcs, hbt wcs | 1.1997 V | 31.02 ppm/C | 1.2017 V |
-| fs_3v6_cold_rwcs_hbcs | fs | 3.6 V | res wcs, hbt bcs | 1.1782 V | 25.03 ppm/C | 1.1796 V |
-| ss_3v6_cold | ss | 3.6 V | res wcs, hbt wcs | 1.1934 V | 13.46 ppm/C | 1.1926 V |
-| sf_3v6_cold | sf | 3.6 V | typical | 1.1877 V | 0.5958 ppm/C | 1.1876 V |
+| typical | tt | 3.3 V | typical | 1.1873 V | 2.54 ppm/C | 1.1873 V |
+| slow | ss | 3.0 V | res wcs, hbt wcs | 1.1930 V | 11.29 ppm/C | 1.1923 V |
+| fast | ff | 3.6 V | res bcs, hbt bcs | 1.1838 V | 11.14 ppm/C | 1.1829 V |
+| ff_3v0_hot | ff | 3.0 V | res bcs, hbt bcs | 1.1838 V | 11.14 ppm/C | 1.1829 V |
+| sf_3v0_cold | sf | 3.0 V | typical | 1.1872 V | 2.566 ppm/C | 1.1873 V |
+| sf_3v6_hot | sf | 3.6 V | typical | 1.1873 V | 2.569 ppm/C | 1.1870 V |
+| fs_3v0_cold | fs | 3.0 V | typical | 1.1873 V | 2.503 ppm/C | 1.1874 V |
+| fs_3v6_hot | fs | 3.6 V | typical | 1.1873 V | 2.489 ppm/C | 1.1871 V |
+| ss_rwcs_hbcs | ss | 3.0 V | res wcs, hbt bcs | 1.1776 V | 28.21 ppm/C | 1.1791 V |
+| ss_rbcs_hwcs | ss | 3.0 V | res bcs, hbt wcs | 1.1989 V | 27.24 ppm/C | 1.1973 V |
+| ff_rwcs_hbcs | ff | 3.6 V | res wcs, hbt bcs | 1.1779 V | 27.29 ppm/C | 1.1759 V |
+| ff_rbcs_hwcs | ff | 3.6 V | res bcs, hbt wcs | 1.1992 V | 28.06 ppm/C | 1.2010 V |
+| fs_3v6_cold_rwcs_hbcs | fs | 3.6 V | res wcs, hbt bcs | 1.1778 V | 27.62 ppm/C | 1.1793 V |
+| ss_3v6_cold | ss | 3.6 V | res wcs, hbt wcs | 1.1930 V | 11.3 ppm/C | 1.1923 V |
+| sf_3v6_cold | sf | 3.6 V | typical | 1.1873 V | 2.569 ppm/C | 1.1873 V |
 
 ## Supply rejection
 
-PSRR is the ratio of a small signal on VDDA to the signal that it makes on VREF, with 2 pF on VREF and the supply at 3.0 V. At typical it falls from 76.93 dB at 100 Hz to 16.92 dB at 100 kHz, above the bandwidth of the core loop, so keep supply ripple at those frequencies off VDDA.
+PSRR is the ratio of a small signal on VDDA to the signal that it makes on VREF, with 2 pF on VREF and the supply at 3.0 V. At typical it falls from 89.35 dB at 100 Hz to 34.29 dB at 100 kHz, above the bandwidth of the core loop, so keep supply ripple at those frequencies off VDDA.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| PSRR at 100 Hz, 3.0 V, every corner, extracted | at least 45 dB | 76.93 dB | 77.2 dB | 76.09 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| PSRR at 100 kHz, 3.0 V, every corner (stretch) | at least 25 dB | 16.92 dB | 16.87 dB | 17.03 dB | extracted gcr_core and gcr_squarer, other blocks schematic | missed (stretch) |
+| PSRR at 100 Hz, 3.0 V, every corner, extracted | at least 45 dB | 89.35 dB | 89.34 dB | 91.21 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| PSRR at 100 kHz, 3.0 V, every corner (stretch) | at least 25 dB | 34.29 dB | 32.99 dB | 36.22 dB | extracted gcr_core and gcr_squarer, other blocks schematic | met (stretch) |
 
 ![PSRR against frequency](img/datasheet_psrr.png)
 
@@ -218,7 +218,7 @@ VREF is the output leg's current flowing into R3+R4, so no buffer drives it. Its
 | 100 Hz | 230 kohm | 251 kohm | 209 kohm |
 | 1 kHz | 230 kohm | 251 kohm | 209 kohm |
 | 10 kHz | 230 kohm | 251 kohm | 209 kohm |
-| 100 kHz | 213 kohm | 230 kohm | 196 kohm |
+| 100 kHz | 214 kohm | 231 kohm | 197 kohm |
 | 1 MHz | 62.2 kohm | 62.6 kohm | 61.7 kohm |
 
 ![Output impedance against frequency](img/datasheet_zout.png)
@@ -231,8 +231,8 @@ The noise figures are an estimate from an ngspice .noise analysis of VREF around
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VREF noise from 0.1 to 10 Hz, integrated from .noise (an estimate), every corner | at most 40 uV | 52.89 uV | 49.79 uV | 57.43 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
-| VREF noise from 10 Hz to 100 kHz, integrated from .noise (an estimate), every corner | at most 150 uV | 478.6 uV | 451.5 uV | 512 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| VREF noise from 0.1 to 10 Hz, integrated from .noise (an estimate), every corner | at most 40 uV | 41.33 uV | 40.8 uV | 42 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| VREF noise from 10 Hz to 100 kHz, integrated from .noise (an estimate), every corner | at most 150 uV | 165 uV | 156 uV | 174.8 uV | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
 
 ![Output noise spectrum](img/datasheet_noise.png)
 
@@ -245,57 +245,56 @@ The mismatch testbench wakes the macro at the slow corner, 3.0 V and -20 C, once
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Share of 40 mismatch seeds that start and land within 3% of typical VREF, 3.0 V, slow, -20 C | at least 0.95 |  | 1 |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| VREF sigma of the 40 mismatch seeds, 3.0 V, slow, -20 C | at most 0.008 V |  | 9.423 mV |  | extracted gcr_core and gcr_squarer, other blocks schematic | missed, pending |
+| VREF sigma of the 40 mismatch seeds, 3.0 V, slow, -20 C | at most 0.008 V |  | 7.418 mV |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 
-In this run 40 of 40 seeds landed. Their VREF lies between 1.1717 and 1.2170 V, with a mean of 1.1943 V and a sample sigma of 9.42 mV, against 1.1877 V at 27 C at the typical corner (bench mismatch of `signoff run signoff/gavcurveref.toml` at slow (-20 C, VDDA 3.0 V) with 40 seeds, on the extracted gcr_core and gcr_squarer, other blocks schematic netlist, run folders /tmp/cirun/main/build/signoff/gavcurveref/spec/mismatch).
+In this run 40 of 40 seeds landed. Their VREF lies between 1.1797 and 1.2091 V, with a mean of 1.1937 V and a sample sigma of 7.42 mV, against 1.1873 V at 27 C at the typical corner (bench mismatch of `signoff run signoff/gavcurveref.toml` at slow (-20 C, VDDA 3.0 V) with 40 seeds, on the extracted gcr_core and gcr_squarer, other blocks schematic netlist, run folders /tmp/cirun/main/build/signoff/gavcurveref/spec/mismatch).
 
-The long yield run is made on the model by `make yield N=20000`, because it is too long for transistors in CI. The summary below is read from doc/yield_summary.csv, whose first line says: generated by make yield N=20000 (python3 -m gavcurveref.yield_run --samples 20000), block runs build/yield/blocks, model runs build/yield/model
+The long yield run is made on the model by `make yield N=20000`, because it is too long for transistors in CI. The summary below is read from doc/yield_summary.csv, whose first line says: generated by make yield N=20000 (python3 -m gavcurveref.yield_run --samples 20000), block runs build/signoff/blocks, model runs build/yield/model
 
 | figure | value | unit | about |
 |---|---|---|---|
 | samples | 20000 |  | each with a mismatch draw (seed 1) and a process draw (seed 2) |
 | process_corner_sigmas | 3 | sigma | slow and fast corners as -3 and +3 sigma of one process variable |
-| typical_vref_v | 1.1876 | V | benches/vref_typical.inc |
-| slow_nominal_vref_m20c_v | 1.19251 | V | model at slow, 3.0 V, -20 C, no mismatch |
-| slow_mean_vref_m20c_v | 1.19252 | V | mismatch only, model at slow, 3.0 V, -20 C |
-| slow_sigma_vref_m20c_mv | 6.3905 | mV | mismatch only, model at slow, 3.0 V, -20 C |
+| typical_vref_v | 1.1873 | V | benches/vref_typical.inc |
+| slow_nominal_vref_m20c_v | 1.19223 | V | model at slow, 3.0 V, -20 C, no mismatch |
+| slow_mean_vref_m20c_v | 1.19224 | V | mismatch only, model at slow, 3.0 V, -20 C |
+| slow_sigma_vref_m20c_mv | 5.94813 | mV | mismatch only, model at slow, 3.0 V, -20 C |
 | slow_landed_share | 1 |  | mismatch only, model at slow, 3.0 V, -20 C, within 3% of typical VREF |
 | slow_landed_count | 20000 |  | mismatch only, model at slow, 3.0 V, -20 C, of 20000 |
-| process_nominal_vref_m20c_v | 1.18761 | V | model at typical process, 3.0 V, -20 C, no mismatch |
-| process_alone_sigma_vref_m20c_mv | 1.31994 | mV | process only, 3.0 V, -20 C |
-| process_mean_vref_m20c_v | 1.18772 | V | process and mismatch, 3.0 V, -20 C |
-| process_sigma_vref_m20c_mv | 6.53205 | mV | process and mismatch, 3.0 V, -20 C |
+| process_nominal_vref_m20c_v | 1.18729 | V | model at typical process, 3.0 V, -20 C, no mismatch |
+| process_alone_sigma_vref_m20c_mv | 1.33293 | mV | process only, 3.0 V, -20 C |
+| process_mean_vref_m20c_v | 1.1874 | V | process and mismatch, 3.0 V, -20 C |
+| process_sigma_vref_m20c_mv | 6.10398 | mV | process and mismatch, 3.0 V, -20 C |
 | process_landed_share | 1 |  | process and mismatch, 3.0 V, -20 C, within 3% of typical VREF |
 | process_landed_count | 20000 |  | process and mismatch, 3.0 V, -20 C, of 20000 |
-| transistor_sigma_extracted_mv | 9.42 | mV | mismatch only, mismatch bench at slow, 3.0 V, -20 C, 40 seeds, extracted gcr_core and gcr_squarer |
-| transistor_sigma_schematic_mv | 7.68 | mV | mismatch only, mismatch bench at slow, 3.0 V, -20 C, 40 seeds, schematic gcr_core and gcr_squarer |
-| share_delta_vbe_model_mv | 4.81406 | mV | mismatch only, model at slow, this group alone |
+| transistor_sigma_extracted_mv | 7.42 | mV | mismatch only, mismatch bench at slow, 3.0 V, -20 C, 40 seeds, extracted gcr_core and gcr_squarer |
+| share_delta_vbe_model_mv | 4.81433 | mV | mismatch only, model at slow, this group alone |
 | share_delta_vbe_block_mv | 4.4891 | mV | array_delta_vbe, 40 samples |
-| share_vos_model_mv | 3.39077 | mV | mismatch only, model at slow, this group alone |
-| share_vos_block_mv | 2.70345 | mV | opamp_offset, 40 samples |
-| share_mirror_model_mv | 2.192 | mV | mismatch only, model at slow, this group alone |
+| share_vos_model_mv | 2.45327 | mV | mismatch only, model at slow, this group alone |
+| share_vos_block_mv | 2.4526 | mV | opamp_offset, 40 samples |
+| share_mirror_model_mv | 2.1919 | mV | mismatch only, model at slow, this group alone |
 | share_mirror_block_mv | 2.25317 | mV | core_mirror, 40 samples |
-| share_copy_model_mv | 0.965298 | mV | mismatch only, model at slow, this group alone |
+| share_copy_model_mv | 0.964268 | mV | mismatch only, model at slow, this group alone |
 | share_copy_block_mv | 0.961943 | mV | core_copy_ratio, 40 samples |
-| share_r1a_r1b_model_mv | 0.269697 | mV | mismatch only, model at slow, this group alone |
+| share_r1a_r1b_model_mv | 0.269848 | mV | mismatch only, model at slow, this group alone |
 | share_r1a_r1b_block_mv | 0.501518 | mV | core_resistors, 40 samples |
-| share_squarer_model_mv | 0.990147 | mV | mismatch only, model at slow, this group alone |
+| share_squarer_model_mv | 0.989091 | mV | mismatch only, model at slow, this group alone |
 | share_squarer_block_mv | 1.07732 | mV | squarer_mismatch, 40 samples |
-| slow_nominal_tc_ppm | 13.532 | ppm/C | model at slow process, 3.3 V, no mismatch |
-| typical_nominal_tc_ppm | 0.540435 | ppm/C | model at typical process, 3.3 V, no mismatch |
-| fast_nominal_tc_ppm | 7.97503 | ppm/C | model at fast process, 3.3 V, no mismatch |
-| typical_tc_mean_ppm | 16.1419 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
-| typical_tc_median_ppm | 13.7185 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
-| typical_tc_p95_ppm | 39.5754 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
-| typical_tc_max_ppm | 74.6959 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
-| typical_tc_share_within_15 | 0.54095 |  | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C, at most 15 ppm/C |
-| typical_tc_share_within_8 | 0.3078 |  | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C, at most 8 ppm/C |
-| process_tc_mean_ppm | 16.408 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
-| process_tc_median_ppm | 13.8365 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
-| process_tc_p95_ppm | 40.35 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
-| process_tc_max_ppm | 77.0355 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
-| process_tc_share_within_15 | 0.5335 |  | process and mismatch, 3.3 V, box method, -20 to 85 C, at most 15 ppm/C |
-| process_tc_share_within_8 | 0.30485 |  | process and mismatch, 3.3 V, box method, -20 to 85 C, at most 8 ppm/C |
+| slow_nominal_tc_ppm | 11.4262 | ppm/C | model at slow process, 3.3 V, no mismatch |
+| typical_nominal_tc_ppm | 2.40431 | ppm/C | model at typical process, 3.3 V, no mismatch |
+| fast_nominal_tc_ppm | 10.9783 | ppm/C | model at fast process, 3.3 V, no mismatch |
+| typical_tc_mean_ppm | 16.2696 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
+| typical_tc_median_ppm | 13.7707 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
+| typical_tc_p95_ppm | 39.6451 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
+| typical_tc_max_ppm | 75.4372 | ppm/C | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C |
+| typical_tc_share_within_15 | 0.53765 |  | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C, at most 15 ppm/C |
+| typical_tc_share_within_8 | 0.3042 |  | mismatch only, model at typical, 3.3 V, box method, -20 to 85 C, at most 8 ppm/C |
+| process_tc_mean_ppm | 16.5214 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
+| process_tc_median_ppm | 13.924 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
+| process_tc_p95_ppm | 40.3489 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
+| process_tc_max_ppm | 76.3169 | ppm/C | process and mismatch, 3.3 V, box method, -20 to 85 C |
+| process_tc_share_within_15 | 0.5332 |  | process and mismatch, 3.3 V, box method, -20 to 85 C, at most 15 ppm/C |
+| process_tc_share_within_8 | 0.30225 |  | process and mismatch, 3.3 V, box method, -20 to 85 C, at most 8 ppm/C |
 
 ![Yield histogram](img/yield_histogram.png)
 
@@ -303,18 +302,18 @@ The histogram is the one that `make yield N=20000` draws from the model.
 
 ## Power-down and wake
 
-Drive PD high between frames. PD high, or VDDD absent, opens every DC path from VDDA to VSS and pulls VREF to VSS. When you release PD, the level shifter enables the blocks, a capacitor kick starts the core and the bias, and the core loop settles. VREF is within 0.5% of its final value after 13.4 to 16.7 us, the longest at the slow corner. Release PD at least that long before the first conversion of a frame, or 20 us before it to cover the specification's limit. Keep PD high or low for at least 2 us at a time.
+Drive PD high between frames. PD high, or VDDD absent, opens every DC path from VDDA to VSS and pulls VREF to VSS. When you release PD, the level shifter enables the blocks, a capacitor kick starts the core and the bias, and the core loop settles. VREF is within 0.5% of its final value after 6.5 to 12.0 us, the longest at the slow corner. Release PD at least that long before the first conversion of a frame, or 20 us before it to cover the specification's limit. Keep PD high or low for at least 2 us at a time.
 
-VREF is not monotonic during the wake. It rises as high as 3.34 V (3.06 V at typical, 2.78 V at slow and 3.34 V at fast) before the core loop brings it back, so an ADC input that sees VREF must tolerate that level, or be held off VREF until the wake time has passed.
+VREF is not monotonic during the wake. It rises as high as 1.19 V (1.19 V at typical, 1.19 V at slow and 1.18 V at fast) before the core loop brings it back, so an ADC input that sees VREF must tolerate that level, or be held off VREF until the wake time has passed.
 
-The supply current while running is 37.81 uA at 3.3 V, 27 C and typical, and the power-down current is 2.294 nA at 3.6 V, 85 C and fast, averaged from 100 us to 1 ms after PD entry. Over a frame period T in which the macro runs for a time t_on, including the wake, its mean current is (I_run t_on + I_pd (T - t_on)) / T.
+The supply current while running is 48.55 uA at 3.3 V, 27 C and typical, and the power-down current is 2.623 nA at 3.6 V, 85 C and fast, averaged from 100 us to 1 ms after PD entry. Over a frame period T in which the macro runs for a time t_on, including the wake, its mean current is (I_run t_on + I_pd (T - t_on)) / T.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| PD release to within 0.5% of final VREF into 2 pF, every corner | at most 20 us | 13.8 us | 16.7 us | 13.36 us | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Supply current, PD low, 3.3 V, 27 C, typical | at most 80 uA | 37.81 uA |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Power-down current from both supplies, PD high, 3.6 V, 85 C, fast | at most 100 nA |  |  | 2.294 nA | extracted gcr_core and gcr_squarer, other blocks schematic | met |
-| Whole macro settles to a valid VREF after PD release, every corner | at least 1.1, at most 1.3 V | 1.1877 V | 1.1925 V | 1.1837 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| PD release to within 0.5% of final VREF into 2 pF, every corner | at most 20 us | 9.416 us | 12 us | 6.497 us | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Supply current, PD low, 3.3 V, 27 C, typical | at most 80 uA | 48.55 uA |  |  | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Power-down current from both supplies, PD high, 3.6 V, 85 C, fast | at most 100 nA |  |  | 2.623 nA | extracted gcr_core and gcr_squarer, other blocks schematic | met |
+| Whole macro settles to a valid VREF after PD release, every corner | at least 1.1, at most 1.3 V | 1.1873 V | 1.1923 V | 1.1829 V | extracted gcr_core and gcr_squarer, other blocks schematic | met |
 
 ![VREF after PD release](img/datasheet_wake.png)
 
@@ -328,11 +327,11 @@ The stress testbench of `signoff run signoff/blocks.toml` (run folders /tmp/ciru
 
 | Row | Limit | fast | ss_3v6_cold | Netlist | Status |
 |---|---|---|---|---|---|
-| Worst gate-source, gate-drain or drain-source voltage of any signal-path hv MOS over power-up, power-down and wake | at most 3.3 V | 5.4960 V | 7.4238 V | schematic | missed, pending |
-| Worst terminal-pair voltage of the PD switches and the level shifter, which see the rail by design | at most 3.6 V | 12.9113 V | 12.4507 V | schematic | missed, pending |
-| Worst collector-emitter voltage of any npn13G2, against the least BVCEO of the process specification | at most 1.4 V | 1.2511 V | 1.3357 V | schematic | met |
-| Worst reverse base-emitter voltage of any npn13G2, against the least BVEBO of the process specification | at most 1 V | 93.62 mV | 69.18 mV | schematic | met |
-| Worst collector-base voltage of any npn13G2, against the least BVCBO of the process specification | at most 3.8 V | 0.9495 V | 0.8706 V | schematic | met |
+| Worst gate-source, gate-drain or drain-source voltage of any signal-path hv MOS over power-up, power-down and wake | at most 3.3 V | 4.1164 V | 4.1064 V | schematic | missed, pending |
+| Worst terminal-pair voltage of the PD switches and the level shifter, which see the rail by design | at most 3.6 V | 12.8963 V | 12.4316 V | schematic | missed, pending |
+| Worst collector-emitter voltage of any npn13G2, against the least BVCEO of the process specification | at most 1.4 V | 0.9331 V | 1.2028 V | schematic | met |
+| Worst reverse base-emitter voltage of any npn13G2, against the least BVEBO of the process specification | at most 1 V | 0.1673 V | 0.1091 V | schematic | met |
+| Worst collector-base voltage of any npn13G2, against the least BVCBO of the process specification | at most 3.8 V | 0.7179 V | 0.7106 V | schematic | met |
 
 Not every stress row is met, so the ratings above are not yet shown to hold. `stress_signal_path` and `stress_rail_devices` are missed, pending.
 
