@@ -156,7 +156,7 @@ With pts_per_summary, ngspice prints a total for each device beside its noise so
 Op-amp noise from a pair in strong inversion
 --------------------------------------------
 
-The first noise run gave 478.6 uV from 10 Hz to 100 kHz at typical against the plan's 150 uV, with the op-amp's pair, its load and the bias resistor as the largest contributors. The 32/32 pair ran at W/L 1 in strong inversion on 1.15 uA a side, so its transconductance was about 8 uS, no more than that of the 24/75 load, and the cascode gate generator passed the bias current's noise into the first stage. The pair is now 256/8 in weak inversion on 3.45 uA a side, with a 30/30 load and no cascodes, and the op-amp's white noise at VREF fell about threefold. The same noise run gives 161.6 uV with the shunt form and 172.5 uV with the Miller form of today, and 41.3 uV from 0.1 to 10 Hz with either, where the core's PMOS leg mirrors now lead.
+The first noise run gave 478.6 uV from 10 Hz to 100 kHz at typical against the plan's 150 uV, with the op-amp's pair, its load and the bias resistor as the largest contributors. The 32/32 pair ran at W/L 1 in strong inversion on 1.15 uA a side, so its transconductance was about 8 uS, no more than that of the 24/75 load, and the cascode gate generator passed the bias current's noise into the first stage. The pair is now 256/8 in weak inversion on 3.45 uA a side, with a 30/30 load and no cascodes, and the op-amp's white noise at VREF fell about threefold. The same noise run gives 161.6 uV with the shunt form and 164.9 uV with the Miller form of today (signoff run of 5cbed8a), and 41.3 uV from 0.1 to 10 Hz with either, where the core's PMOS leg mirrors now lead.
 
 Longer leg fingers cost phase margin
 ------------------------------------
