@@ -8,7 +8,6 @@ T {Kuijk core, current-mode output} -780 -800 0 0 0.5 0.5 {}
 C {iopin.sym} -760 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -760 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -760 -540 0 0 {name=p3 lab=en}
-C {ipin.sym} -760 -510 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -760 -480 0 0 {name=p5 lab=gate}
 C {ipin.sym} -760 -450 0 0 {name=p6 lab=casp}
 C {ipin.sym} -760 -420 0 0 {name=p7 lab=casn}
@@ -17,8 +16,8 @@ C {opin.sym} -760 -360 0 0 {name=p9 lab=nb}
 C {opin.sym} -760 -330 0 0 {name=p10 lab=ia}
 C {opin.sym} -760 -300 0 0 {name=p11 lab=ia2}
 C {iopin.sym} -760 -270 0 0 {name=p12 lab=iptat}
-C {iopin.sym} -760 -240 0 0 {name=p13 lab=tap}
-C {opin.sym} -760 -210 0 0 {name=p14 lab=VREF}
+C {iopin.sym} -760 -240 0 0 {name=p13 lab=vtop}
+C {iopin.sym} -760 -210 0 0 {name=p14 lab=r3top}
 
 T {Power-down} -240 -760 0 0 0.3 0.3 {}
 T {Leg master} -20 -760 0 0 0.3 0.3 {}
@@ -133,14 +132,14 @@ N 1280 -650 1220 -650 {lab=VDDA}
 N 1180 -600 1180 -540 {lab=gate}
 N 1220 -570 1220 -510 {}
 T {4 x 9/18: copy of I0
-into R3+R4} 1300 -630 0 0 0.2 0.2 {}
+into the output branch} 1300 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MOC l=2u w=18u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 -480 1280 -480 {lab=VDDA}
 C {lab_pin.sym} 1280 -480 0 1 {name=l9 lab=VDDA}
 N 1180 -480 1180 -430 {lab=casp}
 T {4 x 4.5/2: output impedance
 for PSRR} 1340 -510 0 0 0.2 0.2 {}
-N 1220 -450 1220 -360 {lab=VREF}
+N 1220 -450 1220 -360 {lab=vtop}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MIA l=18u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 -680 1620 -650 {lab=VDDA}
@@ -254,16 +253,17 @@ N 1000 260 1000 460 {lab=VSS}
 T {equal to R1A,
 unit for unit} 1020 320 0 0 0.2 0.2 {}
 
-N 1220 -360 1220 -190 {lab=VREF}
-C {sg13g2_pr/rppd.sym} 1220 -160 0 0 {name=R3[109] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 -130 0 0 {name=l32 lab=r3n[108]}
-C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=R3[108:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 -90 0 0 {name=l33 lab=r3n[108:1]}
-C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=r3n[107:0]}
+C {lab_pin.sym} 1220 -190 0 0 {name=l43 lab=r3top}
+C {sg13g2_pr/rppd.sym} 1220 -160 0 0 {name=R3[104] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -130 0 0 {name=l32 lab=r3n[103]}
+C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=R3[103:1] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -90 0 0 {name=l33 lab=r3n[103:1]}
+C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=r3n[102:0]}
 C {sg13g2_pr/rppd.sym} 1220 40 0 0 {name=R3[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 10 0 0 {name=l35 lab=r3n[0]}
-T {110 units:
-sets VREF near 1.19 V} 1340 -80 0 0 0.2 0.2 {}
+T {105 units: with R4 and the 8 trim
+steps below code 8, sets VREF
+near 1.19 V} 1340 -80 0 0 0.2 0.2 {}
 N 1220 70 1220 100 {lab=tap}
 N 1220 100 1220 130 {lab=tap}
 N 1220 100 1300 100 {lab=tap}
@@ -277,22 +277,16 @@ C {lab_pin.sym} 1220 290 0 0 {name=l40 lab=r4n[21:0]}
 C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=R4[0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=r4n[0]}
 N 1220 390 1220 460 {lab=VSS}
-T {24 units: scales
-the squared current} 1340 330 0 0 0.2 0.2 {}
+T {24 units: R3+R4 is 129,
+five short of the untrimmed
+branch, for the trim string} 1340 330 0 0 0.2 0.2 {}
 
-N 1220 -360 1380 -360 {lab=VREF}
-N 1380 -360 1520 -360 {lab=VREF}
-C {lab_pin.sym} 1520 -360 0 1 {name=l42 lab=VREF}
-N 1520 -360 1520 -290 {lab=VREF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=MNV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -260 0 0 {name=l44 lab=en_b}
-N 1520 -260 1550 -260 {lab=VSS}
-N 1550 -260 1550 -210 {lab=VSS}
-N 1550 -210 1520 -210 {lab=VSS}
-N 1520 -230 1520 -210 {lab=VSS}
-N 1520 -210 1520 460 {lab=VSS}
-T {1/1: holds VREF at VSS
-in power-down} 1580 -190 0 0 0.2 0.2 {}
+N 1220 -360 1380 -360 {lab=vtop}
+N 1380 -360 1520 -360 {lab=vtop}
+C {lab_pin.sym} 1520 -360 0 1 {name=l42 lab=vtop}
+T {I0 and Isq enter here
+and run down the trim
+string to r3top} 1540 -330 0 0 0.2 0.2 {}
 
 T {IPTAT copy} 1700 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 0 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

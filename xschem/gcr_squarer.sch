@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {IPTAT squarer} -200 -900 0 0 0.6 0.6 {}
-T {Translinear loop M27, M29, M30, M28 of one unit finger 2.5/7: Isq = A IPTAT^2 / (8 Ia), A = 1 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
+T {Translinear loop M27, M29, M30, M28 of one unit finger 2.5/7: Isq = A IPTAT^2 / (8 Ia), A = 2/11 from M53 to M54} -200 -830 0 0 0.3 0.3 {}
 T {Every NMOS body is at VSS and every PMOS body at VDDA} -200 -795 0 0 0.25 0.25 {}
 T {Wire loads come from the extracted layout} 700 -795 0 0 0.25 0.25 {}
 
@@ -184,7 +184,7 @@ N 2100 -650 2100 -700 {lab=VDDA}
 N 2100 -620 2100 -650 {lab=VDDA}
 N 2100 -590 2100 -400 {lab=ia2}
 T {1/1: switch} 2010 -520 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=20u w=22u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2300 -650 2300 -700 {lab=VDDA}
 N 2300 -620 2300 -650 {lab=VDDA}
 N 2300 -590 2300 -560 {lab=ia2}
@@ -192,13 +192,15 @@ N 2300 -560 2340 -560 {lab=ia2}
 N 2340 -560 2340 -620 {lab=ia2}
 N 2300 -560 2300 -400 {lab=ia2}
 N 2340 -620 2460 -620 {lab=ia2}
-T {4/20: VSG near 1.1 V keeps ia2
-low enough for the 2 Ia cascode} 2150 -380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {11 x 2/20: long fingers keep VSG
+near 1 V, so ia2 stays low enough
+for the 2 Ia cascode} 2150 -380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=20u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -650 2500 -700 {lab=VDDA}
 N 2500 -620 2500 -650 {lab=VDDA}
 N 2500 -590 2500 -530 {lab=out_top}
-T {4/20: A = 1, matches M53} 2570 -650 0 0 0.18 0.18 {}
+T {2 x 2/20: A = 2/11, near R4/(R3+R4),
+because Isq now runs down the whole branch} 2570 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -500 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -500 2580 -500 {lab=VDDA}
 C {lab_pin.sym} 2580 -500 0 1 {name=l17 sig_type=std_logic lab=VDDA}
