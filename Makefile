@@ -1,6 +1,6 @@
 # gavcurveref
 
-CELLS := gcr_core gcr_opamp gcr_bias gcr_startup gcr_squarer gcr_pdshift
+CELLS := gcr_core gcr_opamp gcr_bias gcr_startup gcr_squarer gcr_pdshift gcr_trim
 CONFIG := signoff/gavcurveref.toml
 BLOCKS := signoff/blocks.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
