@@ -119,7 +119,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * Raise tap 15 to 1.25 V, the macro's highest tap at slow, and measure code 15 there
-* The bench's 4.4 uA leaves out Isq, so its taps sit about 10% below the macro's.
+* The bench's 4.4 uA is less than the macro's I0 plus Isq, so its taps sit below the macro's.
 let ileg_top = 4.4e-6*1.25/vref_code[15]
 alterparam ileg = $&ileg_top
 reset
