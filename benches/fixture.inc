@@ -4,4 +4,4 @@
 .include supplies.inc
 
 * Macro under test
-xdut vdda vddd 0 pd vref gavcurveref
+xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref

@@ -8,7 +8,7 @@ vpd pd_source 0 dc 0
 
 * Macro with the loop broken at the op-amp output
 * The probe sits between drive (op-amp side) and gate (leg master and legs).
-xdut vdda vddd 0 pd vref drive gate gavcurveref_open
+xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref drive gate gavcurveref_open
 vprobe drive gate dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

@@ -1,6 +1,9 @@
 gavcurveref landing of one mismatch sample
 
 .include fixture.inc
+
+* Load code 8 at 1 us, while PD is still high
+.param trim_held = 0
 vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0 40u 0)

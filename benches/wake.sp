@@ -1,6 +1,9 @@
 gavcurveref wake-up after PD release
 
 .include fixture.inc
+
+* Load code 8 at 1 us, while PD is still high
+.param trim_held = 0
 vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 

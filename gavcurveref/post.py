@@ -14,6 +14,7 @@ from gavcurveref.measure import (NotSettledError, box_tc_ppm, edges, gain_db, ph
                                  settling_time, value_at, window_mean, window_peak, worst_case)
 from gavcurveref.noise import band_rms, figure_name, read_summary
 from gavcurveref.rawdata import read_raw
+from gavcurveref.trim import CODES, bench_param, code_figures, design_step, trim_target
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 RUNNING_VREF = (0.9, 1.5)
@@ -85,21 +86,40 @@ def releases(path):
 
 
 def vref_temp(folder):
-    path = folder / "vref_temp.raw"
+    temps, vref = temperature_sweep(folder / "vref_temp.raw")
+    vref_27c = value_at(temps, vref, 27)
+    return {"vref_27c_v": vref_27c, "tc_box_ppm": box_tc_ppm(temps, vref, 27),
+            "vref_typical_offset_mv": (vref_27c - typical_vref(PROJECT_ROOT)) * 1e3}
+
+
+def temperature_sweep(path):
+    """VREF over -20 to 85 C in 5 C steps, with the core running at every point."""
     record = read_raw(path, "dc", ["v(vref)"], scale="temp-sweep")
     temps, vref = record.scale, record["v(vref)"]
-
-    # Check the sweep against -20 to 85 C in 5 C steps
     expected = np.arange(-20, 86, 5)
     if len(temps) != len(expected) or np.max(np.abs(temps - expected)) > 1e-6:
         raise MeasurementError(f"{path}: the sweep runs over {len(temps)} points from {temps[0]:g} "
                                f"to {temps[-1]:g} C, not -20 to 85 C in 5 C steps")
     for temp, value in zip(temps, vref):
-        check_running(value, f"at {temp:g} C")
+        check_running(value, f"at {temp:g} C in {path.name}")
+    return temps, vref
 
-    vref_27c = value_at(temps, vref, 27)
-    return {"vref_27c_v": vref_27c, "tc_box_ppm": box_tc_ppm(temps, vref, 27),
-            "vref_typical_offset_mv": (vref_27c - typical_vref(PROJECT_ROOT)) * 1e3}
+
+def trim_codes(folder):
+    vrefs = []
+    for code in range(CODES):
+        value = read_raw(folder / f"trim_code_{code}.raw", "op", ["v(vref)"]).value("v(vref)")
+        check_running(value, f"at trim code {code}")
+        vrefs.append(value)
+    share = design_step(PROJECT_ROOT)
+    figures = code_figures(vrefs, trim_target(typical_vref(PROJECT_ROOT), share), share)
+
+    # Compare the box TC at both ends of the range with code 8
+    tc = {code: box_tc_ppm(*temperature_sweep(folder / f"trim_temp_{code}.raw"), 27) for code in (0, 8, 15)}
+    figures.update({"vref_code0_v": vrefs[0], "vref_code8_v": vrefs[8], "vref_code15_v": vrefs[15],
+                    "tc_code0_ppm": tc[0], "tc_code8_ppm": tc[8], "tc_code15_ppm": tc[15],
+                    "tc_shift_ppm": max(abs(tc[0] - tc[8]), abs(tc[15] - tc[8]))})
+    return figures
 
 
 def psrr(folder):
@@ -128,15 +148,7 @@ def wake(folder):
 
 
 def typical_vref(root):
-    path = root / "benches" / "vref_typical.inc"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: typical VREF file is missing")
-    pattern = re.compile(r"^\s*\.param\s+vref_typical\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
-                         re.IGNORECASE | re.MULTILINE)
-    values = pattern.findall(path.read_text(errors="replace"))
-    if len(values) != 1:
-        raise MeasurementError(f"{path}: expected one '.param vref_typical = number' line, found {len(values)}")
-    return float(values[0])
+    return bench_param(root, "vref_typical")
 
 
 def mismatch(folder):
@@ -154,8 +166,8 @@ def mismatch(folder):
     return {"landed": int(landed), "vref_v": release.final}
 
 
-def supply(folder):
-    path = folder / "supply.raw"
+def supply_record(path):
+    """Running current, VREF and power-down current of one supply run."""
     names = ["i(vvdda)", "i(vvddd)", "v(pd)", "v(vref)"]
     record = read_raw(path, "tran", names, scale="time")
     time, vref = record.scale, record["v(vref)"]
@@ -172,11 +184,22 @@ def supply(folder):
 
     running = (entry - 20e-6, entry - 2e-6)
     vref_mean = window_mean(time, vref, *running)
-    check_running(vref_mean, "before power-down entry")
+    check_running(vref_mean, f"before power-down entry in {path.name}")
     return {"idd_ua": window_mean(time, current, *running) * 1e6,
             "vref_v": vref_mean,
             "ipd_na": window_mean(time, current, entry + 100e-6, entry + 1e-3) * 1e9,
             "ipd_peak_ua": window_peak(time, current, entry, entry + 10e-6) * 1e6}
+
+
+def supply(folder):
+    figures = supply_record(folder / "supply.raw")
+
+    # Add the power-down current at both ends of the trim range
+    for code in (0, 15):
+        other = supply_record(folder / f"supply_code{code}.raw")
+        figures[f"vref_code{code}_v"] = other["vref_v"]
+        figures[f"ipd_code{code}_na"] = other["ipd_na"]
+    return figures
 
 
 def loop(folder):
@@ -285,6 +308,7 @@ def zout(folder):
 
 BENCHES = {
     "vref_temp": vref_temp,
+    "trim_codes": trim_codes,
     "psrr": psrr,
     "wake": wake,
     "mismatch": mismatch,

@@ -215,11 +215,23 @@ def test_supply(ngspice, post, parse, tmp_path):
     result = post("supply", tmp_path)
     assert result.returncode == 0, result.stderr
     found = parse(result.stdout)
-    assert list(found) == ["idd_ua", "vref_v", "ipd_na", "ipd_peak_ua"]
+    assert list(found) == ["idd_ua", "vref_v", "ipd_na", "ipd_peak_ua", "vref_code0_v", "ipd_code0_na",
+                           "vref_code15_v", "ipd_code15_na"]
     assert found["idd_ua"] == pytest.approx(42.0, rel=1e-4)
     assert found["vref_v"] == pytest.approx(1.19, rel=1e-6)
     assert found["ipd_na"] == pytest.approx(60.0, rel=1e-3)
     assert found["ipd_peak_ua"] == pytest.approx(30.06, rel=1e-3)
+    assert found["ipd_code0_na"] == pytest.approx(110.0, rel=1e-3)
+    assert found["ipd_code15_na"] == pytest.approx(90.0, rel=1e-3)
+
+
+def test_supply_missing_code_run(ngspice, post, tmp_path):
+    ngspice("supply.sp", tmp_path)
+    (tmp_path / "supply_code15.raw").unlink()
+    result = post("supply", tmp_path)
+    assert result.returncode != 0
+    assert "supply_code15.raw" in result.stderr
+    assert "ipd_na" not in result.stdout
 
 
 def test_supply_dead_core(ngspice, post, tmp_path):

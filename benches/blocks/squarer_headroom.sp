@@ -7,7 +7,7 @@ vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
 .include $ROOT/benches/supplies.inc
-xdut vdda vddd 0 pd vref gavcurveref
+xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref
 
 * Guide the operating point to the running state
 * At slow the search from zero stalled in gmin stepping, so start it near VREF and the diode level.

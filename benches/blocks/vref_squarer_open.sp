@@ -6,15 +6,20 @@ vpd pd_source 0 dc 0
 .include $ROOT/benches/supplies.inc
 
 * Blocks of the assembly, with the squarer output on its own node
-* Run it once with the output on the tap (closed) and once on isq_open, where the output device leaves saturation and carries nothing.
+* Run it once with the output on vtop (closed) and once on isq_open, where the output device leaves saturation and carries nothing.
 .param closed = 1
 xpdshift vdda vddd 0 pd en en_b gcr_pdshift
+xtrimshift3 vdda vddd 0 en en_b trim3 t3 t3_b gcr_trimshift
+xtrimshift2 vdda vddd 0 en en_b trim2 t2 t2_b gcr_trimshift
+xtrimshift1 vdda vddd 0 en en_b trim1 t1 t1_b gcr_trimshift
+xtrimshift0 vdda vddd 0 en en_b trim0 t0 t0_b gcr_trimshift
 xbias vdda 0 en en_b bn bp casp casn gcr_bias
 xstartup vdda 0 en en_b iptat na bn gate gcr_startup
 xopamp vdda 0 en en_b na nb bp gate stage1 gcr_opamp
-xcore vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
+xcore vdda 0 en gate casp casn na nb ia ia2 iptat vtop r3top gcr_core
 xsquarer vdda 0 en en_b ia ia2 iptat isq gcr_squarer
-rclosed isq tap {1 + 1e12*(1 - closed)}
+xtrim 0 en_b vtop r3top t3 t3_b t2 t2_b t1 t1_b t0 t0_b vref gcr_trim
+rclosed isq vtop {1 + 1e12*(1 - closed)}
 
 
 .control

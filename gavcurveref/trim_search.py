@@ -1,0 +1,180 @@
+"""Trim search on one mismatch sample"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gavcurveref import MeasurementError
+from gavcurveref.post import RUNNING_VREF, typical_vref
+from gavcurveref.rawdata import read_raw
+from gavcurveref.trim import CODES, UNTRIMMED_CODE, design_step, production_code, trim_target
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
+SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
+
+# Taps of gcr_trim from r3top (code 0) to vtop (code 15)
+TAPS = ["xdut.xblocks.r3top"] + [f"xdut.xblocks.xtrim.tap[{code}]" for code in range(1, CODES - 1)] + \
+       ["xdut.xblocks.vtop"]
+
+# Core levels that a running macro holds, so the operating point starts near them
+NODESETS = {"xdut.xblocks.na": 0.66, "xdut.xblocks.nb": 0.66, "xdut.gate": "{vdd-1.1}",
+            "xdut.xblocks.vtop": 1.22, "xdut.xblocks.r3top": 1.16, "vref": 1.19}
+DIODE_RANGE = (0.4, 0.9)
+TREE_AGREEMENT = 0.2e-3
+
+
+def deck_text(header, netlist, target, share):
+    nodesets = " ".join(f"v({node})={value}" for node, value in NODESETS.items())
+    return "\n".join([
+        "gavcurveref trim search on one sample",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ASSEMBLY}"',
+        f'.include "{SUPPLIES}"',
+        "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
+        "vvdda vdda_source 0 dc {vdd}",
+        "vvddd vddd_source 0 dc {vddd}",
+        "vpd pd_source 0 dc 0",
+        f".nodeset {nodesets}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "",
+        "* Measure VREF and the taps at code 8",
+        "op",
+        "* Write every node, because ngspice reads the bus names of the taps as vector indices",
+        "write trim_search_code8.raw",
+        "",
+        "* Compute the code from the design step, as the tester does",
+        f"let target = {target:.9g}",
+        f"let share = {share:.9g}",
+        f"let code = {UNTRIMMED_CODE} + floor((target/v(vref) - 1)/share + 0.5)",
+        "if code < 0 | code > 15",
+        "  echo \"trim_search: code $&code lies outside 0 to 15, so the part is rejected\"",
+        "  let code = 8",
+        "end",
+        "echo \"trim_search: chosen code $&code\"",
+        "",
+        "* Check the chosen code through the tree",
+        "let bit3 = floor(code/8)",
+        "let bit2 = floor(code/4) - 2*floor(code/8)",
+        "let bit1 = floor(code/2) - 2*floor(code/4)",
+        "let bit0 = code - 2*floor(code/2)",
+        "alter vtrim_level3 dc = $&bit3",
+        "alter vtrim_level2 dc = $&bit2",
+        "alter vtrim_level1 dc = $&bit1",
+        "alter vtrim_level0 dc = $&bit0",
+        "op",
+        "write trim_search_trimmed.raw v(vref) v(trim3) v(trim2) v(trim1) v(trim0)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_deck(folder, text):
+    deck = Path(folder) / "trim_search.sp"
+    deck.write_text(text)
+    log_path = Path(folder) / "trim_search.log"
+    print(f"trim_search: running ngspice on {deck.name}", file=sys.stderr, flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=600)
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?im)^error|timestep too small|simulation\(s\) aborted", log):
+        raise MeasurementError(f"ngspice failed on {deck.name}, see {log_path.name}")
+    return log
+
+
+def chosen_code(log):
+    found = re.findall(r"(?m)^trim_search: chosen code\s+(\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasurementError(f"the deck reported {len(found)} chosen codes where it reports one")
+    return int(round(float(found[0])))
+
+
+def read_code_bits(record):
+    """Code that the trim drivers held in the trimmed run, from their levels."""
+    levels = [record.value(f"v(trim{bit})") for bit in (3, 2, 1, 0)]
+    high = max(levels)
+    if high <= 0.5:
+        return 0
+    return int("".join("1" if level > high / 2 else "0" for level in levels), 2)
+
+
+def measure(folder, log, target, share):
+    """Figures of one sample from its taps and its check through the tree."""
+    names = ["v(vref)", "v(xdut.xblocks.na)", "v(xdut.xblocks.nb)"] + [f"v({tap})" for tap in TAPS]
+    untrimmed = read_raw(Path(folder) / "trim_search_code8.raw", "op", names)
+    vref_code8 = untrimmed.value("v(vref)")
+    if not RUNNING_VREF[0] <= vref_code8 <= RUNNING_VREF[1]:
+        raise MeasurementError(f"the core has not started: VREF at code 8 is {vref_code8:.4g} V")
+    for node in ("v(xdut.xblocks.na)", "v(xdut.xblocks.nb)"):
+        level = untrimmed.value(node)
+        if not DIODE_RANGE[0] <= level <= DIODE_RANGE[1]:
+            raise MeasurementError(f"the core has not started: {node} is {level:.4g} V")
+    taps = np.array([untrimmed.value(f"v({tap})") for tap in TAPS])
+    if np.any(np.diff(taps) <= 0):
+        raise MeasurementError("the taps do not rise from r3top to vtop")
+
+    # Run the procedure on the measured VREF at code 8
+    code = production_code(vref_code8, target, share)
+    if code is None:
+        raise MeasurementError(f"VREF at code 8 of {vref_code8:.5g} V needs a code outside 0 to 15, "
+                               "so the part is rejected")
+    if chosen_code(log) != code:
+        raise MeasurementError(f"the deck chose code {chosen_code(log)} where the procedure gives {code}")
+
+    # Check the code through the tree against its tap
+    trimmed = read_raw(Path(folder) / "trim_search_trimmed.raw", "op", ["v(vref)"] +
+                       [f"v(trim{bit})" for bit in (3, 2, 1, 0)])
+    if read_code_bits(trimmed) != code:
+        raise MeasurementError(f"the drivers held code {read_code_bits(trimmed)} in the check of code {code}")
+    vref_trimmed = trimmed.value("v(vref)")
+    if abs(vref_trimmed - taps[code]) > TREE_AGREEMENT:
+        raise MeasurementError(f"VREF through the tree at code {code} is {vref_trimmed:.6g} V against "
+                               f"{taps[code]:.6g} V at its tap")
+    return {"code": code,
+            "trimmed_error_pct": (vref_trimmed - target) / target * 100,
+            "vref_code8_v": vref_code8,
+            "vref_trimmed_v": vref_trimmed,
+            "tap_error_mv": (vref_trimmed - taps[code]) * 1e3}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.trim_search",
+                                     description="Run the production trim procedure on one mismatch sample.")
+    parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
+    args = parser.parse_args(argv)
+
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        print(f"trim_search: {', '.join(missing)} not set, so there is no sample to run", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        share = design_step(PROJECT_ROOT)
+        target = trim_target(typical_vref(PROJECT_ROOT), share)
+        if args.measure_only:
+            log = (folder / "trim_search.log").read_text(errors="replace")
+        else:
+            log = run_deck(folder, deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                             target, share))
+        figures = measure(folder, log, target, share)
+    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"trim_search: cannot be judged: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_search: target {target:.6g} V, code {figures['code']}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
