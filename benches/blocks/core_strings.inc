@@ -362,12 +362,7 @@ xr3_100 r3_100 r3_101 0 rppd w=2e-6 l=13e-6 b=0
 xr3_101 r3_101 r3_102 0 rppd w=2e-6 l=13e-6 b=0
 xr3_102 r3_102 r3_103 0 rppd w=2e-6 l=13e-6 b=0
 xr3_103 r3_103 r3_104 0 rppd w=2e-6 l=13e-6 b=0
-xr3_104 r3_104 r3_105 0 rppd w=2e-6 l=13e-6 b=0
-xr3_105 r3_105 r3_106 0 rppd w=2e-6 l=13e-6 b=0
-xr3_106 r3_106 r3_107 0 rppd w=2e-6 l=13e-6 b=0
-xr3_107 r3_107 r3_108 0 rppd w=2e-6 l=13e-6 b=0
-xr3_108 r3_108 r3_109 0 rppd w=2e-6 l=13e-6 b=0
-xr3_109 r3_109 0 0 rppd w=2e-6 l=13e-6 b=0
+xr3_104 r3_104 0 0 rppd w=2e-6 l=13e-6 b=0
 xr4_0 r4_top r4_1 0 rppd w=2e-6 l=13e-6 b=0
 xr4_1 r4_1 r4_2 0 rppd w=2e-6 l=13e-6 b=0
 xr4_2 r4_2 r4_3 0 rppd w=2e-6 l=13e-6 b=0

@@ -13,11 +13,11 @@ Iia vdda ia 1.3u
 Iia2 vdda ia2 2.6u
 Bptat iptat 0 I = 2.0e-6 * (temper + 273.15) / 300.15
 
-* tap held near its running level through an ammeter
-Vmeter isq tap 0
-Vtap tap 0 0.2
+* output held at the running level of vtop through an ammeter
+Vmeter isq vtop 0
+Vvtop vtop 0 1.2
 
-* R4 of the core, 12 rppd units of 2 by 26 um, fed 1 uA to read its value
+* R4 of the core, 12 rppd units of 2 by 26 um, fed 1 uA to read the unit
 XR4[11] r4_12 r4_11 0 rppd w=2e-6 l=26e-6 m=1 b=0
 XR4[10] r4_11 r4_10 0 rppd w=2e-6 l=26e-6 m=1 b=0
 XR4[9] r4_10 r4_9 0 rppd w=2e-6 l=26e-6 m=1 b=0
@@ -41,8 +41,8 @@ op
 
 * check that the loop carries current
 let isq_level = i(vmeter)
-if isq_level < 50e-9
-  echo "squarer_mismatch: Isq is below 50 nA, the loop is off"
+if isq_level < 10e-9
+  echo "squarer_mismatch: Isq is below 10 nA, the loop is off"
   quit 1
 end
 let isq_na = isq_level * 1e9
@@ -50,8 +50,9 @@ let r4_kohm = v(r4_12) / 1e-6 / 1e3
 echo "isq_na = $&isq_na"
 echo "r4_kohm = $&r4_kohm"
 
-* convert to VREF through R4
-let vref_share_mv = isq_level * r4_kohm * 1e6
+* Convert to VREF through the output branch at code 8
+* R3+R4 and eight trim steps put 133.8 units under VREF, against the 24 of R4.
+let vref_share_mv = isq_level * r4_kohm * 133.8 / 24 * 1e6
 echo "vref_share_mv = $&vref_share_mv"
 echo "squarer_mismatch: done"
 .endc

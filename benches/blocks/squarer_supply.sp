@@ -16,9 +16,9 @@ Iia vdda ia 1.3u
 Iia2 vdda ia2 2.6u
 Bptat iptat 0 I = v(run) * 2.0e-6 * (temper + 273.15) / 300.15
 
-* tap held near 0.3 V through the ammeter
-Vmeter isq tap 0
-Vtap tap 0 0.3
+* output held at the running level of vtop through the ammeter
+Vmeter isq vtop 0
+Vvtop vtop 0 1.2
 
 .option method=gear reltol=1e-4
 

@@ -15,9 +15,9 @@ Iia2 vdda ia2 2.6u
 * swept IPTAT sink
 Iptat iptat 0 2u
 
-* tap load, with an ammeter
-Vmeter isq tap 0
-XRtap tap 0 0 rppd w=2e-6 l=380e-6 m=1 b=0
+* output held at the running level of vtop, with an ammeter
+Vmeter isq vtop 0
+Vvtop vtop 0 1.2
 
 .option method=gear reltol=1e-4
 
@@ -28,7 +28,8 @@ save i(vmeter)
 dc Iptat 0.5u 3u 0.1u
 let isq = i(vmeter)
 let iptat_set = vector(26) * 0.1e-6 + 0.5e-6
-let ideal = iptat_set * iptat_set / (8 * 1.3e-6)
+* Refer the ideal to the output mirror, because M54 has 2 of the 11 unit fingers of M53
+let ideal = iptat_set * iptat_set / (8 * 1.3e-6) * 2 / 11
 
 * check that the sweep covered every step
 let points = length(isq)

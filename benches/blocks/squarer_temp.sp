@@ -15,16 +15,16 @@ Iia2 vdda ia2 2.6u
 * PTAT sink of the npn copy, 2.0 uA at 300.15 K
 Bptat iptat 0 I = 2.0e-6 * (temper + 273.15) / 300.15
 
-* tap load, with an ammeter
-Vmeter isq tap 0
-XRtap tap 0 0 rppd w=2e-6 l=380e-6 m=1 b=0
+* output held at the running level of vtop, with an ammeter
+Vmeter isq vtop 0
+Vvtop vtop 0 1.2
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 echo "squarer_temp: sweeping -20 to 85 C"
-save i(vmeter) i(iia) v(iptat) v(ia) v(ia2) v(tap)
+save i(vmeter) i(iia) v(iptat) v(ia) v(ia2)
 dc temp -20 85 5
 let kelvin = vector(22) * 5 + 253.15
 let isq = i(vmeter)
@@ -65,12 +65,11 @@ echo "fit_err_pct = $&fit_err_pct"
 dc temp 27 27 1
 let isq_27 = i(vmeter)
 let isq_27_na = isq_27 * 1e9
-let r_tap_kohm = v(tap) / isq_27 / 1e3
 let iptat_27 = 2.0e-6 * 300.15 / 300.15
-let k_eff = isq_27 / (iptat_27 * iptat_27 / (8 * 1.3e-6))
+* Refer the output to A = 1, because M54 has 2 of the 11 unit fingers of M53
+let k_eff = isq_27 * 11 / 2 / (iptat_27 * iptat_27 / (8 * 1.3e-6))
 echo "isq_27_na = $&isq_27_na"
 echo "k_eff_27c = $&k_eff"
-echo "r_tap_kohm = $&r_tap_kohm"
 let v_iptat = v(iptat)
 let v_ia = v(ia)
 let v_ia2 = v(ia2)

@@ -70,13 +70,13 @@ meas dc vref_open_85c_v find vopen at=85
 let span_open = (maximum(vopen) - minimum(vopen))*1000
 echo "span_open_mv = $&span_open"
 
-* Print the removed share and the tap voltage of the squared current
+* Print the removed share and the branch voltage of the squared current
 let removed = (1 - $span_closed/span_open)*100
 echo "bow_removed_pct = $&removed"
 let isq_m20c = ($closed_m20c - vref_open_m20c_v)*1000
 let isq_27c = ($closed_27c - vref_open_27c_v)*1000
-echo "r4_isq_m20c_mv = $&isq_m20c"
-echo "r4_isq_27c_mv = $&isq_27c"
+echo "branch_isq_m20c_mv = $&isq_m20c"
+echo "branch_isq_27c_mv = $&isq_27c"
 .endc
 
 .end
