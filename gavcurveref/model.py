@@ -23,8 +23,10 @@ SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
 # Drawn units of gcr_core, in rppd units, npn13G2 instances and leg fingers
 R1_UNITS = 115.75
 R2_UNITS = 16
-R3_UNITS = 110
+R3_UNITS = 105
 R4_UNITS = 24
+TRIM_STEP_UNITS = 0.6
+UNTRIMMED_CODE = 8
 Q1_UNITS = 16
 Q2_UNITS = 128
 QC_UNITS = 16
@@ -203,16 +205,20 @@ def solve_core(params, mismatch=None):
 
 
 def vref_model(params, mismatch=None):
-    """VREF(T) = (R3+R4)/R1 (VBE1 + Vos) + (R3+R4)/R2 (VT ln N + Vos) + R4 Isq, with its core."""
+    """VREF(T) = R/R1 (VBE1 + Vos) + R/R2 (VT ln N + Vos) + R Isq at code 8, with its core.
+
+    R is the whole branch under VREF at code 8, R3+R4 and eight trim steps, which carries I0 and Isq alike.
+    """
     check_parameters(params)
     mismatch = mismatch or Mismatch()
     core = solve_core(params, mismatch)
     shape = (-1,) + (1,) * (core.i0.ndim - 1)
     vos = params.vos.reshape(shape) + np.asarray(mismatch.vos)
     copy = OUTPUT_FINGERS / LEG_FINGERS * (1 + np.asarray(mismatch.leg_out))
-    r34_over_r1 = (R3_UNITS + R4_UNITS) / R1_UNITS * copy
-    r34_over_r2 = (R3_UNITS + R4_UNITS) / R2_UNITS * copy
-    r4 = R4_UNITS * params.unit_ohm.reshape(shape)
+    branch_units = R3_UNITS + R4_UNITS + UNTRIMMED_CODE * TRIM_STEP_UNITS
+    branch_over_r1 = branch_units / R1_UNITS * copy
+    branch_over_r2 = branch_units / R2_UNITS * copy
+    branch = branch_units * params.unit_ohm.reshape(shape)
 
     # Square the IPTAT copy
     isq = params.k_squarer.reshape(shape) * (1 + np.asarray(mismatch.squarer)) * core.iptat ** 2 / core.ia
@@ -229,7 +235,7 @@ def vref_model(params, mismatch=None):
     # VT ln N is the delta-VBE at the currents that Q1 and Q2 carry, so it includes the QC base current.
     # The leg currents are referred to leg B, so its branch (R1B, R2 and Q2) gives I0.
     vt_ln_n = core.vna - core.vq2
-    vref = r34_over_r1 * (core.vna + vos) + r34_over_r2 * (vt_ln_n + vos) + r4 * isq
+    vref = branch_over_r1 * (core.vna + vos) + branch_over_r2 * (vt_ln_n + vos) + branch * isq
     return vref, core, isq
 
 
@@ -360,6 +366,21 @@ def bipolar_deck(header, netlist, corner, sweep, levels=CURRENT_LEVELS):
     return "\n".join(lines) + "\n"
 
 
+def branch_lines(top, prefix, unit="rppd w=2e-6 l=13e-6 m=1 b=0"):
+    """Output branch under VREF at code 8: eight trim steps of R || (R + R/2), then R3+R4 to ground."""
+    lines = []
+    node = top
+    for step in range(UNTRIMMED_CODE):
+        below, middle = f"{prefix}_step{step}", f"{prefix}_mid{step}"
+        lines += [f"x{prefix}_sa{step} {node} {below} 0 {unit}", f"x{prefix}_sb{step} {node} {middle} 0 {unit}",
+                  f"x{prefix}_sp{step} {middle} {below} 0 {unit}", f"x{prefix}_sq{step} {middle} {below} 0 {unit}"]
+        node = below
+    count = R3_UNITS + R4_UNITS
+    nodes = [node] + [f"{prefix}_r{i}" for i in range(count - 1)] + ["0"]
+    lines += [f"x{prefix}_r{i} {nodes[i]} {nodes[i + 1]} 0 {unit}" for i in range(count)]
+    return lines
+
+
 def squarer_deck(header, netlist, corner, sweep, core):
     start, stop, step, temps = sweep
     ia2 = core.i0 * IA2_FINGERS / LEG_FINGERS
@@ -378,10 +399,9 @@ def squarer_deck(header, netlist, corner, sweep, core):
                   f"bia{suffix} vdda ia{suffix} I = {pwl_of_temperature(temps, core.ia * ia_scale)}",
                   f"bia2{suffix} vdda ia2{suffix} I = {pwl_of_temperature(temps, ia2 * ia2_scale)}",
                   f"biptat{suffix} iptat{suffix} 0 I = {pwl_of_temperature(temps, core.iptat)}",
-                  f"vmeter{suffix} isq{suffix} tap{suffix} 0",
-                  f"bi0{suffix} vdda tap{suffix} I = {pwl_of_temperature(temps, core.i0)}"]
-        nodes = [f"tap{suffix}"] + [f"r4{suffix}_{i}" for i in range(R4_UNITS - 1)] + ["0"]
-        lines += [f"xr4{suffix}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=2e-6 l=13e-6 m=1 b=0" for i in range(R4_UNITS)]
+                  f"vmeter{suffix} isq{suffix} vtop{suffix} 0",
+                  f"bi0{suffix} vdda vtop{suffix} I = {pwl_of_temperature(temps, core.i0)}"]
+        lines += branch_lines(f"vtop{suffix}", f"b{suffix}")
     meters = " ".join(f"i(vmeter{suffix})" for suffix, _, _ in SQUARER_CASES)
     lines += [".control", "set num_threads=1", "set filetype=binary",
               f"dc temp {start:g} {stop:g} {step:g}",
@@ -467,7 +487,7 @@ def read_squarer(folder, temps, core):
     record = read_sweep(Path(folder) / "model_squarer.raw", names, temps)
     isq, ia_step, ia2_step = (record[name] for name in names)
     if np.any(isq <= 0):
-        raise MeasurementError("model_squarer.raw: the squarer delivers no current into the tap")
+        raise MeasurementError("model_squarer.raw: the squarer delivers no current into vtop")
     return (isq * core.ia / core.iptat ** 2, (ia_step - isq) / (SQUARER_CASES[1][1] - 1),
             (ia2_step - isq) / (SQUARER_CASES[2][2] - 1))
 

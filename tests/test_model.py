@@ -20,8 +20,7 @@ UNIT = 1800.0
 K = 0.155
 R1 = model.R1_UNITS * UNIT
 R2 = model.R2_UNITS * UNIT
-R34 = (model.R3_UNITS + model.R4_UNITS) * UNIT
-R4 = model.R4_UNITS * UNIT
+BRANCH = (model.R3_UNITS + model.R4_UNITS + model.UNTRIMMED_CODE * model.TRIM_STEP_UNITS) * UNIT
 
 
 def flat_tables(vbe1, delta, isq_target, vos=0.0):
@@ -38,7 +37,7 @@ def flat_tables(vbe1, delta, isq_target, vos=0.0):
 
 def closed_form(vbe1, delta, copy, vos):
     i0 = (delta + vos) / R2 + (vbe1 + vos) / R1
-    return R34 * i0 + R4 * K * copy ** 2 / (i0 / 4)
+    return BRANCH * i0 + BRANCH * K * copy ** 2 / (i0 / 4)
 
 
 def test_pure_slope():
@@ -48,7 +47,7 @@ def test_pure_slope():
     params, i0 = flat_tables(vbe1, delta, isq_target=0.4e-6 + 1e-9 * (TEMPS - 27))
     vref, core, isq = vref_model(params)
     print("slope test VREF", vref[[0, -1]])
-    slope = R34 * (-1.5e-3 / R1 + 0.3e-3 / R2) + R4 * 1e-9
+    slope = BRANCH * (-1.5e-3 / R1 + 0.3e-3 / R2) + BRANCH * 1e-9
     assert np.allclose(vref, vref[TEMPS == 25][0] + slope * (TEMPS - 25), atol=1e-9)
     assert np.allclose(isq, 0.4e-6 + 1e-9 * (TEMPS - 27), rtol=1e-9)
     assert np.allclose(core.i0, i0, rtol=1e-9)
@@ -62,22 +61,22 @@ def test_pure_parabola():
     params, i0 = flat_tables(vbe1, delta, isq_target=parabola)
     vref, _, _ = vref_model(params)
     assert np.allclose(i0, i0[0], rtol=1e-12)
-    expected = R34 * i0[0] + R4 * parabola
+    expected = BRANCH * i0[0] + BRANCH * parabola
     print("parabola test, worst difference", np.max(np.abs(vref - expected)))
     assert np.allclose(vref, expected, atol=1e-9)
     # Take 27 C between the 25 and 30 C points, as vref_temp does, where the parabola reads 6 and not 0
     shape = agreement(TEMPS, vref, np.full(len(TEMPS), 1.19))
-    assert np.max(np.abs(shape)) == pytest.approx(R4 * 2e-11 * (58 ** 2 - 6) * 1e3, rel=1e-9)
+    assert np.max(np.abs(shape)) == pytest.approx(BRANCH * 2e-11 * (58 ** 2 - 6) * 1e3, rel=1e-9)
 
 
-def test_factor_of_two_in_k_moves_the_curve_by_r4_isq():
+def test_factor_of_two_in_k_moves_the_curve_by_branch_isq():
     vbe1 = 0.65 - 1.5e-3 * (TEMPS - 27)
     delta = 0.050 + 0.2e-3 * (TEMPS - 27)
     params, _ = flat_tables(vbe1, delta, isq_target=0.4e-6 + 2e-9 * (TEMPS - 27))
     vref, _, isq = vref_model(params)
     doubled, _, _ = vref_model(replace(params, k_squarer=2 * params.k_squarer))
     print("K doubled moves VREF by", (doubled - vref)[[0, -1]] * 1e3, "mV")
-    assert np.allclose(doubled - vref, R4 * isq, rtol=1e-9)
+    assert np.allclose(doubled - vref, BRANCH * isq, rtol=1e-9)
     assert np.max(np.abs(agreement(TEMPS, doubled, vref))) > 0.4
 
 
@@ -93,7 +92,7 @@ def test_swapped_vos_moves_the_curve_by_its_gain():
     assert np.allclose(swapped, closed_form(vbe1, delta, copy, -vos), atol=1e-9)
     shift = swapped - vref
     print("swapped Vos moves VREF by", shift[[0, -1]] * 1e3, "mV")
-    gain = R34 / R1 + R34 / R2
+    gain = BRANCH / R1 + BRANCH / R2
     assert np.all(shift < -2 * vos * gain * 0.9)
     assert np.all(shift > -2 * vos * gain * 1.2)
 

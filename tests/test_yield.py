@@ -26,7 +26,8 @@ def corner_fit(vbe_shift=0.0, unit=UNIT, k=K, vos=40e-6):
     delta = 0.050 + 0.18e-3 * (TEMPS - 27)
     columns = np.ones(len(LEVELS))
     i0 = delta / (model.R2_UNITS * unit) + vbe1 / (model.R1_UNITS * unit)
-    copy = np.sqrt(0.4e-6 * i0 / 4 / k)
+    # Deliver the output mirror's 2/11 of a 0.4 uA loop current into vtop
+    copy = np.sqrt(0.4e-6 * 2 / 11 * i0 / 4 / k)
     return Parameters(TEMPS, LEVELS, np.outer(vbe1, columns), np.outer(vbe1 - delta, columns),
                       np.full((len(TEMPS), len(LEVELS)), 8e-9), np.outer(copy, columns),
                       np.full(len(TEMPS), unit), np.full(len(TEMPS), k), np.full(len(TEMPS), vos),
