@@ -17,11 +17,12 @@ set npn_map {
 }
 
 # rppd rows: A R1A, H R1AH, Q R1AQ, B R1B, J R1BH, K R1BQ, P R2, R R3, T R4, X dummy
+# Five dummies stand where R3 gave up units to the trim string, as two point-symmetric pairs and one beside the centre.
 set res_map {
-    XBBAARRAAB BRRAABBTTR RAABBRRBBA ARRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRA ABBRRAABBR RTTAABBRRA ABBRRAABBX
-    XBBAARRAAB BRRAATTBBR RAABBRRPPA ABBRRAABBR RBBAARBHHK KKKRRAABBR RAAPPBBRRA ABBRRTTAAB BRRAABBRRT TAABBRRAAX
-    XBBRRAABBT TRRAABBRRA ABBTTRRAAB BRRAAPPBBR RAABBRRQQQ QJJARBBAAR RAABBRRAAB BPPRRAABBR RAATTBBRRA ABBRRBBAAX
-    XAABBRRAAB BRRAABBTTR RAABBRRAAB BRRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRB BAARRAABBR RTTAABBRRA ABBRRBBAAX
+    XBBAARRAAB BRRAABBTTR RAABBXRBBA ARRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRA ABBRRAABBR RTTAABBRRA ABBRRAABBX
+    XBBAARRAAB BRRAATTBBR RAABBRRPPA ABBRRAABBR RBBAAXBHHK KKKRRAABBR RAAPPBBRRA ABBRXTTAAB BRRAABBRRT TAABBRRAAX
+    XBBRRAABBT TRRAABBRRA ABBTTXRAAB BRRAAPPBBR RAABBRRQQQ QJJARBBAAR RAABBRRAAB BPPRRAABBR RAATTBBRRA ABBRRBBAAX
+    XAABBRRAAB BRRAABBTTR RAABBRRAAB BRRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRB BAARXAABBR RTTAABBRRA ABBRRBBAAX
 }
 
 # PMOS leg row: M master, A leg A, B leg B, O output, I Ia, T 2 Ia, D dummy
@@ -32,12 +33,12 @@ set strings {
     {na A H Q VSS}
     {nb B J K VSS}
     {nb P q2}
-    {VREF R tap T VSS}
+    {r3top R tap T VSS}
 }
 
 # Left spines, one a net, ports first
-set spines {VDDA VSS en en_b gate casp casn na nb ia ia2 iptat tap VREF q2}
-set ports {VDDA VSS en en_b gate casp casn na nb ia ia2 iptat tap VREF}
+set spines {VDDA VSS en gate casp casn na nb ia ia2 iptat vtop r3top tap q2}
+set ports {VDDA VSS en gate casp casn na nb ia ia2 iptat vtop r3top}
 
 # Drawing helpers
 proc um {v} { return [format %.3fum $v] }
@@ -104,7 +105,6 @@ set mirror [device sg13g2::sg13_hv_pmos w 9 l 18 nf 1 guard 0]
 set cascode [device sg13g2::sg13_hv_pmos w 4.5 l 2 nf 1 guard 0]
 set switch_p [device sg13g2::sg13_hv_pmos w 1 l 0.5 nf 1 guard 0]
 set cascode_n [device sg13g2::sg13_hv_nmos w 4 l 2 nf 1 guard 0]
-set switch_n [device sg13g2::sg13_hv_nmos w 1 l 1 nf 1 guard 0]
 set unit_r [device sg13g2::rppd w 2 l 13 nx 1 guard 0 bar 0]
 
 # Draw the resistor rows
@@ -171,7 +171,9 @@ for {set r 0} {$r < 4} {incr r} {
         hwire metal3 $y [spine_x VSS] [col_x 99]
         tospine VSS [spine_x VSS] $y
     }
-    foreach c [list 0 99] {
+    set row [lindex $res_rows $r]
+    for {set c 0} {$c < 100} {incr c} {
+        if {[string index $row $c] ne "X"} continue
         stub $r $c top V
         stub $r $c bottom V
     }
@@ -385,12 +387,11 @@ foreach {net y} [list na $na_bus q2 $q2_bus] {
 via via2 $bar_left [expr {$npn_bottom + 5.5 * $npn_py}]
 tospine VSS $bar_left [expr {$npn_bottom + 5.5 * $npn_py}]
 
-# Draw the NMOS cascode and the VREF switch
+# Draw the NMOS cascode
 
 set cascode_x [expr {$bar_right + 12.0}]
-set switch_x [expr {$cascode_x + 8.0}]
-set channel {VSS VREF en_b iptat casn}
-proc channel_y {net} { return [expr {121.0 + 0.8 * [lsearch $::channel $net]}] }
+set channel {iptat casn}
+proc channel_y {net} { return [expr {123.4 + 0.8 * [lsearch $::channel $net]}] }
 
 # Bring the QC collectors to the cascode source
 place $cascode_n [expr {$cascode_x - 1.34}] [expr {$qc_bus - 2.37}] 180
@@ -405,32 +406,16 @@ rect metal2 [expr {$cascode_x - 0.2}] [expr {[channel_y casn] - 0.2}] [expr {$ca
 via via2 $cascode_x [channel_y casn]
 tospine casn $cascode_x [channel_y casn]
 
-# Wire the VREF switch
-place $switch_n [expr {$switch_x - 0.84}] [expr {$qc_bus - 0.87}]
-rect metal2 [expr {$switch_x - 1.7}] [expr {$qc_bus - 0.2}] [expr {$switch_x - 0.59}] [expr {$qc_bus + 0.2}]
-vwire metal2 [expr {$switch_x - 1.5}] [channel_y VREF] $qc_bus
-via via2 [expr {$switch_x - 1.5}] [channel_y VREF]
-tospine VREF [expr {$switch_x - 1.5}] [channel_y VREF]
-rect metal2 [expr {$switch_x - 0.2}] [expr {[channel_y en_b] - 0.2}] [expr {$switch_x + 0.2}] [expr {$qc_bus - 0.6}]
-via via2 $switch_x [channel_y en_b]
-tospine en_b $switch_x [channel_y en_b]
-rect metal2 [expr {$switch_x + 0.59}] [expr {$qc_bus - 0.2}] [expr {$switch_x + 1.7}] [expr {$qc_bus + 0.2}]
-vwire metal2 [expr {$switch_x + 1.5}] [channel_y VSS] $qc_bus
-via via2 [expr {$switch_x + 1.5}] [channel_y VSS]
-tospine VSS [expr {$switch_x + 1.5}] [channel_y VSS]
-
-# Tie the substrate beside both devices to the right bar
-foreach x [list $cascode_x $switch_x] {
-    place ptap1 [expr {$x - 0.52}] [expr {$qc_bus + 3.48}]
-}
-rect metal1 [expr {$bar_right - 0.4}] [expr {$qc_bus + 3.75}] [expr {$switch_x + 0.5}] [expr {$qc_bus + 4.25}]
+# Tie the substrate beside the cascode to the right bar
+place ptap1 [expr {$cascode_x - 0.52}] [expr {$qc_bus + 3.48}]
+rect metal1 [expr {$bar_right - 0.4}] [expr {$qc_bus + 3.75}] [expr {$cascode_x + 0.5}] [expr {$qc_bus + 4.25}]
 via via1 $bar_right [expr {$qc_bus + 4.0}]
 
 # Draw the PMOS legs
 
 set leg_x0 60.0
 set leg_pitch 10.5
-set outputs {M gate A na B nb O VREF I ia T ia2}
+set outputs {M gate A na B nb O vtop I ia T ia2}
 set legs {M A B O I T}
 set output_y 226.0
 set cascode_y [expr {$output_y + 7.0}]

@@ -54,16 +54,31 @@ set input_row {
     {M60 p 1 1 VDDA en iptat}
     {M61 p 1 1 VDDA en ia2}
 }
-set output_row {
-    {MDP2_0 p 4 20 VDDA VDDA VDDA}
-    {M53 p 4 20 VDDA ia2 ia2}
-    {M54 p 4 20 VDDA ia2 out_top}
-    {MDP2_1 p 4 20 VDDA VDDA VDDA}
-    {M55 p 20 2 out_top outbias isq}
-}
 set bias_row {
     {M56 p 0.5 40 VDDA outbias outbias}
+    {M55 p 20 2 out_top outbias isq}
 }
+
+# Unit map of the output mirror, top row first. Every letter is one
+# 2/20 um sg13_hv_pmos finger, so the mirror ratio of 2/11 is a count of units.
+#
+#   A  M53  11 units   ia2 diode
+#   B  M54   2 units   out_top, gate ia2
+#   d  dummy           every terminal on VDDA
+#
+set mirror_map {
+    {A d A}
+    {A B A}
+    {A A A}
+    {A B A}
+    {A d A}
+}
+array set mirror_nets {
+    A {VDDA ia2 ia2}
+    B {VDDA ia2 out_top}
+    d {VDDA VDDA VDDA}
+}
+array set mirror_device {A M53 B M54 d MDP2}
 
 # Spines at the left edge, ports first
 set spine_nets {VSS VDDA en en_b ia ia2 iptat isq stack_mid casc drain30 x copy_top copy_drain casc_mid out_top outbias}
@@ -228,8 +243,22 @@ set well_bottom [expr {$channel_top + 2.0}]
 set row_top [next_row_top [expr {$well_bottom + 0.2}] $input_row p]
 puts "gcr_squarer: drawing the PMOS rows"
 lassign [draw_row $input_row $row_top n] channel_top right_input
-set row_top [next_row_top $channel_top $output_row p]
-lassign [draw_row $output_row $row_top n] channel_top right_output
+
+# Draw the output mirror, bottom row first
+set right_output 0
+set rows_up [lreverse $mirror_map]
+for {set row 0} {$row < [llength $rows_up]} {incr row} {
+    set devices {}
+    set column 0
+    foreach letter [lindex $rows_up $row] {
+        lassign $mirror_nets($letter) source gate drain
+        lappend devices [list $mirror_device($letter)_r${row}c$column p 2 20 $source $gate $drain]
+        incr column
+    }
+    set row_top [next_row_top $channel_top $devices p]
+    lassign [draw_row $devices $row_top n] channel_top right_row
+    set right_output [expr {max($right_output, $right_row)}]
+}
 set row_top [next_row_top $channel_top $bias_row p]
 lassign [draw_row $bias_row $row_top n] channel_top right_bias
 set well_top [expr {$channel_top + 1.0}]

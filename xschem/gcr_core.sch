@@ -351,7 +351,7 @@ N 2120 300 2150 300 {lab=VSS}
 N 2120 270 2150 270 {lab=VSS}
 N 2150 270 2150 300 {lab=VSS}
 N 2150 300 2150 460 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 2300 320 0 0 {name=RD[7:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 320 0 0 {name=RD[12:0] w=2e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2300 350 2300 460 {lab=VSS}
 N 2300 290 2300 260 {lab=VSS}
 N 2300 260 2360 260 {lab=VSS}
@@ -363,5 +363,7 @@ N 2150 460 2300 460 {lab=VSS}
 N 2300 460 2360 460 {lab=VSS}
 T {56 units: the dummy
 ring of the npn array} 2000 480 0 0 0.2 0.2 {}
-T {8 units: one at
-each resistor row end} 2260 480 0 0 0.2 0.2 {}
+T {13 units: one at each
+resistor row end, and five
+where R3 gave up units
+to the trim string} 2260 480 0 0 0.2 0.2 {}

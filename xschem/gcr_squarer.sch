@@ -259,12 +259,13 @@ N 3320 -560 3280 -560 {lab=VDDA}
 N 3280 -560 3280 -620 {lab=VDDA}
 T {8/14: ends of
 M50 and M51, shorted} 3240 -530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -620 0 0 {name=MDP2[1:0] l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -620 0 0 {name=MDP2[1:0] l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3520 -700 3520 -650 {lab=VDDA}
 N 3520 -650 3520 -620 {lab=VDDA}
 N 3520 -620 3520 -590 {lab=VDDA}
 N 3520 -590 3520 -560 {lab=VDDA}
 N 3520 -560 3480 -560 {lab=VDDA}
 N 3480 -560 3480 -620 {lab=VDDA}
-T {4/20: ends of
-M53 and M54, shorted} 3440 -470 0 0 0.18 0.18 {}
+T {2/20: the unit of M53 and M54,
+filling the centre column of
+their 5 x 3 array, shorted} 3440 -470 0 0 0.18 0.18 {}

@@ -1,9 +1,8 @@
 gcr_core delta VBE with the legs balanced
 
-* Supply and enables
+* Supply and enable
 vvdda vdda 0 dc {vdd}
 ven en 0 dc {vdd}
-venb en_b 0 dc 0
 
 * Leg gates and cascode gates through 10 kohm, referred to VDDA as the op-amp and bias block hold them
 vgate gate_source vdda dc -1.2
@@ -18,8 +17,10 @@ via ia 0 dc 1.2
 via2 ia2 0 dc 1.2
 viptat iptat vdda dc -1.2
 
-x1 vdda 0 en en_b gate casp casn na nb ia ia2 iptat tap vref gcr_core
-cvref vref 0 2p
+x1 vdda 0 en gate casp casn na nb ia ia2 iptat vtop r3top gcr_core
+
+* Stand-in for the trim string of gcr_trim, 15 steps of 0.6 unit from vtop to r3top
+rstring vtop r3top 16.8k
 
 * Circuit temperature for the ideal figure, on a node of its own
 btemp celsius 0 v=temper

@@ -23,10 +23,10 @@ Iptat iptat_leg 0 2.0u
 Rptat iptat_leg 0 1G
 Vmeter_iptat iptat iptat_leg 0
 
-* R3/R4 tap, about 0.21 V behind R4
-Vtap tap_level 0 0.21
-Rtap tap_level tap 44.5k
-Vmeter_isq isq tap 0
+* vtop, where I0 of about 4.7 uA holds the output branch of about 258 kohm near 1.21 V
+Vtop top_level 0 1.21
+Rtop top_level vtop 258k
+Vmeter_isq isq vtop 0
 
 .option method=gear reltol=1e-4
 
@@ -65,17 +65,25 @@ if iptat_in < 1.9e-6 or iptat_in > 2.1e-6
   quit 1
 end
 
+* refer Isq back to the loop
+* M54 carries 2/11 of the loop's output, as drawn in unit fingers. Dividing by that ratio gives the
+* Isq of A = 1, so that K_eff judges the loop and not the output mirror.
+let mirror_ratio = 2/11
+let isq_loop = isq_out / mirror_ratio
+
 * report the levels and the ratio
 let ia_ua = ia_in * 1e6
 let iptat_ua = iptat_in * 1e6
 let isq_na = isq_out * 1e9
-let k_eff = isq_out * 8 * ia_in / (iptat_in * iptat_in)
+let isq_loop_na = isq_loop * 1e9
+let k_eff = isq_loop * 8 * ia_in / (iptat_in * iptat_in)
 echo "ia_ua = $&ia_ua"
 echo "iptat_ua = $&iptat_ua"
 echo "v_ia_v = $&v_ia"
 echo "v_iptat_v = $&v_iptat"
 echo "v_isq_v = $&v_isq"
 echo "isq_na = $&isq_na"
+echo "isq_loop_na = $&isq_loop_na"
 echo "k_eff_27c = $&k_eff"
 echo "squarer_ratio: done"
 .endc
