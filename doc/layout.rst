@@ -4,7 +4,7 @@ Layout
 gcr_core
 --------
 
-gcr_core is drawn by the Magic script layout/gcr_core.tcl from three unit maps, which are typed once at the top of the script and repeated below. The cell is 351.7 um wide and 273.6 um high (96,234 um2). The PMOS legs are at the top, the npn13G2 array is in the middle with the NMOS cascode and the VREF switch at its lower right, and the rppd rows are at the bottom. Every net that leaves a block runs on Metal3 to its own vertical Metal4 spine at the left edge, and each port is a Metal3 stub at the left edge of the cell.
+gcr_core is drawn by the Magic script layout/gcr_core.tcl from three unit maps, which are typed once at the top of the script and repeated below. The cell is 351.7 um wide and 275.6 um high (96,937 um2). The PMOS legs are at the top, the npn13G2 array is in the middle with the NMOS cascode at its lower right, and the rppd rows are at the bottom. Every net that leaves a block runs on Metal3 to its own vertical Metal4 spine at the left edge, and each port is a Metal3 stub at the left edge of the cell.
 
 .. image:: img/gcr_core_layout.png
    :width: 100%
@@ -17,6 +17,8 @@ You build the GDS and sign the cell off with these commands.
    signoff run signoff/gcr_core.toml -j 2
 
 The first runs the script in Magic and then adds EXTBlock over the rppd bodies. The second runs DRC, LVS, extraction, the cell's own row and the planted fault.
+
+The layout pictures on this page come from ``klayout -zz -r layout/layout_png.py``, which you run from the project's root after ``make layout``. It draws both cells with the kit's layer colours into doc/img.
 
 npn13G2 array
 ~~~~~~~~~~~~~
@@ -52,7 +54,9 @@ The emitters of each row are joined by a Metal2 bus that ends on a Metal2 VSS ba
 Resistor rows
 ~~~~~~~~~~~~~
 
-The 392 rppd units of R1A, R1B, R2, R3 and R4 and 8 dummies stand in four rows of 100 units, at a pitch of 3 um across a row and 29 um between rows. Every unit is a separate 2 um by 13 um rppd with a dummy at each end of every row. The rows are interleaved in runs of one to four units. The lower two rows are the upper two turned by 180 degrees with R1A and R1B exchanged, so R2, R3 and R4 have their centroid at the centre of the row set. R1A and R1B hold an odd 121 units each, and their centroids lie 0.24 um apart across the rows and 0.03 um apart along them.
+The 387 rppd units of R1A, R1B, R2, R3 and R4 and 13 dummies stand in four rows of 100 units, at a pitch of 3 um across a row and 29 um between rows. Every unit is a separate 2 um by 13 um rppd with a dummy at each end of every row. The rows are interleaved in runs of one to four units. The lower two rows are the upper two turned by 180 degrees with R1A and R1B exchanged, so R2 and R4 have their centroid at the centre of the row set. R1A and R1B hold an odd 121 units each, and their centroids lie 0.24 um apart across the rows and 0.03 um apart along them.
+
+R3 has 105 units, five fewer than the rows were planned for, because the trim string above it now takes part of the output branch. Those five places hold dummies. Counting columns from 0 at the left, four of them form two pairs that are point-symmetric about the centre of the row set, at columns 25 and 74 of the first and fourth rows and at columns 74 and 25 of the second and third rows. The fifth sits in the second row at column 45, beside the centre, and is the one place where the lower rows differ from the upper rows turned. R3's centroid therefore lies 0.14 um from the centre across the rows and 0.13 um along them.
 
 ======= ====================================
 Letter  Unit
@@ -71,10 +75,10 @@ X       dummy, both heads on VSS
 
 ::
 
-   XBBAARRAAB BRRAABBTTR RAABBRRBBA ARRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRA ABBRRAABBR RTTAABBRRA ABBRRAABBX
-   XBBAARRAAB BRRAATTBBR RAABBRRPPA ABBRRAABBR RBBAARBHHK KKKRRAABBR RAAPPBBRRA ABBRRTTAAB BRRAABBRRT TAABBRRAAX
-   XBBRRAABBT TRRAABBRRA ABBTTRRAAB BRRAAPPBBR RAABBRRQQQ QJJARBBAAR RAABBRRAAB BPPRRAABBR RAATTBBRRA ABBRRBBAAX
-   XAABBRRAAB BRRAABBTTR RAABBRRAAB BRRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRB BAARRAABBR RTTAABBRRA ABBRRBBAAX
+   XBBAARRAAB BRRAABBTTR RAABBXRBBA ARRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRA ABBRRAABBR RTTAABBRRA ABBRRAABBX
+   XBBAARRAAB BRRAATTBBR RAABBRRPPA ABBRRAABBR RBBAAXBHHK KKKRRAABBR RAAPPBBRRA ABBRXTTAAB BRRAABBRRT TAABBRRAAX
+   XBBRRAABBT TRRAABBRRA ABBTTXRAAB BRRAAPPBBR RAABBRRQQQ QJJARBBAAR RAABBRRAAB BPPRRAABBR RAATTBBRRA ABBRRBBAAX
+   XAABBRRAAB BRRAABBTTR RAABBRRAAB BRRPPAABBR RAABBRRAAT TBBRRAABBR RAABBPPRRB BAARXAABBR RTTAABBRRA ABBRRBBAAX
 
 The script walks each string in serpentine order, left to right in the first and third rows and right to left in the others.
 
@@ -84,7 +88,7 @@ String  Order
 R1A     na, the A units, the H pair, the Q quad, VSS
 R1B     nb, the B units, the J pair, the K quad, VSS
 R2      nb, the P units, q2
-R3, R4  VREF, the R units, tap, the T units, VSS
+R3, R4  r3top, the R units, tap, the T units, VSS
 ======= ==================================================
 
 Two neighbouring units of one string are joined by Metal1 between their heads. Every other link drops from a head on Metal2 to a Metal3 track of its letter in the channel above or below the row. A link to another row leaves the row at the edge where its letter ends and changes rows on a Metal2 slot beside the row set. Each row has a VSS track on both sides, nearest the units, which takes the dummies and the ends of the strings on VSS.
@@ -100,7 +104,7 @@ Letter  Leg                        Cascode drain
 M       master, 4 fingers          gate
 A       leg A, 4 fingers           na
 B       leg B, 4 fingers           nb
-O       output leg, 4 fingers      VREF
+O       output leg, 4 fingers      vtop
 I       Ia leg, 1 finger           ia
 T       2 Ia leg, 2 fingers        ia2
 D       dummy, every pin on VDDA
@@ -115,7 +119,7 @@ A Metal2 link joins each leg finger's drain to its cascode's source, and a Metal
 Ports
 ~~~~~
 
-Every port is a labelled Metal3 stub at the left edge of the cell, from the bottom up in the order of the schematic. The Q2 node carries the label q2 on its Metal4 spine, so that testbenches can probe it on the extracted netlist.
+Every port is a labelled Metal3 stub at the left edge of the cell, from the bottom up in the order of the schematic. The output leg's cascode drain is the port vtop, where the squarer's Isq joins I0, and the top of R3 is the port r3top. The trim string of gcr_trim runs between the two outside the cell. The node tap between R3 and R4 keeps its Metal4 spine but has no port. The Q2 node carries the label q2 on its Metal4 spine, so that testbenches can probe it on the extracted netlist.
 
 ======== ======================
 Port     Height above the origin
@@ -123,36 +127,35 @@ Port     Height above the origin
 VDDA     267.5 um
 VSS      268.7 um
 en       269.9 um
-en_b     271.1 um
-gate     272.3 um
-casp     273.5 um
-casn     274.7 um
-na       275.9 um
-nb       277.1 um
-ia       278.3 um
-ia2      279.5 um
-iptat    280.7 um
-tap      281.9 um
-VREF     283.1 um
+gate     271.1 um
+casp     272.3 um
+casn     273.5 um
+na       274.7 um
+nb       275.9 um
+ia       277.1 um
+ia2      278.3 um
+iptat    279.5 um
+vtop     280.7 um
+r3top    281.9 um
 ======== ======================
 
 Schematic
 ~~~~~~~~~
 
-The schematic of gcr_core carries the dummies of the layout, each with every pin on one supply (QD, RD, MDM and MDC), and no longer has the estimated wire loads Cw1 to Cw7, because extraction gives them. The Q2 node and the QC collector are labelled q2 and qc.
+The schematic of gcr_core carries the dummies of the layout, each with every pin on one supply (QD, RD, MDM and MDC), and no longer has the estimated wire loads Cw1 to Cw7, because extraction gives them. RD holds 13 units, the 8 at the row ends and the 5 that R3 gave up. The Q2 node and the QC collector are labelled q2 and qc. The VREF pull-down of power-down is no longer in gcr_core, because it moved with VREF into gcr_trim.
 
 Results
 ~~~~~~~
 
-The figures below are from ``signoff run signoff/gcr_core.toml -j 2``. The row ``delta_vbe_error`` runs benches/cells/core_delta_vbe.sp, which holds the leg gates and the cascode gates with sources through 10 kohm, sweeps the leg gates until na and nb balance as the op-amp would hold them, and compares V(na) minus V(q2) with kT/q ln 8 at the run's temperature. The plan expects kT/q ln 8 exactly. The schematic gives +1.4 to +3.3%, and the row allows 0 to +4.5%, which leaves at least 1.2% beside each of those figures. The same figures come from the schematic with ``signoff sim signoff/gcr_core.toml core_delta_vbe --corner typical,slow,fast --schematic``, because extraction adds only capacitance.
+The figures below are from ``signoff run signoff/gcr_core.toml -j 2`` of the layout in this commit. The row ``delta_vbe_error`` runs benches/cells/core_delta_vbe.sp, which holds the leg gates and the cascode gates with sources through 10 kohm, joins vtop to r3top through 16.8 kohm in place of the trim string, sweeps the leg gates until na and nb balance as the op-amp would hold them, and compares V(na) minus V(q2) with kT/q ln 8 at the run's temperature. The plan expects kT/q ln 8 exactly. The schematic gives +1.4 to +3.3%, and the row allows 0 to +4.5%, which leaves at least 1.2% beside each of those figures. The same figures come from the schematic with ``signoff sim signoff/gcr_core.toml core_delta_vbe --corner typical,slow,fast --schematic``, because extraction adds only capacitance.
 
 ========================= ===================================
 Check                     Result
 ========================= ===================================
 DRC (kit's KLayout deck)  no violation
-LVS                       635 devices and 14 ports match
-gcr_core.area_um2         96,234 um2
-gcr_core.wiring_fF        4,033 fF
+LVS                       634 devices and 13 ports match
+gcr_core.area_um2         96,937 um2
+gcr_core.wiring_fF        3,896 fF
 ========================= ===================================
 
 ======== ======== ========== ========== =========== ============
@@ -210,9 +213,33 @@ schematic holds the 34 dummies as the bus instance MDN[33:0].
 Above the array, one row holds the power-down switches M62 to M66, the cascodes M42,
 M45 and M41 and the long bias diodes M43, M44 and M57. The PMOS rows above it share
 one NWell. The first holds M50 and M51 side by side with an 8/14 dummy at each
-end, then M52, M60 and M61. The second holds M53 and M54 side by side with a 4/20
-dummy at each end, then the cascode M55. The top row holds M56. The four PMOS
-dummies are MDP1[1:0] and MDP2[1:0] in the schematic, with every terminal on VDDA.
+end, then M52, M60 and M61. Above it, five rows of three hold the output mirror,
+whose 11 fingers of M53 and 2 of M54 are 2/20 um units, so that its ratio
+A = 2/11 is a count of units. The map below is the one in the script, top row
+first.
+
+::
+
+    A d A
+    A B A
+    A A A
+    A B A
+    A d A
+
+====== ======= ===== =====================================
+Letter Device  Units Terminals (source, gate, drain)
+====== ======= ===== =====================================
+A      M53     11    VDDA, ia2, ia2
+B      M54     2     VDDA, ia2, out_top
+d      dummy   2     every terminal on VDDA
+====== ======= ===== =====================================
+
+The map is point symmetric about its centre unit, which belongs to M53, so M53
+and M54 share their centroid. Each M54 unit has an M53 unit on either side. The
+two dummies fill the centre column of the top and bottom rows, which leaves
+exactly 11 places for M53. The top row holds M56 and the cascode M55. The four
+PMOS dummies are MDP1[1:0], of 8/14, and MDP2[1:0], of 2/20, in the schematic,
+with every terminal on VDDA.
 
 Every row has a channel above it. The channel carries a tie strip, which is a
 substrate tie above an NMOS row and an NWell tie above a PMOS row, and one Metal3
@@ -235,42 +262,53 @@ Build and check the cell with these commands.
 Results
 ~~~~~~~
 
-The figures below come from ``signoff run signoff/gcr_squarer.toml -j 2``.
+The figures below come from ``signoff run signoff/gcr_squarer.toml -j 2`` of the
+layout in this commit. The cell grew by 28 um in height when the output mirror
+became 15 units of 2/20 in place of four of 4/20.
 
 =================================== ==========================================
 Check                               Result
 =================================== ==========================================
-Cell size                           109.8 by 135.3 um
-Area (gcr_squarer.area_um2)         14851 um2
+Cell size                           108.2 by 163.5 um
+Area (gcr_squarer.area_um2)         17691 um2
 DRC, KLayout deck of the kit        no violation
 LVS, Magic and netgen               63 devices and 8 ports match
-Wiring capacitance (wiring_fF)      988 fF, capacitance only
+Wiring capacitance (wiring_fF)      1120 fF, capacitance only
 =================================== ==========================================
 
 The row squarer_cell_ratio of signoff/gcr_squarer.toml runs the testbench
 ``benches/cells/squarer_ratio.sp`` on the cell alone at 27 C. It feeds ia with
 1.3 uA and ia2 with 2.6 uA from sources of 1 Gohm, as a cascoded leg gives, sinks
 the 2.0 uA of IPTAT through 1 Gohm, holds en and en_b through 1 kohm and loads isq
-with 0.21 V behind 44.5 kohm, about the tap's level and R4. It prints
-K_eff = 8 Ia Isq / IPTAT^2 from the currents that the ports carry, beside Isq. The
-limit of 1.1 to 1.4 is that of the block row squarer_k_eff.
+with 1.21 V behind 258 kohm, about the level of vtop and the resistance of the
+output branch below it. The row judges the loop, whose K_eff is defined with
+A = 1, so the testbench divides the current at isq by the drawn 2/11 before it
+prints K_eff = 8 Ia Isq / IPTAT^2, beside both currents. The limit of 1.1 to 1.4
+is that of the block row squarer_k_eff. The schematic column comes from
+``signoff sim signoff/gcr_squarer.toml squarer_ratio --corner typical,slow,fast
+--schematic -j 2``.
 
-======== ================ ================ ==========
-Corner   K_eff, extracted K_eff, schematic Isq (nA)
-======== ================ ================ ==========
-typical  1.2493           1.2493           480.8
-slow     1.2399           1.2399           477.2
-fast     1.2591           1.2591           484.6
-======== ================ ================ ==========
+======== ================ ================ ============ ================
+Corner   K_eff, extracted K_eff, schematic Isq at isq   Isq at A = 1
+======== ================ ================ ============ ================
+typical  1.2508           1.2508           87.5 nA      481.4 nA
+slow     1.2414           1.2414           86.9 nA      477.8 nA
+fast     1.2606           1.2606           88.2 nA      485.2 nA
+======== ================ ================ ============ ================
 
 The extraction adds capacitance only, so the DC figures of the extracted netlist
-equal those of the schematic. K_eff lies 0.5% above that of the block testbench
-squarer_temp (1.243 at typical), because the source resistances add about 1.8 nA
-to Ia but only about 1.1 nA to 2 Ia, and Isq is the difference of the loop
-currents and 2 Ia. With 200 Mohm sources the same effect gave 1.276.
+equal those of the schematic. The output mirror of A = 1 gave 1.2493, 1.2399 and
+1.2591, so the new mirror and the higher level at isq move K_eff by under 0.2%.
+K_eff lies 0.6% above that of the block testbench squarer_temp, whose 0.2261 at
+typical from ``signoff sim signoff/blocks.toml squarer_temp --corner typical`` is
+1.243 once its Isq is referred to A = 1 the same way. The source resistances add
+about 1.8 nA to Ia but only about 1.1 nA to 2 Ia, and Isq is the difference of
+the loop currents and 2 Ia. With 200 Mohm sources the same effect gave 1.276.
 
 Whole macro on the extracted cells
 ----------------------------------
+
+The figures in this section are of the layout before gcr_core took its output out at vtop. The whole-macro configuration runs again on the extracted cells once the assembly gives gcr_core its new ports and adds gcr_trim.
 
 signoff/gavcurveref.toml gives gcr_core and gcr_squarer their layout keys, so every whole-macro testbench simulates the netlists that Magic extracts from build/gds in the same run, with capacitance only, and the other four blocks as schematics. A run fails when either GDS is missing. signoff labels such mixed runs "on the schematic" in its table, because four blocks are still schematics, but the run folders show both drawn cells as "extracted by Magic".
 
@@ -294,7 +332,7 @@ Loop phase margin            slow     66.89 deg   66.69 deg   -0.20 deg
 Loop phase margin            fast     57.68 deg   57.44 deg   -0.24 deg
 ============================ ======== =========== =========== ===========
 
-The DC figures do not move, because extraction adds capacitance only. The 4.0 pF of wiring in gcr_core and the 1.0 pF in gcr_squarer load the leg gates, the diode nodes and the squarer's inputs, which costs a few tenths of a dB of supply rejection and adds under 0.1 us to the wake time. ``make pex`` prints the same comparison for vref_temp and psrr at typical.
+The DC figures do not move, because extraction adds capacitance only. The 4.0 pF of wiring in gcr_core and the 1.0 pF in gcr_squarer of that layout load the leg gates, the diode nodes and the squarer's inputs, which costs a few tenths of a dB of supply rejection and adds under 0.1 us to the wake time. ``make pex`` prints the same comparison for vref_temp and psrr at typical.
 
 Mismatch on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -316,6 +354,8 @@ Rule measurements
 -----------------
 
 The PDK's DRC deck runs in the sign-off. Besides it, the specification asks for two of the kit's rules to be measured by a script of the project's own, and ``make rules`` runs that script on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds. You can also run it on any GDS file with ``python3 -m gavcurveref.rules GDS [GDS ...]``. It takes the one top cell of each file, or the cell named like the file when there are several, flattens it and prints one line per rule and file, such as ``gcr_core LU.b: 0 violations (worst distance 3.00 um)``. The last line is ``rules: PASS`` or ``rules: FAIL``. Any violation makes the script exit with an error, and so does a file that cannot be measured because it is missing, empty or unreadable, has several top cells and none named like the file, or has no Activ or no metal at all.
+
+On the layouts in this commit ``make rules`` ends with ``rules: PASS``. The worst LU.b distance is 5.69 um in gcr_core and 11.49 um in gcr_squarer, and no spacing rule has a violation.
 
 The rule names are those of the kit's DRC deck, and the limits are the specification's.
 

@@ -1,0 +1,34 @@
+# Write the layout pictures doc/img/gcr_core_layout.png and doc/img/gcr_squarer_layout.png
+
+import os
+
+import pya
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+CELLS = ["gcr_core", "gcr_squarer"]
+WIDTH = 1000
+
+
+def render(cell):
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/img/{cell}_layout.png"
+    print(f"layout_png: reading {gds}")
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+
+    # Keep the picture's aspect that of the cell
+    box = view.active_cellview().cell.dbbox()
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image(png, WIDTH, height)
+    print(f"layout_png: wrote {png}, {WIDTH} by {height} pixels, {os.path.getsize(png) // 1024} kB")
+
+
+for name in CELLS:
+    render(name)

@@ -53,7 +53,7 @@ The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.to
 | Cell row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | gcr_core delta-VBE against kT/q ln 8 | 0 to +4.5% | +2.26% | +1.44% | +3.27% | extracted | met |
-| gcr_squarer K_eff = 8 Ia Isq / IPTAT^2 at 27 C | 1.1 to 1.4 | 1.249 | 1.240 | 1.259 | extracted | met |
+| gcr_squarer K_eff = 8 Ia Isq / IPTAT^2 at 27 C, Isq referred to A = 1 | 1.1 to 1.4 | 1.251 | 1.241 | 1.261 | extracted | met |
 
 signoff/blocks.toml holds the block benches, the crossings of doc/corners.rst and the stress run, each with rows of the project's own. Their figures are in doc/design_review.rst, doc/corners.rst and the notes in doc/blocks.
 
@@ -123,7 +123,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 | Folder | Contents |
 |---|---|
 | xschem | the six leaf cells, each drawn by hand with its wires and the reason for each size |
-| layout | the Magic scripts of gcr_core and gcr_squarer and the EXTBlock step for their GDS |
+| layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the script that draws their pictures in doc/img |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator |
