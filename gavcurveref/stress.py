@@ -20,7 +20,7 @@ DECK = PROJECT_ROOT / "benches" / "stress.sp"
 ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
 SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
 CASES = ("sequence", "pdhigh", "slow")
-TOP = ("xdut", ("vdda", "vddd", "0", "pd", "vref"), "gavcurveref")
+TOP = ("xdut", ("vdda", "vddd", "0", "pd", "trim3", "trim2", "trim1", "trim0", "vref"), "gavcurveref")
 GROUNDS = {"0", "gnd"}
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
@@ -30,6 +30,7 @@ MOS_PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}
 # Devices that see the whole VDDA by design, each with the reason
 RAIL_DEVICES = {
     "xdut.xblocks.xpdshift.*": "level shifter, switches between VSS and VDDA",
+    "xdut.xblocks.xtrimshift*": "trim bit level shifter, switches between VSS and VDDA",
 }
 RAIL_GATES = {
     "xdut.xblocks.en": "PD switch, gate driven to VSS in power-down",
@@ -229,8 +230,25 @@ def measure(folder, netlists, top=TOP, rail=RAIL_DEVICES, rail_gates=RAIL_GATES,
     return figures, report
 
 
-def write_deck(folder, header, netlist):
-    """Write the run deck, which saves only the nets of the devices' terminals."""
+def case_spans(lines, runs):
+    """Line spans of the deck's cases, each from its first line to the write after its tran."""
+    spans = []
+    start = None
+    for index, run in enumerate(runs):
+        writes = [i for i in range(run + 1, len(lines)) if lines[i].strip().lower().startswith("write ")]
+        if not writes:
+            raise MeasurementError(f"{DECK}: the tran line of case {CASES[index]} has no write after it")
+        if start is None:
+            control = [i for i, line in enumerate(lines[:run]) if line.strip().lower() in (".control", "")
+                       or line.strip().lower().startswith("set ")]
+            start = max(control) + 1
+        spans.append((start, writes[0]))
+        start = writes[0] + 1
+    return spans
+
+
+def write_deck(folder, header, netlist, case=None):
+    """Write the run deck, which saves only the nets of the devices' terminals, for one case or all of them."""
     devices = flatten(parse_netlist([netlist, ASSEMBLY]))
     text = DECK.read_text()
     lines = text.splitlines()
@@ -238,6 +256,15 @@ def write_deck(folder, header, netlist):
     runs = [i for i, line in enumerate(lines) if line.strip().lower().startswith("tran ")]
     if len(fixture) != 1 or len(runs) != len(CASES):
         raise MeasurementError(f"{DECK}: expected one '.include fixture.inc' line and {len(CASES)} tran lines")
+
+    # Leave out the other cases when one is chosen
+    dropped = set()
+    if case is not None:
+        if case not in CASES:
+            raise MeasurementError(f"stress case {case} is none of {', '.join(CASES)}")
+        for name, (start, end) in zip(CASES, case_spans(lines, runs)):
+            if name != case:
+                dropped.update(range(start, end + 1))
 
     # Replace the fixture with the header, the cells and the assembly
     setup = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"',
@@ -247,6 +274,8 @@ def write_deck(folder, header, netlist):
     saves = [f"save {' '.join(chunk)}" for chunk in chunks(vector_names(devices), 8)]
     body = []
     for index, line in enumerate(lines):
+        if index in dropped:
+            continue
         if index == fixture[0]:
             body += setup
             continue
@@ -262,8 +291,8 @@ def chunks(items, size):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
 
-def run(folder, header, netlist):
-    deck = write_deck(folder, header, netlist)
+def run(folder, header, netlist, case=None):
+    deck = write_deck(folder, header, netlist, case)
     print(f"stress: running ngspice on {deck}", file=sys.stderr, flush=True)
     with open(Path(folder) / "stress_run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -271,6 +300,20 @@ def run(folder, header, netlist):
     text = (Path(folder) / "stress_run.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?im)^error|timestep too small|simulation\(s\) aborted", text):
         raise MeasurementError(f"ngspice failed on {deck}, see stress_run.log")
+
+
+def case_from_environment():
+    """The case that the row's stress_case parameter chooses, counted from 1, or None for all three."""
+    value = os.environ.get("SIGNOFF_STRESS_CASE")
+    if value is None:
+        return None
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_STRESS_CASE is '{value}', not a number") from None
+    if number != int(number) or not 1 <= number <= len(CASES):
+        raise MeasurementError(f"SIGNOFF_STRESS_CASE is {value}, not a whole number from 1 to {len(CASES)}")
+    return CASES[int(number) - 1]
 
 
 def main(argv=None):
@@ -288,10 +331,12 @@ def main(argv=None):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
     try:
+        case = case_from_environment()
+        cases = CASES if case is None else (case,)
         if not args.measure_only:
-            run(folder, os.environ["SIGNOFF_HEADER"], netlist)
-        print(f"stress: measuring {folder}", file=sys.stderr, flush=True)
-        figures, report = measure(folder, [netlist, ASSEMBLY])
+            run(folder, os.environ["SIGNOFF_HEADER"], netlist, case)
+        print(f"stress: measuring {', '.join(cases)} in {folder}", file=sys.stderr, flush=True)
+        figures, report = measure(folder, [netlist, ASSEMBLY], cases=cases)
     except MeasurementError as error:
         print(f"stress: cannot be judged: {error}", file=sys.stderr)
         return 1

@@ -85,21 +85,21 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_unclosed_subcircuit_fails(tmp_path):
     path = tmp_path / "cut.spice"
-    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD VREF\nXM1 a b c d sg13_hv_nmos w=1u l=1u\n")
+    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF\nXM1 a b c d sg13_hv_nmos w=1u l=1u\n")
     with pytest.raises(MeasurementError, match="no .ends"):
         parse_netlist([path])
 
 
 def test_port_count_mismatch_fails(tmp_path):
     path = tmp_path / "ports.spice"
-    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD VREF\nXM1 a b c sg13_hv_nmos w=1u l=1u\n.ends\n")
+    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF\nXM1 a b c sg13_hv_nmos w=1u l=1u\n.ends\n")
     with pytest.raises(MeasurementError, match="3 terminals"):
         flatten(parse_netlist([path]))
 
 
 def test_no_devices_fails(tmp_path):
     path = tmp_path / "empty.spice"
-    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD VREF\nR1 VDDA VSS 1k\n.ends\n")
+    path.write_text(".subckt gavcurveref VDDA VDDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF\nR1 VDDA VSS 1k\n.ends\n")
     with pytest.raises(MeasurementError, match="holds no hv MOS"):
         flatten(parse_netlist([path]))
 
@@ -107,8 +107,8 @@ def test_no_devices_fails(tmp_path):
 def test_project_deck_saves_before_every_run(tmp_path):
     from conftest import ROOT
     cells = sorted((ROOT / "build" / "netlist").glob("gcr_*.spice"))
-    if len(cells) != 6:
-        pytest.fail("build/netlist lacks the six leaf netlists; run make netlist first")
+    if len(cells) != 8:
+        pytest.fail("build/netlist lacks the eight leaf netlists; run make netlist first")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(path.read_text() for path in cells))
     deck = write_deck(tmp_path, tmp_path / "header.spice", netlist).read_text().splitlines()
@@ -118,6 +118,37 @@ def test_project_deck_saves_before_every_run(tmp_path):
         assert deck[index - 1].startswith("save ")
     saved = " ".join(line for line in deck if line.startswith("save "))
     assert "v(vref)" in saved and "v(xdut.xblocks.na)" in saved
+
+
+def test_project_deck_keeps_one_case(tmp_path):
+    from conftest import ROOT
+    cells = sorted((ROOT / "build" / "netlist").glob("gcr_*.spice"))
+    if len(cells) != 8:
+        pytest.fail("build/netlist lacks the eight leaf netlists; run make netlist first")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in cells))
+    for case in CASES:
+        deck = write_deck(tmp_path, tmp_path / "header.spice", netlist, case).read_text().splitlines()
+        writes = [line for line in deck if line.startswith("write ")]
+        print(case, writes)
+        assert writes == [f"write stress_{case}.raw"]
+        assert len([line for line in deck if line.startswith("tran ")]) == 1
+    slow = write_deck(tmp_path, tmp_path / "header.spice", netlist, "slow").read_text()
+    assert "alterparam vdda_end = 10.1m" in slow and "alterparam pd_high = 1" not in slow
+    pdhigh = write_deck(tmp_path, tmp_path / "header.spice", netlist, "pdhigh").read_text()
+    assert "alterparam pd_high = 1" in pdhigh and "vdda_end" not in pdhigh.split(".control")[1]
+
+
+def test_unknown_case_fails(tmp_path, monkeypatch):
+    from gavcurveref.stress import case_from_environment
+    monkeypatch.setenv("SIGNOFF_STRESS_CASE", "4")
+    with pytest.raises(MeasurementError, match="whole number from 1 to 3"):
+        case_from_environment()
+    monkeypatch.setenv("SIGNOFF_STRESS_CASE", "slow")
+    with pytest.raises(MeasurementError, match="not a number"):
+        case_from_environment()
+    monkeypatch.setenv("SIGNOFF_STRESS_CASE", "3.0")
+    assert case_from_environment() == "slow"
 
 
 def test_command_needs_signoff_folder(capsys, monkeypatch):

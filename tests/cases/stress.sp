@@ -31,7 +31,7 @@ binner inner VSS v={inner_peak}*v(gate, vss)
 bbase base VSS v=0.7 - {reverse}*v(gate, vss)
 .ends
 
-.subckt gavcurveref VDDA VDDD VSS PD VREF
+.subckt gavcurveref VDDA VDDD VSS PD TRIM3 TRIM2 TRIM1 TRIM0 VREF
 xpdshift VDDA VSS PD en gcr_pdshift
 xcore VDDA VSS gate VREF gcr_core
 bgate gate VSS v=v(pd, vss)
@@ -42,7 +42,7 @@ vvdda vdda 0 pwl(0 0 1u {vdda_peak} 2u 3.0)
 vvddd vddd 0 1.2
 vpd pd 0 pwl(0 0 1u 0 1.5u {pd_peak} 2u 0)
 vvref vref 0 {vref_level}
-xdut vdda vddd 0 pd vref gavcurveref
+xdut vdda vddd 0 pd 0 0 0 0 vref gavcurveref
 
 .control
 set num_threads=1

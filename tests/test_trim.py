@@ -1,0 +1,160 @@
+"""Trim arithmetic and the trim_codes figures"""
+
+import numpy as np
+import pytest
+
+from gavcurveref import MeasurementError
+from gavcurveref import post as post_module
+from gavcurveref.trim import bench_param, code_figures, design_step, production_code, trim_target
+
+SHARE = 0.0045
+TYPICAL = 1.19
+
+
+def ladder(step=SHARE, typical=TYPICAL):
+    return typical * (1 + (np.arange(16) - 8) * step)
+
+
+@pytest.fixture
+def trim_project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "vref_typical.inc").write_text(
+        f"* typical VREF\n.param vref_typical = {TYPICAL}\n.param trim_step_share = {SHARE}\n")
+    monkeypatch.setattr(post_module, "PROJECT_ROOT", root)
+    return root
+
+
+# Procedure
+
+def test_target_is_half_a_step_below():
+    assert trim_target(1.2, 0.004) == pytest.approx(1.2 * 0.998, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps_high, code", [(0.0, 8), (0.4, 8), (0.7, 7), (1.6, 6), (-1.6, 10), (7.2, 1),
+                                              (-7.2, 15), (8.6, 0)])
+def test_code_moves_against_the_error(steps_high, code):
+    # A part some steps above the target needs a code that many steps below 8
+    target = trim_target(TYPICAL, SHARE)
+    measured = target * (1 + steps_high * SHARE)
+    print(f"{steps_high} steps high, code {production_code(measured, target, SHARE)}")
+    assert production_code(measured, target, SHARE) == code
+
+
+@pytest.mark.parametrize("steps_high", [9.0, -8.1, 20.0])
+def test_code_outside_the_range_rejects(steps_high):
+    target = trim_target(TYPICAL, SHARE)
+    assert production_code(target * (1 + steps_high * SHARE), target, SHARE) is None
+
+
+def test_code_needs_a_measured_vref():
+    with pytest.raises(MeasurementError, match="no code can be computed"):
+        production_code(float("nan"), 1.19, SHARE)
+    with pytest.raises(MeasurementError, match="no code can be computed"):
+        production_code(0.0, 1.19, SHARE)
+
+
+# Figures of the codes
+
+def test_even_ladder():
+    target = trim_target(TYPICAL, SHARE)
+    found = code_figures(ladder(), target, SHARE)
+    assert found["step_min_pct"] == pytest.approx(0.45, rel=1e-9)
+    assert found["step_max_pct"] == pytest.approx(0.45, rel=1e-9)
+    assert found["step_share_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["monotonic"] == 1
+    assert found["range_high_pct"] == pytest.approx((TYPICAL * (1 + 7 * SHARE) - target) / target * 100, rel=1e-9)
+    assert found["range_low_pct"] == pytest.approx((target - TYPICAL * (1 - 8 * SHARE)) / target * 100, rel=1e-9)
+
+
+def test_step_twice_the_design_is_seen():
+    found = code_figures(ladder(step=2 * SHARE), trim_target(TYPICAL, SHARE), SHARE)
+    assert found["step_share_error_pct"] == pytest.approx(100.0, rel=1e-9)
+    assert found["step_max_pct"] == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (14, 15)])
+def test_swapped_codes_are_not_monotonic(pair):
+    values = ladder()
+    values[list(pair)] = values[list(reversed(pair))]
+    found = code_figures(values, trim_target(TYPICAL, SHARE), SHARE)
+    assert found["monotonic"] == 0
+    assert found["step_min_pct"] == pytest.approx(-0.45, rel=1e-9)
+
+
+@pytest.mark.parametrize("large, small", [(3, 12), (12, 3)])
+def test_smallest_and_largest_steps_in_both_orders(large, small):
+    values = ladder()
+    values[large + 1:] += 0.002
+    values[small + 1:] -= 0.001
+    found = code_figures(values, 1.18, SHARE)
+    assert found["step_max_pct"] == pytest.approx((TYPICAL * SHARE + 0.002) / values[8] * 100, rel=1e-9)
+    assert found["step_min_pct"] == pytest.approx((TYPICAL * SHARE - 0.001) / values[8] * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [np.ones(15), np.full(16, np.nan), np.ones((4, 4))])
+def test_garbled_codes_fail(values):
+    with pytest.raises(MeasurementError):
+        code_figures(values, 1.18, SHARE)
+
+
+# Parameters of the typical VREF file
+
+def test_project_step_is_in_the_plan_window():
+    share = design_step(post_module.PROJECT_ROOT)
+    assert share == pytest.approx(0.6 / 133.8, rel=1e-4)
+
+
+def test_step_outside_the_window_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "vref_typical.inc").write_text(".param vref_typical = 1.19\n.param trim_step_share = 0.0073\n")
+    with pytest.raises(MeasurementError, match="outside 0.30 to 0.45%"):
+        design_step(tmp_path)
+
+
+def test_missing_or_doubled_parameter_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="file is missing"):
+        bench_param(tmp_path, "vref_typical")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "vref_typical.inc").write_text(".param trim_step_share = 0.004\n"
+                                                           ".param trim_step_share = 0.0045\n")
+    with pytest.raises(MeasurementError, match="found 2"):
+        bench_param(tmp_path, "trim_step_share")
+
+
+# The trim_codes bench
+
+def test_trim_codes_known_ladder(ngspice, parse, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path)
+    code, captured = post_in_process("trim_codes", tmp_path)
+    assert code == 0, captured.err
+    found = parse(captured.out)
+    assert found["step_min_pct"] == pytest.approx(0.45, rel=1e-6)
+    assert found["monotonic"] == 1
+    assert found["vref_code15_v"] == pytest.approx(TYPICAL * (1 + 7 * SHARE), rel=1e-7)
+    assert found["tc_code0_ppm"] == pytest.approx(2.2, rel=1e-6)
+    assert found["tc_code8_ppm"] == pytest.approx(2.0, rel=1e-6)
+    assert found["tc_code15_ppm"] == pytest.approx(2.1, rel=1e-6)
+    assert found["tc_shift_ppm"] == pytest.approx(0.2, rel=1e-5)
+
+
+def test_trim_codes_swapped_codes(ngspice, parse, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path, {"let swap = 0": "let swap = 1"})
+    code, captured = post_in_process("trim_codes", tmp_path)
+    assert code == 0, captured.err
+    assert parse(captured.out)["monotonic"] == 0
+
+
+def test_trim_codes_missing_code_fails(ngspice, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path)
+    (tmp_path / "trim_code_11.raw").unlink()
+    code, captured = post_in_process("trim_codes", tmp_path)
+    assert code == 1 and captured.out == ""
+    assert "trim_code_11.raw" in captured.err
+
+
+def test_trim_codes_dead_core_fails(ngspice, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path, {"bvref vref 0 v = 1.19 *": "bvref vref 0 v = 0.19 *"})
+    code, captured = post_in_process("trim_codes", tmp_path)
+    assert code == 1 and captured.out == ""
+    assert "core has not started at trim code" in captured.err
