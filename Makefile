@@ -17,13 +17,14 @@ MODEL_RUNS ?= build/yield/model
 JOBS ?= 2
 YIELD_BENCHES := array_delta_vbe opamp_offset core_mirror core_copy_ratio core_resistors squarer_mismatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := vref_temp psrr wake supply loop power_up
+BENCHES := vref_temp psrr wake supply loop power_up trim_codes
+TRIM_RUNS ?= build/trim
 BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdshift_toggle
 CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up
 CROSSINGS := ff_3v0_hot,sf_3v0_cold,sf_3v6_hot,fs_3v0_cold,fs_3v6_hot,ss_rwcs_hbcs,ss_rbcs_hwcs,ff_rwcs_hbcs,ff_rbcs_hwcs,fs_3v6_cold_rwcs_hbcs,ss_3v6_cold,sf_3v6_cold
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield datasheet clean
+.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield trim datasheet clean
 
 all: netlist
 
@@ -86,7 +87,9 @@ test: deps netlist layout
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS) || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "make test: signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "make test: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 # Draw the matched cells in Magic and add EXTBlock over their resistors
@@ -138,6 +141,13 @@ yield: deps netlist layout
 	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) --models $(MODEL_RUNS) \
 	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png || \
 	  { echo "make yield: FAILED, the yield summary could not be written" >&2; exit 1; }
+
+# Run the trim search on SEEDS samples at each locked corner and write the committed summary
+trim: deps netlist layout
+	@echo "make trim: trim_search with $(SEEDS) samples at typical, slow and fast on $(JOBS) cores into $(TRIM_RUNS)"
+	signoff sim $(CONFIG) trim_search --corner typical,slow,fast --samples $(SEEDS) -j $(JOBS) --out $(TRIM_RUNS) || \
+	  { echo "make trim: FAILED, a sample failed or missed its row, see $(TRIM_RUNS)/spec/trim_search" >&2; exit 1; }
+	$(PYTHON) -m gavcurveref.trim_summary $(TRIM_RUNS) --csv doc/trim_summary.csv
 
 # Run the model at three corners, then write the datasheet from the last sign-off run
 RUNS ?= build/signoff

@@ -158,3 +158,42 @@ def test_trim_codes_dead_core_fails(ngspice, post_in_process, trim_project, tmp_
     code, captured = post_in_process("trim_codes", tmp_path)
     assert code == 1 and captured.out == ""
     assert "core has not started at trim code" in captured.err
+
+
+# Summary of a trim search run
+
+def sample_folder(root, corner, sample, code, error, vref):
+    folder = root / "spec" / "trim_search" / f"{corner}_temp_27_vdd_3.3_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"trim_search: running ngspice\ncode = {code}\ntrimmed_error_pct = {error}\n"
+                                        f"vref_code8_v = {vref}\nvref_trimmed_v = 1.18\ntap_error_mv = 0\n")
+    return folder
+
+
+def test_summary_of_known_samples(tmp_path):
+    from gavcurveref.trim_summary import read_run, summarise
+    for sample, (code, error, vref) in enumerate([(7, 0.1, 1.18), (9, -0.2, 1.19), (7, 0.05, 1.20)], start=1):
+        sample_folder(tmp_path, "slow", sample, code, error, vref)
+    rows = summarise(read_run(tmp_path))
+    assert len(rows) == 1
+    row = rows[0]
+    assert row["samples"] == 3
+    assert float(row["sigma_vref_27c_mv"]) == pytest.approx(10.0, rel=1e-6)
+    assert row["codes_used"] == "7:2 9:1"
+    assert (row["lowest_code"], row["highest_code"]) == (7, 9)
+    assert float(row["worst_trimmed_error_pct"]) == pytest.approx(-0.2)
+
+
+def test_summary_refuses_a_sample_that_did_not_trim(tmp_path):
+    from gavcurveref.trim_summary import read_run
+    sample_folder(tmp_path, "fast", 1, 8, 0.1, 1.18)
+    folder = sample_folder(tmp_path, "fast", 2, 8, 0.1, 1.18)
+    (folder / "command.log").write_text("trim_search: cannot be judged: the core has not started\n")
+    with pytest.raises(MeasurementError, match="did not trim"):
+        read_run(tmp_path)
+
+
+def test_summary_refuses_an_empty_run(tmp_path):
+    from gavcurveref.trim_summary import main
+    assert main([str(tmp_path), "--csv", str(tmp_path / "out.csv")]) == 1
+    assert not (tmp_path / "out.csv").exists()
