@@ -775,13 +775,13 @@ def section_design(inputs):
 
 gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2 for the column ADCs of an image-sensor chip. From a VDDA of 3.0 to 3.6 V it gives an untrimmed VREF of {vref['typical']:.4f} V at 27 C at the typical corner, and {min(vref.values()):.4f} to {max(vref.values()):.4f} V over the three corners. Its box-method TC over -20 to 85 C is {tc:.2f} ppm/C at typical. You power it down between frames with PD, and VREF is back within 0.5% of its final value {min(wakes):.1f} to {max(wakes):.1f} us after PD is released.
 
-A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 that is flat over temperature. The output leg copies I0 into R3 + R4. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia, which is taken from I0, and injects the result I_sq at the R3/R4 tap, where it flows through R4 alone. VREF is then
+A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 that is flat over temperature. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia, which is taken from I0. The output leg's I0 and the squared current I_sq both enter the top of the output branch, which runs down a trim string of 15 equal steps and then through R3 + R4 to VSS. VREF is taken from one of the string's 16 taps through a tree of hv NMOS pass devices, chosen by TRIM[3:0]. With R the resistance under VREF at code 8 (R3 + R4 and eight steps), VREF is then
 
 ```
-VREF(T) = (R3+R4)/R1 VBE(T) + (R3+R4)/R2 (VT ln 8 + Vos) + R4 I_sq(T)
+VREF(T) = R/R1 VBE(T) + R/R2 (VT ln 8 + Vos) + R I_sq(T)
 ```
 
-with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. A two-stage Miller op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are untrimmed.
+with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. Every tap carries the same current, so each code scales the whole VREF(T) by a fixed ratio. A two-stage Miller op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and hv level shifters turn PD and the trim bits into VDDA-level signals. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are taken at trim code 8, the untrimmed code.
 
 ## Block diagram
 

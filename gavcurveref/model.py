@@ -44,7 +44,8 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 
 # Plausible ranges of the block results
 VBE_RANGE = (0.3, 1.0)
-K_RANGE = (0.05, 0.5)
+# K includes the 2/11 output mirror of the squarer
+K_RANGE = (0.01, 0.1)
 VOS_LIMIT = 0.01
 RUNNING_VREF = (0.9, 1.5)
 SQUARER_CASES = (("", 1.0, 1.0), ("_ia", 1.01, 1.0), ("_ia2", 1.0, 1.01))
@@ -312,7 +313,7 @@ def macro_deck(header, netlist, corner, sweep):
     lines = [f"gavcurveref model, whole macro at {corner['name']}"]
     lines += setup_lines(header, netlist, corner)
     lines += [f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"',
-              "xdut vdda vddd 0 pd vref gavcurveref",
+              "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
               "vvdda vdda_source 0 dc {vdd} ac 1",
               "vvddd vddd_source 0 dc {vddd}",
               "vpd pd_source 0 dc 0",

@@ -17,7 +17,7 @@ from conftest import CASES
 TEMPS = np.arange(-20.0, 86.0, 5.0)
 LEVELS = np.array([0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6])
 UNIT = 1800.0
-K = 0.155
+K = 0.0282
 R1 = model.R1_UNITS * UNIT
 R2 = model.R2_UNITS * UNIT
 BRANCH = (model.R3_UNITS + model.R4_UNITS + model.UNTRIMMED_CODE * model.TRIM_STEP_UNITS) * UNIT

@@ -17,7 +17,7 @@ from conftest import CASES
 TEMPS = np.arange(-20.0, 86.0, 5.0)
 LEVELS = np.array([0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6])
 UNIT = 1800.0
-K = 0.155
+K = 0.0282
 
 
 def corner_fit(vbe_shift=0.0, unit=UNIT, k=K, vos=40e-6):
@@ -35,9 +35,9 @@ def corner_fit(vbe_shift=0.0, unit=UNIT, k=K, vos=40e-6):
 
 
 def three_corners():
-    return {"slow": corner_fit(vbe_shift=6e-3, unit=1.1 * UNIT, k=0.154),
+    return {"slow": corner_fit(vbe_shift=6e-3, unit=1.1 * UNIT, k=0.0280),
             "typical": corner_fit(),
-            "fast": corner_fit(vbe_shift=-4e-3, unit=0.9 * UNIT, k=0.156)}
+            "fast": corner_fit(vbe_shift=-4e-3, unit=0.9 * UNIT, k=0.0284)}
 
 
 def block_samples(count=40):

@@ -8,10 +8,14 @@ gcr_core holds the bipolar pair, the resistors and the cascoded PMOS legs of the
 reference. The op-amp forces node na (the diode Q1 and the top of R1A) and node nb
 (the top of R2 and of R1B) to one voltage. Q2 has eight times the emitter count of
 Q1, so the current in each diode is IPTAT = VT ln 8 / R2, and each leg carries
-I0 = VBE1/R1 + IPTAT. The output leg copies I0 into R3+R4, and the squarer injects
-Isq at the tap above R4, so that
+I0 = VBE1/R1 + IPTAT. The output leg copies I0 into vtop, where the squarer's Isq
+joins it. Both run down the trim string of gcr_trim to r3top and on through R3+R4, so
+that at trim code 8
 
-    VREF = (R3+R4) I0 + R4 Isq
+    VREF = (R3+R4+8 S) (I0 + Isq)
+
+where S is one trim step, 0.6 of a unit. Every tap of the branch carries the same
+current, so each code scales the whole VREF(T).
 
 The leg master is a diode-like PMOS leg whose current the op-amp's output NMOS sinks
 on ``gate``. All legs share the cascode gate ``casp`` from gcr_bias. The Ia and 2 Ia
@@ -19,7 +23,8 @@ legs feed the squarer. QC is an npn copy of Q1 with its base on na, so it carrie
 IPTAT, and the NMOS cascode MNC on ``casn`` holds its collector near 0.8 V, below the
 bipolar's BVCEO, while it passes IPTAT out on ``iptat``.
 
-In power-down, MPG lifts the leg gates to VDDA and MNV holds VREF at VSS. The
+In power-down, MPG lifts the leg gates to VDDA, and the branch discharges to VSS
+through R3+R4. The VREF pull-down sits at the pin, in gcr_trim. The
 schematic carries the dummy units of the drawn cell and no estimated wire loads,
 because extraction gives them, as the gcr_core section of Layout describes.
 
@@ -32,7 +37,6 @@ Port    Direction Function
 VDDA    supply    analog supply, 3.0 to 3.6 V
 VSS     ground    ground and substrate
 en      input     enable at VDDA level, high runs the cell
-en_b    input     complement of en
 gate    inout     leg gates, sunk by the op-amp output
 casp    input     PMOS cascode gate from gcr_bias
 casn    input     NMOS cascode gate of the IPTAT copy
@@ -41,8 +45,8 @@ nb      output    Q2 and R2 node, the other op-amp input
 ia      output    Ia = I0/4 into the squarer
 ia2     output    2 Ia into the squarer
 iptat   inout     IPTAT copy, sunk from the squarer's input diode
-tap     inout     R3/R4 tap, where Isq enters
-VREF    output    reference output
+vtop    inout     top of the output branch, where I0 and Isq enter
+r3top   inout     top of R3, the bottom of the trim string
 ======= ========= ==================================================================
 
 Unit plan
@@ -60,7 +64,7 @@ Element                   Made of                                          Value
 R1A, R1B (each)           115 units, then 2 in parallel, then 4 in         115.75 units
                           parallel
 R2                        16 units                                         16 units
-R3                        110 units                                        110 units
+R3                        105 units                                        105 units
 R4                        24 units                                         24 units
 Q1                        16 npn13G2 instances, Nx = 1, diode              16
 Q2                        128 npn13G2 instances, Nx = 1, diode             128
@@ -76,9 +80,10 @@ One unit of R1, in both R1A and R1B, moves the first-order slope of VREF by abou
 15 uV/K at the typical corner. The grid step is a quarter of a unit, which moves
 the slope by about 3.8 uV/K, or 3.2 ppm/C of box TC at 1.19 V, so a balance on the
 grid leaves at most about 1.6 ppm/C of slope. One unit of R3 moves VREF by about
-8.7 mV and the slope by about -1.1 uV/K, because the squarer's share R4 Isq has a
-linear term of its own that does not scale with R3. Set the level with R3 first and
-then the slope with R1.
+8.9 mV, and since Isq now runs through the whole branch, a change of R3 scales the
+squarer's share with the rest and leaves the box TC alone. R3 was shortened from 110
+to 105 units when the trim string, whose eight steps below code 8 make 4.8 units,
+joined the branch. Set the level with R3 first and then the slope with R1.
 
 Each npn13G2 instance has its own 10% area draw in the kit's mismatch model, which
 is why Q1, Q2 and QC are drawn as 16, 128 and 16 separate instances. They carry
