@@ -106,11 +106,13 @@ def temperature_sweep(path):
 
 
 def trim_codes(folder):
-    vrefs = []
-    for code in range(CODES):
-        value = read_raw(folder / f"trim_code_{code}.raw", "op", ["v(vref)"]).value("v(vref)")
+    path = folder / "trim_codes.raw"
+    record = read_raw(path, "dc", ["v(vref)"], scale="v(v-sweep)")
+    if len(record.scale) != CODES or np.max(np.abs(record.scale - np.arange(CODES))) > 1e-6:
+        raise MeasurementError(f"{path}: the sweep runs over {len(record.scale)} codes, not 0 to {CODES - 1}")
+    vrefs = record["v(vref)"]
+    for code, value in enumerate(vrefs):
         check_running(value, f"at trim code {code}")
-        vrefs.append(value)
     share = design_step(PROJECT_ROOT)
     figures = code_figures(vrefs, trim_target(typical_vref(PROJECT_ROOT), share), share)
 

@@ -139,18 +139,25 @@ def test_trim_codes_known_ladder(ngspice, parse, post_in_process, trim_project, 
 
 
 def test_trim_codes_swapped_codes(ngspice, parse, post_in_process, trim_project, tmp_path):
-    ngspice("trim_codes.sp", tmp_path, {"let swap = 0": "let swap = 1"})
+    ngspice("trim_codes.sp", tmp_path, {"(v(place) - 8)": "(v(place) + u(0.5 - v(place)) - u(v(place) - 0.5)*u(1.5 - v(place)) - 8)"})
     code, captured = post_in_process("trim_codes", tmp_path)
     assert code == 0, captured.err
     assert parse(captured.out)["monotonic"] == 0
 
 
-def test_trim_codes_missing_code_fails(ngspice, post_in_process, trim_project, tmp_path):
-    ngspice("trim_codes.sp", tmp_path)
-    (tmp_path / "trim_code_11.raw").unlink()
+def test_trim_codes_short_sweep_fails(ngspice, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path, {"dc vtrim_code 0 15 1": "dc vtrim_code 0 14 1"})
     code, captured = post_in_process("trim_codes", tmp_path)
     assert code == 1 and captured.out == ""
-    assert "trim_code_11.raw" in captured.err
+    assert "the sweep runs over 15 codes" in captured.err
+
+
+def test_trim_codes_missing_sweep_fails(ngspice, post_in_process, trim_project, tmp_path):
+    ngspice("trim_codes.sp", tmp_path)
+    (tmp_path / "trim_temp_15.raw").unlink()
+    code, captured = post_in_process("trim_codes", tmp_path)
+    assert code == 1 and captured.out == ""
+    assert "trim_temp_15.raw" in captured.err
 
 
 def test_trim_codes_dead_core_fails(ngspice, post_in_process, trim_project, tmp_path):
