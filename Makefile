@@ -80,16 +80,29 @@ rules: deps layout
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS)
 
 # Test the measurement code, measure the own rules, then sign off every configuration
+# The configurations run side by side, so that the long single runs of one overlap the others. Their cores add
+# up to a little over the eight of CI, and each line is labelled with its configuration.
 test: deps netlist layout
 	$(PYTHON) -m pytest -v tests
 	status=0; \
 	echo "make test: own rule measurements"; \
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS) || status=1; \
+	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  echo "make test: signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "make test: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  name=$$(basename $$config .toml); \
+	  case $$name in blocks|gavcurveref) cores=4 ;; *) cores=1 ;; esac; \
+	  echo "make test: signoff run -j $$cores $$config"; \
+	  ( start=$$(date +%s); \
+	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \
+	      sed -u "s|^|[$$name] |" | tee build/test/$$name.log; \
+	    echo "make test: signoff run $$config took $$(( $$(date +%s) - start )) s" ) & \
+	done; \
+	wait; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/test/$$name.status 2>/dev/null || echo missing); \
+	  echo "make test: signoff run $$config exit $$code, $$(tail -n 1 build/test/$$name.log)"; \
+	  test "$$code" = 0 || status=1; \
 	done; exit $$status
 
 # Draw the matched cells in Magic and add EXTBlock over their resistors

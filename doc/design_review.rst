@@ -349,3 +349,58 @@ Findings from the first design runs
 -----------------------------------
 
 Design failures met while building the circuit are in failures.rst. Two changed the plan. The leg master is now the same size as a leg and carries I0, so a start-up current that stays below I0 can never take over the loop. The start-up injects into node A and into the bias NMOS gate, and it stops once a fraction of IPTAT, mirrored from the squarer's input diode, outruns its pull-up. It acts on the leg gates again only through the pre-bias of finding R11, a sink that stops at the legs' threshold, so it can never carry the loop.
+
+Review of the trim
+------------------
+
+The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirements, the plan and the landed figures. Its five findings and the runs that cover them are below. The figures are on the extracted gcr_core and gcr_squarer with the other blocks as schematics, from single-bench runs of ``signoff sim signoff/gavcurveref.toml BENCH --corner C`` on the circuit of this release, except where a row of signoff/blocks.toml is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - 17
+     - Trim bits through copies of gcr_pdshift keep each presence chain conducting while its input is low, about 110 nA each at fast, so three bits low at code 8 take the power-down current to about 334 nA.
+     - serious
+     - gcr_trimshift, a shifter with no presence sense whose outputs are both low while en is low, so that neither input level draws current.
+     - supply at fast, printing ipd at codes 0, 8 and 15 (rows powerdown_current, powerdown_current_code0 and powerdown_current_code15); block row trimshift_static.
+     - Met. supply at fast gives 3.74 nA at code 8, 3.73 nA at code 0 and 3.76 nA at code 15, against 100 nA. trimshift_toggle (blocks) gives at most 0.13 nA of static current for one shifter, at fast.
+   * - 18
+     - A trim search with two PD releases a sample would take about 120 CPU minutes for 40 samples at three corners, and push CI far over 30 minutes.
+     - serious
+     - No DC current flows in the tree, so one settled operating point a sample reads all 16 taps, and the chosen code is checked through the tree in the same run. CI runs 20 samples a corner, ``make trim`` runs 40.
+     - trim_search in CI, 60 samples; ``make trim SEEDS=40``.
+     - Met. In ``make trim SEEDS=40`` on 7 cores a sample took 10.8 to 71.4 s and 18.7 s on average, 37 CPU minutes for 120 samples. The 60 samples of CI take about 19 CPU minutes.
+   * - 19
+     - With Isq injected at the R3/R4 tap, a code scales only the (R3+R4) I0 term, so codes 0 and 15 change the box TC by about 3 ppm/C.
+     - moderate
+     - I0 and Isq both enter vtop and run down the whole branch, and the squarer's output mirror carries 2/11 of the loop current, near R4/(R3+R4). Every tap then divides the same VREF(T).
+     - trim_codes at typical, box TC at codes 0, 8 and 15 (row trim_tc_shift).
+     - Met. trim_codes at typical gives 0.9740, 0.9738 and 0.9737 ppm/C at codes 0, 8 and 15, a shift of 0.0002 ppm/C against 0.3.
+   * - 20
+     - With PD high at 3.6 V, the string and VREF sit at VSS while half of the pass gates sit at VDDA, 3.6 V across gate-source and gate-drain for most of every frame.
+     - moderate
+     - Both outputs of each gcr_trimshift are low while en is low, so every pass device is off with no voltage across it, and the VREF pull-down sits at the pin in gcr_trim.
+     - Stress run with the trim tree's devices in the signal-path group.
+     - Met for the trim devices. The power-down sequence of the stress run at fast (``signoff sim signoff/blocks.toml stress --corner fast --at stress_case=2``) gives the pass devices at most 0.10 V across any terminal pair. The row stress_signal_path itself stays pending for devices outside the trim, as before.
+   * - 21
+     - One R3 unit is about 0.73% of VREF, so a half-unit step of 0.37% leaves seven steps above code 8, about 2.7 mV short of the corner shift plus 3.5 sigma at 27 C.
+     - moderate
+     - The trim target lies half a step below the typical VREF at code 8. Each step is 0.6 of a unit (one unit beside a unit in series with two in parallel), 0.4484% of VREF at code 8, so 7.5 steps lie on either side.
+     - trim_codes at every corner (rows trim_step_smallest, trim_step_largest, trim_step_share, trim_monotonic, trim_range_high and trim_range_low); trim_search at every corner (rows trim_search_error and trim_sigma_27c); ``make trim SEEDS=40``.
+     - Met. Every step is 0.4484% of VREF at code 8 at all three corners, within 0.01% of its design share. ``make trim SEEDS=40`` gives a sigma at 27 C and 3.3 V of 8.53, 8.51 and 8.54 mV at typical, slow and fast, under the 9.5 mV on which the range rests, so the range rows ask for 3.5 times 9.5 mV, 2.807% of the target. The range above and below the target is 3.37 and 3.37% at typical, 3.87 and 2.91% at slow and 3.07 and 3.66% at fast. Every one of the 120 samples trims to within 0.22% of the target, against half a step plus 0.05%, 0.274%.
+
+The range rows are measured at each corner from the fixed trim target, so each corner's own shift at 27 C is already in them, and the bound is 3.5 sigma alone. The slow corner, whose VREF at code 8 lies 5.7 mV above the typical, has the least range below the target, 2.91% against 2.807%.
+
+The trim brought one regression with it. The pass devices' gates sit at VDDA while they conduct, and their gate capacitance coupled VDDA ripple into VREF, so PSRR at 100 kHz fell from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr at 3.0 V). Halving the pass devices gave 29.8 dB at typical in a scratch run, which showed the cause. doc/failures.rst gives the fix.
+
+Stress run by sequence
+----------------------
+
+The stress run was CI's longest single job, three transients in a row at each of its two corners. gavcurveref.stress now takes the row parameter stress_case (1 for the power-up, power-down and wake sequence, 2 for the power-up with PD high, 3 for the slow VDDA ramp) and runs that sequence alone, so the six runs of the stress rows go side by side. Without the parameter it runs all three as before.

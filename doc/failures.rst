@@ -202,3 +202,23 @@ Slow supply ramp stalled at cold corners
 ----------------------------------------
 
 After the Miller op-amp's second stage went to 9.2 uA, the slow VDDA ramp of power_up stopped with 'timestep too small' at the IPTAT copy QC, 2.1 to 2.7 ms into the ramp, at slow and at the cold crossings fs_3v0_cold, fs_3v6_cold_rwcs_hbcs, sf_3v6_cold, ss_3v6_cold and ss_rwcs_hbcs, and so did the stress run at ss, 3.6 V, -20 C. The stall came at the same instant with the trapezoidal method, and 5 fF wire loads on the op-amp's new nodes cleared it at slow but not at the crossings. With the second stage at 2.3 uA the ramp ran through, at 4.6 and 6.9 uA it stalled at one or two crossings. Capping the time step of the slow ramp at 0.5 us instead of 2 us ran all three failing crossings through with the 9.2 uA stage (power_up with ``--schematic``), so power_up and the stress deck now cap that step.
+
+Trim code lost inside a temperature sweep
+-----------------------------------------
+
+The first trim drivers of the testbenches gated each bit with a B-source term in ``time``, so that a bench could load the code while PD was high. In the temperature sweep of vref_temp at the typical corner, VREF read 1.1432 V from -15 to 0 C and 1.1858 V elsewhere, a drop of exactly eight steps. ngspice does not hold ``time`` at zero through a DC sweep, so at those points the drivers read code 0. The load is now a PWL source, whose value at time zero is the same in every DC analysis.
+
+Trim codes through reset took minutes
+-------------------------------------
+
+trim_codes first set each code with ``alterparam`` and ``reset``, and took 2 min 52 s at typical, because every ``reset`` reads the kit's model libraries again. With each bit's level in a source of its own, ``alter`` and a fresh operating point per code took 77 s at typical but over five minutes at slow, where every operating point needed gmin stepping. The code is now the level of one source, and one DC sweep of that source over 0 to 15 steps through every code, each point continuing from the last. The bench takes 66 s at slow with its three temperature sweeps (``signoff sim signoff/gavcurveref.toml trim_codes --corner slow --at temp=27``).
+
+Tap nets that ngspice cannot name
+---------------------------------
+
+The taps of gcr_trim are the bus net tap[14:1] of its schematic. ngspice reads ``v(xdut.xblocks.xtrim.tap[1])`` in a ``write`` command as an index into a vector, and the trim search first stopped with "no writable vector found". The trim search now writes every node of its operating point and reads the taps from the raw file, where their names are kept whole.
+
+Squarer output scaled by the output mirror
+------------------------------------------
+
+Once the squarer's output mirror was scaled to 2/11 for the trim branch, its block benches squarer_temp and squarer_sweep read K_eff near 0.23 against the row's 1.1 to 1.4, and the error model refused a fitted K of 0.028 as outside its plausible range. Those benches now refer the output back to A = 1 by the drawn 11/2, so that their rows judge the loop, and the model's plausible range of K includes the mirror.

@@ -1,32 +1,33 @@
 # gavcurveref
 
-gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip. The ADC control powers it down between frames with PD, and it is back within 0.5% in 13 to 17 us.
+gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip, and a 4-bit trim input TRIM[3:0] scales it in steps of 0.448%. The ADC control powers it down between frames with PD, and it is back within 0.5% in about 10 us.
 
-A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A copy of I0 into R3+R4 gives VREF. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0, and injects the result at the R3/R4 tap, which cancels the T ln T bow of VBE. A two-stage Miller op-amp with a weak-inversion PMOS pair holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and an hv level shifter turns PD into enables at VDDA level. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
+A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0. The output leg's I0 and the squared current both enter the top of the output branch, vtop, which runs down a trim string of 15 equal steps to r3top and through R3+R4 to VSS, and the squared current cancels the T ln T bow of VBE. A 16:1 tree of hv NMOS pass devices takes VREF from the tap that TRIM[3:0] selects, so each code scales the whole VREF(T). A two-stage Miller op-amp with a weak-inversion PMOS pair holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and hv level shifters turn PD and the four trim bits into VDDA-level signals. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
 
 ```
- VDDD   PD (high = off)
-   |     |
- +-v-----v-----+  en, en_b at VDDA level, held off while VDDD is absent
- | gcr_pdshift |------------------------------> every block
- +-------------+
- +-------------+ bp  +-----------+ gate  +------------------------------+
- | gcr_bias    |---->| gcr_opamp |------>| gcr_core                     |--> VREF
- | beta mult.  |     +-----------+       | Q1 16 units, Q2 128 units,   |    (2 pF)
- +-------------+       ^  na, nb         | R1 x2, R2, R3+R4 with tap,   |
-   ^ bn                +-----------------| cascoded legs, IPTAT copy    |
- +-------------+ na                      +------------------------------+
- | gcr_startup |<----- iptat                 | ia, ia2    | iptat   ^ tap
- +-------------+                             v            v         |
-                                          +--------------------------+
-                                          | gcr_squarer              |
-                                          | Isq = A IPTAT^2/(8 Ia)   |
-                                          +--------------------------+
+ VDDD   PD (high = off)                   TRIM[3:0] (VDDD logic, static while PD is low)
+   |     |                                      |
+ +-v-----v-----+  en, en_b at VDDA level   +----v--------------+ t, t_b, both low
+ | gcr_pdshift |----> every block -------->| 4 x gcr_trimshift |------------+ unless en
+ +-------------+                           +-------------------+            |
+ +-------------+ bp  +-----------+ gate  +--------------------------+    +--v--------+
+ | gcr_bias    |---->| gcr_opamp |------>| gcr_core                 |    | gcr_trim  |
+ | beta mult.  |     +-----------+       | Q1 16 units, Q2 128      |    | 15 steps, |--> VREF
+ +-------------+       ^  na, nb         | units, R1 x2, R2, legs,  |    | 16:1 tree |    (2 pF)
+   ^ bn                +-----------------| R3+R4 from r3top         |    +-----------+
+ +-------------+ na                      +--------------------------+       ^     ^
+ | gcr_startup |<----- iptat                | ia, ia2  | iptat  | vtop, r3top |     |
+ +-------------+                            v          v        +-------------+     |
+                                         +------------------------------+         |
+                                         | gcr_squarer                  |---------+
+                                         | Isq = A IPTAT^2 / (8 Ia),    | into vtop
+                                         | A set by a 2/11 mirror       |
+                                         +------------------------------+
 ```
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The figures are from a ``signoff run signoff/gavcurveref.toml`` of commit 5cbed8a, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because four blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from a ``signoff run signoff/gavcurveref.toml`` of commit 5cbed8a, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -67,6 +68,7 @@ The corners are those of signoff/gavcurveref.limits.toml: typical is tt, 3.3 V, 
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the PD input stage only |
 | VSS | ground | 0 V | the one ground and substrate |
 | PD | input | VDDD logic | high powers the macro down, minimum pulse 2 us either way |
+| TRIM3 to TRIM0 | input | VDDD logic | trim code, 8 untrimmed, 0 lowest and 15 highest VREF; static while PD is low, ignored while PD is high |
 | VREF | output | about 1.19 V | reference into up to 2 pF, pulled to VSS while PD is high or VDDD is absent |
 
 ## Ratings
@@ -100,11 +102,12 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make rules` | measures LU.b and the wide-metal spacing on build/gds/gcr_core.gds and build/gds/gcr_squarer.gds, as doc/layout.rst describes |
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
+| `make trim SEEDS=40` | runs the production trim procedure on SEEDS mismatch samples at typical, slow and fast, 27 C and 3.3 V, and rewrites doc/trim_summary.csv (sigma at 27 C, codes used, worst trimmed error). JOBS sets its cores |
 | `make yield N=20000` | draws N samples of the model's parameters, each with mismatch and process, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the block sample runs that it reads |
 
 `make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
 
-The macro has no logic, so the logic checks of the specification (a self-checking bench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
+The trim code comes from gcr_trimctl, a register in the chip's logic domain that holds the code and applies a new one only while PD is high. It is not built yet, so its self-checking testbench, reset test, flow and logic fault stand in signoff/pending, and the testbenches drive TRIM[3:0] from VDDD-level sources through 1 kohm.
 
 ## Tools
 
@@ -122,7 +125,7 @@ The macro has no logic, so the logic checks of the specification (a self-checkin
 
 | Folder | Contents |
 |---|---|
-| xschem | the six leaf cells, each drawn by hand with its wires and the reason for each size |
+| xschem | the eight leaf cells, each drawn with its wires and the reason for each size |
 | layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the script that draws their pictures in doc/img |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
