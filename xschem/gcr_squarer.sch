@@ -184,7 +184,7 @@ N 2100 -650 2100 -700 {lab=VDDA}
 N 2100 -620 2100 -650 {lab=VDDA}
 N 2100 -590 2100 -400 {lab=ia2}
 T {1/1: switch} 2010 -520 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=20u w=22u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -620 0 1 {name=M53 l=50u w=11u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2300 -650 2300 -700 {lab=VDDA}
 N 2300 -620 2300 -650 {lab=VDDA}
 N 2300 -590 2300 -560 {lab=ia2}
@@ -192,14 +192,14 @@ N 2300 -560 2340 -560 {lab=ia2}
 N 2340 -560 2340 -620 {lab=ia2}
 N 2300 -560 2300 -400 {lab=ia2}
 N 2340 -620 2460 -620 {lab=ia2}
-T {11 x 2/20: long fingers keep VSG
-near 1 V, so ia2 stays low enough
-for the 2 Ia cascode} 2150 -380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=20u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {11 x 1/50: W/L near the former single
+4/20, so VSG stays near 1.1 V and ia2 leaves
+the 2 Ia cascode 90 mV of saturation at slow} 2150 -380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -620 0 0 {name=M54 l=50u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -650 2500 -700 {lab=VDDA}
 N 2500 -620 2500 -650 {lab=VDDA}
 N 2500 -590 2500 -530 {lab=out_top}
-T {2 x 2/20: A = 2/11, near R4/(R3+R4),
+T {2 x 1/50: A = 2/11, near R4/(R3+R4),
 because Isq now runs down the whole branch} 2570 -650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -500 0 0 {name=M55 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -500 2580 -500 {lab=VDDA}
@@ -259,13 +259,13 @@ N 3320 -560 3280 -560 {lab=VDDA}
 N 3280 -560 3280 -620 {lab=VDDA}
 T {8/14: ends of
 M50 and M51, shorted} 3240 -530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -620 0 0 {name=MDP2[1:0] l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -620 0 0 {name=MDP2[1:0] l=50u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3520 -700 3520 -650 {lab=VDDA}
 N 3520 -650 3520 -620 {lab=VDDA}
 N 3520 -620 3520 -590 {lab=VDDA}
 N 3520 -590 3520 -560 {lab=VDDA}
 N 3520 -560 3480 -560 {lab=VDDA}
 N 3480 -560 3480 -620 {lab=VDDA}
-T {2/20: the unit of M53 and M54,
+T {1/50: the unit of M53 and M54,
 filling the centre column of
 their 5 x 3 array, shorted} 3440 -470 0 0 0.18 0.18 {}
