@@ -14,10 +14,11 @@ The op-amp holds node B (nb) at Vos above node A (na). Leg A feeds Q1, R1A and t
 base of the IPTAT copy QC, and leg B feeds R2 with Q2 and R1B. The legs carry equal
 currents, so the diode currents differ by the QC base current and by Vos/R1, and the
 model solves the core at each temperature for the Q1 current that satisfies both legs.
-The output leg copies I0 into R3+R4, and the squarer's current enters at the tap and
-flows through R4 alone, so
+The output leg's I0 and the squarer's current both enter vtop and flow down the trim
+string and R3+R4. With R the branch under VREF at trim code 8 (R3+R4 and eight trim
+steps of 0.6 unit each, 133.8 units),
 
-    VREF(T) = (R3+R4)/R1 (VBE1 + Vos) + (R3+R4)/R2 (VT ln N + Vos) + R4 Isq(T)
+    VREF(T) = R/R1 (VBE1 + Vos) + R/R2 (VT ln N + Vos) + R Isq(T)
 
     Isq(T) = K(T) IPTAT(T)^2 / Ia(T)
 
@@ -25,8 +26,9 @@ VBE1 is the VBE of Q1 at the current it carries at that temperature. VT ln N is 
 delta-VBE of Q1 and Q2 at the currents they carry, so it contains the QC base current.
 IPTAT is the collector current of QC with its base on node A, and Ia is I0 times the
 Ia leg's one finger over the four of a main leg. The ratios are those of the drawn
-units (R1 = 115.75, R2 = 16, R3 = 110 and R4 = 24 units of one 2 by 13 um rppd). The
-(R3+R4)/R1 Vos term is the offset's path through R1B, which the plan's form of the
+units (R1 = 115.75, R2 = 16, R3 = 105 and R4 = 24 units of one 2 by 13 um rppd, and
+4.8 units of trim string). K includes the squarer's 2/11 output mirror. The
+R/R1 Vos term is the offset's path through R1B, which the plan's form of the
 equation leaves out.
 
 Parameters
@@ -46,7 +48,7 @@ Unit resistance  model_bipolar.sp, one rppd unit          50 mV across it
 Vos(T)           model_opamp.sp, gcr_opamp and gcr_bias   node B at the core's level, the leg master of gcr_core as
                                                           load, node A moved until the master carries the core's I0
 K(T)             model_squarer.sp, gcr_squarer            the core's Ia, 2 Ia and IPTAT at each temperature, isq into
-                                                          the tap with I0 and R4 of 24 rppd units
+                                                          vtop with I0 and the 133.8-unit branch
 Isq per leg      model_squarer.sp, two more copies of     as K, with Ia and then 2 Ia 1% above the core's
 error            gcr_squarer
 VREF noise       model_macro.sp, whole macro              .noise of VREF at the corner's temperature
@@ -348,8 +350,8 @@ Tests
 
 tests/test_model.py runs in a few seconds without the kit. It checks a pure slope
 and a pure parabola of VREF(T) from tables with known answers, a factor of 2 in K
-(the curve moves by R4 Isq), a swapped sign of Vos (the curve moves by about
-2 Vos ((R3+R4)/R1 + (R3+R4)/R2)), the core's balance with a QC base current against
+(the curve moves by R Isq), a swapped sign of Vos (the curve moves by about
+2 Vos (R/R1 + R/R2)), the core's balance with a QC base current against
 every branch equation, the noise bands of a flat and a 1/f spectrum, and the
 temperature grid of vref_temp. A missing or truncated bipolar run, garbled tables,
 a garbled noise file, a garbled model curve and block samples with a missing figure

@@ -4,9 +4,10 @@ Noise and output impedance
 Design
 ------
 
-VREF is the leg current I0 flowing into R3 + R4, with the squarer's current
-entering at the tap. The node is therefore a current source into about
-230 kohm, loaded by the 2 pF of the column ADC inputs. Noise at VREF comes
+VREF is the leg current I0 and the squarer's current flowing down the output
+branch, taken at the trim code's tap through the pass-device tree. The node is
+therefore a current source into about 230 kohm, loaded by the 2 pF of the column
+ADC inputs. Noise at VREF comes
 from the leg current. A voltage between the core's nodes A and B moves I0 by
 that voltage over the difference of the two nodes' impedances, so the
 op-amp's input noise appears at VREF about eleven times larger. The op-amp's

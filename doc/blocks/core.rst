@@ -110,7 +110,7 @@ npn_vbe vbe_27c_v                           typical    0.6286 V
 
 The whole-macro mismatch row lands 40 of 40 seeds within 3% of the typical 1.1876 V at slow, 3.0 V, -20 C, with a VREF sigma of 7.39 mV.
 
-The mismatch shares below are sigmas over 40 seeds at slow, -20 C. Each deck refers its device figure to VREF with the linearized core equation, which is derived in the deck's comments, and takes (R3+R4) I0 = 1.1785 V and R4 Isq = 14.01 mV from vref_temp and vref_squarer_open at slow, typed in.
+The mismatch shares below are sigmas over 40 seeds at slow, -20 C. Each deck refers its device figure to VREF with the linearized core equation, which is derived in the deck's comments, and takes the branch's share of I0, 1.1765 V, and its share of Isq, 14.20 mV, at code 8 from vref_squarer_open at slow (``signoff sim signoff/blocks.toml vref_squarer_open --corner slow``), typed in.
 
 ================================ ================== ==================
 Share                            Device sigma       Share of VREF sigma

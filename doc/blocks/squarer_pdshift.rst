@@ -18,8 +18,12 @@ diode stack M27 over M29, which sets the gate of M30 at two gate-source voltages
 sits over the diode M28 at node x, and M51 copies IPTAT from the input diode M50 into
 x, so M28 carries IPTAT more than M30. The M30 current and the M40 copy of M28 flow
 out of the sum node ia2, the core's 2 Ia flows in, and the PMOS diode M53 supplies
-the difference, Isq = A IPTAT^2/(8 Ia). M54 mirrors it with A = 1 into the isq port,
-which is tied to the R3/R4 tap, through the cascode M55.
+the difference, IPTAT^2/(8 Ia) times the loop's K. M54 mirrors 2/11 of it into the
+isq port through the cascode M55, so A = 2/11, near R4/(R3+R4). The isq port is tied
+to vtop, the top of the output branch, where the core's I0 enters as well, so Isq runs
+down the trim string and R3+R4 with I0. M53 and M54 are 11 and 2 unit fingers of 1/50,
+whose W/L keeps M53's VSG near that of the former single 4/20 diode, because a lower
+ia2 level would take the core's 2 Ia cascode out of saturation.
 
 The four loop devices and M40 are whole numbers of one 2.5/7 um finger, so that the
 layout can draw them as a common-centroid quad with dummies. Every NMOS body is at VSS
@@ -60,7 +64,7 @@ en_b    input     high in power-down
 ia      inout     Ia from the core, 1.3 uA, sits near 1.5 V
 ia2     inout     2 Ia from the core, 2.6 uA, sits near VDDA - 1.1 V
 iptat   inout     IPTAT sunk by the core's npn copy, sits near VDDA - 1.2 V
-isq     output    A Isq into the R3/R4 tap, about 0.48 uA at 27 C
+isq     output    A Isq into vtop, about 80 nA at 27 C
 ======= ========= =====================================================
 
 When en is low and en_b is high, M60 and M61 pull iptat and ia2 to VDDA and M62 to
