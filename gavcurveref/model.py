@@ -446,18 +446,19 @@ def opamp_deck(header, netlist, corner, sweep, core):
 # Runs
 
 
-def run_deck(folder, name, text):
-    """Run one deck in the run folder and fail on any ngspice error."""
+def run_deck(folder, name, text, caller="model", timeout=1500):
+    """Run one deck in the run folder, fail on any ngspice error and return its log."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     log_path = Path(folder) / f"{name}.log"
-    print(f"model: running ngspice on {deck.name}", file=sys.stderr, flush=True)
+    print(f"{caller}: running ngspice on {deck.name}", file=sys.stderr, flush=True)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=1500)
+                                timeout=timeout)
     log = log_path.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?im)^error|timestep too small|simulation\(s\) aborted", log):
         raise MeasurementError(f"ngspice failed on {deck.name}, see {log_path.name}")
+    return log
 
 
 def read_sweep(path, names, temps):

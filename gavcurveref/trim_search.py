@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from gavcurveref import MeasurementError
+from gavcurveref.model import run_deck
 from gavcurveref.post import RUNNING_VREF, typical_vref
 from gavcurveref.rawdata import read_raw
 from gavcurveref.trim import CODES, UNTRIMMED_CODE, design_step, production_code, trim_target
@@ -50,6 +51,7 @@ def deck_text(header, netlist, target, share):
         "* Measure VREF and the taps at code 8",
         "op",
         "* Write every node, because ngspice reads the bus names of the taps as vector indices",
+        "* and puts the plot's scale ahead of a list of vectors, which can name a vector twice",
         "write trim_search_code8.raw",
         "",
         "* Compute the code from the design step, as the tester does",
@@ -65,24 +67,10 @@ def deck_text(header, netlist, target, share):
         "* Check the chosen code through the tree",
         "alter vtrim_code dc = $&code",
         "op",
-        "write trim_search_trimmed.raw v(vref) v(trim3) v(trim2) v(trim1) v(trim0)",
+        "write trim_search_trimmed.raw",
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def run_deck(folder, text):
-    deck = Path(folder) / "trim_search.sp"
-    deck.write_text(text)
-    log_path = Path(folder) / "trim_search.log"
-    print(f"trim_search: running ngspice on {deck.name}", file=sys.stderr, flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=600)
-    log = log_path.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^error|timestep too small|simulation\(s\) aborted", log):
-        raise MeasurementError(f"ngspice failed on {deck.name}, see {log_path.name}")
-    return log
 
 
 def chosen_code(log):
@@ -157,8 +145,9 @@ def main(argv=None):
         if args.measure_only:
             log = (folder / "trim_search.log").read_text(errors="replace")
         else:
-            log = run_deck(folder, deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                             target, share))
+            log = run_deck(folder, "trim_search", deck_text(os.environ["SIGNOFF_HEADER"],
+                                                            os.environ["SIGNOFF_NETLIST"], target, share),
+                           caller="trim_search", timeout=600)
         figures = measure(folder, log, target, share)
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim_search: cannot be judged: {error}", file=sys.stderr)
