@@ -7,7 +7,7 @@ import pya
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 CELLS = ["gcr_core", "gcr_squarer"]
-WIDTH = 1000
+SIDE = 1000
 
 
 def render(cell):
@@ -23,11 +23,13 @@ def render(cell):
     view.max_hier()
     view.zoom_fit()
 
-    # Keep the picture's aspect that of the cell
+    # Fit the longer side of the cell into SIDE pixels
     box = view.active_cellview().cell.dbbox()
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
-    print(f"layout_png: wrote {png}, {WIDTH} by {height} pixels, {os.path.getsize(png) // 1024} kB")
+    scale = SIDE / max(box.width(), box.height())
+    width = round(scale * box.width())
+    height = round(scale * box.height())
+    view.save_image(png, width, height)
+    print(f"layout_png: wrote {png}, {width} by {height} pixels, {os.path.getsize(png) // 1024} kB")
 
 
 for name in CELLS:
