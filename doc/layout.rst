@@ -213,18 +213,16 @@ schematic holds the 34 dummies as the bus instance MDN[33:0].
 Above the array, one row holds the power-down switches M62 to M66, the cascodes M42,
 M45 and M41 and the long bias diodes M43, M44 and M57. The PMOS rows above it share
 one NWell. The first holds M50 and M51 side by side with an 8/14 dummy at each
-end, then M52, M60 and M61. Above it, five rows of three hold the output mirror,
-whose 11 fingers of M53 and 2 of M54 are 2/20 um units, so that its ratio
-A = 2/11 is a count of units. The map below is the one in the script, top row
-first.
+end, then M52, M60 and M61. Above it, one column of 15 rows holds the output
+mirror, whose 11 fingers of M53 and 2 of M54 are 1/50 um units, so that its ratio
+A = 2/11 is a count of units. Each unit is 52 um wide, so a row of two would make
+the cell wider than the NMOS array, and three rows of five or five rows of three
+would make it wider still. The map below is the one in the script, written with
+the top row first from left to right.
 
 ::
 
-    A d A
-    A B A
-    A A A
-    A B A
-    A d A
+    d A A B A A A A A A A B A A d
 
 ====== ======= ===== =====================================
 Letter Device  Units Terminals (source, gate, drain)
@@ -234,20 +232,24 @@ B      M54     2     VDDA, ia2, out_top
 d      dummy   2     every terminal on VDDA
 ====== ======= ===== =====================================
 
-The map is point symmetric about its centre unit, which belongs to M53, so M53
-and M54 share their centroid. Each M54 unit has an M53 unit on either side. The
-two dummies fill the centre column of the top and bottom rows, which leaves
-exactly 11 places for M53. The top row holds M56 and the cascode M55. The four
-PMOS dummies are MDP1[1:0], of 8/14, and MDP2[1:0], of 2/20, in the schematic,
-with every terminal on VDDA.
+The column is symmetric about its centre row, which belongs to M53, and its rows
+are stepped at one pitch, so M53 and M54 share their centroid. The two M54 units
+sit four rows from the centre, where their mean square distance from the centre
+comes closest to that of the M53 units, so that a curved gradient also moves both
+devices alike. Each M54 unit has an M53 unit above and below it, and a dummy ends
+the column at the top and at the bottom. Every unit spans the same 50 um of the
+width, so a gradient across the column moves all of them alike. The top row holds
+M56 and the cascode M55. The four PMOS dummies are MDP1[1:0], of 8/14, and
+MDP2[1:0], of 1/50, in the schematic, with every terminal on VDDA.
 
 Every row has a channel above it. The channel carries a tie strip, which is a
 substrate tie above an NMOS row and an NWell tie above a PMOS row, and one Metal3
 track for each net of the row. Each source, drain and gate rises on Metal2 to its
 track. The tracks end on Metal2 spines at the left edge, one for each net, and the
 eight ports are labelled on their spines at the bottom edge of the cell. Every N+
-area lies within about 10 um of a substrate tie, and every P+ area in the NWell
-within about 20 um of an NWell tie.
+area lies within 11.5 um of a substrate tie, as ``make rules`` measures, and every
+P+ area in the NWell within about 20 um of an NWell tie. Each row of the output
+mirror carries its own NWell tie strip.
 
 Build and check the cell with these commands.
 
@@ -257,23 +259,24 @@ Build and check the cell with these commands.
     signoff run signoff/gcr_squarer.toml -j 2
 
 .. image:: img/gcr_squarer_layout.png
-   :width: 600
+   :width: 300
 
 Results
 ~~~~~~~
 
-The figures below come from ``signoff run signoff/gcr_squarer.toml -j 2`` of the
-layout in this commit. The cell grew by 28 um in height when the output mirror
-became 15 units of 2/20 in place of four of 4/20.
+The figures below come from ``signoff run signoff/gcr_squarer.toml -j 2`` on the
+layout of this commit. The cell grew from 163.5 to 220.3 um in height when the
+output mirror became one column of 15 units of 1/50 in place of five rows of three
+units of 2/20. Its width did not change.
 
 =================================== ==========================================
 Check                               Result
 =================================== ==========================================
-Cell size                           108.2 by 163.5 um
-Area (gcr_squarer.area_um2)         17691 um2
+Cell size                           108.2 by 220.3 um
+Area (gcr_squarer.area_um2)         23836 um2
 DRC, KLayout deck of the kit        no violation
 LVS, Magic and netgen               63 devices and 8 ports match
-Wiring capacitance (wiring_fF)      1120 fF, capacitance only
+Wiring capacitance (wiring_fF)      1240 fF, capacitance only
 =================================== ==========================================
 
 The row squarer_cell_ratio of signoff/gcr_squarer.toml runs the testbench
@@ -291,19 +294,19 @@ is that of the block row squarer_k_eff. The schematic column comes from
 ======== ================ ================ ============ ================
 Corner   K_eff, extracted K_eff, schematic Isq at isq   Isq at A = 1
 ======== ================ ================ ============ ================
-typical  1.2508           1.2508           87.5 nA      481.4 nA
-slow     1.2414           1.2414           86.9 nA      477.8 nA
-fast     1.2606           1.2606           88.2 nA      485.2 nA
+typical  1.2498           1.2498           87.5 nA      481.1 nA
+slow     1.2405           1.2405           86.8 nA      477.4 nA
+fast     1.2595           1.2595           88.1 nA      484.8 nA
 ======== ================ ================ ============ ================
 
 The extraction adds capacitance only, so the DC figures of the extracted netlist
-equal those of the schematic. The output mirror of A = 1 gave 1.2493, 1.2399 and
-1.2591, so the new mirror and the higher level at isq move K_eff by under 0.2%.
-K_eff lies 0.6% above that of the block testbench squarer_temp, whose 0.2261 at
-typical from ``signoff sim signoff/blocks.toml squarer_temp --corner typical`` is
-1.243 once its Isq is referred to A = 1 the same way. The source resistances add
-about 1.8 nA to Ia but only about 1.1 nA to 2 Ia, and Isq is the difference of
-the loop currents and 2 Ia. With 200 Mohm sources the same effect gave 1.276.
+equal those of the schematic. On the layout of 2/20 units the same row gave 1.2508,
+1.2414 and 1.2606, so the units of 1/50 move K_eff by under 0.1%. At typical,
+K_eff lies 0.5% above the 1.243 of the block testbench squarer_temp from
+``signoff sim signoff/blocks.toml squarer_temp --corner typical``, which refers
+its Isq to A = 1 the same way. The source resistances add about 1.8 nA to Ia but
+only about 1.1 nA to 2 Ia, and Isq is the difference of the loop currents and
+2 Ia.
 
 Whole macro on the extracted cells
 ----------------------------------

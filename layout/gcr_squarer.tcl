@@ -60,18 +60,16 @@ set bias_row {
 }
 
 # Unit map of the output mirror, top row first. Every letter is one
-# 2/20 um sg13_hv_pmos finger, so the mirror ratio of 2/11 is a count of units.
+# 1/50 um sg13_hv_pmos finger, so the mirror ratio of 2/11 is a count of units.
+# A unit is 52 um wide, so the mirror is one column of 15 rows, which keeps the
+# cell's width.
 #
 #   A  M53  11 units   ia2 diode
 #   B  M54   2 units   out_top, gate ia2
 #   d  dummy           every terminal on VDDA
 #
 set mirror_map {
-    {A d A}
-    {A B A}
-    {A A A}
-    {A B A}
-    {A d A}
+    {d} {A} {A} {B} {A} {A} {A} {A} {A} {A} {A} {B} {A} {A} {d}
 }
 array set mirror_nets {
     A {VDDA ia2 ia2}
@@ -79,6 +77,8 @@ array set mirror_nets {
     d {VDDA VDDA VDDA}
 }
 array set mirror_device {A M53 B M54 d MDP2}
+set mirror_w 1
+set mirror_l 50
 
 # Spines at the left edge, ports first
 set spine_nets {VSS VDDA en en_b ia ia2 iptat isq stack_mid casc drain30 x copy_top copy_drain casc_mid out_top outbias}
@@ -245,6 +245,10 @@ puts "gcr_squarer: drawing the PMOS rows"
 lassign [draw_row $input_row $row_top n] channel_top right_input
 
 # Draw the output mirror, bottom row first
+# Step the rows at the pitch of a row with all three nets, so that a row with
+# fewer tracks does not pull the rows above it down and shift the centroids.
+puts "gcr_squarer: drawing the output mirror"
+set mirror_pitch [expr {2.2 + 2 * $track_pitch + $track_width + 0.8 + $mirror_w + 0.62}]
 set right_output 0
 set rows_up [lreverse $mirror_map]
 for {set row 0} {$row < [llength $rows_up]} {incr row} {
@@ -252,10 +256,14 @@ for {set row 0} {$row < [llength $rows_up]} {incr row} {
     set column 0
     foreach letter [lindex $rows_up $row] {
         lassign $mirror_nets($letter) source gate drain
-        lappend devices [list $mirror_device($letter)_r${row}c$column p 2 20 $source $gate $drain]
+        lappend devices [list $mirror_device($letter)_r${row}c$column p $mirror_w $mirror_l $source $gate $drain]
         incr column
     }
-    set row_top [next_row_top $channel_top $devices p]
+    if {$row == 0} {
+        set row_top [next_row_top $channel_top $devices p]
+    } else {
+        set row_top [expr {$row_top + $mirror_pitch}]
+    }
     lassign [draw_row $devices $row_top n] channel_top right_row
     set right_output [expr {max($right_output, $right_row)}]
 }
