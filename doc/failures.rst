@@ -202,3 +202,8 @@ Slow supply ramp stalled at cold corners
 ----------------------------------------
 
 After the Miller op-amp's second stage went to 9.2 uA, the slow VDDA ramp of power_up stopped with 'timestep too small' at the IPTAT copy QC, 2.1 to 2.7 ms into the ramp, at slow and at the cold crossings fs_3v0_cold, fs_3v6_cold_rwcs_hbcs, sf_3v6_cold, ss_3v6_cold and ss_rwcs_hbcs, and so did the stress run at ss, 3.6 V, -20 C. The stall came at the same instant with the trapezoidal method, and 5 fF wire loads on the op-amp's new nodes cleared it at slow but not at the crossings. With the second stage at 2.3 uA the ramp ran through, at 4.6 and 6.9 uA it stalled at one or two crossings. Capping the time step of the slow ramp at 0.5 us instead of 2 us ran all three failing crossings through with the 9.2 uA stage (power_up with ``--schematic``), so power_up and the stress deck now cap that step.
+
+Pass gates at VDDA coupled supply ripple into VREF
+--------------------------------------------------
+
+Adding the trim tree cut the supply rejection at 100 kHz and 3.0 V from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr bench, extracted core and squarer). Each pass device of the selected path has its gate driven to VDDA by a NOR gate of gcr_trimshift, so the gate capacitance of the four on devices couples VDDA ripple straight into the path and into the 2 pF at VREF. A filtered supply for the NOR pull-ups, a 0.3/100 PMOS from VDDA and 3.7 pF to VSS, brought the rejection back to 33.7 dB at typical and 32.4 dB at slow, but the filter capacitor recharged through the PMOS for tens of microseconds after every edge and trimshift_static rose to 114.9 nA at fast against 5 nA, so it was dropped (Trim bit level shifter, section Design failures). The pass devices are now 2/0.6 instead of 4/0.6, which halves the coupling and gives 29.8, 28.9 and 31.2 dB, with the highest tree resistance at 9.8 kohm against 12 kohm. The stretch row is met, but the rejection stays about 4.5 dB below its level before the tree.

@@ -69,7 +69,7 @@ end of the string} 320 -330 0 0 0.18 0.18 {}
 T {Level 0, t0} 660 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} 720 -540 0 0 {name=l7 lab=tap[14:2:2],r3top}
 N 720 -540 720 -490 {lab=tap[14:2:2],r3top}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -460 0 0 {name=MT0B[7:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -460 0 0 {name=MT0B[7:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 680 -460 640 -460 {lab=t0_b}
 C {lab_pin.sym} 640 -460 0 0 {name=l8 lab=t0_b}
 N 720 -460 760 -460 {lab=VSS}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 760 -460 0 1 {name=l9 lab=VSS}
 N 720 -430 720 -380 {lab=l1[7:0]}
 C {lab_pin.sym} 920 -540 0 0 {name=l10 lab=vtop,tap[13:1:2]}
 N 920 -540 920 -490 {lab=vtop,tap[13:1:2]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MT0[7:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MT0[7:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 880 -460 840 -460 {lab=t0}
 C {lab_pin.sym} 840 -460 0 0 {name=l11 lab=t0}
 N 920 -460 960 -460 {lab=VSS}
@@ -86,13 +86,13 @@ N 920 -430 920 -380 {lab=l1[7:0]}
 N 720 -380 920 -380 {lab=l1[7:0]}
 N 920 -380 1000 -380 {lab=l1[7:0]}
 C {lab_pin.sym} 1000 -380 0 1 {name=l13 lab=l1[7:0]}
-T {4/0.6: even taps on t0_b,
+T {2/0.6: even taps on t0_b,
 odd taps on t0} 660 -330 0 0 0.18 0.18 {}
 
 T {Level 1, t1} 1100 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1160 -540 0 0 {name=l14 lab=l1[6:0:2]}
 N 1160 -540 1160 -490 {lab=l1[6:0:2]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -460 0 0 {name=MT1B[3:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -460 0 0 {name=MT1B[3:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1120 -460 1080 -460 {lab=t1_b}
 C {lab_pin.sym} 1080 -460 0 0 {name=l15 lab=t1_b}
 N 1160 -460 1200 -460 {lab=VSS}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1200 -460 0 1 {name=l16 lab=VSS}
 N 1160 -430 1160 -380 {lab=l2[3:0]}
 C {lab_pin.sym} 1360 -540 0 0 {name=l17 lab=l1[7:1:2]}
 N 1360 -540 1360 -490 {lab=l1[7:1:2]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -460 0 0 {name=MT1[3:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -460 0 0 {name=MT1[3:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 -460 1280 -460 {lab=t1}
 C {lab_pin.sym} 1280 -460 0 0 {name=l18 lab=t1}
 N 1360 -460 1400 -460 {lab=VSS}
@@ -109,13 +109,13 @@ N 1360 -430 1360 -380 {lab=l2[3:0]}
 N 1160 -380 1360 -380 {lab=l2[3:0]}
 N 1360 -380 1440 -380 {lab=l2[3:0]}
 C {lab_pin.sym} 1440 -380 0 1 {name=l20 lab=l2[3:0]}
-T {4/0.6: as level 0, so
+T {2/0.6: as level 0, so
 every path is alike} 1100 -330 0 0 0.18 0.18 {}
 
 T {Level 2, t2} 1540 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1600 -540 0 0 {name=l21 lab=l2[2:0:2]}
 N 1600 -540 1600 -490 {lab=l2[2:0:2]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -460 0 0 {name=MT2B[1:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -460 0 0 {name=MT2B[1:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1560 -460 1520 -460 {lab=t2_b}
 C {lab_pin.sym} 1520 -460 0 0 {name=l22 lab=t2_b}
 N 1600 -460 1640 -460 {lab=VSS}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1640 -460 0 1 {name=l23 lab=VSS}
 N 1600 -430 1600 -380 {lab=l3[1:0]}
 C {lab_pin.sym} 1800 -540 0 0 {name=l24 lab=l2[3:1:2]}
 N 1800 -540 1800 -490 {lab=l2[3:1:2]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -460 0 0 {name=MT2[1:0] l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -460 0 0 {name=MT2[1:0] l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1760 -460 1720 -460 {lab=t2}
 C {lab_pin.sym} 1720 -460 0 0 {name=l25 lab=t2}
 N 1800 -460 1840 -460 {lab=VSS}
@@ -132,12 +132,12 @@ N 1800 -430 1800 -380 {lab=l3[1:0]}
 N 1600 -380 1800 -380 {lab=l3[1:0]}
 N 1800 -380 1880 -380 {lab=l3[1:0]}
 C {lab_pin.sym} 1880 -380 0 1 {name=l27 lab=l3[1:0]}
-T {4/0.6: as level 0} 1540 -330 0 0 0.18 0.18 {}
+T {2/0.6: as level 0} 1540 -330 0 0 0.18 0.18 {}
 
 T {Level 3, t3} 1980 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2040 -540 0 0 {name=l28 lab=l3[0]}
 N 2040 -540 2040 -490 {lab=l3[0]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -460 0 0 {name=MT3B l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -460 0 0 {name=MT3B l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2000 -460 1960 -460 {lab=t3_b}
 C {lab_pin.sym} 1960 -460 0 0 {name=l29 lab=t3_b}
 N 2040 -460 2080 -460 {lab=VSS}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 2080 -460 0 1 {name=l30 lab=VSS}
 N 2040 -430 2040 -380 {lab=VREF}
 C {lab_pin.sym} 2240 -540 0 0 {name=l31 lab=l3[1]}
 N 2240 -540 2240 -490 {lab=l3[1]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -460 0 0 {name=MT3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -460 0 0 {name=MT3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2200 -460 2160 -460 {lab=t3}
 C {lab_pin.sym} 2160 -460 0 0 {name=l32 lab=t3}
 N 2240 -460 2280 -460 {lab=VSS}
@@ -155,10 +155,11 @@ N 2040 -380 2240 -380 {lab=VREF}
 N 2240 -380 2440 -380 {lab=VREF}
 N 2440 -380 2600 -380 {lab=VREF}
 C {lab_pin.sym} 2600 -380 0 1 {name=l34 lab=VREF}
-T {Every pass device 4/0.6: four in series give
-4.2 kohm at ss, 3.0 V, -20 C on tap 15 at 1.25 V,
-where VGS is only 1.75 V and the body sits 1.25 V
-below the source, a third of the 12 kohm budget.
+T {Every pass device 2/0.6: the on gates sit at VDDA,
+and their gate charge couples VDDA ripple into VREF,
+so W is half of the first 4 um. Four in series give
+7.5 kohm at ss, 3.0 V, -20 C and 9.8 kohm at ff,
+3.0 V, 85 C on tap 15 at 1.25 V, under 12 kohm.
 L of 0.6 um because VGS reaches VDDA less a tap.} 1960 -300 0 0 0.18 0.18 {}
 
 T {Pull-down at the pin} 2400 -680 0 0 0.3 0.3 {}

@@ -37,17 +37,25 @@ Device          W/L (um)     Reason
 =============== ============ ==========================================================
 RA, RB, RP, RQ  2/13 rppd    the unit of R3 and R4, 15 of each, one step is 0.6 unit
 RD              2/13 rppd    one dummy unit at each end of the string
-MT0 to MT3B     4/0.6        four in series stay under 5 kohm at every corner with
-                             tap 15 at 1.25 V, against 12 kohm. L of 0.6 um because
-                             VGS reaches VDDA less a tap voltage
+MT0 to MT3B     2/0.6        half the gate area of the first 4/0.6, for the supply
+                             rejection. Four in series stay under 10 kohm with tap 15
+                             at 1.25 V, against 12 kohm. L of 0.6 um because VGS
+                             reaches VDDA less a tap voltage
 MNV             1/1          holds VREF at VSS in power-down
 =============== ============ ==========================================================
 
 All pass devices have one size, so every path of the tree is alike. At ss, 3.0 V and
 -20 C a pass device on tap 15 sees a VGS of only 1.75 V with its body 1.25 V below
-the source. 4/0.6 leaves about a third of the 12 kohm budget used there, which keeps
-room for the wiring of the drawn tree. The junction areas come from the kit's own
-calculation (1.36 um2 on each side of a pass device, read in one run).
+the source. The junction areas come from the kit's own calculation.
+
+The four on devices of the selected path have their gates at VDDA, and their gate
+capacitance couples VDDA ripple into the path and VREF. With the first 4/0.6 devices
+the macro's supply rejection at 100 kHz fell from 34.3 dB to 27.1 dB at typical.
+The devices are now 2/0.6, which halves that coupling and doubles the tree
+resistance. The highest tree resistance is then 9.8 kohm, at ff, 3.0 V and 85 C with
+tap 15 at 1.25 V, which leaves 2.2 kohm of the 12 kohm budget for the wiring of the
+drawn tree. Filtering the on level of the gate lines instead was tried in
+gcr_trimshift and is described in its note.
 
 Ports
 -----
@@ -102,53 +110,44 @@ gives no VREF through the tree, when vtop misses 1.25 V, or when VREF was not he
 Results
 -------
 
-Every figure below is from ``signoff sim signoff/blocks.toml trim_tree -j 2`` on
-commit df57159, at all 15 corners of signoff/blocks.toml. The smallest and the largest
-step were both 0.4484% of VREF at code 8 at every corner, and every code was
-monotonic. The rows trim_tree_monotonic, trim_tree_step_share, trim_tree_resistance
-and trim_tree_resistance_top are judged at every corner, and trim_tree_leakage at
-fast and at the 85 C crossings. All were met.
+With the 2/0.6 pass devices the bench was run at slow and at ff_3v0_hot, the corner
+with the highest tree resistance of the earlier 4/0.6 runs, with
+``signoff sim signoff/blocks.toml trim_tree --corner slow --out build/tree_slow`` and
+``signoff sim signoff/blocks.toml trim_tree --corner ff_3v0_hot --out build/tree_ff_3v0_hot``.
+Every row judged there was met.
 
-====================== ============== =========== ============= ========== ============
-Corner                 Step error (%) Tree (kohm) Tap 15 at     VREF at    Leakage (pA)
-                                                  1.25 V (kohm) code 8 (V)
-====================== ============== =========== ============= ========== ============
-typical                0.0002         2.91        3.42          1.0096     0.03
-slow                   0.0002         3.55        4.16          1.1017     0.006
-fast                   0.0002         2.79        3.27          0.9196     1.84
-ff_3v0_hot             0.0002         3.72        5.00          0.9196     1.84
-sf_3v0_cold            0.0002         3.00        3.91          1.0035     0.006
-sf_3v6_hot             0.0002         3.34        3.75          1.0196     0.56
-fs_3v0_cold            0.0002         2.71        3.45          1.0035     0.006
-fs_3v6_hot             0.0002         3.06        3.43          1.0196     1.20
-ss_rwcs_hbcs           0.0002         3.55        4.16          1.1017     0.006
-ss_rbcs_hwcs           0.0001         2.87        4.16          0.9053     0.005
-ff_rwcs_hbcs           0.0002         3.09        3.27          1.1196     1.91
-ff_rbcs_hwcs           0.0002         2.79        3.27          0.9196     1.84
-fs_3v6_cold_rwcs_hbcs  0.0001         2.07        2.21          1.1017     0.007
-ss_3v6_cold            0.0002         2.36        2.53          1.1017     0.006
-sf_3v6_cold            0.0002         2.15        2.42          1.0035     0.006
-====================== ============== =========== ============= ========== ============
+=============== ============== =========== ============= ========== ============
+Corner          Step error (%) Tree (kohm) Tap 15 at     VREF at    Leakage (pA)
+                                           1.25 V (kohm) code 8 (V)
+=============== ============== =========== ============= ========== ============
+slow            0.0002         6.55        7.45          1.1017     0.004
+ff_3v0_hot      0.0002         7.48        9.83          0.9196     1.76
+=============== ============== =========== ============= ========== ============
 
-The highest tree resistance is 5.00 kohm, at ff, 3.0 V and 85 C with tap 15 at
-1.25 V, where the hot channel loses mobility. The most leakage onto VREF is 1.9 pA,
-which moves VREF by well under a microvolt through the string.
+The smallest and the largest step were 0.4484% of VREF at code 8 at both corners,
+and every code was monotonic. The other 13 corners have not been run with 2/0.6.
 
-VREF at code 8 in this bench is about 15% below the macro's 1.19 V. The bench's
-4.4 uA is less than the macro's I0 plus Isq, about 5.2 uA at typical from the unit
-below, and it does not follow the resistor corner as the core's I0 does. The step
-share depends on neither.
+The supply rejection of the whole macro at 3.0 V with the 2/0.6 devices, from
+``signoff sim signoff/gavcurveref.toml psrr --corner CORNER --out build/psrr_CORNER``
+on the extracted core and squarer, is in the table below beside the runs with 4/0.6
+and without the tree.
 
-At the corners the units match exactly, so the step error there is only the rppd
-voltage coefficient. A run of 20 mismatch samples at typical, ``signoff sim
-signoff/blocks.toml trim_tree --corner typical --samples 20 -j 2`` on the same
-commit, gave step errors from -0.53% to +0.67% against the 2% of the plan, with every
-sample monotonic and tree resistances from 2.90 to 2.93 kohm.
+====================== ========= ========= =========
+PSRR at 100 kHz (dB)   Typical   Slow      Fast
+====================== ========= ========= =========
+before the tree        34.3      33.0      36.2
+4/0.6 pass devices     27.1      26.3      28.2
+2/0.6 pass devices     29.8      28.9      31.2
+====================== ========= ========= =========
 
-From the same typical run, one unit is 1.72 kohm. Code 15 puts 4.2 units more under
-VREF than code 8, about 7.2 kohm. With the tree, code 15 adds about 10.6 kohm to the
-output resistance at typical, and about 12.2 kohm with the highest tree resistance of
-any corner, against the budget of about 23 kohm.
+The stretch row psrr_100khz asks for at least 25 dB, so it is met, but the rejection
+is still 4.5 dB short of its level before the tree at typical. PSRR at 100 Hz is
+87.1, 86.7 and 88.7 dB at typical, slow and fast in the same runs.
+
+From the typical run of this bench on commit df57159, one unit is 1.72 kohm. Code 15 puts 4.2 units more
+under VREF than code 8, about 7.2 kohm. With the 9.8 kohm tree, code 15 adds at most
+about 17 kohm to the output resistance of VREF, against the budget of about
+23 kohm.
 
 Design failures
 ---------------

@@ -140,13 +140,60 @@ can fall.
 Design failures
 ---------------
 
-The first sizing met every row at every corner, so no design failure is recorded for
-this cell.
+A filtered supply for the output pull-ups was tried to keep VDDA ripple off the pass
+gates of gcr_trim, and it is not kept. The sources of MP3 and MP5 went to an internal
+node that a long PMOS with its gate at VSS tied to VDDA and a 50 by 50 um cap_cmim
+(3.7 pF) held to VSS. The PMOS bodies stayed at VDDA. The node sat at VDDA at DC and
+drew no current once t and t_b had settled. Each attempt was judged with
+``signoff sim signoff/gavcurveref.toml psrr --corner CORNER`` and the second also with
+``signoff sim signoff/blocks.toml trimshift_toggle -j 2 --out build/trimshift``.
+
+================= ================== ================= ======================
+Filter PMOS       PSRR 100 kHz (dB)  PSRR 100 kHz (dB) trimshift_static (nA)
+                  typical            slow, fast        typical, slow, fast
+================= ================== ================= ======================
+0.45/100          33.6               32.2, 35.7        not run
+0.3/100           33.7               32.4, not run     88.8, 63.0, 114.9
+================= ================== ================= ======================
+
+The filter brought the 100 kHz rejection back within 0.6 dB of its level before the
+tree at typical and slow, but trimshift_static rose from 0.13 nA to 114.9 nA against
+5 nA. The row averages the supply current 3 to 4.9 us after each state change, and
+the filter node then still recharges through the PMOS with a time constant of about
+12.5 us. The charge drawn from the filter capacitor at an edge is the line charge of
+about 0.3 pC and the crossover current of the NOR gates while en_b and q_b pass
+through mid-rail, about 1.5 pC at PD entry with the 20 to 80 ns enable edges. The
+repayment current is that charge over the time constant, so a filter pole low enough
+to help at 100 kHz keeps it far above 5 nA for tens of microseconds. A filter that
+passes the row needs the line charge to come from VDDA directly and no crossover
+current through the filter node, which needs a self-timed boost of each line and
+break-before-make drive. The cell therefore keeps its first form, and the supply
+rejection is improved in gcr_trim by halving the pass devices instead (Trim string
+and tap tree, section Design).
+
+Results in the macro
+--------------------
+
+The cell is in the assembly with the 2/0.6 pass devices of gcr_trim as its load. The
+figures below are whole-macro runs with the extracted core and squarer.
+
+======================================= ========= ========= ========= ======================================================================
+Figure                                  Typical   Slow      Fast      Command
+======================================= ========= ========= ========= ======================================================================
+wake to 0.5%, settle_us                 10.08 us  13.24 us            ``signoff sim signoff/gavcurveref.toml wake --corner CORNER --out build/wake_CORNER``
+power-down current, ipd_na                                  3.74 nA   ``signoff sim signoff/gavcurveref.toml supply --corner fast --out build/supply_fast``
+power-down current at code 0                                3.73 nA   the same run
+power-down current at code 15                               3.76 nA   the same run
+VREF after the supply ramps, vref_v     1.1858 V                      ``signoff sim signoff/blocks.toml power_up --corner typical --out build/power_up_typical``
+======================================= ========= ========= ========= ======================================================================
+
+The trimshift_toggle run of the kept cell, ``signoff sim signoff/blocks.toml
+trimshift_toggle -j 1 --out build/trimshift``, gave the figures of the Results table
+above again, with a largest static current of 0.126 nA at fast and the weakest pull
+ratio of 8.64 at ss_3v6_cold.
 
 Runs not done
 -------------
 
-The cell is not yet in the assembly, so the whole-macro benches, the power-down
-current with codes 0 and 15 and the stress run do not include it. Once it is, its
-devices belong in the stress run's group of rail devices, beside those of
-gcr_pdshift.
+The stress run has not been repeated with the cell in the assembly. Its devices are
+in the stress run's group of rail devices, beside those of gcr_pdshift.
