@@ -398,7 +398,7 @@ The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirem
 
 The range rows are measured at each corner from the fixed trim target, so each corner's own shift at 27 C is already in them, and the bound is 3.5 sigma alone. The slow corner, whose VREF at code 8 lies 5.7 mV above the typical, has the least range below the target, 2.91% against 2.807%.
 
-The trim brought one regression with it. The pass devices' gates sit at VDDA while they conduct, and their gate capacitance coupled VDDA ripple into VREF, so PSRR at 100 kHz fell from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr at 3.0 V). Halving the pass devices gave 29.8 dB at typical in a scratch run, which showed the cause. doc/failures.rst gives the fix.
+The trim brought one regression with it. The pass devices' gates sit at VDDA while they conduct, and their gate capacitance coupled VDDA ripple into VREF, so PSRR at 100 kHz fell from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr at 3.0 V). The pass devices are now 2/0.6 instead of 4/0.6, which gives 29.8, 28.9 and 31.2 dB, so the stretch row of at least 25 dB is met with about 4 dB to spare. A filtered supply for the gate drive brought back 32 to 34 dB but broke the shifter's static-current row, and doc/failures.rst records both attempts.
 
 Stress run by sequence
 ----------------------

@@ -222,3 +222,8 @@ Squarer output scaled by the output mirror
 ------------------------------------------
 
 Once the squarer's output mirror was scaled to 2/11 for the trim branch, its block benches squarer_temp and squarer_sweep read K_eff near 0.23 against the row's 1.1 to 1.4, and the error model refused a fitted K of 0.028 as outside its plausible range. Those benches now refer the output back to A = 1 by the drawn 11/2, so that their rows judge the loop, and the model's plausible range of K includes the mirror.
+
+Pass gates at VDDA coupled supply ripple into VREF
+--------------------------------------------------
+
+Adding the trim tree cut the supply rejection at 100 kHz and 3.0 V from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr bench, extracted core and squarer). Each pass device of the selected path has its gate driven to VDDA by a NOR gate of gcr_trimshift, so the gate capacitance of the four on devices couples VDDA ripple straight into the path and into the 2 pF at VREF. A filtered supply for the NOR pull-ups, a 0.3/100 PMOS from VDDA and 3.7 pF to VSS, brought the rejection back to 33.7 dB at typical and 32.4 dB at slow, but the filter capacitor recharged through the PMOS for tens of microseconds after every edge and trimshift_static rose to 114.9 nA at fast against 5 nA, so it was dropped (Trim bit level shifter, section Design failures). The pass devices are now 2/0.6 instead of 4/0.6, which halves the coupling and gives 29.8, 28.9 and 31.2 dB, with the highest tree resistance at 9.8 kohm against 12 kohm. The stretch row is met, but the rejection stays about 4.5 dB below its level before the tree.
