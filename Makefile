@@ -90,7 +90,7 @@ test: deps netlist layout
 	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in blocks|gavcurveref) cores=4 ;; *) cores=1 ;; esac; \
+	  case $$name in blocks|gavcurveref) cores=5 ;; *) cores=1 ;; esac; \
 	  echo "make test: signoff run -j $$cores $$config"; \
 	  ( start=$$(date +%s); \
 	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \

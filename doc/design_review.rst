@@ -404,3 +404,8 @@ Stress run by sequence
 ----------------------
 
 The stress run was CI's longest single job, three transients in a row at each of its two corners. gavcurveref.stress now takes the row parameter stress_case (1 for the power-up, power-down and wake sequence, 2 for the power-up with PD high, 3 for the slow VDDA ramp) and runs that sequence alone, so the six runs of the stress rows go side by side. Without the parameter it runs all three as before.
+
+CI time
+-------
+
+The first clean-clone CI with the trim took 40 minutes on 8 cores, with signoff/blocks.toml at 2354 s and signoff/gavcurveref.toml at 1548 s, each on 4 cores side by side. power_up made about 60% of the CPU time, 9200 of 15500 CPU seconds, because its two 300 us runs were capped at 20 ns steps and took about 15,000 points each at every one of its 18 corners. They are now capped at 100 ns, which gives the same figures at typical, slow and fast (1.1858, 1.1907 and 1.1816 V after the ramps, VREF below 0.5 uV while VDDD is absent or PD is high) in about a third of the time. The configurations also list their longest benches first, so that short runs fill the cores at the end, and ``make test`` runs the four configurations side by side and prints the wall time of each.
