@@ -6,12 +6,13 @@ gavcurveref landing of one mismatch sample
 .param trim_held = 0
 vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
-vpd pd_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0 40u 0)
+vpd pd_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0 30u 0)
 
 .control
 set num_threads=1
 set filetype=binary
-tran 5n 40u 0 20n
+* End 25 us after the release, ten microseconds beyond the slowest wake
+tran 5n 30u 0 20n
 write mismatch.raw v(vref) v(pd)
 .endc
 

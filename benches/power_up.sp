@@ -13,13 +13,14 @@ set num_threads=1
 set filetype=binary
 
 * Run VDDA first with PD low, VDDD 50 us late
-* Cap the step at 100 ns, which resolves the 10 us and 100 us ramps; the error control still shortens it at the enable edges.
-tran 10n 300u 0 100n uic
+tran 10n 300u 0 20n uic
 write power_up_late.raw v(vref) v(vdda) v(vddd) v(pd)
 
 * Run VDDA first with PD high, VDDD 50 us late
 alterparam pd_high = 1
 reset
+* Cap the step at 100 ns, because the core never wakes in this run. The run with VDDD late keeps 20 ns, since
+* 50 and 100 ns stalled at QC as the core woke at some corners.
 tran 10n 300u 0 100n uic
 write power_up_pdhigh.raw v(vref) v(vdda) v(vddd) v(pd)
 

@@ -13,13 +13,6 @@ set filetype=binary
 * Each point starts from the last, so only the tree moves between them.
 dc vtrim_code 0 15 1
 write trim_codes.raw v(vref) v(xdut.xblocks.vtop) v(xdut.xblocks.r3top)
-
-* Sweep the temperature at both ends and in the middle of the range
-foreach code 0 8 15
-  alter vtrim_code dc = $code
-  dc temp -20 85 5
-  write trim_temp_{$code}.raw v(vref)
-end
 .endc
 
 .end

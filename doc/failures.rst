@@ -227,3 +227,8 @@ Pass gates at VDDA coupled supply ripple into VREF
 --------------------------------------------------
 
 Adding the trim tree cut the supply rejection at 100 kHz and 3.0 V from 34.3, 33.0 and 36.2 dB to 27.1, 26.3 and 28.2 dB at typical, slow and fast (psrr bench, extracted core and squarer). Each pass device of the selected path has its gate driven to VDDA by a NOR gate of gcr_trimshift, so the gate capacitance of the four on devices couples VDDA ripple straight into the path and into the 2 pF at VREF. A filtered supply for the NOR pull-ups, a 0.3/100 PMOS from VDDA and 3.7 pF to VSS, brought the rejection back to 33.7 dB at typical and 32.4 dB at slow, but the filter capacitor recharged through the PMOS for tens of microseconds after every edge and trimshift_static rose to 114.9 nA at fast against 5 nA, so it was dropped (Trim bit level shifter, section Design failures). The pass devices are now 2/0.6 instead of 4/0.6, which halves the coupling and gives 29.8, 28.9 and 31.2 dB, with the highest tree resistance at 9.8 kohm against 12 kohm. The stretch row is met, but the rejection stays about 4.5 dB below its level before the tree.
+
+Power-up stalls with a coarser step
+-----------------------------------
+
+To cut CI time, the two 300 us runs of power_up were capped at 100 ns instead of 20 ns. The run with PD high passed at all 18 corners, but the run with VDDD late stopped with 'timestep too small' at the IPTAT copy QC 154 us in, as the core woke at ff_rwcs_hbcs, and a 50 ns cap stopped in the same way at fast 153.6 us in, while 100 ns had passed there. The stall comes from the kit's HBT self-heating near zero current and depends on the steps the solver happens to take, so no cap above 20 ns is known to be safe. The run with VDDD late keeps 20 ns, and only the run with PD high uses 100 ns.

@@ -115,13 +115,15 @@ def trim_codes(folder):
         check_running(value, f"at trim code {code}")
     share = design_step(PROJECT_ROOT)
     figures = code_figures(vrefs, trim_target(typical_vref(PROJECT_ROOT), share), share)
-
-    # Compare the box TC at both ends of the range with code 8
-    tc = {code: box_tc_ppm(*temperature_sweep(folder / f"trim_temp_{code}.raw"), 27) for code in (0, 8, 15)}
-    figures.update({"vref_code0_v": vrefs[0], "vref_code8_v": vrefs[8], "vref_code15_v": vrefs[15],
-                    "tc_code0_ppm": tc[0], "tc_code8_ppm": tc[8], "tc_code15_ppm": tc[15],
-                    "tc_shift_ppm": max(abs(tc[0] - tc[8]), abs(tc[15] - tc[8]))})
+    figures.update({"vref_code0_v": vrefs[0], "vref_code8_v": vrefs[8], "vref_code15_v": vrefs[15]})
     return figures
+
+
+def trim_temp(folder):
+    """Box TC at both ends of the trim range against code 8."""
+    tc = {code: box_tc_ppm(*temperature_sweep(folder / f"trim_temp_{code}.raw"), 27) for code in (0, 8, 15)}
+    return {"tc_code0_ppm": tc[0], "tc_code8_ppm": tc[8], "tc_code15_ppm": tc[15],
+            "tc_shift_ppm": max(abs(tc[0] - tc[8]), abs(tc[15] - tc[8]))}
 
 
 def psrr(folder):
@@ -311,6 +313,7 @@ def zout(folder):
 BENCHES = {
     "vref_temp": vref_temp,
     "trim_codes": trim_codes,
+    "trim_temp": trim_temp,
     "psrr": psrr,
     "wake": wake,
     "mismatch": mismatch,

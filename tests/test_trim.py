@@ -132,6 +132,9 @@ def test_trim_codes_known_ladder(ngspice, parse, post_in_process, trim_project, 
     assert found["step_min_pct"] == pytest.approx(0.45, rel=1e-6)
     assert found["monotonic"] == 1
     assert found["vref_code15_v"] == pytest.approx(TYPICAL * (1 + 7 * SHARE), rel=1e-7)
+    code, captured = post_in_process("trim_temp", tmp_path)
+    assert code == 0, captured.err
+    found = parse(captured.out)
     assert found["tc_code0_ppm"] == pytest.approx(2.2, rel=1e-6)
     assert found["tc_code8_ppm"] == pytest.approx(2.0, rel=1e-6)
     assert found["tc_code15_ppm"] == pytest.approx(2.1, rel=1e-6)
@@ -155,7 +158,7 @@ def test_trim_codes_short_sweep_fails(ngspice, post_in_process, trim_project, tm
 def test_trim_codes_missing_sweep_fails(ngspice, post_in_process, trim_project, tmp_path):
     ngspice("trim_codes.sp", tmp_path)
     (tmp_path / "trim_temp_15.raw").unlink()
-    code, captured = post_in_process("trim_codes", tmp_path)
+    code, captured = post_in_process("trim_temp", tmp_path)
     assert code == 1 and captured.out == ""
     assert "trim_temp_15.raw" in captured.err
 
