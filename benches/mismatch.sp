@@ -12,7 +12,7 @@ vpd pd_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0 30u 0)
 set num_threads=1
 set filetype=binary
 * End 25 us after the release, ten microseconds beyond the slowest wake
-tran 5n 30u 0 20n
+tran 5n 30u 0 50n
 write mismatch.raw v(vref) v(pd)
 .endc
 

@@ -13,7 +13,8 @@ set num_threads=1
 set filetype=binary
 
 * Run VDDA first with PD low, VDDD 50 us late
-tran 10n 300u 0 20n uic
+* End 40 us after VDDD arrives, twice the longest wake
+tran 10n 200u 0 20n uic
 write power_up_late.raw v(vref) v(vdda) v(vddd) v(pd)
 
 * Run VDDA first with PD high, VDDD 50 us late
@@ -21,7 +22,7 @@ alterparam pd_high = 1
 reset
 * Cap the step at 100 ns, because the core never wakes in this run. The run with VDDD late keeps 20 ns, since
 * 50 and 100 ns stalled at QC as the core woke at some corners.
-tran 10n 300u 0 100n uic
+tran 10n 200u 0 100n uic
 write power_up_pdhigh.raw v(vref) v(vdda) v(vddd) v(pd)
 
 * Run VDDD first with PD low, VDDA over 10 ms
