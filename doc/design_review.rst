@@ -408,4 +408,4 @@ The stress run was CI's longest single job, three transients in a row at each of
 CI time
 -------
 
-The first clean-clone CI with the trim took 40 minutes on 8 cores, with signoff/blocks.toml at 2354 s and signoff/gavcurveref.toml at 1548 s, each on 4 cores side by side. power_up made about 60% of the CPU time, because each of its two 300 us runs was capped at 20 ns steps, about 15,000 points, at every one of its 18 corners. The run with PD high, in which the core never wakes, is now capped at 100 ns and gives the same figures. The same cap on the run with VDDD late stalled with 'timestep too small' at QC as the core woke at ff_rwcs_hbcs, and 50 ns stalled in the same way at fast, so that run keeps 20 ns (doc/failures.rst). Both 300 us runs now end at 200 us, 40 us after VDDD arrives, and give the same figures at typical, fast and ff_rwcs_hbcs. The mismatch transient now ends 25 us after the release instead of 35 us, which is 10 us beyond the slowest wake of the locked corners and can only make a landing harder, and its step is capped at 50 ns instead of 20 ns. It gives 40 of 40 seeds and a sigma of 7.30 mV as before (``signoff sim signoff/gavcurveref.toml mismatch --corner slow``). The stress rows come first in signoff/blocks.toml, because signoff starts the runs in the order of the rows. The three temperature sweeps of the trim run only at typical, where their row is judged, as the bench trim_temp. The configurations list their longest benches first, so that short runs fill the cores at the end, and ``make test`` runs the four configurations side by side and prints the wall time of each.
+The first clean-clone CI with the trim took 40 minutes on 8 cores, with signoff/blocks.toml at 2354 s and signoff/gavcurveref.toml at 1548 s, each on 4 cores side by side. power_up made about 60% of the CPU time, because each of its two 300 us runs was capped at 20 ns steps, about 15,000 points, at every one of its 18 corners. The run with PD high, in which the core never wakes, is now capped at 100 ns and gives the same figures. The same cap on the run with VDDD late stalled with 'timestep too small' at QC as the core woke at ff_rwcs_hbcs, and 50 ns stalled in the same way at fast, so that run keeps 20 ns (doc/failures.rst). Both 300 us runs now end at 200 us, 40 us after VDDD arrives, and give the same figures at typical, fast and ff_rwcs_hbcs. The mismatch transient now ends 25 us after the release instead of 35 us, which is 10 us beyond the slowest wake of the locked corners and can only make a landing harder, and its step is capped at 50 ns instead of 20 ns. It gives 40 of 40 seeds and a sigma of 7.30 mV as before (``signoff sim signoff/gavcurveref.toml mismatch --corner slow``). The stress rows come first in signoff/blocks.toml, because signoff starts the runs in the order of the rows. The three temperature sweeps of the trim run only at typical, where their row is judged, as the bench trim_temp. ``make test`` runs the four configurations side by side and prints the wall time of each.

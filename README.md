@@ -85,7 +85,7 @@ You need the tools listed below on the PATH and the ihp-sg13g2 kit under `$PDK_R
 
 ```
 make sim     # the whole macro at typical: VREF, TC, supply current and wake time
-make test    # pytest of the measurement code, then signoff run, whole, on every configuration in signoff/
+make test    # pytest of the measurement code, then signoff run, whole, on every configuration in signoff/, side by side
 ```
 
 Both targets first install the Python packages of requirements.txt and netlist the leaf cells from their xschem schematics into build/netlist. The other targets are listed below.
