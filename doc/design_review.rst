@@ -353,7 +353,7 @@ Design failures met while building the circuit are in failures.rst. Two changed 
 Review of the trim
 ------------------
 
-The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirements, the plan and the landed figures. Its five findings and the runs that cover them are below. The figures are on the extracted gcr_core and gcr_squarer with the other blocks as schematics, from single-bench runs of ``signoff sim signoff/gavcurveref.toml BENCH --corner C`` on the circuit of this release, except where a row of signoff/blocks.toml is named.
+The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirements, the plan and the landed figures. Its five findings and the runs that cover them are below. The figures are on the extracted gcr_core and gcr_squarer with the other blocks as schematics. They come from the clean-clone CI sign-off of commit 859ffab, or from single-bench runs of ``signoff sim`` where a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -370,19 +370,19 @@ The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirem
      - serious
      - gcr_trimshift, a shifter with no presence sense whose outputs are both low while en is low, so that neither input level draws current.
      - supply at fast, printing ipd at codes 0, 8 and 15 (rows powerdown_current, powerdown_current_code0 and powerdown_current_code15); block row trimshift_static.
-     - Met. supply at fast gives 3.74 nA at code 8, 3.73 nA at code 0 and 3.76 nA at code 15, against 100 nA. trimshift_toggle (blocks) gives at most 0.13 nA of static current for one shifter, at fast.
+     - Met. supply at fast gives 3.74 nA at code 8, 3.73 nA at code 0 and 3.76 nA at code 15, against 100 nA (CI sign-off). trimshift_toggle (blocks) gives at most 0.13 nA of static current for one shifter, at fast.
    * - 18
      - A trim search with two PD releases a sample would take about 120 CPU minutes for 40 samples at three corners, and push CI far over 30 minutes.
      - serious
      - No DC current flows in the tree, so one settled operating point a sample reads all 16 taps, and the chosen code is checked through the tree in the same run. CI runs 20 samples a corner, ``make trim`` runs 40.
      - trim_search in CI, 60 samples; ``make trim SEEDS=40``.
-     - Met. In ``make trim SEEDS=40`` on 7 cores a sample took 10.8 to 71.4 s and 18.7 s on average, 37 CPU minutes for 120 samples. The 60 samples of CI take about 19 CPU minutes.
+     - Met. In ``make trim SEEDS=40`` on 8 cores a sample took 10.5 to 64.0 s and 21.2 s on average, 42 CPU minutes for 120 samples. CI runs 20 seeds at each corner and 20 more at typical for the sigma row, about 28 CPU minutes.
    * - 19
      - With Isq injected at the R3/R4 tap, a code scales only the (R3+R4) I0 term, so codes 0 and 15 change the box TC by about 3 ppm/C.
      - moderate
      - I0 and Isq both enter vtop and run down the whole branch, and the squarer's output mirror carries 2/11 of the loop current, near R4/(R3+R4). Every tap then divides the same VREF(T).
-     - trim_codes at typical, box TC at codes 0, 8 and 15 (row trim_tc_shift).
-     - Met. trim_codes at typical gives 0.9740, 0.9738 and 0.9737 ppm/C at codes 0, 8 and 15, a shift of 0.0002 ppm/C against 0.3.
+     - trim_temp at typical, box TC at codes 0, 8 and 15 (row trim_tc_shift).
+     - Met. trim_temp at typical gives a box TC that differs by 0.0002 ppm/C between codes 0, 8 and 15, against 0.3, with 1.04 ppm/C at code 8 (CI sign-off).
    * - 20
      - With PD high at 3.6 V, the string and VREF sit at VSS while half of the pass gates sit at VDDA, 3.6 V across gate-source and gate-drain for most of every frame.
      - moderate
@@ -393,8 +393,8 @@ The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirem
      - One R3 unit is about 0.73% of VREF, so a half-unit step of 0.37% leaves seven steps above code 8, about 2.7 mV short of the corner shift plus 3.5 sigma at 27 C.
      - moderate
      - The trim target lies half a step below the typical VREF at code 8. Each step is 0.6 of a unit (one unit beside a unit in series with two in parallel), 0.4484% of VREF at code 8, so 7.5 steps lie on either side.
-     - trim_codes at every corner (rows trim_step_smallest, trim_step_largest, trim_step_share, trim_monotonic, trim_range_high and trim_range_low); trim_search at every corner (rows trim_search_error and trim_sigma_27c); ``make trim SEEDS=40``.
-     - Met. Every step is 0.4484% of VREF at code 8 at all three corners, within 0.01% of its design share. ``make trim SEEDS=40`` gives a sigma at 27 C and 3.3 V of 8.53, 8.51 and 8.54 mV at typical, slow and fast, under the 9.5 mV on which the range rests, so the range rows ask for 3.5 times 9.5 mV, 2.807% of the target. The range above and below the target is 3.37 and 3.37% at typical, 3.87 and 2.91% at slow and 3.07 and 3.66% at fast. Every one of the 120 samples trims to within 0.22% of the target, against half a step plus 0.05%, 0.274%.
+     - trim_codes at every corner (rows trim_step_smallest, trim_step_largest, trim_step_share, trim_monotonic, trim_range_high and trim_range_low); trim_search at every corner (row trim_search_error) and with 40 seeds at typical (row trim_sigma_27c); ``make trim SEEDS=40``.
+     - Met. In the CI sign-off of commit 859ffab every step is 0.4484% of VREF at code 8 at all three corners, within 0.01% of its design share, and the range above and below the target is 3.37 and 3.37% at typical, 3.87 and 2.91% at slow and 3.06 and 3.66% at fast. The range rows ask for 3.5 times 9.5 mV, 2.807% of the target. The sigma at 27 C and 3.3 V over 40 seeds is 8.71 mV in that run, and ``make trim SEEDS=40`` (doc/trim_summary.csv) gives 8.71, 8.70 and 8.71 mV at typical, slow and fast, with codes 3 to 11 in use. All 60 seeds of CI trim to within 0.216% of the target, and all 120 of ``make trim`` to within 0.221%, against half a step plus 0.05%, 0.274%.
 
 The range rows are measured at each corner from the fixed trim target, so each corner's own shift at 27 C is already in them, and the bound is 3.5 sigma alone. The slow corner, whose VREF at code 8 lies 5.7 mV above the typical, has the least range below the target, 2.91% against 2.807%.
 
@@ -409,3 +409,5 @@ CI time
 -------
 
 The first clean-clone CI with the trim took 40 minutes on 8 cores, with signoff/blocks.toml at 2354 s and signoff/gavcurveref.toml at 1548 s, each on 4 cores side by side. power_up made about 60% of the CPU time, because each of its two 300 us runs was capped at 20 ns steps, about 15,000 points, at every one of its 18 corners. The run with PD high, in which the core never wakes, is now capped at 100 ns and gives the same figures. The same cap on the run with VDDD late stalled with 'timestep too small' at QC as the core woke at ff_rwcs_hbcs, and 50 ns stalled in the same way at fast, so that run keeps 20 ns (doc/failures.rst). Both 300 us runs now end at 200 us, 40 us after VDDD arrives, and give the same figures at typical, fast and ff_rwcs_hbcs. The mismatch transient now ends 25 us after the release instead of 35 us, which is 10 us beyond the slowest wake of the locked corners and can only make a landing harder, and its step is capped at 50 ns instead of 20 ns. It gives 40 of 40 seeds and a sigma of 7.30 mV as before (``signoff sim signoff/gavcurveref.toml mismatch --corner slow``). The stress rows come first in signoff/blocks.toml, because signoff starts the runs in the order of the rows. The three temperature sweeps of the trim run only at typical, where their row is judged, as the bench trim_temp. ``make test`` runs the four configurations side by side and prints the wall time of each.
+
+The last clean-clone CI, of commit 859ffab, took 1985 s on 8 cores, with signoff/blocks.toml at 1929 s and signoff/gavcurveref.toml at 1840 s side by side. That is 3 minutes above the 30 minutes that CI aims at, so the aim is not met. Most of the time goes to power_up at its 18 corners, whose 10 ms ramp is capped at 0.5 us steps against the stall at QC, and to the 40 mismatch seeds and 80 trim seeds, each of which loads the kit once.

@@ -27,34 +27,42 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from a ``signoff run signoff/gavcurveref.toml`` of commit 5cbed8a, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. The column Netlist says which netlist each row was judged on. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from the clean-clone .ci/run of commit 859ffab, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. Every figure is at trim code 8 unless the row names a code. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VREF at 27 C | 1.10 to 1.30 V | 1.1873 V | 1.1930 V | 1.1838 V | extracted core and squarer | met |
-| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 2.54 ppm/C |  |  | extracted core and squarer | met |
+| VREF at 27 C | 1.10 to 1.30 V | 1.1858 V | 1.1915 V | 1.1823 V | extracted core and squarer | met |
+| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 1.04 ppm/C |  |  | extracted core and squarer | met |
 | Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 |  | 40 of 40 |  | extracted core and squarer | met |
-| VREF sigma of those seeds (own row) | at most 8 mV |  | 7.42 mV |  | extracted core and squarer | met |
-| VREF at 27 C against the typical 1.1873 V (own row) | within 1 mV | -0.02 mV |  |  | extracted core and squarer | met |
-| PSRR at 100 Hz, 3.0 V | at least 45 dB | 89.3 dB | 89.3 dB | 91.2 dB | extracted core and squarer | met |
-| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 34.3 dB | 33.0 dB | 36.2 dB | extracted core and squarer | met |
-| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 9.4 us | 12.0 us | 6.5 us | extracted core and squarer | met |
-| Supply current, 3.3 V, 27 C | at most 80 uA | 48.6 uA |  |  | extracted core and squarer | met |
-| Power-down current, 3.6 V, 85 C | at most 100 nA |  |  | 2.62 nA | extracted core and squarer | met |
-| Core loop phase margin | at least 45 deg | 80.5 deg | 87.2 deg | 72.4 deg | extracted core and squarer | met |
-| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1873 V | 1.1923 V | 1.1829 V | extracted core and squarer | met |
-| Highest VREF after a PD release (own row) | at most 1.30 V | 1.187 V | 1.192 V | 1.186 V | extracted core and squarer | met |
+| VREF sigma of those seeds (own row) | at most 8 mV |  | 7.30 mV |  | extracted core and squarer | met |
+| VREF at 27 C against the typical 1.1858 V (own row) | within 1 mV | -0.02 mV |  |  | extracted core and squarer | met |
+| PSRR at 100 Hz, 3.0 V | at least 45 dB | 87.2 dB | 86.8 dB | 88.8 dB | extracted core and squarer | met |
+| PSRR at 100 kHz, 3.0 V (stretch) | at least 25 dB | 30.2 dB | 29.3 dB | 31.5 dB | extracted core and squarer | met |
+| Wake to 0.5%, 2 pF, slower of two releases | at most 20 us | 11.4 us | 15.2 us | 8.1 us | extracted core and squarer | met |
+| Supply current, 3.3 V, 27 C | at most 80 uA | 48.2 uA |  |  | extracted core and squarer | met |
+| Power-down current, 3.6 V, 85 C, codes 8, 0 and 15 | at most 100 nA |  |  | 3.74, 3.73 and 3.76 nA | extracted core and squarer | met |
+| Core loop phase margin | at least 45 deg | 80.1 deg | 86.8 deg | 72.0 deg | extracted core and squarer | met |
+| VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1858 V | 1.1907 V | 1.1816 V | extracted core and squarer | met |
+| Highest VREF after a PD release (own row) | at most 1.30 V | 1.186 V | 1.191 V | 1.182 V | extracted core and squarer | met |
 | Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV |  | 0.010 mV |  | model against extracted core and squarer | met |
+| Trim step, smallest and largest of 15, share of VREF at code 8 (own rows) | 0.30 to 0.45%, within 2% of 0.4484% | 0.4484% | 0.4484% | 0.4484% | extracted core and squarer | met |
+| Every trim step positive (own row) | 1 | 1 | 1 | 1 | extracted core and squarer | met |
+| Trim range above and below the target, 27 C (own rows) | at least 2.807% each | 3.37 and 3.37% | 3.87 and 2.91% | 3.06 and 3.66% | extracted core and squarer | met |
+| Box TC at codes 0 and 15 against code 8 (own row) | within 0.3 ppm/C | 0.0002 ppm/C |  |  | extracted core and squarer | met |
+| Trimmed VREF against the target, 20 seeds a corner, 3.3 V, 27 C (own row) | within 0.274% | -0.196 to 0.216% | all within | all within | extracted core and squarer | met |
+| Untrimmed VREF sigma, 40 seeds, 3.3 V, 27 C (own row) | at most 9.5 mV | 8.71 mV |  |  | extracted core and squarer | met |
 | VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 41.3 uV | 40.8 uV | 42.0 uV | extracted core and squarer | missed, in signoff/pending |
-| VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 164.9 uV | 156.0 uV | 174.8 uV | extracted core and squarer | missed, in signoff/pending |
-| DC output resistance at VREF (own row) | at most 1887 kohm | 229.8 kohm | 250.8 kohm | 209.3 kohm | extracted core and squarer | met |
+| VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 163.3 uV | 154.3 uV | 173.2 uV | extracted core and squarer | missed, in signoff/pending |
+| DC output resistance at VREF (own row) | at most 1887 kohm | 235.8 kohm | 257.3 kohm | 215.3 kohm | extracted core and squarer | met |
+
+The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. The rows of gcr_trimctl, its flow and its logic fault are not built yet and stand in signoff/pending. That .ci/run took 1985 s on 8 cores, 3 minutes above the 30 minutes that CI aims at (doc/design_review.rst, section CI time).
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
 | Cell row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | gcr_core delta-VBE against kT/q ln 8 | 0 to +4.5% | +2.26% | +1.44% | +3.27% | extracted | met |
-| gcr_squarer K_eff = 8 Ia Isq / IPTAT^2 at 27 C, Isq referred to A = 1 | 1.1 to 1.4 | 1.251 | 1.241 | 1.261 | extracted | met |
+| gcr_squarer K_eff = 8 Ia Isq / IPTAT^2 at 27 C, Isq referred to A = 1 | 1.1 to 1.4 | 1.250 | 1.240 | 1.260 | extracted | met |
 
 signoff/blocks.toml holds the block benches, the crossings of doc/corners.rst and the stress run, each with rows of the project's own. Their figures are in doc/design_review.rst, doc/corners.rst and the notes in doc/blocks.
 
