@@ -115,6 +115,8 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 `make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
 
+doc/datasheet.md and its plots are still those written from the CI run of 94daf39, before the trim. With the trim, `make datasheet` stops at the locked rows of gcr_trimctl, whose benches are not built yet ("run folders of bench trim_logic are missing"), so the datasheet is written again once the register and its benches exist. The Results above give the figures of this release.
+
 The trim code comes from gcr_trimctl, a register in the chip's logic domain that holds the code and applies a new one only while PD is high. It is not built yet, so its self-checking testbench, reset test, flow and logic fault stand in signoff/pending, and the testbenches drive TRIM[3:0] from VDDD-level sources through 1 kohm.
 
 ## Tools
