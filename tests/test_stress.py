@@ -104,13 +104,19 @@ def test_no_devices_fails(tmp_path):
         flatten(parse_netlist([path]))
 
 
-def test_project_deck_saves_before_every_run(tmp_path):
+def project_cells(folder):
+    """The project's eight leaf netlists in one file, as signoff hands them to the command."""
     from conftest import ROOT
     cells = sorted((ROOT / "build" / "netlist").glob("gcr_*.spice"))
     if len(cells) != 8:
         pytest.fail("build/netlist lacks the eight leaf netlists; run make netlist first")
-    netlist = tmp_path / "cells.spice"
+    netlist = folder / "cells.spice"
     netlist.write_text("".join(path.read_text() for path in cells))
+    return netlist
+
+
+def test_project_deck_saves_before_every_run(tmp_path):
+    netlist = project_cells(tmp_path)
     deck = write_deck(tmp_path, tmp_path / "header.spice", netlist).read_text().splitlines()
     runs = [i for i, line in enumerate(deck) if line.startswith("tran ")]
     assert len(runs) == len(CASES)
@@ -121,12 +127,7 @@ def test_project_deck_saves_before_every_run(tmp_path):
 
 
 def test_project_deck_keeps_one_case(tmp_path):
-    from conftest import ROOT
-    cells = sorted((ROOT / "build" / "netlist").glob("gcr_*.spice"))
-    if len(cells) != 8:
-        pytest.fail("build/netlist lacks the eight leaf netlists; run make netlist first")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in cells))
+    netlist = project_cells(tmp_path)
     for case in CASES:
         deck = write_deck(tmp_path, tmp_path / "header.spice", netlist, case).read_text().splitlines()
         writes = [line for line in deck if line.startswith("write ")]
