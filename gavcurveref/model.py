@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from gavcurveref import MeasurementError
+from gavcurveref import COMMAND_VARIABLES, MeasurementError, missing_variables
 from gavcurveref.rawdata import read_raw
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -528,8 +528,7 @@ def read_noise(folder):
 
 
 def corner_from_environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
+    missing = missing_variables(COMMAND_VARIABLES + ("SIGNOFF_VDD",))
     if missing:
         raise MeasurementError(f"{', '.join(missing)} not set, so there is no corner to run")
     return {"name": os.environ.get("SIGNOFF_CORNER", "unnamed"),

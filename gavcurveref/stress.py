@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError
+from gavcurveref import MeasurementError, missing_variables
 from gavcurveref.measure import worst_case
 from gavcurveref.rawdata import read_raw
 
@@ -323,7 +323,7 @@ def main(argv=None):
     parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
     args = parser.parse_args(argv)
 
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    missing = missing_variables()
     if missing:
         print(f"stress: {', '.join(missing)} not set, so there is no corner to run", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError
+from gavcurveref import MeasurementError, missing_variables
 from gavcurveref.model import run_deck
 from gavcurveref.post import RUNNING_VREF, typical_vref
 from gavcurveref.rawdata import read_raw
@@ -134,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
     args = parser.parse_args(argv)
 
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    missing = missing_variables()
     if missing:
         print(f"trim_search: {', '.join(missing)} not set, so there is no sample to run", file=sys.stderr)
         return 1
