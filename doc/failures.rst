@@ -216,7 +216,7 @@ trim_codes first set each code with ``alterparam`` and ``reset``, and took 2 min
 Tap nets that ngspice cannot name
 ---------------------------------
 
-The taps of gcr_trim are the bus net tap[14:1] of its schematic. ngspice reads ``v(xdut.xblocks.xtrim.tap[1])`` in a ``write`` command as an index into a vector, and the trim search first stopped with "no writable vector found". The trim search now writes every node of its operating point and reads the taps from the raw file, where their names are kept whole.
+The taps of gcr_trim are the bus net tap[14:1] of its schematic. ngspice reads ``v(xdut.xblocks.xtrim.tap[1])`` in a ``write`` command as an index into a vector, and the trim search first stopped with "no writable vector found". The trim search now writes every node of its sweep and reads the taps from the raw file, where their names are kept whole.
 
 Squarer output scaled by the output mirror
 ------------------------------------------
