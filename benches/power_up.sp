@@ -14,14 +14,14 @@ set filetype=binary
 
 * Run VDDA first with PD low, VDDD 50 us late
 * End 40 us after VDDD arrives, twice the longest wake
-tran 10n 200u 0 20n uic
+* Cap the step at 40 ns, because with 100 ns the wake stalled with 'timestep too small' at QC at ff_rwcs_hbcs
+tran 10n 200u 0 40n uic
 write power_up_late.raw v(vref) v(vdda) v(vddd) v(pd)
 
 * Run VDDA first with PD high, VDDD 50 us late
 alterparam pd_high = 1
 reset
-* Cap the step at 100 ns, because the core never wakes in this run. The run with VDDD late keeps 20 ns, since
-* 50 and 100 ns stalled at QC as the core woke at some corners.
+* Cap the step at 100 ns, because the core never wakes in this run
 tran 10n 200u 0 100n uic
 write power_up_pdhigh.raw v(vref) v(vdda) v(vddd) v(pd)
 
@@ -32,8 +32,8 @@ alterparam vdda_end = 10.1m
 alterparam vddd_start = 1u
 alterparam vddd_end = 11u
 reset
-* Cap the step at 0.5 us: with 2 us steps the slow ramp stalled with 'timestep too small' at QC at cold corners
-tran 100n 10.3m 0 0.5u uic
+* Cap the step at 1 us, because with 2 us the slow ramp stalled with 'timestep too small' at Q1 at slow
+tran 100n 10.3m 0 1u uic
 write power_up_slow.raw v(vref) v(vdda) v(vddd) v(pd)
 .endc
 

@@ -231,4 +231,6 @@ Adding the trim tree cut the supply rejection at 100 kHz and 3.0 V from 34.3, 33
 Power-up stalls with a coarser step
 -----------------------------------
 
-To cut CI time, the two 300 us runs of power_up were capped at 100 ns instead of 20 ns. The run with PD high passed at all 18 corners, but the run with VDDD late stopped with 'timestep too small' at the IPTAT copy QC 154 us in, as the core woke at ff_rwcs_hbcs, and a 50 ns cap stopped in the same way at fast 153.6 us in, while 100 ns had passed there. The stall comes from the kit's HBT self-heating near zero current and depends on the steps the solver happens to take, so no cap above 20 ns is known to be safe. The run with VDDD late keeps 20 ns, and only the run with PD high uses 100 ns.
+To cut CI time, the two 300 us runs of power_up were capped at 100 ns instead of 20 ns. The run with PD high passed at all 18 corners, but the run with VDDD late stopped with 'timestep too small' at the IPTAT copy QC 154 us in, as the core woke at ff_rwcs_hbcs, and a 50 ns cap stopped in the same way at fast 153.6 us in, while 100 ns had passed there. The stall comes from the kit's HBT self-heating near zero current and depends on the steps the solver happens to take.
+
+A later pass ran the run with VDDD late alone at ff_rwcs_hbcs with caps of 30, 40 and 50 ns, and all three ran through. With 40 ns it then ran through at all 15 corners of signoff/blocks.toml and at the three of signoff/gavcurveref.toml, and so did the slow ramp with 1 us, which had stopped at slow with 2 us (at a Q1 unit, 2.70 ms in). power_up now caps the run with VDDD late at 40 ns and the slow ramp at 1 us, which halves both. The same inputs give the same steps, so a corner that runs through does so in every CI, and a stop fails the power_up rows, because signoff takes no value from a run that ngspice aborted. The stress deck keeps 20 ns and 0.5 us, because it reads the peaks at the edges.
