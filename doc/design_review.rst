@@ -374,7 +374,7 @@ The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirem
    * - 18
      - A trim search with two PD releases a sample would take about 120 CPU minutes for 40 samples at three corners, and push CI far over 30 minutes.
      - serious
-     - No DC current flows in the tree, so one DC sweep over the 16 codes a sample settles once at its first point, reads all 16 taps at code 8, and checks the chosen code through the tree at its own point of the same sweep. CI runs 20 samples a corner, ``make trim`` runs 40.
+     - No DC current flows in the tree, so one settled operating point a sample reads all 16 taps, and the chosen code is checked through the tree in the same run. CI runs 20 samples a corner, ``make trim`` runs 40.
      - trim_search in CI, 60 samples; ``make trim SEEDS=40``.
      - Met. In ``make trim SEEDS=40`` on 8 cores a sample took 10.5 to 64.0 s and 21.2 s on average, 42 CPU minutes for 120 samples. CI runs 20 seeds at each corner and 20 more at typical for the sigma row, about 28 CPU minutes.
    * - 19

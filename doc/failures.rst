@@ -216,7 +216,7 @@ trim_codes first set each code with ``alterparam`` and ``reset``, and took 2 min
 Tap nets that ngspice cannot name
 ---------------------------------
 
-The taps of gcr_trim are the bus net tap[14:1] of its schematic. ngspice reads ``v(xdut.xblocks.xtrim.tap[1])`` in a ``write`` command as an index into a vector, and the trim search first stopped with "no writable vector found". The trim search now writes every node of its sweep and reads the taps from the raw file, where their names are kept whole.
+The taps of gcr_trim are the bus net tap[14:1] of its schematic. ngspice reads ``v(xdut.xblocks.xtrim.tap[1])`` in a ``write`` command as an index into a vector, and the trim search first stopped with "no writable vector found". The trim search now writes every node of its operating point and reads the taps from the raw file, where their names are kept whole.
 
 Squarer output scaled by the output mirror
 ------------------------------------------
@@ -234,3 +234,8 @@ Power-up stalls with a coarser step
 To cut CI time, the two 300 us runs of power_up were capped at 100 ns instead of 20 ns. The run with PD high passed at all 18 corners, but the run with VDDD late stopped with 'timestep too small' at the IPTAT copy QC 154 us in, as the core woke at ff_rwcs_hbcs, and a 50 ns cap stopped in the same way at fast 153.6 us in, while 100 ns had passed there. The stall comes from the kit's HBT self-heating near zero current and depends on the steps the solver happens to take.
 
 A later pass ran the run with VDDD late alone at ff_rwcs_hbcs with caps of 30, 40 and 50 ns, and all three ran through. With 40 ns it then ran through at all 15 corners of signoff/blocks.toml and at the three of signoff/gavcurveref.toml, and so did the slow ramp with 1 us, which had stopped at slow with 2 us (at a Q1 unit, 2.70 ms in). power_up now caps the run with VDDD late at 40 ns and the slow ramp at 1 us, which halves both. The same inputs give the same steps, so a corner that runs through does so in every CI, and a stop fails the power_up rows, because signoff takes no value from a run that ngspice aborted. The stress deck keeps 20 ns and 0.5 us, because it reads the peaks at the edges.
+
+Trim search in one sweep stalled at fast
+----------------------------------------
+
+To save one operating point a sample, the trim search was tried as one DC sweep over the 16 codes, reading the taps at code 8 and the chosen code at its own point. Two samples at typical gave the same codes and figures as the two operating points, in 16 s of CPU a sample instead of about 25 s. In ``make trim SEEDS=40``, samples 4 and 27 at fast fell into dynamic gmin stepping inside the sweep, with a singular matrix at the collectors of two npn13G2 units, and were still running after six minutes, against a time-out of ten. Which code of the sweep lost convergence, and why, was not traced. The trim search keeps its two operating points, each of which starts from the nodesets.

@@ -48,23 +48,26 @@ def deck_text(header, netlist, target, share):
         "set num_threads=1",
         "set filetype=binary",
         "",
-        "* Measure VREF and the taps at every code in one sweep",
-        "* Each point starts from the last, so only the tree moves between them.",
-        "dc vtrim_code 0 15 1",
+        "* Measure VREF and the taps at code 8",
+        "op",
         "* Write every node, because ngspice reads the bus names of the taps as vector indices",
         "* and puts the plot's scale ahead of a list of vectors, which can name a vector twice",
-        "write trim_search_codes.raw",
+        "write trim_search_code8.raw",
         "",
-        "* Compute the code from VREF at code 8 and the design step, as the tester does",
+        "* Compute the code from the design step, as the tester does",
         f"let target = {target:.9g}",
         f"let share = {share:.9g}",
-        f"let vref_code8 = v(vref)[{UNTRIMMED_CODE}]",
-        f"let code = {UNTRIMMED_CODE} + floor((target/vref_code8 - 1)/share + 0.5)",
+        f"let code = {UNTRIMMED_CODE} + floor((target/v(vref) - 1)/share + 0.5)",
         "if code < 0 | code > 15",
         "  echo \"trim_search: code $&code lies outside 0 to 15, so the part is rejected\"",
         "  let code = 8",
         "end",
         "echo \"trim_search: chosen code $&code\"",
+        "",
+        "* Check the chosen code through the tree",
+        "alter vtrim_code dc = $&code",
+        "op",
+        "write trim_search_trimmed.raw",
         ".endc",
         ".end",
     ]) + "\n"
@@ -77,8 +80,9 @@ def chosen_code(log):
     return int(round(float(found[0])))
 
 
-def read_code_bits(levels):
-    """Code that the trim drivers held at one point, from their levels with bit 3 first."""
+def read_code_bits(record):
+    """Code that the trim drivers held in the trimmed run, from their levels."""
+    levels = [record.value(f"v(trim{bit})") for bit in (3, 2, 1, 0)]
     high = max(levels)
     if high <= 0.5:
         return 0
@@ -86,23 +90,17 @@ def read_code_bits(levels):
 
 
 def measure(folder, log, target, share):
-    """Figures of one sample from its taps at code 8 and its point at the chosen code."""
-    path = Path(folder) / "trim_search_codes.raw"
-    bits = [f"v(trim{bit})" for bit in (3, 2, 1, 0)]
-    names = ["v(vref)", "v(xdut.xblocks.na)", "v(xdut.xblocks.nb)"] + [f"v({tap})" for tap in TAPS] + bits
-    record = read_raw(path, "dc", names, scale="v(v-sweep)")
-    if len(record.scale) != CODES or np.max(np.abs(record.scale - np.arange(CODES))) > 1e-6:
-        raise MeasurementError(f"{path}: the sweep runs over {len(record.scale)} codes, not 0 to {CODES - 1}")
-
-    # Check that the core runs at code 8
-    vref_code8 = float(record["v(vref)"][UNTRIMMED_CODE])
+    """Figures of one sample from its taps and its check through the tree."""
+    names = ["v(vref)", "v(xdut.xblocks.na)", "v(xdut.xblocks.nb)"] + [f"v({tap})" for tap in TAPS]
+    untrimmed = read_raw(Path(folder) / "trim_search_code8.raw", "op", names)
+    vref_code8 = untrimmed.value("v(vref)")
     if not RUNNING_VREF[0] <= vref_code8 <= RUNNING_VREF[1]:
         raise MeasurementError(f"the core has not started: VREF at code 8 is {vref_code8:.4g} V")
     for node in ("v(xdut.xblocks.na)", "v(xdut.xblocks.nb)"):
-        level = float(record[node][UNTRIMMED_CODE])
+        level = untrimmed.value(node)
         if not DIODE_RANGE[0] <= level <= DIODE_RANGE[1]:
             raise MeasurementError(f"the core has not started: {node} is {level:.4g} V")
-    taps = np.array([record[f"v({tap})"][UNTRIMMED_CODE] for tap in TAPS])
+    taps = np.array([untrimmed.value(f"v({tap})") for tap in TAPS])
     if np.any(np.diff(taps) <= 0):
         raise MeasurementError("the taps do not rise from r3top to vtop")
 
@@ -115,10 +113,11 @@ def measure(folder, log, target, share):
         raise MeasurementError(f"the deck chose code {chosen_code(log)} where the procedure gives {code}")
 
     # Check the code through the tree against its tap
-    held = read_code_bits([float(record[name][code]) for name in bits])
-    if held != code:
-        raise MeasurementError(f"the drivers held code {held} in the check of code {code}")
-    vref_trimmed = float(record["v(vref)"][code])
+    trimmed = read_raw(Path(folder) / "trim_search_trimmed.raw", "op", ["v(vref)"] +
+                       [f"v(trim{bit})" for bit in (3, 2, 1, 0)])
+    if read_code_bits(trimmed) != code:
+        raise MeasurementError(f"the drivers held code {read_code_bits(trimmed)} in the check of code {code}")
+    vref_trimmed = trimmed.value("v(vref)")
     if abs(vref_trimmed - taps[code]) > TREE_AGREEMENT:
         raise MeasurementError(f"VREF through the tree at code {code} is {vref_trimmed:.6g} V against "
                                f"{taps[code]:.6g} V at its tap")

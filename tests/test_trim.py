@@ -214,12 +214,13 @@ def test_summary_refuses_an_empty_run(tmp_path):
 TARGET = trim_target(TYPICAL, SHARE)
 
 
-def sample_run(ngspice, folder, steps_high=2.3, skew=0, shift=0.0, na=0.66):
-    """Sweep of one sample whose VREF at code 8 lies some steps above the target."""
+def sample_run(ngspice, folder, steps_high=2.3, held=6, shift=0.0, na=0.66):
+    """Raw files of one sample whose VREF at code 8 lies some steps above the target."""
     vref8 = TARGET * (1 + steps_high * SHARE)
-    ngspice("trim_search.sp", folder, {".param share = 0.0045 vref8 = 1.19 na = 0.66 skew = 0 shift = 0":
-                                       f".param share = {SHARE} vref8 = {vref8!r} na = {na} skew = {skew} "
-                                       f"shift = {shift}"})
+    ngspice("trim_search.sp", folder, {".param share = 0.0045 vref8 = 1.19 na = 0.66":
+                                       f".param share = {SHARE} vref8 = {vref8!r} na = {na}"})
+    ngspice("trim_search_trimmed.sp", folder, {".param vref8 = 1.19 share = 0.0045 held = 6 shift = 0":
+                                               f".param vref8 = {vref8!r} share = {SHARE} held = {held} shift = {shift}"})
     return vref8
 
 
@@ -237,26 +238,26 @@ def test_search_of_a_high_part(ngspice, tmp_path):
 
 def test_search_of_a_low_part(ngspice, tmp_path):
     from gavcurveref.trim_search import measure
-    sample_run(ngspice, tmp_path, steps_high=-3.2)
+    sample_run(ngspice, tmp_path, steps_high=-3.2, held=11)
     assert measure(tmp_path, "trim_search: chosen code 11\n", TARGET, SHARE)["code"] == 11
 
 
-@pytest.mark.parametrize("log, skew, shift, na, message", [
-    ("trim_search: chosen code 7\n", 0, 0.0, 0.66, "the deck chose code 7 where the procedure gives 6"),
-    ("", 0, 0.0, 0.66, "reported 0 chosen codes"),
-    ("trim_search: chosen code 6\n", 1, 0.0, 0.66, "the drivers held code 7 in the check of code 6"),
-    ("trim_search: chosen code 6\n", 0, 1e-3, 0.66, "against"),
-    ("trim_search: chosen code 6\n", 0, 0.0, 0.05, "the core has not started"),
+@pytest.mark.parametrize("log, held, shift, na, message", [
+    ("trim_search: chosen code 7\n", 6, 0.0, 0.66, "the deck chose code 7 where the procedure gives 6"),
+    ("", 6, 0.0, 0.66, "reported 0 chosen codes"),
+    ("trim_search: chosen code 6\n", 7, 0.0, 0.66, "the drivers held code 7 in the check of code 6"),
+    ("trim_search: chosen code 6\n", 6, 1e-3, 0.66, "against"),
+    ("trim_search: chosen code 6\n", 6, 0.0, 0.05, "the core has not started"),
 ])
-def test_search_refuses_a_bad_sample(ngspice, tmp_path, log, skew, shift, na, message):
+def test_search_refuses_a_bad_sample(ngspice, tmp_path, log, held, shift, na, message):
     from gavcurveref.trim_search import measure
-    sample_run(ngspice, tmp_path, skew=skew, shift=shift, na=na)
+    sample_run(ngspice, tmp_path, held=held, shift=shift, na=na)
     with pytest.raises(MeasurementError, match=message):
         measure(tmp_path, log, TARGET, SHARE)
 
 
 def test_search_rejects_a_part_out_of_range(ngspice, tmp_path):
     from gavcurveref.trim_search import measure
-    sample_run(ngspice, tmp_path, steps_high=9.5)
+    sample_run(ngspice, tmp_path, steps_high=9.5, held=0)
     with pytest.raises(MeasurementError, match="so the part is rejected"):
         measure(tmp_path, "trim_search: chosen code 0\n", TARGET, SHARE)

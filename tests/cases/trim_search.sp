@@ -1,7 +1,5 @@
 trim_search test ladder named as the macro's nodes
-.param share = 0.0045 vref8 = 1.19 na = 0.66 skew = 0 shift = 0
-vtrim_code place 0 0
-
+.param share = 0.0045 vref8 = 1.19 na = 0.66 held = 6 shift = 0
 * Taps at the design step around VREF at code 8
 vtap0 xdut.xblocks.r3top 0 {vref8*(1 + (0 - 8)*share)}
 vtap1 xdut.xblocks.xtrim.tap[1] 0 {vref8*(1 + (1 - 8)*share)}
@@ -21,19 +19,11 @@ vtap14 xdut.xblocks.xtrim.tap[14] 0 {vref8*(1 + (14 - 8)*share)}
 vtap15 xdut.xblocks.vtop 0 {vref8*(1 + (15 - 8)*share)}
 vna xdut.xblocks.na 0 {na}
 vnb xdut.xblocks.nb 0 {na}
-
-* VREF through the tree, moved by shift away from code 8
-bvref vref 0 v = {vref8} * (1 + (v(place) - 8) * {share}) + {shift} * (abs(v(place) - 8) > 0.5)
-
-* Drivers at the swept code, moved by skew away from code 8
-bheld held 0 v = v(place) + {skew} * (abs(v(place) - 8) > 0.5)
-btrim3 trim3 0 v = 1.2 * (floor(v(held)/8 + 1e-6) - 2*floor(v(held)/16 + 1e-6))
-btrim2 trim2 0 v = 1.2 * (floor(v(held)/4 + 1e-6) - 2*floor(v(held)/8 + 1e-6))
-btrim1 trim1 0 v = 1.2 * (floor(v(held)/2 + 1e-6) - 2*floor(v(held)/4 + 1e-6))
-btrim0 trim0 0 v = 1.2 * (floor(v(held) + 1e-6) - 2*floor(v(held)/2 + 1e-6))
+* VREF through the tree and the drivers' levels
+vvref vref 0 {vref8}
 .control
 set filetype=binary
-dc vtrim_code 0 15 1
-write trim_search_codes.raw
+op
+write trim_search_code8.raw
 .endc
 .end
