@@ -142,15 +142,9 @@ yield: deps netlist layout
 	@echo "make yield: model bench at slow, typical and fast, each at 3.0 and 3.3 V, into $(MODEL_RUNS)"
 	signoff sim $(CONFIG) model --corner slow,typical,fast --at vdd=3.0,3.3 -j $(JOBS) --out $(MODEL_RUNS) || \
 	  { echo "make yield: FAILED, a model run failed or missed its row, see $(MODEL_RUNS)/spec/model" >&2; exit 1; }
-	@if test -d $(BLOCK_RUNS)/spec/squarer_mismatch; then \
-	  echo "make yield: reading the block sample runs already in $(BLOCK_RUNS)"; \
-	else \
-	  echo "make yield: block benches with 40 samples at slow on $(JOBS) cores into $(BLOCK_RUNS)"; \
-	  echo "signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j $(JOBS) --out $(BLOCK_RUNS)"; \
-	  signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j $(JOBS) --out $(BLOCK_RUNS) || \
-	    { echo "make yield: FAILED, a block sample run failed or missed its row, see $(BLOCK_RUNS)/spec" >&2; \
-	      exit 1; }; \
-	fi
+	@echo "make yield: block benches with 40 samples at slow on $(JOBS) cores into $(BLOCK_RUNS)"
+	signoff sim $(BLOCKS) $(YIELD_BENCHES) --corner slow --samples 40 -j $(JOBS) --out $(BLOCK_RUNS) || \
+	  { echo "make yield: FAILED, a block sample run failed or missed its row, see $(BLOCK_RUNS)/spec" >&2; exit 1; }
 	$(PYTHON) -m gavcurveref.yield_run --samples $(N) --blocks $(BLOCK_RUNS) --models $(MODEL_RUNS) \
 	  --csv doc/yield_summary.csv --histogram doc/img/yield_histogram.png || \
 	  { echo "make yield: FAILED, the yield summary could not be written" >&2; exit 1; }

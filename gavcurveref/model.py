@@ -205,10 +205,18 @@ def solve_core(params, mismatch=None):
     return Core(**{name: np.array(values, dtype=float) for name, values in rows.items()})
 
 
-def vref_model(params, mismatch=None):
+def code_ratio(code):
+    """VREF at a trim code over VREF at code 8, from the string's ratio."""
+    base = R3_UNITS + R4_UNITS
+    return (base + np.asarray(code, dtype=float) * TRIM_STEP_UNITS) / (base + UNTRIMMED_CODE * TRIM_STEP_UNITS)
+
+
+def vref_model(params, mismatch=None, code=UNTRIMMED_CODE):
     """VREF(T) = R/R1 (VBE1 + Vos) + R/R2 (VT ln N + Vos) + R Isq at code 8, with its core.
 
     R is the whole branch under VREF at code 8, R3+R4 and eight trim steps, which carries I0 and Isq alike.
+    Another code takes the tap that many steps from r3top, so it scales the whole VREF(T) by the string's
+    ratio. code is one code or one per sample.
     """
     check_parameters(params)
     mismatch = mismatch or Mismatch()
@@ -237,7 +245,7 @@ def vref_model(params, mismatch=None):
     # The leg currents are referred to leg B, so its branch (R1B, R2 and Q2) gives I0.
     vt_ln_n = core.vna - core.vq2
     vref = branch_over_r1 * (core.vna + vos) + branch_over_r2 * (vt_ln_n + vos) + branch * isq
-    return vref, core, isq
+    return vref * code_ratio(code), core, isq
 
 
 def relative_to_nominal(temps, values, nominal=NOMINAL_TEMP):

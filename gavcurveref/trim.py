@@ -38,12 +38,19 @@ def trim_target(typical, share):
     return typical * (1 - share / 2)
 
 
+def production_codes(vref_code8, target, share):
+    """Codes nearest to the target from VREF measured at code 8 and the design step, -1 where rejected."""
+    vref_code8 = np.asarray(vref_code8, dtype=float)
+    codes = UNTRIMMED_CODE + np.floor((target / vref_code8 - 1) / share + 0.5).astype(int)
+    return np.where((codes >= 0) & (codes < CODES), codes, -1)
+
+
 def production_code(vref_code8, target, share):
-    """Code nearest to the target from VREF measured at code 8 and the design step, or None to reject."""
+    """Code of one part, or None to reject it."""
     if not np.isfinite(vref_code8) or vref_code8 <= 0:
         raise MeasurementError(f"VREF at code 8 is {vref_code8:.4g} V, so no code can be computed")
-    code = UNTRIMMED_CODE + int(np.floor((target / vref_code8 - 1) / share + 0.5))
-    return code if 0 <= code < CODES else None
+    code = int(production_codes(vref_code8, target, share))
+    return code if code >= 0 else None
 
 
 def code_figures(vrefs, target, share):

@@ -1,6 +1,7 @@
 """Yield of the reference on the error model"""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -8,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from gavcurveref import MeasurementError
-from gavcurveref.model import Mismatch, Parameters, load_parameters, temperature_grid, vref_model
+from gavcurveref.model import Mismatch, Parameters, code_ratio, load_parameters, temperature_grid, vref_model
 from gavcurveref.post import PROJECT_ROOT, typical_vref
+from gavcurveref.trim import CODES, design_step, production_codes, trim_target
 
 SEED = 1
 PROCESS_SEED = 2
@@ -29,6 +31,11 @@ TC_VDD = 3.3
 
 # Round each sample's process variable to this step so that samples sharing a value are solved at once
 PROCESS_STEP = 0.01
+
+# Trim at wafer test, and the trim_search row's allowance beyond half a step
+TRIM_TEMP = 27.0
+TRIM_MARGIN_PCT = 0.05
+TRIM_SUMMARY = PROJECT_ROOT / "doc" / "trim_summary.csv"
 
 # Whole-macro mismatch sigma at slow, 3.0 V, -20 C over the 40 fixed seeds (Layout, Mismatch on the extracted cells)
 TRANSISTOR_SIGMA_MV = {"extracted": 7.42}
@@ -231,6 +238,64 @@ def tc_rows(prefix, about, tc):
             (f"{prefix}_tc_share_within_8", float(np.mean(tc <= TC_STRETCH)), "", f"{about}, at most 8 ppm/C")]
 
 
+def trim_rows(temps, curves, typical):
+    """Run the production procedure on every sample's VREF(T) at 3.3 V and judge the trimmed parts."""
+    share = design_step(PROJECT_ROOT)
+    target = trim_target(typical, share)
+    window_pct = share / 2 * 100 + TRIM_MARGIN_PCT
+    about = f"process and mismatch, {TC_VDD:.1f} V, trimmed at {TRIM_TEMP:g} C from code 8 with the design step"
+
+    # Measure at code 8 and choose each code as the tester does
+    untrimmed = np.array([np.interp(TRIM_TEMP, temps, curve) for curve in curves.T])
+    codes = production_codes(untrimmed, target, share)
+    accepted = codes >= 0
+    ratio = code_ratio(np.where(accepted, codes, 0))
+
+    # Judge the trimmed VREF at 27 C and over the whole range
+    error_pct = (untrimmed * ratio - target) / target * 100
+    box_pct = np.max(np.abs(curves * ratio - target), axis=0) / target * 100
+    within = accepted & (np.abs(error_pct) <= window_pct)
+    kept = error_pct[accepted]
+    counts = np.bincount(codes[accepted], minlength=CODES)
+    return [("trim_target_v", target, "V", "half a design step below the typical VREF"),
+            ("trim_window_pct", window_pct, "%", "half a design step plus 0.05%, as the trim_search row"),
+            ("trim_sigma_vref_27c_mv", float(np.std(untrimmed, ddof=1) * 1e3), "mV", f"{about}, untrimmed"),
+            ("trim_rejected_count", int(np.sum(~accepted)), "", f"{about}, code outside 0 to 15"),
+            ("trim_within_share", float(np.mean(within)), "", f"{about}, accepted and within the window"),
+            ("trim_lowest_code", int(np.flatnonzero(counts)[0]), "", about),
+            ("trim_highest_code", int(np.flatnonzero(counts)[-1]), "", about),
+            ("trim_error_27c_sigma_pct", float(np.std(kept, ddof=1)), "%", f"{about}, accepted parts"),
+            ("trim_error_27c_max_pct", float(np.max(np.abs(kept))), "%", f"{about}, accepted parts"),
+            ("trim_box_error_median_pct", float(np.median(box_pct[accepted])), "%",
+             f"{about}, worst distance from the target over -20 to 85 C, accepted parts"),
+            ("trim_box_error_p95_pct", float(np.percentile(box_pct[accepted], 95)), "%",
+             f"{about}, worst distance from the target over -20 to 85 C, accepted parts"),
+            ("trim_box_error_max_pct", float(np.max(box_pct[accepted])), "%",
+             f"{about}, worst distance from the target over -20 to 85 C, accepted parts")]
+
+
+def transistor_trim_rows(path=TRIM_SUMMARY):
+    """The 40-seed transistor trim search of make trim, from its committed summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the summary of make trim is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    source = lines[0].lstrip("# ").strip() if lines and lines[0].startswith("#") else "make trim"
+    rows = []
+    for row in csv.DictReader(line for line in lines if not line.startswith("#")):
+        try:
+            rows += [(f"transistor_trim_sigma_27c_{row['corner']}_mv", float(row["sigma_vref_27c_mv"]), "mV",
+                      f"mismatch only, {row['samples']} seeds, {source}"),
+                     (f"transistor_trim_error_max_{row['corner']}_pct",
+                      abs(float(row["worst_trimmed_error_pct"])), "%",
+                      f"mismatch only, {row['samples']} seeds, {source}")]
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"{path}: a row cannot be read ({error})") from error
+    if not rows:
+        raise MeasurementError(f"{path}: no corner rows")
+    return rows
+
+
 def summarise(corners, samples, count, rng, process_rng):
     """Every figure of the summary, in its order, and the samples that the histogram shows."""
     landing = corners[LANDING_VDD]
@@ -297,8 +362,14 @@ def summarise(corners, samples, count, rng, process_rng):
 
     # Spread the box TC of the process and mismatch draws at 3.3 V
     print(f"yield_run: process and mismatch at {TC_VDD:.1f} V", file=sys.stderr, flush=True)
-    process_tc = box_tc_ppm(temps, evaluate_process(typical_supply, positions, mismatch))
+    process_curves = evaluate_process(typical_supply, positions, mismatch)
+    process_tc = box_tc_ppm(temps, process_curves)
     rows += tc_rows("process", "process and mismatch, 3.3 V, box method, -20 to 85 C", process_tc)
+
+    # Trim every part, and set the transistor trim search beside it
+    print(f"yield_run: production trim at {TRIM_TEMP:g} C, {TC_VDD:.1f} V", file=sys.stderr, flush=True)
+    rows += trim_rows(temps, process_curves, target)
+    rows += transistor_trim_rows()
     histogram = {"mismatch": (vref_cold, tc), "process": (process_cold, process_tc)}
     return rows, histogram, target
 

@@ -166,3 +166,69 @@ def test_lost_block_sample_fails(tmp_path):
     with pytest.raises(MeasurementError, match="different numbers"):
         read_block_samples(tmp_path)
     print("a lost or missing sample run is refused")
+
+
+# Production trim on the model
+
+def flat_curves(levels):
+    """VREF(T) of each part, flat over the grid."""
+    return np.outer(np.ones(len(TEMPS)), levels)
+
+
+def test_string_ratio_gives_the_design_step():
+    from gavcurveref.post import PROJECT_ROOT
+    from gavcurveref.trim import design_step
+    ratios = model.code_ratio(np.arange(16))
+    assert ratios[model.UNTRIMMED_CODE] == pytest.approx(1.0)
+    assert np.diff(ratios) == pytest.approx(np.full(15, design_step(PROJECT_ROOT)), rel=1e-4)
+
+
+def test_model_scales_every_temperature_by_the_code():
+    params = corner_fit()
+    untrimmed = vref_model(params)[0]
+    highest = vref_model(params, code=15)[0]
+    assert highest / untrimmed == pytest.approx(np.full(len(TEMPS), model.code_ratio(15)))
+
+
+def test_trim_of_known_parts():
+    from gavcurveref.trim import design_step, trim_target
+    from gavcurveref.post import PROJECT_ROOT
+    typical = 1.1858
+    share = design_step(PROJECT_ROOT)
+    target = trim_target(typical, share)
+
+    # Place parts 2.3 steps high, on the target, and beyond the range
+    levels = np.array([target * (1 + 2.3 * share), target, target * (1 + 12 * share)])
+    found = figures(yield_run.trim_rows(TEMPS, flat_curves(levels), typical))
+    print(found)
+    assert found["trim_rejected_count"] == 1
+    assert found["trim_within_share"] == pytest.approx(2 / 3)
+    assert (found["trim_lowest_code"], found["trim_highest_code"]) == (6, 8)
+    trimmed = levels[0] * model.code_ratio(6)
+    assert found["trim_error_27c_max_pct"] == pytest.approx(abs(trimmed - target) / target * 100, rel=1e-6)
+    assert found["trim_box_error_max_pct"] == pytest.approx(found["trim_error_27c_max_pct"], rel=1e-6)
+
+
+def test_trim_keeps_the_slope_in_the_box_error():
+    from gavcurveref.trim import design_step, trim_target
+    from gavcurveref.post import PROJECT_ROOT
+    typical = 1.1858
+    target = trim_target(typical, design_step(PROJECT_ROOT))
+
+    # Tilt one part by 1 mV over the range around the target at 27 C
+    curves = flat_curves([target, target]) + np.outer((TEMPS - 27) / 105 * 1e-3, [0, 1])
+    found = figures(yield_run.trim_rows(TEMPS, curves, typical))
+    assert found["trim_error_27c_max_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["trim_box_error_max_pct"] == pytest.approx((85 - 27) / 105 * 1e-3 / target * 100, rel=1e-6)
+
+
+def test_missing_trim_summary_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="summary of make trim is missing"):
+        yield_run.transistor_trim_rows(tmp_path / "trim_summary.csv")
+
+
+def test_transistor_trim_rows_name_their_run():
+    rows = yield_run.transistor_trim_rows()
+    names = [name for name, _, _, _ in rows]
+    assert "transistor_trim_sigma_27c_typical_mv" in names
+    assert all("trim_summary" in about for _, _, _, about in rows)
