@@ -110,7 +110,11 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/gds
 	rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@echo "make layout: drawing $* in Magic, whole log in build/gds/$*.magic.log"
+	@cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || \
+	  { tail -n 40 $*.magic.log; echo "make layout: Magic failed on $*" >&2; exit 1; }
+	@# Print Magic's warnings and errors, which its echo of every box would hide
+	@grep -i -E "warning|error" build/gds/$*.magic.log | sed "s|^|make layout: $*: |" || true
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
 
