@@ -31,6 +31,15 @@ units (R1 = 115.75, R2 = 16, R3 = 105 and R4 = 24 units of one 2 by 13 um rppd, 
 R/R1 Vos term is the offset's path through R1B, which the plan's form of the
 equation leaves out.
 
+Another trim code takes VREF from the tap k steps above r3top, so the same current
+runs through R3+R4 and k steps instead of eight, and
+
+    VREF(T, k) = VREF(T, 8) (129 + 0.6 k) / 133.8
+
+Each code scales the whole curve by the string's ratio, so the model's trim leaves
+the box TC as it is. The ratio takes the string's units as drawn and leaves out
+their mismatch, which the trim_codes rows hold within 2% of a step.
+
 Parameters
 ----------
 
