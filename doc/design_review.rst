@@ -410,4 +410,6 @@ CI time
 
 The first clean-clone CI with the trim took 40 minutes on 8 cores, with signoff/blocks.toml at 2354 s and signoff/gavcurveref.toml at 1548 s, each on 4 cores side by side. power_up made about 60% of the CPU time, because each of its two 300 us runs was capped at 20 ns steps, about 15,000 points, at every one of its 18 corners. The run with PD high, in which the core never wakes, is now capped at 100 ns and gives the same figures. The same cap on the run with VDDD late stalled with 'timestep too small' at QC as the core woke at ff_rwcs_hbcs, and 50 ns stalled in the same way at fast, so that run keeps 20 ns (doc/failures.rst). Both 300 us runs now end at 200 us, 40 us after VDDD arrives, and give the same figures at typical, fast and ff_rwcs_hbcs. The mismatch transient now ends 25 us after the release instead of 35 us, which is 10 us beyond the slowest wake of the locked corners and can only make a landing harder, and its step is capped at 50 ns instead of 20 ns. It gives 40 of 40 seeds and a sigma of 7.30 mV as before (``signoff sim signoff/gavcurveref.toml mismatch --corner slow``). The stress rows come first in signoff/blocks.toml, because signoff starts the runs in the order of the rows. The three temperature sweeps of the trim run only at typical, where their row is judged, as the bench trim_temp. ``make test`` runs the four configurations side by side and prints the wall time of each.
 
-The last clean-clone CI, of commit 859ffab, took 1985 s on 8 cores, with signoff/blocks.toml at 1929 s and signoff/gavcurveref.toml at 1840 s side by side. That is 3 minutes above the 30 minutes that CI aims at, so the aim is not met. Most of the time goes to power_up at its 18 corners, whose 10 ms ramp is capped at 0.5 us steps against the stall at QC, and to the 40 mismatch seeds and 80 trim seeds, each of which loads the kit once.
+The clean-clone CI of commit 859ffab took 1985 s on 8 cores, with signoff/blocks.toml at 1929 s and signoff/gavcurveref.toml at 1840 s side by side, 3 minutes above the 30 minutes that CI aims at. Most of that time went to power_up at its 18 corners, whose run with VDDD late was capped at 20 ns and whose 10 ms ramp at 0.5 us.
+
+power_up now caps the run with VDDD late at 40 ns and the slow ramp at 1 us, once both had run through at all 18 corners (doc/failures.rst), which halves the bench. The clean-clone CI of commit 8f7c365 took 1458 s, with signoff/blocks.toml at 1289 s, signoff/gavcurveref.toml at 1391 s and signoff/gcr_core.toml at 439 s side by side, so CI meets its 30 minutes. In that run every power_up figure at every corner equals the one of 859ffab to the sixth digit, except VREF while VDDD is absent at slow and fast, which moved by less than 0.1 uV. A trim search of one DC sweep a sample would have saved a third of its time, but it stalled at two fast samples and was dropped (doc/failures.rst).

@@ -55,7 +55,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 163.3 uV | 154.3 uV | 173.2 uV | extracted core and squarer | missed, in signoff/pending |
 | DC output resistance at VREF (own row) | at most 1887 kohm | 235.8 kohm | 257.3 kohm | 215.3 kohm | extracted core and squarer | met |
 
-The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. The rows of gcr_trimctl, its flow and its logic fault are not built yet and stand in signoff/pending. That .ci/run took 1985 s on 8 cores, 3 minutes above the 30 minutes that CI aims at (doc/design_review.rst, section CI time).
+The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. The rows of gcr_trimctl, its flow and its logic fault are not built yet and stand in signoff/pending. That .ci/run took 1985 s on 8 cores. After power_up's step caps were widened, the clean-clone .ci/run of commit 8f7c365 took 1458 s, within the 30 minutes that CI aims at, with the same figures (doc/design_review.rst, section CI time).
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
