@@ -261,7 +261,7 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
      - serious
      - gcr_opamp redrawn: a 256/8 pair in weak inversion on a 6.9 uA tail, a 30/30 load that wakes within a microsecond, no cascodes, the Miller form with a 9.2 uA second stage and a degenerated master sink. gcr_startup pre-biases the leg gates to the legs' threshold while its kick is on.
      - wake, noise, loop and psrr at three corners with the extracted cells, opamp_ac at 15 corners, opamp_offset with 40 seeds, startup_kick at 15 corners.
-     - Partly met. VREF rises to its final level after a release with no overshoot (wake_peak met), and the noise fell to 164.9, 156.0 and 174.8 uV at typical, slow and fast (signoff run of 5cbed8a), still above the plan's 150 uV. The noise rows stand in signoff/pending with their attempts in doc/failures.rst.
+     - Partly met. VREF rises to its final level after a release with no overshoot at the three locked corners (wake_peak met), though at the crossing ss_rbcs_hwcs it peaks 21 mV above its final level on the schematics (doc/blocks/opamp_bias.rst), and the noise fell to 164.9, 156.0 and 174.8 uV at typical, slow and fast (signoff run of 5cbed8a), still above the plan's 150 uV. The noise rows stand in signoff/pending with their attempts in doc/failures.rst.
    * - R12
      - The VREF sigma of the mismatch row was 9.42 mV on the extracted cells against the project's 8 mV.
      - moderate

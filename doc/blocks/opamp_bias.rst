@@ -41,7 +41,11 @@ start, and M7 runs at the current density of the mirror load, so that stage1
 sits at the level of the mirror node and the pair sees no systematic offset
 from its drain voltages. Together with the start-up's pre-bias of the leg
 gates (doc/blocks/squarer_pdshift.rst), this lets VREF rise to its final
-level after a PD release without overshoot.
+level after a PD release without overshoot at the three locked corners. It does
+not hold at every crossing. At ss_rbcs_hwcs, slow MOS with best-case passives and
+worst-case bipolars, VREF peaks at 1.2164 V after a release and settles at
+1.1957 V, 21 mV lower (``signoff sim signoff/blocks.toml wake --corner ss_rbcs_hwcs`` on the schematics at commit 2169944, with the wake bench added to a scratch copy of that configuration, which does not hold it). The peak stays inside the 1.10 to 1.30 V
+range of the wake_peak row.
 
 gcr_bias is a beta multiplier with a 4:1 NMOS pair (M1 and M2) in weak
 inversion and a 49 kohm rppd (R1) under M2, running about 1.1 uA in each
@@ -181,7 +185,8 @@ signoff/blocks.toml.
      - 67.2
 
 The wake figures of both forms include the start-up's pre-bias of the leg
-gates. With it, neither form overshoots after a PD release. The Miller form
+gates. With it, neither form overshoots after a PD release at the locked
+corners. The Miller form
 wakes faster, rejects the supply better at 100 Hz and has more gain, at the
 cost of 9.2 uA in its second stage, and the shunt form is a little quieter.
 
