@@ -12,6 +12,7 @@ from gavcurveref import MeasurementError
 from gavcurveref.model import Mismatch, Parameters, code_ratio, load_parameters, temperature_grid, vref_model
 from gavcurveref.post import PROJECT_ROOT, typical_vref
 from gavcurveref.trim import CODES, design_step, production_codes, trim_target
+from gavcurveref.trim_summary import commit
 
 SEED = 1
 PROCESS_SEED = 2
@@ -280,7 +281,8 @@ def transistor_trim_rows(path=TRIM_SUMMARY):
     if not path.is_file():
         raise MeasurementError(f"{path}: the summary of make trim is missing")
     lines = path.read_text(errors="replace").splitlines()
-    source = lines[0].lstrip("# ").strip() if lines and lines[0].startswith("#") else "make trim"
+    made = re.search(r"at commit (\w+)", lines[0]) if lines else None
+    source = f"make trim at commit {made.group(1)}" if made else "make trim"
     rows = []
     for row in csv.DictReader(line for line in lines if not line.startswith("#")):
         try:
@@ -436,11 +438,11 @@ def main(argv=None):
         print(f"yield_run: drawing {args.samples} samples", file=sys.stderr, flush=True)
         rows, histogram, target = summarise(corners, samples, args.samples, np.random.default_rng(SEED),
                                             np.random.default_rng(PROCESS_SEED))
-        command = (f"make yield N={args.samples} (python3 -m gavcurveref.yield_run --samples {args.samples}), "
-                   f"block runs {args.blocks}, model runs {args.models}")
+        command = (f"make yield N={args.samples} at commit {commit()} (python3 -m gavcurveref.yield_run "
+                   f"--samples {args.samples}), block runs {args.blocks}, model runs {args.models}")
         write_csv(args.csv, rows, command)
         write_histogram(args.histogram, histogram, target, args.samples,
-                        f"make yield N={args.samples}, block runs {args.blocks}")
+                        f"make yield N={args.samples} at commit {commit()}, block runs {args.blocks}")
     except (MeasurementError, OSError) as error:
         print(f"yield_run: cannot be judged: {error}", file=sys.stderr)
         return 1

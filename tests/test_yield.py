@@ -231,4 +231,4 @@ def test_transistor_trim_rows_name_their_run():
     rows = yield_run.transistor_trim_rows()
     names = [name for name, _, _, _ in rows]
     assert "transistor_trim_sigma_27c_typical_mv" in names
-    assert all("trim_summary" in about for _, _, _, about in rows)
+    assert all("make trim at commit" in about for _, _, _, about in rows)
