@@ -174,17 +174,18 @@ histogram name the command and the block runs that made them.
 
 The target runs the model bench at slow, typical and fast, each at 3.0 and at 3.3 V,
 with ``signoff sim signoff/gavcurveref.toml model --corner slow,typical,fast
---at vdd=3.0,3.3 -j 2 --out build/yield/model``. It then reads the sample runs of the
-block benches from BLOCK_RUNS. When that folder holds no runs yet, the target fills it
-with ``signoff sim signoff/blocks.toml ... --corner slow --samples 40 -j 2``, which
-takes about a minute. Both signoff sims use JOBS cores.
+--at vdd=3.0,3.3 -j 2 --out build/yield/model``. It then runs the block benches with
+40 samples at slow into BLOCK_RUNS, with ``signoff sim signoff/blocks.toml ...
+--corner slow --samples 40 -j 2``, which takes about a minute. Both signoff sims run
+every time and empty their folders first, so the summary never rests on runs of an
+older design. Both use JOBS cores.
 
 ============ ===================== ====================================================
 Variable     Default               Meaning
 ============ ===================== ====================================================
 N            20000                 samples drawn
 JOBS         2                     cores of each signoff sim
-BLOCK_RUNS   build/yield/blocks    block sample runs, made when missing, else read again
+BLOCK_RUNS   build/yield/blocks    block sample runs
 MODEL_RUNS   build/yield/model     model runs at the three corners and both supplies
 ============ ===================== ====================================================
 
@@ -193,7 +194,6 @@ exits non-zero. signoff sim does so when a run fails and also when a row of thos
 benches is missed, so a missed block row stops the target as well. The yield run
 itself refuses a missing model run, a block run with a missing or garbled figure, a gap
 in the numbering of the sample runs, and block benches with unequal numbers of samples.
-Remove BLOCK_RUNS after a failed block run, because a folder that exists is read again.
 
 Mismatch draw
 ~~~~~~~~~~~~~
@@ -266,20 +266,18 @@ typical is 0.0030 mV at 3.0 V and 0.0028 mV at 3.3 V, and K is 0.15486 and 0.154
 Results
 ~~~~~~~
 
-The committed summary was made with ``make yield N=20000
-BLOCK_RUNS=build/signoff/blocks``, which reads the block samples of the ``signoff run
-signoff/blocks.toml`` of commit 1df62f0, the circuit of this release. On a fresh clone
-with JOBS=2 and the default BLOCK_RUNS, the whole target took 243 s with the op-amp
-before its redesign.
+The committed summary was made with ``make yield N=20000`` at commit b307b89, the
+circuit of this release, with JOBS=2 and the default folders. The whole target takes
+about 3 minutes with JOBS=2.
 
 ================================================ ================== ====================
 Landing at 3.0 V, -20 C                          Mismatch only      Process and mismatch
 ================================================ ================== ====================
 Process                                          slow corner        drawn around typical
-Model VREF without mismatch                      1.19223 V          1.18729 V
-Mean VREF of the samples                         1.19224 V          1.18740 V
+Model VREF without mismatch                      1.19067 V          1.18574 V
+Mean VREF of the samples                         1.19068 V          1.18585 V
 VREF sigma                                       5.95 mV            6.10 mV
-Landed within 3% of 1.1873 V                     20000 of 20000     20000 of 20000
+Landed within 3% of 1.1858 V                     20000 of 20000     20000 of 20000
 ================================================ ================== ====================
 
 The transistor figures come from the mismatch testbench over the same 40 fixed seeds
@@ -300,15 +298,15 @@ Box TC at 3.3 V, -20 to 85 C                     Mismatch only      Process and 
 ================================================ ================== ====================
 Process                                          typical corner     drawn around typical
 Median of the samples                            13.8 ppm/C         13.9 ppm/C
-Mean of the samples                              16.3 ppm/C         16.5 ppm/C
-95th percentile                                  39.6 ppm/C         40.3 ppm/C
-Largest                                          75.4 ppm/C         76.3 ppm/C
+Mean of the samples                              16.2 ppm/C         16.5 ppm/C
+95th percentile                                  39.8 ppm/C         40.4 ppm/C
+Largest                                          74.5 ppm/C         77.1 ppm/C
 Share at most 15 ppm/C                           53.8%              53.3%
-Share at most 8 ppm/C                            30.4%              30.2%
+Share at most 8 ppm/C                            30.6%              30.2%
 ================================================ ================== ====================
 
-Without mismatch, the model's box TC at 3.3 V is 2.40 ppm/C at typical, 11.4 ppm/C at
-slow and 11.0 ppm/C at fast. These are the process draw's corner points.
+Without mismatch, the model's box TC at 3.3 V is 0.93 ppm/C at typical, 13.2 ppm/C at
+slow and 9.2 ppm/C at fast. These are the process draw's corner points.
 
 =================== ============ =====================
 Mismatch group      Model alone  Block run (40 seeds)
@@ -316,9 +314,9 @@ Mismatch group      Model alone  Block run (40 seeds)
 Delta-VBE           4.81 mV      4.49 mV
 Op-amp offset       2.45 mV      2.45 mV
 Leg mirror          2.19 mV      2.25 mV (no 2 Ia leg)
-IPTAT copy          0.97 mV      0.96 mV
-R1A against R1B     0.27 mV      0.50 mV (all ratios)
-Squarer             0.99 mV      1.08 mV
+IPTAT copy          0.98 mV      0.96 mV
+R1A against R1B     0.27 mV      0.49 mV (all ratios)
+Squarer             1.00 mV      1.09 mV
 =================== ============ =====================
 
 The group shares are taken at slow, 3.0 V, -20 C with mismatch only.
@@ -338,9 +336,9 @@ The resistor block figure holds every ratio and the model only R1A against R1B.
 The box TC spreads widely because a delta-VBE error is an area ratio and grows with
 absolute temperature, so each sample's box TC moves by about 17 ppm/C per sigma of
 delta-VBE. The specification binds the TC of the circuit without mismatch, which is
-2.40 ppm/C at typical in the model, so this spread judges no row. It says that an untrimmed part
-meets 15 ppm/C only about half the time, which the planned 4-bit trim of R3+R4 does
-not address, because it trims the level and not the slope.
+0.93 ppm/C at typical in the model, so this spread judges no row. It says that an untrimmed part
+meets 15 ppm/C only about half the time, which the 4-bit trim does not address,
+because it trims the level and not the slope.
 
 The two extra squarers give the change of Isq with an error of the Ia leg and of the
 2 Ia leg. Isq is the loop's sum less the 2 Ia leg's current, so both legs move it by
@@ -353,6 +351,34 @@ The model's mismatch sigma is lower than the transistor figures. The draw leaves
 what no block run gives per sample. Those are the ratios of R2, R3 and R4 to R1 (only
 R1A against R1B is printed), and the bias, start-up and cascode mismatch. The model
 cannot tell whether a sample starts up.
+
+Trim
+~~~~
+
+The yield run also trims every sample of the process and mismatch draw at 3.3 V as
+doc/trim.rst describes. It reads VREF at 27 C and code 8, chooses the code from the
+design step of 0.44843%, and scales the sample's whole VREF(T) by that code's string
+ratio. The window is the trim_search row's, half a step plus 0.05% of the target of
+1.18314 V.
+
+======================================================== =================
+Trim at 27 C, 3.3 V, process and mismatch, 20000 samples Model
+======================================================== =================
+VREF sigma at 27 C, code 8                               7.04 mV
+Parts rejected, code outside 0 to 15                     0
+Parts within 0.274% of the target after trim             20000 of 20000
+Codes used                                               2 to 13
+Error at 27 C after trim, sigma and largest              0.130%, 0.228%
+Largest distance from the target over -20 to 85 C,       0.196%, 0.361%,
+median, 95th percentile and largest                      0.662%
+======================================================== =================
+
+The transistor trim search of ``make trim SEEDS=40`` at commit e0211dd
+(doc/trim_summary.csv) gives a sigma at 27 C of 8.70 to 8.71 mV at the three corners
+and a largest trimmed error of 0.221%, with codes 3 to 11. The model's sigma is lower
+for the reason given above, but its 20000 samples reach further into the tails than 40
+seeds, so it uses codes 2 to 13. The trim takes out the level only. After trim, the slope that mismatch leaves
+still moves the part up to 0.66% from the target over -20 to 85 C.
 
 Tests
 -----

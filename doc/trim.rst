@@ -87,7 +87,9 @@ Sigma after trim (mV)                     1.484     1.440     1.465
 Every sample trims within the window. The code range leaves at least three codes
 unused at either end.
 
-A level trim does not remove the temperature slope that mismatch adds. The error
-model repeats the procedure on 20000 samples with process and mismatch (``make yield
-N=20000``), and doc/yield_summary.csv gives the share of parts within the window and
-the error after trim over -20 to 85 C.
+The error model repeats the procedure on 20000 samples with process and mismatch
+(``make yield N=20000`` at commit b307b89, doc/yield_summary.csv). Every sample gets a
+code from 2 to 13 and trims within the window, with a largest error of 0.228% at
+27 C. A level trim does not remove the temperature slope that mismatch adds, so over
+-20 to 85 C a trimmed part stays within 0.36% of the target in 95% of the samples and
+within 0.66% in all of them (doc/model.rst, section Trim).
