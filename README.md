@@ -5,7 +5,14 @@ gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro
 A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0. The output leg's I0 and the squared current both enter the top of the output branch, vtop, which runs down a trim string of 15 equal steps to r3top and through R3+R4 to VSS, and the squared current cancels the T ln T bow of VBE. A 16:1 tree of hv NMOS pass devices takes VREF from the tap that TRIM[3:0] selects, so each code scales the whole VREF(T). A two-stage Miller op-amp with a weak-inversion PMOS pair holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and hv level shifters turn PD and the four trim bits into VDDA-level signals. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
 
 ```
- VDDD   PD (high = off)                   TRIM[3:0] (VDDD logic, static while PD is low)
+                                      CLK, RST_N, TRIM_LOAD, TRIM_IN[3:0]
+                                                |
+                                      +---------v------------+
+                                   +->| gcr_trimctl (VDDD,   |
+                                   |  | standard cells)      |
+                                   |  +---------+------------+
+                                   |            | TRIM[3:0], applied only while PD is high
+ VDDD   PD (high = off) -----------+            |
    |     |                                      |
  +-v-----v-----+  en, en_b at VDDA level   +----v--------------+ t, t_b, both low
  | gcr_pdshift |----> every block -------->| 4 x gcr_trimshift |------------+ unless en
