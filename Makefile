@@ -24,7 +24,7 @@ CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up
 CROSSINGS := ff_3v0_hot,sf_3v0_cold,sf_3v6_hot,fs_3v0_cold,fs_3v6_hot,ss_rwcs_hbcs,ss_rbcs_hwcs,ff_rwcs_hbcs,ff_rbcs_hwcs,fs_3v6_cold_rwcs_hbcs,ss_3v6_cold,sf_3v6_cold
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield trim datasheet clean
+.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield trim flow datasheet clean
 
 all: netlist
 
@@ -161,6 +161,10 @@ trim: deps netlist layout
 	signoff sim $(CONFIG) trim_search --corner typical,slow,fast --samples $(SEEDS) -j $(JOBS) --out $(TRIM_RUNS) || \
 	  { echo "make trim: FAILED, a sample failed or missed its row, see $(TRIM_RUNS)/spec/trim_search" >&2; exit 1; }
 	$(PYTHON) -m gavcurveref.trim_summary $(TRIM_RUNS) --csv doc/trim_summary.csv
+
+# Run gcr_trimctl through the stock OpenROAD flow in build/flow and print its violations and slack
+flow:
+	$(PYTHON) -m gavcurveref.trim_flow
 
 # Run the model at three corners, then write the datasheet from the last sign-off run
 RUNS ?= build/signoff

@@ -10,9 +10,7 @@ CELLS = ["gcr_core", "gcr_squarer"]
 SIDE = 1000
 
 
-def render(cell):
-    gds = f"build/gds/{cell}.gds"
-    png = f"doc/img/{cell}_layout.png"
+def render(gds, png, side=SIDE):
     print(f"layout_png: reading {gds}")
     view = pya.LayoutView()
     view.load_layout(gds, True)
@@ -23,14 +21,15 @@ def render(cell):
     view.max_hier()
     view.zoom_fit()
 
-    # Fit the longer side of the cell into SIDE pixels
+    # Fit the longer side of the cell into side pixels
     box = view.active_cellview().cell.dbbox()
-    scale = SIDE / max(box.width(), box.height())
+    scale = side / max(box.width(), box.height())
     width = round(scale * box.width())
     height = round(scale * box.height())
     view.save_image(png, width, height)
     print(f"layout_png: wrote {png}, {width} by {height} pixels, {os.path.getsize(png) // 1024} kB")
 
 
-for name in CELLS:
-    render(name)
+if __name__ == "__main__":
+    for name in CELLS:
+        render(f"build/gds/{name}.gds", f"doc/img/{name}_layout.png")

@@ -111,6 +111,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
 | `make trim SEEDS=40` | runs the production trim procedure on SEEDS mismatch samples at typical, slow and fast, 27 C and 3.3 V, and rewrites doc/trim_summary.csv (sigma at 27 C, codes used, worst trimmed error). JOBS sets its cores |
+| `make flow` | runs gcr_trimctl through the stock OpenROAD flow in build/flow, in about 40 s on 2 cores, and prints its routing violations and its setup and hold slack at slow and fast with a 5% derate |
 | `make yield N=20000` | draws N samples of the model's parameters, each with mismatch and process, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the block sample runs that it reads |
 
 `make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
