@@ -239,3 +239,23 @@ Trim search in one sweep stalled at fast
 ----------------------------------------
 
 To save one operating point a sample, the trim search was tried as one DC sweep over the 16 codes, reading the taps at code 8 and the chosen code at its own point. Two samples at typical gave the same codes and figures as the two operating points, in 16 s of CPU a sample instead of about 25 s. In ``make trim SEEDS=40``, samples 4 and 27 at fast fell into dynamic gmin stepping inside the sweep, with a singular matrix at the collectors of two npn13G2 units, and were still running after six minutes, against a time-out of ten. Which code of the sweep lost convergence, and why, was not traced. The trim search keeps its two operating points, each of which starts from the nodesets.
+
+Flow slack read in seconds
+--------------------------
+
+The first OpenSTA script of the trim_flow bench printed its slacks with
+``sta::worst_slack_cmd``, which returns seconds, so a slack of 10.9 ns printed as
+0.0000 at four decimals and would have met every slack row whatever the timing. The
+script now prints ``report_worst_slack``, which reports in the Liberty's ns, and the
+reader takes each slack from its one line and refuses any other form.
+
+Hold repair of gcr_trimctl against the setup margin
+---------------------------------------------------
+
+With one clock uncertainty of 0.2 ns for setup and hold, the flow's hold repair put
+22 delay cells of about 0.24 ns at fast into gcr_trimctl as a 160 um block and 23
+as a 100 um block. In the 160 um block they sat on the paths from held to TRIM and
+between the synchronizer stages as well as on the inputs. Jitter does not move the two edges of a hold check
+apart, so the hold uncertainty is now 0.05 ns, for the skew to the neighbouring
+block. The flow then places 10 delay cells, and the hold slack at fast is 0.15 ns
+with the 5% derate (``make flow`` at commit 7f1e347).
