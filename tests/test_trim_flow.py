@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -175,8 +176,8 @@ def test_missing_flow_home_refuses(tmp_path, monkeypatch, capsys):
 def test_module_prints_nothing_on_refusal(tmp_path):
     # Run the module as signoff does, with no flow in the run folder
     env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin", "PYTHONPATH": str(trim_flow.PROJECT_ROOT)}
-    result = subprocess.run(["python3", "-m", "gavcurveref.trim_flow", "--reports-only"], cwd=trim_flow.PROJECT_ROOT,
-                            capture_output=True, text=True, timeout=60, env=env)
+    command = [sys.executable, "-m", "gavcurveref.trim_flow", "--reports-only"]
+    result = subprocess.run(command, cwd=trim_flow.PROJECT_ROOT, capture_output=True, text=True, timeout=60, env=env)
     print(result.stderr, end="")
     assert result.returncode != 0
     assert result.stdout == ""

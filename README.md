@@ -137,7 +137,8 @@ The trim code comes from gcr_trimctl, a register in the chip's logic domain that
 | Folder | Contents |
 |---|---|
 | xschem | the eight leaf cells, each drawn with its wires and the reason for each size |
-| layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the script that draws their pictures in doc/img |
+| layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the scripts that draw their pictures and that of the routed gcr_trimctl in doc/img |
+| flow | the stock OpenROAD flow's design files and OpenSTA script for gcr_trimctl |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator |
