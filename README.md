@@ -118,6 +118,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
 | `make trim SEEDS=40` | runs the production trim procedure on SEEDS mismatch samples at typical, slow and fast, 27 C and 3.3 V, and rewrites doc/trim_summary.csv (sigma at 27 C, codes used, worst trimmed error). JOBS sets its cores |
+| `make flow` | runs gcr_trimctl through the stock OpenROAD flow in build/flow, in about 40 s on 2 cores, and prints its routing violations and its setup and hold slack at slow and fast with a 5% derate |
 | `make yield N=20000` | reruns the model bench at the three corners and the block sample runs, draws N samples of the model's parameters, each with mismatch and process, trims each at 27 C and 3.3 V by the production procedure, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the folder of the block sample runs |
 
 `make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
@@ -143,7 +144,8 @@ The trim code comes from gcr_trimctl, a register in the chip's logic domain that
 | Folder | Contents |
 |---|---|
 | xschem | the eight leaf cells, each drawn with its wires and the reason for each size |
-| layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the script that draws their pictures in doc/img |
+| layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the scripts that draw their pictures and that of the routed gcr_trimctl in doc/img |
+| flow | the stock OpenROAD flow's design files and OpenSTA script for gcr_trimctl |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator |
