@@ -20,7 +20,8 @@ so a write never lands while the macro runs.
 Pin             Direction Function
 =============== ========= ==================================================================
 CLK             input     clock of up to 50 MHz
-RST_N           input     asynchronous reset, low active, sets the held and applied code to 8
+RST_N           input     asynchronous reset, low active, sets the held and applied code to 8;
+                          release it from a register on CLK
 TRIM_LOAD       input     writes TRIM_IN into the held code at a rising CLK
 TRIM_IN[3:0]    input     code from the fuses or the test interface
 PD              input     the macro's PD, synchronized in two flip-flops
@@ -29,7 +30,12 @@ TRIM[3:0]       output    applied code, to the macro's TRIM3 to TRIM0
 
 After reset TRIM shows 8 from the first cycle. While PD is high, a code written with
 TRIM_LOAD reaches TRIM at the rising CLK after the one that writes it. After PD
-rises, TRIM follows the held code from the third rising CLK on.
+rises, TRIM follows the held code from the third rising CLK on. The synchronizer also
+delays the end of that window, so TRIM still follows the held code for two rising CLK
+edges after PD falls. Write a new code at least three CLK cycles before you release PD,
+so that it is in place before the macro wakes. gcr_trimctl has no reset synchronizer of
+its own, and its constraints assume that the chip's control releases RST_N from a
+register on CLK.
 
 Production procedure
 --------------------
@@ -55,7 +61,8 @@ Window            +-0.274% of Vt   half a step plus 0.05%, +-3.24 mV
 3. Compute the code as 8 + floor((Vt/V8 - 1)/s + 0.5).
 4. Reject the part if the code lies outside 0 to 15.
 5. Assert PD. Set TRIM_IN to the code and hold TRIM_LOAD high over one rising CLK.
-   Keep PD high for at least three CLK cycles and 2 us.
+   Keep PD high for at least three more CLK cycles after that edge, and for at least
+   2 us in all.
 6. Release PD, wait 20 us, and measure VREF again.
 7. Accept the part if VREF lies within the window around Vt. Otherwise reject it.
 
