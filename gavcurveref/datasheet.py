@@ -2,10 +2,13 @@
 
 import argparse
 import csv
+import fnmatch
 import io
+import itertools
 import json
 import math
 import re
+import string
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -13,132 +16,82 @@ from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError, rawdata
+from gavcurveref import MeasurementError
+from gavcurveref.freshness import REPORT, VALUES, StaleError, UncommittedError, git, runs_commit
 from gavcurveref.post import SETTLE_TOLERANCE, releases
 from gavcurveref.rawdata import read_raw
+from gavcurveref.trim import CODES, TYPICAL_FILE, UNTRIMMED_CODE, bench_param, design_step, trim_target
 
+TEMPLATE = Path(__file__).with_name("datasheet.md.in")
+OUTPUT = Path("doc") / "datasheet.md"
+IMAGES = Path("doc") / "img"
+RUNS = Path("build") / "signoff"
+MODELS = Path("build") / "model"
+PENDING = "signoff/pending"
 CORNERS = ("typical", "slow", "fast")
-CELLS = ("gcr_core", "gcr_opamp", "gcr_bias", "gcr_startup", "gcr_squarer", "gcr_pdshift")
 DRAWN = ("gcr_core", "gcr_squarer")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_HEADER = ["temp_c", "vref_transistor_v", "vref_model_v", "error_mv"]
+RESULT_HEADER = ["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"]
 NOISE_ROWS = ("noise_0p1_10hz", "noise_10hz_100khz")
 CROSSING_ROWS = ("crossing_vref_27c", "crossing_tc_box", "crossing_power_up")
+TRIM_ROWS = ("trim_step_smallest", "trim_step_largest", "trim_step_share", "trim_monotonic", "trim_range_high",
+             "trim_range_low", "trim_tc_shift")
+SEARCH_ROWS = ("trim_search_error", "trim_sigma_27c")
+TRIMCTL_ROWS = ("trim_logic_bench", "trim_logic_reset", "trim_flow_routing", "trim_flow_setup_slow",
+                "trim_flow_setup_fast", "trim_flow_hold_slow", "trim_flow_hold_fast")
+TRIM_STEP = "trim_step"
+TRIM_STEP_FIGURES = ("vref_code15_v", "vref_code0_v")
+ROUTED_PICTURE = Path("doc") / "gcr_trimctl_routed.png"
 STRESS_PREFIX = "stress_"
+OWN_NETLISTS = {"trim_logic": "RTL in Icarus", "trim_flow": "gcr_trimctl through the stock OpenROAD flow"}
+EXAMPLE_LOAD = (2e-12, 10e3)
 IMAGE_LIMIT = 150_000
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
-
-# Register the noise plot with the raw reader, because rawdata names only the op, dc, ac and tran plots.
-# setdefault leaves an entry that rawdata itself may carry later.
-rawdata.PLOT_NAMES.setdefault("noise", "noise spectral density curves")
+WHERE = re.compile(r"^(?P<corner>[\w.+-]+)(?P<at>(?: [\w.]+=[^\s,]+)*)(?: sample (?P<sample>\d+))?"
+                   r"(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?$")
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 class DatasheetError(Exception):
     """An input that the datasheet needs and cannot read."""
 
 
+# Project files
+
 @dataclass
-class Figure:
-    row: str
-    where: str
-    corner: str
-    value: float
-    unit: str
-    netlist: str
+class Source:
+    """Project files from the working tree, or from the commit of runs made in another checkout."""
+    revision: str | None = None
+
+    def text(self, name, what):
+        if self.revision is None:
+            return read_text(name, what)
+        try:
+            text = git(".", "show", f"{self.revision}:{name}")
+        except StaleError:
+            raise DatasheetError(f"{name}: {what} is missing at commit {self.revision}") from None
+        if not text.strip():
+            raise DatasheetError(f"{name}: {what} is empty at commit {self.revision}")
+        return text
 
 
 @dataclass
-class Run:
+class Config:
     name: str
-    folder: Path
-    config: Path
+    path: str
     rows: dict
     corners: list
-    figures: dict
-    table: dict
-    report: dict
-
-    def figure(self, row, corner):
-        key = (row, corner)
-        if key not in self.figures:
-            raise DatasheetError(f"{self.folder / 'spec' / 'values.csv'}: no figure of row {row} at {corner}")
-        return self.figures[key]
+    benches: dict
+    cells: list
 
     def row(self, name):
         if name not in self.rows:
-            raise DatasheetError(f"{self.config}: no row {name}")
+            raise DatasheetError(f"{self.path}: no row {name}")
         return self.rows[name]
 
-    def row_corners(self, name):
-        spec = self.row(name)
-        return list(spec.get("corners", [corner["name"] for corner in self.corners]))
-
-    def verdict(self, name):
-        """Return the limit and the status that table.md gives a row."""
-        about = self.row(name).get("about", "")
-        entries = self.table.get(about, [])
-        path = self.folder / "spec" / "table.md"
-        if not entries:
-            raise DatasheetError(f"{path}: no line for row {name} ('{about}')")
-        if len(entries) > 1:
-            raise DatasheetError(f"{path}: {len(entries)} lines for row {name} ('{about}'), so its status is unclear")
-        limit, status = entries[0]
-        status = re.sub(r"\s+on the (schematic|extracted[\w ]*|model)", "", status).strip()
-        if name in self.pending():
-            status += ", pending"
-        return limit, status
-
-    def pending(self):
-        """Name the rows that the run's report lists as pending."""
-        path = self.folder / "report.json"
-        spec = self.report.get("checks", {}).get("spec")
-        if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
-            raise DatasheetError(f"{path}: no spec check with items")
-        return {item.get("name") for item in spec["items"] if isinstance(item, dict) and item.get("pending")}
-
-    def verdict_line(self):
-        verdict = self.report.get("verdict")
-        if not isinstance(verdict, str):
-            raise DatasheetError(f"{self.folder / 'report.json'}: no verdict")
-        return f"SIGNOFF {verdict}"
-
-
-@dataclass
-class Curve:
-    label: str
-    x: np.ndarray
-    y: np.ndarray
-    extra: dict = field(default_factory=dict)
-
-
-@dataclass
-class Inputs:
-    root: Path
-    runs: Path
-    models: Path
-    doc: Path
-    macro: Run
-    blocks: Run
-    cells: dict
-    reports: dict
-    readme: dict
-    limits_corners: list
-    vref: dict
-    model: dict
-    psrr: dict
-    wake: dict
-    noise: dict
-    zout: dict
-    seeds: list
-    yield_comment: str
-    yield_header: list
-    yield_rows: list
-    folders: dict
-
-
-# Plain inputs
 
 def read_text(path, what):
     path = Path(path)
@@ -163,22 +116,198 @@ def parse_number(text, path, line):
     return value
 
 
+def load_config(source, name, seen=()):
+    """Read a configuration with the files that it includes."""
+    if name in seen:
+        raise DatasheetError(f"{name}: includes itself")
+    try:
+        data = tomllib.loads(source.text(name, "configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{name}: garbled configuration ({error})") from None
+    rows, corners, benches, cells = {}, [], {}, []
+
+    # Resolve an include from the project root
+    if data.get("include"):
+        inner = load_config(source, data["include"], (*seen, name))
+        rows, corners, benches, cells = dict(inner.rows), list(inner.corners), dict(inner.benches), list(inner.cells)
+    corners += data.get("corner", [])
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    rows.update({spec["name"]: spec for spec in data.get("spec", [])})
+    cells = data.get("library", {}).get("cells", cells)
+    return Config(data.get("name", Path(name).stem), name, rows, corners, benches, cells)
+
+
+def read_pending(source):
+    """Read the pending list as pairs of key and reason."""
+    try:
+        text = source.text(PENDING, "pending list")
+    except DatasheetError as error:
+        if "is empty" in str(error):
+            return []
+        raise
+    entries = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{PENDING}, line {number}: garbled, key {key} has no reason")
+        entries.append((key, reason.strip()))
+    return entries
+
+
+def pending_reason(entries, *keys):
+    for key, reason in entries:
+        if any(fnmatch.fnmatchcase(wanted, key) for wanted in keys):
+            return reason
+    return None
+
+
+def first_clause(reason):
+    """Cut a pending reason at its first colon, semicolon or opening bracket outside brackets."""
+    depth = 0
+    for index, char in enumerate(reason):
+        if char == "(" and depth == 0 and index and reason[index - 1] == " ":
+            return reason[:index].rstrip(" ,")
+        if char in ":;" and depth == 0:
+            return reason[:index].rstrip(" ,")
+        depth += {"(": 1, ")": -1}.get(char, 0)
+    return reason.rstrip(" .")
+
+
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
+
+
+# Sign-off runs
+
+@dataclass
+class Figure:
+    row: str
+    where: str
+    corner: str
+    at: tuple
+    statistic: str | None
+    count: int | None
+    value: float
+    unit: str
+
+    def folders(self, base):
+        """The run folders of this figure, one for a plain figure and one a sample for a statistic."""
+        point = re.sub(r"[^\w.+-]", "_", self.where.split(",")[0])
+        if self.statistic is None:
+            return [base / point]
+        return [base / f"{point}_sample_{number}" for number in range(1, self.count + 1)]
+
+
+@dataclass
+class Status:
+    limit: str
+    text: str
+    short: str
+    pending: bool
+
+
+@dataclass
+class Run:
+    config: Config
+    path: Path
+    figures: dict
+    table: dict
+    report: dict
+    items: dict
+    pending: list
+
+    def row(self, name):
+        return self.config.row(name)
+
+    def row_corners(self, name):
+        spec = self.row(name)
+        return list(spec.get("corners", [corner["name"] for corner in self.config.corners]))
+
+    def row_figures(self, name, corner=None, at=None):
+        figures = self.figures.get(name, [])
+        return [figure for figure in figures if (corner is None or figure.corner == corner)
+                and (at is None or set(at) <= set(figure.at))]
+
+    def figure(self, row, corner):
+        """The one figure of a row at a corner."""
+        found = self.row_figures(row, corner)
+        if len(found) != 1:
+            raise DatasheetError(f"{self.path / VALUES}: {len(found)} figures of row {row} at {corner} "
+                                 f"where one was expected")
+        return found[0]
+
+    def status(self, name):
+        """Return the limit and the status that the run gives a row, with a pending reason where there is one."""
+        spec = self.row(name)
+        unit = spec.get("unit", "")
+        entries = self.table.get(spec.get("about", name), [])
+        item = self.items.get(name)
+        if not entries and item is None:
+            reason = pending_reason(self.pending, f"{self.config.name}:spec:{name}", bench_of(spec))
+            if reason is None:
+                raise DatasheetError(f"{self.path / REPORT}: row {name} of {self.config.path} is neither in the run "
+                                     f"nor in {PENDING}, so the datasheet cannot place it; sign off "
+                                     f"{self.config.path} again")
+            return Status(f"{limit_words(spec)} {unit}".strip(), f"pending ({first_clause(reason)})", "pending", True)
+        if len(entries) != 1:
+            raise DatasheetError(f"{self.path / 'spec' / 'table.md'}: {len(entries)} lines for row {name} "
+                                 f"('{spec.get('about', name)}'), so its status is unclear")
+        limit, text = entries[0]
+        text = re.sub(r"\s+on the (schematic|extracted[\w ]*|model|layout)", "", text).strip()
+        reason = item.get("pending") if item else None
+        if not reason:
+            return Status(f"{limit} {unit}".strip(), text, text, False)
+        short = "pending" if text == "not measured" else f"{text}, pending"
+        return Status(f"{limit} {unit}".strip(), f"{short} ({first_clause(reason)})", short, True)
+
+    def verdict_line(self):
+        verdict = self.report.get("verdict")
+        if not isinstance(verdict, str):
+            raise DatasheetError(f"{self.path / REPORT}: no verdict")
+        return f"SIGNOFF {verdict}"
+
+    def bench_path(self, bench):
+        return self.path / "spec" / bench
+
+    def row_folders(self, name):
+        """Check and return the run folders of every figure of a row."""
+        base = self.bench_path(bench_of(self.row(name)))
+        folders = [folder for figure in self.figures.get(name, []) for folder in figure.folders(base)]
+        missing = [folder for folder in folders if not folder.is_dir()]
+        if missing:
+            raise DatasheetError(f"{missing[0]}: run folder of row {name} is missing")
+        return folders
+
+
+def limit_words(spec):
+    words = [f"at least {spec['min']:g}"] if "min" in spec else []
+    words += [f"at most {spec['max']:g}"] if "max" in spec else []
+    return ", ".join(words)
+
+
 def read_values(path):
     text = read_text(path, "values.csv of the run")
     lines = list(csv.reader(io.StringIO(text)))
     if lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: header is '{','.join(lines[0])}' where '{','.join(VALUES_HEADER)}' was expected")
-    figures = {}
+    figures, seen = {}, set()
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}, line {number}: garbled, {len(fields)} fields where 5 were expected")
-        row, where, value, unit, netlist = (part.strip() for part in fields)
-        corner = re.split(r"[ ,]", where, maxsplit=1)[0]
-        if not row or not corner:
-            raise DatasheetError(f"{path}, line {number}: garbled, no row name or corner")
-        if (row, corner) in figures:
-            raise DatasheetError(f"{path}, line {number}: a second figure of row {row} at {corner}")
-        figures[(row, corner)] = Figure(row, where, corner, parse_number(value, path, number), unit, netlist)
+        row, where, value, unit, _ = (part.strip() for part in fields)
+        found = WHERE.match(where)
+        if not row or not found:
+            raise DatasheetError(f"{path}, line {number}: garbled, no row name or a place '{where}' that is not "
+                                 f"a corner with its parameters, sample or statistic")
+        if (row, where) in seen:
+            raise DatasheetError(f"{path}, line {number}: a second figure of row {row} at {where}")
+        seen.add((row, where))
+        at = tuple(tuple(pair.split("=", 1)) for pair in found.group("at").split())
+        count = int(found.group("count")) if found.group("count") else None
+        figures.setdefault(row, []).append(Figure(row, where, found.group("corner"), at, found.group("statistic"),
+                                                  count, parse_number(value, path, number), unit))
     if not figures:
         raise DatasheetError(f"{path}: holds no figures")
     return figures
@@ -193,62 +322,46 @@ def read_table(path):
         raise DatasheetError(f"{path}: header is '{lines[0]}' where the columns {expected} were expected")
     entries = {}
     for number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip("|"))]
         if not line.startswith("|") or len(cells) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}, line {number}: garbled table line '{line[:60]}'")
-        entries.setdefault(cells[0], []).append((cells[1], cells[7]))
+        entries.setdefault(cells[0].replace(r"\|", "|"), []).append((cells[1], cells[7]))
     return entries
 
 
-def load_config(path, seen=None):
-    """Read a configuration with its included files."""
-    path = Path(path)
-    seen = seen or set()
-    if path in seen:
-        raise DatasheetError(f"{path}: includes itself")
-    text = read_text(path, "configuration")
+def read_json(path, what):
+    text = read_text(path, what)
     try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: garbled configuration ({error})") from None
-    rows, corners = {}, []
-
-    # Resolve an include from the project root, the parent of the configuration's folder
-    include = data.get("include")
-    if include:
-        rows, corners = load_config(path.parent.parent / include, seen | {path})
-    corners = corners + list(data.get("corner", []))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows, corners
-
-
-def load_run(runs, name, config):
-    folder = Path(runs) / name
-    if not folder.is_dir():
-        raise DatasheetError(f"{folder}: run folder of {config} is missing")
-    rows, corners = load_config(config)
-    print(f"datasheet: reading {folder / 'spec'}", file=sys.stderr)
-    figures = read_values(folder / "spec" / "values.csv")
-    table = read_table(folder / "spec" / "table.md")
-    _, report = read_report(runs, name)
-    return Run(name, folder, Path(config), rows, corners, figures, table, report)
-
-
-def read_report(runs, name):
-    path = Path(runs) / name / "report.json"
-    text = read_text(path, "report of the sign-off run")
-    try:
-        report = json.loads(text)
+        data = json.loads(text)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: garbled JSON ({error})") from None
-    if not isinstance(report, dict):
+    if not isinstance(data, dict):
         raise DatasheetError(f"{path}: garbled, the report is not an object")
-    return path, report
+    return data
 
 
-def readme_parts(root):
-    path = Path(root) / "README.md"
+def load_run(source, pending, name):
+    config = load_config(source, f"signoff/{name}.toml")
+    path = RUNS / name
+    if not path.is_dir():
+        raise DatasheetError(f"{path}: run folder of signoff/{name}.toml is missing")
+    print(f"datasheet: reading {path}", file=sys.stderr)
+    figures = read_values(path / VALUES)
+    table = read_table(path / "spec" / "table.md")
+    report = read_json(path / REPORT, "report of the sign-off run")
+    spec = report.get("checks", {}).get("spec") if isinstance(report.get("checks"), dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path / REPORT}: no spec check with items")
+    items = {item["name"]: item for item in spec["items"] if isinstance(item, dict) and "name" in item}
+    unknown = sorted(set(figures) - set(config.rows))
+    if unknown:
+        raise DatasheetError(f"{path / VALUES}: rows {', '.join(unknown)} are not in {config.path}, so the run "
+                             f"belongs to another configuration")
+    return Run(config, path, figures, table, report, items, pending)
+
+
+def readme_parts():
+    path = Path("README.md")
     text = read_text(path, "README")
 
     # Take the first fenced block as the block diagram
@@ -261,7 +374,7 @@ def readme_parts(root):
     table = [line for line in (section.group(1).splitlines() if section else []) if line.startswith("|")]
     if len(table) < 3 or "VREF" not in section.group(1):
         raise DatasheetError(f"{path}: no table of ports under a 'Ports' heading")
-    return {"diagram": found.group(1).rstrip(), "ports": table}
+    return {"diagram": found.group(1).rstrip(), "ports": "\n".join(table)}
 
 
 # Run folders
@@ -286,7 +399,7 @@ def condition(folder_name, corner):
 
 
 def bench_folders(run, bench, corner):
-    base = run.folder / "spec" / bench
+    base = run.bench_path(bench)
     if not base.is_dir():
         raise DatasheetError(f"{base}: run folders of bench {bench} are missing")
     return sorted(path for path in base.iterdir()
@@ -300,60 +413,64 @@ def one_folder(run, bench, corner):
         return exact[0]
     single = [path for path in folders if "_sample_" not in path.name]
     if len(single) != 1:
-        base = run.folder / "spec" / bench
-        raise DatasheetError(f"{base}: {len(single)} run folders at {corner} where one was expected")
+        raise DatasheetError(f"{run.bench_path(bench)}: {len(single)} run folders at {corner} where one was expected")
     return single[0]
 
 
-def folder_netlist(folder):
+def folder_netlist(folder, cells):
     """Read which cells a run simulated as extracted from its cells.spice."""
-    path = folder / "cells.spice"
-    text = read_text(path, "cell netlist of the run")
+    text = read_text(folder / "cells.spice", "cell netlist of the run")
     extracted, schematic = [], []
     for line in text.splitlines()[1:]:
         found = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line.strip())
-        if found and found.group(1) in CELLS:
+        if found and found.group(1) in cells:
             (extracted if found.group(2) else schematic).append(found.group(1))
     if not extracted and not schematic:
         return "kit devices, schematic"
     if not extracted:
         return "schematic"
-    if sorted(extracted) == sorted(DRAWN) and len(schematic) == len(CELLS) - len(DRAWN):
+    if sorted(extracted) == sorted(DRAWN) and len(schematic) == len(cells) - len(DRAWN):
         return "extracted gcr_core and gcr_squarer, other blocks schematic"
     listed = f"extracted {', '.join(extracted)}"
     return f"{listed}, schematic {', '.join(schematic)}" if schematic else listed
 
 
 def row_netlist(run, name):
-    bench = run.row(name)["figure"].split(".")[0]
+    bench = bench_of(run.row(name))
     if bench == "model":
         return "model"
-    kinds = set()
-    for corner in run.row_corners(name):
-        folders = bench_folders(run, bench, corner)
-        if not folders:
-            raise DatasheetError(f"{run.folder / 'spec' / bench}: no run folder at {corner} for row {name}")
-        kinds.update(folder_netlist(folder) for folder in folders)
+    if bench in OWN_NETLISTS:
+        return OWN_NETLISTS[bench]
+    folders = run.row_folders(name)
+    if not folders:
+        return ""
+    kinds = {folder_netlist(folder, run.config.cells) for folder in folders}
     if len(kinds) != 1:
-        raise DatasheetError(f"{run.folder / 'spec' / bench}: row {name} mixes netlists ({'; '.join(sorted(kinds))})")
+        raise DatasheetError(f"{run.bench_path(bench)}: row {name} mixes netlists ({'; '.join(sorted(kinds))})")
     return kinds.pop()
 
 
-def read_post(path, names):
-    """Read the figures that a bench's post command printed."""
-    text = read_text(path, "post log of the run")
+def read_printed(path, names, what):
+    """Read 'name = number' lines, passing over a command's progress lines."""
+    text = read_text(path, what)
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("post:"):
-            continue
-        name, equals, value = line.partition(" = ")
-        if not equals or not name.strip():
-            raise DatasheetError(f"{path}, line {number}: garbled, '{line[:60]}' is no 'name = number' line")
-        figures[name.strip()] = parse_number(value.strip(), path, number)
+        found = PRINTED.match(line.strip())
+        if found:
+            figures[found.group(1)] = parse_number(found.group(2), path, number)
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
     return figures
+
+
+def read_post(path, names):
+    """Read the figures that a bench's post command printed, refusing any other line."""
+    text = read_text(path, "post log of the run")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() and not line.startswith("post:") and not PRINTED.match(line.strip()):
+            raise DatasheetError(f"{path}, line {number}: garbled, '{line[:60]}' is no 'name = number' line")
+    return read_printed(path, names, "post log of the run")
 
 
 def read_wave(path, analysis, names, scale):
@@ -363,7 +480,53 @@ def read_wave(path, analysis, names, scale):
         raise DatasheetError(str(error)) from None
 
 
-# Model and yield
+def check_png(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: {what} is missing")
+    if not path.read_bytes().startswith(PNG_SIGNATURE):
+        raise DatasheetError(f"{path}: {what} is not a PNG file")
+
+
+def read_csv_summary(path, what):
+    """Read a committed summary whose first line says how it was generated."""
+    print(f"datasheet: reading {path}", file=sys.stderr)
+    text = read_text(path, what)
+    lines = text.splitlines()
+    if not lines[0].startswith("#"):
+        raise DatasheetError(f"{path}: the first line does not start with '#' and say how the file was generated")
+    rows = [row for row in csv.reader(io.StringIO("\n".join(lines[1:]))) if row]
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: a header and at least one line of figures were expected")
+    header = [cell.strip() for cell in rows[0]]
+    if not all(header):
+        raise DatasheetError(f"{path}, line 2: garbled header '{lines[1]}'")
+    for number, row in enumerate(rows[1:], start=3):
+        if len(row) != len(header):
+            raise DatasheetError(f"{path}, line {number}: garbled, {len(row)} fields where the header has "
+                                 f"{len(header)}")
+    return lines[0].lstrip("#").strip(), header, [[cell.strip() for cell in row] for row in rows[1:]]
+
+
+# Curves
+
+@dataclass
+class Curve:
+    label: str
+    x: np.ndarray
+    y: np.ndarray
+    extra: dict = field(default_factory=dict)
+
+
+def read_vref(macro, folders):
+    vref = {}
+    for corner in CORNERS:
+        folder = one_folder(macro, "vref_temp", corner)
+        folders[("vref_temp", corner)] = [folder]
+        record = read_wave(folder / "vref_temp.raw", "dc", ["v(vref)"], "temp-sweep")
+        vref[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
+    return vref
+
 
 def read_model_curve(path):
     text = read_text(path, "model curve")
@@ -383,57 +546,13 @@ def read_model_curve(path):
     return table
 
 
-def read_yield(doc):
-    path = Path(doc) / "yield_summary.csv"
-    print(f"datasheet: reading {path}", file=sys.stderr)
-    text = read_text(path, "yield summary of make yield")
-    lines = text.splitlines()
-    if not lines[0].startswith("#"):
-        raise DatasheetError(f"{path}: the first line does not start with '#' and say how the file was generated")
-    rows = list(csv.reader(io.StringIO("\n".join(lines[1:]))))
-    rows = [row for row in rows if row]
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: a header and at least one line of figures were expected")
-    header = [cell.strip() for cell in rows[0]]
-    if not all(header):
-        raise DatasheetError(f"{path}, line 2: garbled header '{lines[1]}'")
-    for number, row in enumerate(rows[1:], start=3):
-        if len(row) != len(header):
-            raise DatasheetError(f"{path}, line {number}: garbled, {len(row)} fields "
-                                 f"where the header has {len(header)}")
-    histogram = Path(doc) / "img" / "yield_histogram.png"
-    check_png(histogram, "yield histogram of make yield")
-    return lines[0].lstrip("#").strip(), header, [[cell.strip() for cell in row] for row in rows[1:]]
-
-
-def check_png(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: {what} is missing")
-    if not path.read_bytes().startswith(PNG_SIGNATURE):
-        raise DatasheetError(f"{path}: {what} is not a PNG file")
-
-
-# Gather
-
-def read_vref(macro, folders):
-    vref = {}
-    for corner in CORNERS:
-        folder = one_folder(macro, "vref_temp", corner)
-        folders[("vref_temp", corner)] = [folder]
-        record = read_wave(folder / "vref_temp.raw", "dc", ["v(vref)"], "temp-sweep")
-        vref[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
-    return vref
-
-
-def read_models(macro, models):
+def read_models():
     model = {}
     for corner in CORNERS:
-        path = models / corner / "spec" / "model" / corner / "model_curve.csv"
+        path = MODELS / corner / "spec" / "model" / corner / "model_curve.csv"
         print(f"datasheet: reading {path}", file=sys.stderr)
         table = read_model_curve(path)
-        model[corner] = Curve(corner, table[:, 0], table[:, 2],
-                              {"error_mv": table[:, 3], "path": path})
+        model[corner] = Curve(corner, table[:, 0], table[:, 2], {"error_mv": table[:, 3], "path": path})
     return model
 
 
@@ -469,9 +588,7 @@ def read_wake(macro, folders):
 
 def read_noise(macro, folders):
     noise = {}
-    for name in NOISE_ROWS:
-        macro.row(name)
-    bench = macro.row(NOISE_ROWS[0])["figure"].split(".")[0]
+    bench = bench_of(macro.row(NOISE_ROWS[0]))
     for corner in macro.row_corners(NOISE_ROWS[0]):
         for name in NOISE_ROWS:
             macro.figure(name, corner)
@@ -484,11 +601,11 @@ def read_noise(macro, folders):
 
 def read_zout(macro, folders):
     zout = {}
-    rows = sorted({row for row, _ in macro.figures if row.startswith("zout")})
+    rows = sorted(row for row in macro.figures if row.startswith("zout"))
     if not rows:
-        raise DatasheetError(f"{macro.folder / 'spec' / 'values.csv'}: no row whose name begins with zout")
-    bench = macro.row(rows[0])["figure"].split(".")[0]
-    corners = sorted({corner for row, corner in macro.figures if row in rows},
+        raise DatasheetError(f"{macro.path / VALUES}: no row whose name begins with zout")
+    bench = bench_of(macro.row(rows[0]))
+    corners = sorted({figure.corner for row in rows for figure in macro.figures[row]},
                      key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
     for corner in corners:
         folder = one_folder(macro, bench, corner)
@@ -499,22 +616,104 @@ def read_zout(macro, folders):
 
 
 def read_seeds(macro, folders):
-    bench = macro.row("mismatch_landing")["figure"].split(".")[0]
-    seed_folders = bench_folders(macro, bench, "slow")
+    bench = bench_of(macro.row("mismatch_landing"))
+    seed_folders = macro.row_folders("mismatch_landing")
     if not seed_folders:
-        raise DatasheetError(f"{macro.folder / 'spec' / bench}: no seed at slow")
+        raise DatasheetError(f"{macro.bench_path(bench)}: no seed at slow")
     folders[(bench, "slow")] = seed_folders
     return [read_post(folder / "post.log", ["landed", "vref_v"]) for folder in seed_folders]
 
 
-def check_pictures(doc):
+# Trim inputs
+
+def read_trim_codes(macro, folders):
+    codes = {}
+    for corner in CORNERS:
+        folder = one_folder(macro, "trim_codes", corner)
+        folders[("trim_codes", corner)] = [folder]
+        record = read_wave(folder / "trim_codes.raw", "dc", ["v(vref)"], "v(v-sweep)")
+        if len(record.scale) != CODES or np.max(np.abs(record.scale - np.arange(CODES))) > 1e-6:
+            raise DatasheetError(f"{folder / 'trim_codes.raw'}: the sweep runs over {len(record.scale)} codes, "
+                                 f"not 0 to {CODES - 1}")
+        codes[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
+    return codes
+
+
+def read_trim_temp(macro, folders):
+    folder = one_folder(macro, "trim_temp", "typical")
+    folders[("trim_temp", "typical")] = [folder]
+    return read_post(folder / "post.log", ["tc_code0_ppm", "tc_code8_ppm", "tc_code15_ppm"])
+
+
+def read_trim_design(source):
+    """The design step, the typical VREF and the trim target of the runs' commit."""
+    if source.revision is not None:
+        name = str(TYPICAL_FILE)
+        if source.text(name, "typical VREF file") != read_text(name, "typical VREF file"):
+            raise DatasheetError(f"{name}: differs from commit {source.revision}, whose runs are read")
+    try:
+        share = design_step(Path("."))
+        typical = bench_param(Path("."), "vref_typical")
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    return {"share": share, "typical": typical, "target": trim_target(typical, share)}
+
+
+def trim_step_rows(macro):
+    return [name for name, spec in macro.config.rows.items() if bench_of(spec) == TRIM_STEP]
+
+
+def read_trim_step(macro, folders):
+    """VREF at codes 15 and 0 that the register loaded, or None while the bench is pending."""
+    rows = trim_step_rows(macro)
+    if not rows:
+        if pending_reason(macro.pending, TRIM_STEP, f"{macro.config.name}:spec:{TRIM_STEP}*") is None:
+            raise DatasheetError(f"{macro.config.path}: no row of bench {TRIM_STEP}, and {PENDING} does not list it")
+        return None
+    if all(macro.status(name).pending and not macro.figures.get(name) for name in rows):
+        return None
+    found = {}
+    for corner in macro.row_corners(rows[0]):
+        folder = one_folder(macro, TRIM_STEP, corner)
+        folders[(TRIM_STEP, corner)] = [folder]
+        found[corner] = read_printed(folder / "command.log", TRIM_STEP_FIGURES, f"log of the {TRIM_STEP} command")
+    return found
+
+
+def read_routed_picture(macro):
+    """Whether the routed block's picture is there, which it must be once the flow rows are measured."""
+    flow = [name for name in TRIMCTL_ROWS if bench_of(macro.row(name)) == "trim_flow"]
+    if ROUTED_PICTURE.is_file():
+        check_png(ROUTED_PICTURE, "picture of the routed gcr_trimctl")
+        return True
+    if all(macro.status(name).pending for name in flow):
+        return False
+    raise DatasheetError(f"{ROUTED_PICTURE}: picture of the routed gcr_trimctl is missing, while the flow rows are "
+                         f"measured")
+
+
+# Gather
+
+@dataclass
+class Inputs:
+    signoff_commit: str
+    signoff_note: str
+    model_commit: str
+    macro: Run
+    blocks: Run
+    cells: dict
+    limits: Config
+    parts: dict
+    folders: dict
+
+
+def check_pictures():
     for cell in DRAWN:
-        check_png(doc / "img" / f"{cell}_layout.png", f"layout picture of {cell}")
+        check_png(IMAGES / f"{cell}_layout.png", f"layout picture of {cell}")
 
 
-def gather(root, configs, runs, models, doc):
+def gather(runs_revision=None):
     """Read every input, and name every one that is missing or garbled."""
-    root, configs, runs, models, doc = Path(root), Path(configs), Path(runs), Path(models), Path(doc)
     problems = []
 
     def attempt(reader, *args):
@@ -524,44 +723,65 @@ def gather(root, configs, runs, models, doc):
             problems.append(str(error))
             return None
 
-    # Read the sign-off runs, which every section needs
-    macro = attempt(load_run, runs, "gavcurveref", configs / "gavcurveref.toml")
-    blocks = attempt(load_run, runs, "blocks", configs / "blocks.toml")
-    cells = {cell: attempt(load_run, runs, cell, configs / f"{cell}.toml") for cell in DRAWN}
-    limits = attempt(load_config, configs / "gavcurveref.limits.toml")
-    if macro is None or blocks is None or None in cells.values() or limits is None:
-        raise DatasheetError("\n  ".join(["the sign-off runs cannot be read:"] + problems))
-    reports = {cell: (run.folder / "report.json", run.report) for cell, run in cells.items()}
+    # Name the commits of the runs
+    names = ["gavcurveref", "blocks", *DRAWN]
+    try:
+        signoff_commit = runs_commit(".", [RUNS / name for name in names], REPORT, runs_revision)
+        model_commit = runs_commit(".", [MODELS / corner for corner in CORNERS], VALUES)
+    except UncommittedError as error:
+        raise DatasheetError(str(error)) from None
+    except StaleError as error:
+        raise DatasheetError(f"the runs come from no commit that git can name: {error}; run make datasheet, "
+                             f"which runs them again") from None
+    print(f"datasheet: sign-off runs of commit {signoff_commit}, model runs of commit {model_commit}", file=sys.stderr)
+    note = (f"{signoff_commit}, made in another checkout and checked against the inputs that their reports record"
+            if runs_revision else signoff_commit)
 
-    # Read the curves, the model, the seeds and the yield run
+    # Read the sign-off runs, which every section needs
+    source = Source(runs_revision)
+    pending = attempt(read_pending, source)
+    runs = {name: attempt(load_run, source, pending, name) for name in names}
+    limits = attempt(load_config, source, "signoff/gavcurveref.limits.toml")
+    if None in runs.values() or limits is None or pending is None:
+        raise DatasheetError("\n  ".join(["the sign-off runs cannot be read:"] + problems))
+    macro, blocks = runs["gavcurveref"], runs["blocks"]
+
+    # Read the curves, the model, the seeds, the trim and the summaries
     folders = {}
     parts = {
         "vref": attempt(read_vref, macro, folders),
-        "model": attempt(read_models, macro, models),
+        "model": attempt(read_models),
         "psrr": attempt(read_psrr, macro, folders),
         "wake": attempt(read_wake, macro, folders),
         "noise": attempt(read_noise, macro, folders),
         "zout": attempt(read_zout, macro, folders),
         "seeds": attempt(read_seeds, macro, folders),
-        "yield": attempt(read_yield, doc),
-        "readme": attempt(readme_parts, root),
+        "trim_codes": attempt(read_trim_codes, macro, folders),
+        "trim_temp": attempt(read_trim_temp, macro, folders),
+        "trim_design": attempt(read_trim_design, source),
+        "trim_step": attempt(read_trim_step, macro, folders),
+        "routed": attempt(read_routed_picture, macro),
+        "yield": attempt(read_csv_summary, Path("doc") / "yield_summary.csv", "yield summary of make yield"),
+        "trim_summary": attempt(read_csv_summary, Path("doc") / "trim_summary.csv", "trim summary of make trim"),
+        "readme": attempt(readme_parts),
     }
-    attempt(macro.figure, "model_agreement", "slow")
-    attempt(check_pictures, doc)
+    attempt(check_png, IMAGES / "yield_histogram.png", "yield histogram of make yield")
+    attempt(check_pictures)
+    for run in (macro, blocks, *(runs[cell] for cell in DRAWN)):
+        for name in run.config.rows:
+            attempt(run.status, name)
     if problems:
         count = f"{len(problems)} input{'s' if len(problems) > 1 else ''} missing or unreadable:"
         raise DatasheetError("\n  ".join([count] + problems))
-    yield_comment, yield_header, yield_rows = parts["yield"]
-    return Inputs(root, runs, models, doc, macro, blocks, cells, reports, parts["readme"], limits[1], parts["vref"],
-                  parts["model"], parts["psrr"], parts["wake"], parts["noise"], parts["zout"], parts["seeds"],
-                  yield_comment, yield_header, yield_rows, folders)
+    return Inputs(signoff_commit, note, model_commit, macro, blocks, {cell: runs[cell] for cell in DRAWN}, limits,
+                  parts, folders)
 
 
 # Text helpers
 
 def show(value, unit=""):
     if unit == "V" and abs(value) < 0.1:
-        return show(value * 1e3, "mV") if abs(value) >= 1e-4 else f"{value * 1e6:.3g} uV"
+        return show(value * 1e3, "mV") if abs(value) >= 1e-4 else show_si(value, "V")
     if unit == "V":
         text = f"{value:.4f}"
     elif abs(value) >= 1000:
@@ -571,18 +791,11 @@ def show(value, unit=""):
     return f"{text} {unit}".strip()
 
 
-def show_frequency(frequency):
-    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1, "")):
-        if frequency >= scale:
-            return f"{frequency / scale:g} {prefix}Hz"
-    return f"{frequency:g} Hz"
-
-
-def show_ohm(value):
-    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1, "")):
-        if value >= scale:
-            return f"{value / scale:.3g} {prefix}ohm"
-    return f"{value:.3g} ohm"
+def show_si(value, unit):
+    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p")):
+        if abs(value) >= scale:
+            return f"{value / scale:.3g} {prefix}{unit}"
+    return f"{value:.3g} {unit}"
 
 
 def listing(words):
@@ -591,15 +804,12 @@ def listing(words):
 
 
 def summary(run, names):
-    """Say in one sentence which rows have which status."""
+    """Say which rows have which status, a sentence for each status."""
     groups = {}
     for name in names:
-        groups.setdefault(run.verdict(name)[1], []).append(f"`{name}`")
-    parts = []
-    for status, group in groups.items():
-        listed = listing(group)
-        parts.append(f"{listed} {'is' if len(group) == 1 else 'are'} {status}")
-    return (", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]) + "."
+        groups.setdefault(run.status(name).short, []).append(f"`{name}`")
+    return " ".join(f"{listing(group)} {'is' if len(group) == 1 else 'are'} {status}."
+                    for status, group in groups.items())
 
 
 def markdown_table(header, rows):
@@ -608,31 +818,52 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
-def where_of(run, row, corners=CORNERS):
-    values = []
-    for corner in corners:
-        if corner in run.row_corners(row):
-            figure = run.figure(row, corner)
-            values.append(show(figure.value, figure.unit))
-        else:
-            values.append("")
-    return values
+def cell_text(figures):
+    """One figure as it is, several samples as their range."""
+    if not figures:
+        return ""
+    unit = figures[0].unit
+    if len(figures) == 1:
+        return show(figures[0].value, unit)
+    values = [figure.value for figure in figures]
+    return f"{show(min(values), unit)} to {show(max(values), unit)}, {len(values)} samples"
 
 
-def result_rows(run, names):
-    rows = []
+def combinations(spec):
+    """The settings of a row's varied parameters, such as stress_case 1 to 3, each as pairs."""
+    varied = [(key, value) for key, value in spec.get("at", {}).items() if isinstance(value, list)]
+    keys = [key for key, _ in varied]
+    return [tuple(zip(keys, (str(item) for item in values)))
+            for values in itertools.product(*(value for _, value in varied))]
+
+
+def row_lines(run, names, corners=CORNERS):
+    """Table lines of rows at the given corners, one for each setting of a varied parameter."""
+    lines = []
     for name in names:
         spec = run.row(name)
-        limit, status = run.verdict(name)
-        unit = spec.get("unit", "")
-        limit = f"{limit} {unit}".strip()
-        about = spec.get("about", name)
-        rows.append([about, limit, *where_of(run, name), row_netlist(run, name), status])
-    return rows
+        status = run.status(name)
+        judged = set(run.row_corners(name))
+        for setting in combinations(spec):
+            label = spec.get("about", name) + "".join(f", {key} {value}" for key, value in setting)
+            cells = []
+            for corner in corners:
+                figures = run.row_figures(name, corner, setting)
+                if corner in judged and not figures and not status.pending:
+                    words = "".join(f" {key}={value}" for key, value in setting)
+                    raise DatasheetError(f"{run.path / VALUES}: no figure of row {name} at {corner}{words}")
+                cells.append(cell_text(figures))
+            lines.append([label, status.limit, *cells, row_netlist(run, name), status.text])
+    return lines
 
 
 def unmet(run, names):
-    return [name for name in names if not run.verdict(name)[1].startswith("met")]
+    return [name for name in names if not run.status(name).text.startswith("met")]
+
+
+def misses_sentence(run, names, lead="Not every row is met.", done="Every row is met."):
+    misses = unmet(run, names)
+    return f"{lead} {summary(run, misses)}" if misses else done
 
 
 def report_figure(path, report, name):
@@ -666,6 +897,37 @@ def report_check(path, report, name):
     return f"{check['status']}, {items[0]['text']}" if items else check["status"]
 
 
+def source(inputs, bench, corners):
+    """Name the run folders that a plot or a figure comes from."""
+    places, kinds = [], set()
+    for corner in corners:
+        folders = inputs.folders[(bench, corner)]
+        kinds.update(folder_netlist(folder, inputs.macro.config.cells) for folder in folders)
+        place = condition(re.sub(r"_sample_\d+$", "", folders[0].name), corner)
+        places.append(place if len(folders) == 1 else f"{place} with {len(folders)} seeds")
+    return (f"bench {bench} of `signoff run signoff/gavcurveref.toml` at {listing(places)}, on the "
+            f"{' and '.join(sorted(kinds))} netlist, run folders {inputs.macro.bench_path(bench)}")
+
+
+def first_bench(inputs, prefix):
+    benches = {bench for bench, _ in inputs.folders if bench.startswith(prefix)}
+    if len(benches) != 1:
+        raise DatasheetError(f"{len(benches)} benches found for {prefix}")
+    return benches.pop()
+
+
+def decade_points(curve):
+    low, high = math.ceil(math.log10(curve.x[0])), math.floor(math.log10(curve.x[-1]))
+    points = [10.0 ** k for k in range(low, high + 1)]
+    if not points:
+        raise DatasheetError(f"{curve.label}: the sweep spans no whole decade")
+    return points
+
+
+def at_frequency(curve, frequency):
+    return float(10 ** np.interp(math.log10(frequency), np.log10(curve.x), np.log10(curve.y)))
+
+
 # Plots
 
 def pyplot():
@@ -688,12 +950,12 @@ def save(plt, figure, path):
 
 def plot_vref(plt, inputs, path):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.0))
-    for corner, curve in inputs.vref.items():
+    for corner, curve in inputs.parts["vref"].items():
         colour = CORNER_COLOURS[corner]
         left.plot(curve.x, curve.y, color=colour, label=corner)
         nominal = np.interp(27, curve.x, curve.y)
         right.plot(curve.x, (curve.y - nominal) * 1e3, color=colour, label=f"{corner}, extracted")
-        model = inputs.model[corner]
+        model = inputs.parts["model"][corner]
         model_nominal = np.interp(27, model.x, model.y)
         right.plot(model.x, (model.y - model_nominal) * 1e3, color=colour, linestyle="--", marker=".",
                    markersize=3, label=f"{corner}, model")
@@ -708,7 +970,7 @@ def plot_vref(plt, inputs, path):
 
 def plot_wake(plt, inputs, path):
     figure, (whole, near) = plt.subplots(1, 2, figsize=(7.2, 3.0))
-    for corner, curve in inputs.wake.items():
+    for corner, curve in inputs.parts["wake"].items():
         release = curve.extra["release"]
         colour = CORNER_COLOURS[corner]
         window = (curve.x >= release.time - 1e-6) & (curve.x <= min(release.end, release.time + 30e-6))
@@ -741,414 +1003,381 @@ def plot_spectrum(plt, curves, path, ylabel, scale=1.0, log_y=True):
 
 
 def plot_psrr(plt, inputs, path):
-    plot_spectrum(plt, inputs.psrr, path, "PSRR (dB)", log_y=False)
+    plot_spectrum(plt, inputs.parts["psrr"], path, "PSRR (dB)", log_y=False)
 
 
 def plot_noise(plt, inputs, path):
-    plot_spectrum(plt, inputs.noise, path, "Output noise (nV/sqrt(Hz))", scale=1e9)
+    plot_spectrum(plt, inputs.parts["noise"], path, "Output noise (nV/sqrt(Hz))", scale=1e9)
 
 
 def plot_zout(plt, inputs, path):
-    plot_spectrum(plt, inputs.zout, path, "|Zout| of VREF (ohm)")
+    plot_spectrum(plt, inputs.parts["zout"], path, "|Zout| of VREF (ohm)")
 
 
-# Sections
+def plot_trim_codes(plt, inputs, path):
+    figure, axis = plt.subplots(figsize=(4.8, 3.0))
+    for corner, curve in inputs.parts["trim_codes"].items():
+        axis.plot(curve.x, curve.y, color=CORNER_COLOURS[corner], marker=".", markersize=4, label=curve.label)
+    axis.axhline(inputs.parts["trim_design"]["target"], color="black", linestyle="--", linewidth=0.6,
+                 label="trim target")
+    axis.set_xticks(range(0, CODES, 3))
+    axis.set_xlabel("Trim code")
+    axis.set_ylabel("VREF at 27 C (V)")
+    axis.legend(loc="upper left")
+    save(plt, figure, path)
 
-def source(inputs, bench, corners):
-    """Name the run folders that a plot or a figure comes from."""
-    places, kinds = [], set()
-    for corner in corners:
-        folders = inputs.folders[(bench, corner)]
-        kinds.update(folder_netlist(folder) for folder in folders)
-        place = condition(re.sub(r"_sample_\d+$", "", folders[0].name), corner)
-        places.append(place if len(folders) == 1 else f"{place} with {len(folders)} seeds")
-    return (f"bench {bench} of `signoff run signoff/gavcurveref.toml` at {listing(places)}, on the "
-            f"{' and '.join(sorted(kinds))} netlist, run folders {inputs.runs / 'gavcurveref' / 'spec' / bench}")
+
+PLOTS = {"vref_temp": plot_vref, "wake": plot_wake, "psrr": plot_psrr, "noise": plot_noise, "zout": plot_zout,
+         "trim_codes": plot_trim_codes}
 
 
-def section_design(inputs):
-    macro = inputs.macro
+# Template values
+
+def values_design(inputs):
+    macro, parts = inputs.macro, inputs.parts
     vref = {corner: macro.figure("vref_27c", corner).value for corner in CORNERS}
-    wakes = [macro.figure("wake_time", corner).value for corner in CORNERS]
-    tc = macro.figure("tc_box", "typical").value
-    return f"""# gavcurveref datasheet
-
-gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2 for the column ADCs of an image-sensor chip. From a VDDA of 3.0 to 3.6 V it gives an untrimmed VREF of {vref['typical']:.4f} V at 27 C at the typical corner, and {min(vref.values()):.4f} to {max(vref.values()):.4f} V over the three corners. Its box-method TC over -20 to 85 C is {tc:.2f} ppm/C at typical. You power it down between frames with PD, and VREF is back within 0.5% of its final value {min(wakes):.1f} to {max(wakes):.1f} us after PD is released.
-
-A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 that is flat over temperature. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia, which is taken from I0. The output leg's I0 and the squared current I_sq both enter the top of the output branch, which runs down a trim string of 15 equal steps and then through R3 + R4 to VSS. VREF is taken from one of the string's 16 taps through a tree of hv NMOS pass devices, chosen by TRIM[3:0]. With R the resistance under VREF at code 8 (R3 + R4 and eight steps), VREF is then
-
-```
-VREF(T) = R/R1 VBE(T) + R/R2 (VT ln 8 + Vos) + R I_sq(T)
-```
-
-with Vos the op-amp offset, and the last term cancels the T ln T bow of VBE. Every tap carries the same current, so each code scales the whole VREF(T) by a fixed ratio. A two-stage Miller op-amp holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and hv level shifters turn PD and the trim bits into VDDA-level signals. Every MOS is sg13_hv, resistors are rppd and capacitors cap_cmim. The figures of this datasheet are taken at trim code 8, the untrimmed code.
-
-## Block diagram
-
-```
-{inputs.readme['diagram']}
-```
-
-## Ports
-
-{chr(10).join(inputs.readme['ports'])}
-"""
+    wakes = [macro.figure("wake_time", corner) for corner in CORNERS]
+    step = macro.figure("trim_step_smallest", "typical")
+    return {
+        "signoff_runs": listing(str(RUNS / name) for name in ("gavcurveref", "blocks", *DRAWN)),
+        "signoff_commit": inputs.signoff_commit,
+        "signoff_commit_text": inputs.signoff_note,
+        "model_runs": listing(str(MODELS / corner) for corner in CORNERS),
+        "model_commit": inputs.model_commit,
+        "vref_typical": show(vref["typical"], "V"),
+        "vref_low": show(min(vref.values()), "V"),
+        "vref_high": show(max(vref.values()), "V"),
+        "tc_typical": f"{macro.figure('tc_box', 'typical').value:.2f} ppm/C",
+        "trim_step_typical": show(step.value, step.unit),
+        "wake_low": f"{min(wake.value for wake in wakes):.1f} us",
+        "wake_high": f"{max(wake.value for wake in wakes):.1f} us",
+        "diagram": parts["readme"]["diagram"],
+        "ports_table": parts["readme"]["ports"],
+    }
 
 
-def section_conditions(inputs):
+def values_conditions(inputs):
     rows = []
-    for corner in inputs.limits_corners:
+    for corner in inputs.limits.corners:
         passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
         vddd = corner.get("params", {}).get("vddd", "")
         rows.append([corner["name"], corner.get("process", ""), f"{corner['vdd']} V", f"{vddd} V",
                      f"{corner['temp']} C", passives])
-    conditions = markdown_table(["Condition", "Range"], [
-        ["VDDA", "3.0 to 3.6 V"],
-        ["VDDD", "1.08 to 1.32 V"],
-        ["Temperature", "-20 to 85 C"],
-        ["Load on VREF", "up to 2 pF"],
-        ["PD pulse", "at least 2 us high or low"],
-    ])
-    corners = markdown_table(["Corner", "Process", "VDDA", "VDDD", "Temperature", "Passives and bipolars"], rows)
-    return f"""## Operating conditions
-
-Run the macro within these conditions.
-
-{conditions}
-
-Every row of the specification is judged at the corners below. A row that names fewer corners gives its reason in the configuration.
-
-{corners}
-"""
+    return {"corners_table": markdown_table(["Corner", "Process", "VDDA", "VDDD", "Temperature",
+                                             "Passives and bipolars"], rows)}
 
 
-def section_results(inputs):
+def values_results(inputs):
     macro, blocks = inputs.macro, inputs.blocks
-    names = list(macro.rows)
-    header = ["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"]
-    misses = unmet(macro, names)
-    missed = f"Not every row is met. {summary(macro, misses)}" if misses else "Every row is met."
-    block_names = [name for name in blocks.rows
+    block_names = [name for name in blocks.config.rows
                    if name not in CROSSING_ROWS and not name.startswith(STRESS_PREFIX)
                    and set(blocks.row_corners(name)) & set(CORNERS)]
     cells, cell_rows = [], []
-    for cell in DRAWN:
-        path, report = inputs.reports[cell]
-        cells.append([cell, show(report_figure(path, report, f"{cell}.area_um2"), "um2"),
-                      show(report_figure(path, report, f"{cell}.wiring_fF"), "fF"),
-                      report_check(path, report, "drc"), report_check(path, report, "lvs")])
-        run = inputs.cells[cell]
-        cell_rows += result_rows(run, list(run.rows))
-    return f"""## Results
-
-The table gives every row of the whole macro at the three corners. The rows come from `signoff run signoff/gavcurveref.toml` in {macro.folder}, which ended {macro.verdict_line()}. Its whole-macro testbenches simulate the netlists that Magic extracts from gcr_core and gcr_squarer in the same run, with capacitance only, and the other four blocks as schematics with junction areas and estimated wire loads. The model row compares the error model with the extracted curve. The Netlist column gives what the runs of each row simulated, as their run folders record it. signoff itself calls the whole-macro runs "on the schematic", because four blocks are schematics. A blank cell is a corner at which the row is not judged, and a stretch row gates nothing.
-
-{markdown_table(header, result_rows(macro, names))}
-
-{missed}
-
-### Block rows
-
-The block testbenches of `signoff run signoff/blocks.toml` in {blocks.folder}, which ended {blocks.verdict_line()}, run on the schematics at the same corners. Their rows belong to the project and give the figures that the model and the budgets use.
-
-{markdown_table(header, result_rows(blocks, block_names))}
-
-### Drawn cells
-
-gcr_core and gcr_squarer are drawn in Magic. The figures below come from the reports of `signoff run signoff/gcr_core.toml` and `signoff run signoff/gcr_squarer.toml` in {inputs.runs}, which ended {inputs.cells['gcr_core'].verdict_line()} and {inputs.cells['gcr_squarer'].verdict_line()}. DRC is the kit's KLayout deck, and LVS is Magic against netgen.
-
-{markdown_table(["Cell", "Area", "Wiring capacitance", "DRC", "LVS"], cells)}
-
-Each drawn cell also has a row of its own on the cell alone, simulated on the netlist that Magic extracts from it in the same run.
-
-{markdown_table(header, cell_rows)}
-"""
+    for cell, run in inputs.cells.items():
+        path = run.path / REPORT
+        cells.append([cell, show(report_figure(path, run.report, f"{cell}.area_um2"), "um2"),
+                      show(report_figure(path, run.report, f"{cell}.wiring_fF"), "fF"),
+                      report_check(path, run.report, "drc"), report_check(path, run.report, "lvs")])
+        cell_rows += row_lines(run, list(run.config.rows))
+    schematic = [cell for cell in macro.config.cells if cell not in DRAWN]
+    return {
+        "macro_run": str(macro.path),
+        "macro_verdict": macro.verdict_line(),
+        "schematic_blocks": listing(schematic),
+        "macro_table": markdown_table(RESULT_HEADER, row_lines(macro, list(macro.config.rows))),
+        "macro_misses": misses_sentence(macro, list(macro.config.rows)),
+        "blocks_run": str(blocks.path),
+        "blocks_verdict": blocks.verdict_line(),
+        "blocks_table": markdown_table(RESULT_HEADER, row_lines(blocks, block_names)),
+        "core_run": str(inputs.cells["gcr_core"].path),
+        "squarer_run": str(inputs.cells["gcr_squarer"].path),
+        "core_verdict": inputs.cells["gcr_core"].verdict_line(),
+        "squarer_verdict": inputs.cells["gcr_squarer"].verdict_line(),
+        "cells_table": markdown_table(["Cell", "Area", "Wiring capacitance", "DRC", "LVS"], cells),
+        "cell_rows_table": markdown_table(RESULT_HEADER, cell_rows),
+    }
 
 
-def section_temperature(inputs, image):
-    macro, blocks = inputs.macro, inputs.blocks
-    models = inputs.model
+def values_temperature(inputs, images):
+    macro, blocks, models = inputs.macro, inputs.blocks, inputs.parts["model"]
     errors = [[corner, show(float(np.max(np.abs(models[corner].extra["error_mv"]))), "mV"),
                f"{models[corner].x[0]:g} to {models[corner].x[-1]:g} C, {len(models[corner].x)} points"]
               for corner in CORNERS]
     agreement = macro.figure("model_agreement", "slow")
-    agreement_limit, agreement_status = macro.verdict("model_agreement")
+    agreement_status = macro.status("model_agreement")
     crossing_rows = []
-    by_name = {corner["name"]: corner for corner in blocks.corners}
+    by_name = {corner["name"]: corner for corner in blocks.config.corners}
     for name in blocks.row_corners("crossing_tc_box"):
         corner = by_name.get(name, {})
         passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "hbt") if key in corner) or "typical"
         crossing_rows.append([name, corner.get("process", ""), f"{corner.get('vdd', '')} V", passives,
                               *(show(blocks.figure(row, name).value, blocks.figure(row, name).unit)
                                 for row in CROSSING_ROWS)])
-    crossing_status = summary(blocks, CROSSING_ROWS)
-    model_paths = ", ".join(str(models[corner].extra["path"]) for corner in CORNERS)
-    return f"""## VREF over temperature
-
-VREF is swept from -20 to 85 C in 5 C steps at each corner's supply. The box-method TC is the span of VREF over the sweep divided by VREF at 27 C and by 105 C. The right-hand plot sets the error model beside the transistor curve, both referred to their values at 27 C.
-
-![VREF over temperature]({image})
-
-The curves on the left and the solid curves on the right are from {source(inputs, 'vref_temp', CORNERS)}. The dashed curves are the model's VREF(T) from `make model CORNER=typical`, `slow` and `fast` (`signoff sim signoff/gavcurveref.toml model --corner CORNER -j 1 --out build/model/CORNER`), read from {model_paths}.
-
-The model takes VBE(T), the PTAT and squared-current coefficients, Ia, the op-amp offset and the .noise spectrum from block runs at the same corner, and computes VREF(T) from the core equation. The specification binds its agreement with the extracted curve at the slow corner, where the sign-off run gives {show(agreement.value, agreement.unit)} against {agreement_limit} {agreement.unit} ({agreement_status}). The largest error that each model run writes beside its own transistor curve is below.
-
-{markdown_table(["Corner", "Largest error", "Points"], errors)}
-
-### Crossings
-
-The specification binds the TC at the typical corner only. The crossings of the specification's ranges are corners of signoff/blocks.toml, where vref_temp and power_up run on the schematics of all six blocks (`signoff run signoff/blocks.toml`, run folders {blocks.folder / 'spec' / 'vref_temp'} and {blocks.folder / 'spec' / 'power_up'}). Each crossing sweeps temperature at its own supply, so its own temperature does not enter the TC. The bipolar and resistor corners leave a linear slope that a later trim of R3+R4 does not remove, so expect the larger TC figures wherever those corners apply. Of these rows, {crossing_status}
-
-{markdown_table(["Corner", "Process", "VDDA", "Passives and bipolars", "VREF at 27 C", "Box TC", "VREF after power-up"], crossing_rows)}
-"""
+    return {
+        "vref_temp_image": images["vref_temp"],
+        "vref_temp_source": source(inputs, "vref_temp", CORNERS),
+        "model_paths": listing(str(models[corner].extra["path"]) for corner in CORNERS),
+        "agreement": show(agreement.value, agreement.unit),
+        "agreement_limit": agreement_status.limit,
+        "agreement_status": agreement_status.text,
+        "model_errors_table": markdown_table(["Corner", "Largest error", "Points"], errors),
+        "crossing_folders": listing(str(blocks.bench_path(bench)) for bench in ("vref_temp", "power_up")),
+        "crossing_status": summary(blocks, CROSSING_ROWS),
+        "crossing_table": markdown_table(["Corner", "Process", "VDDA", "Passives and bipolars", "VREF at 27 C",
+                                          "Box TC", "VREF after power-up"], crossing_rows),
+    }
 
 
-def decade_points(curve):
-    low, high = math.ceil(math.log10(curve.x[0])), math.floor(math.log10(curve.x[-1]))
-    points = [10.0 ** k for k in range(low, high + 1)]
-    if not points:
-        raise DatasheetError(f"{curve.label}: the sweep spans no whole decade")
-    return points
-
-
-def at_frequency(curve, frequency):
-    return float(10 ** np.interp(math.log10(frequency), np.log10(curve.x), np.log10(curve.y)))
-
-
-def section_psrr(inputs, image):
-    rows = result_rows(inputs.macro, ["psrr_100hz", "psrr_100khz"])
-    low = inputs.macro.figure("psrr_100hz", "typical")
-    high = inputs.macro.figure("psrr_100khz", "typical")
-    return f"""## Supply rejection
-
-PSRR is the ratio of a small signal on VDDA to the signal that it makes on VREF, with 2 pF on VREF and the supply at 3.0 V. At typical it falls from {show(low.value, low.unit)} at 100 Hz to {show(high.value, high.unit)} at 100 kHz, above the bandwidth of the core loop, so keep supply ripple at those frequencies off VDDA.
-
-{markdown_table(["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"], rows)}
-
-![PSRR against frequency]({image})
-
-The curves are from {source(inputs, 'psrr', CORNERS)}.
-"""
-
-
-def section_zout(inputs, image):
+def values_psrr(inputs, images):
     macro = inputs.macro
-    corners = list(inputs.zout)
-    first = inputs.zout[corners[0]]
+    low = macro.figure("psrr_100hz", "typical")
+    high = macro.figure("psrr_100khz", "typical")
+    return {
+        "psrr_low": show(low.value, low.unit),
+        "psrr_high": show(high.value, high.unit),
+        "psrr_table": markdown_table(RESULT_HEADER, row_lines(macro, ["psrr_100hz", "psrr_100khz"])),
+        "psrr_image": images["psrr"],
+        "psrr_source": source(inputs, "psrr", CORNERS),
+    }
+
+
+def values_zout(inputs, images):
+    macro, zout = inputs.macro, inputs.parts["zout"]
+    corners = list(zout)
+    first = zout[corners[0]]
     points = decade_points(first)
-    table = [[show_frequency(frequency), *(show_ohm(at_frequency(inputs.zout[corner], frequency)) for corner in corners)]
+    table = [[show_si(frequency, "Hz"), *(show_si(at_frequency(zout[corner], frequency), "ohm") for corner in corners)]
              for frequency in points]
-    row_names = first.extra["rows"]
-    rows = []
-    for name in row_names:
-        spec = macro.row(name)
-        limit, status = macro.verdict(name)
-        values = [show(macro.figure(name, corner).value, macro.figure(name, corner).unit)
-                  if (name, corner) in macro.figures else "" for corner in CORNERS]
-        rows.append([spec.get("about", name), f"{limit} {spec.get('unit', '')}".strip(), *values,
-                     row_netlist(macro, name), status])
-    low = min(at_frequency(inputs.zout[corner], points[0]) for corner in corners)
-    high = max(at_frequency(inputs.zout[corner], points[0]) for corner in corners)
-    return f"""## Output impedance
+    low = min(at_frequency(zout[corner], points[0]) for corner in corners)
+    high = max(at_frequency(zout[corner], points[0]) for corner in corners)
 
-VREF is the output leg's current flowing into R3+R4, so no buffer drives it. Its output impedance at {show_frequency(points[0])} is {show_ohm(low)} to {show_ohm(high)} over the corners, and it falls at higher frequencies as the load takes over. An ADC that samples VREF onto a capacitor draws charge from it, and that charge comes back only through this impedance, with a time constant near {show(high * 2e-12 * 1e6, 'us')} for the 2 pF of the testbenches. Buffer VREF, or hold it on a reservoir capacitor that is large against the charge taken per conversion. A load above 2 pF slows the wake as well.
-
-{markdown_table(["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"], rows)}
-
-{markdown_table(["Frequency", *corners], table)}
-
-![Output impedance against frequency]({image})
-
-The curves are from {source(inputs, first_bench(inputs, 'zout'), corners)}, with a 1 A AC current into VREF, so |v(vref)| is |Zout| in ohm.
-"""
-
-
-def first_bench(inputs, prefix):
-    benches = {bench for bench, _ in inputs.folders if bench.startswith(prefix)}
-    if len(benches) != 1:
-        raise DatasheetError(f"{len(benches)} benches found for {prefix}")
-    return benches.pop()
+    # Work the charge example from the DC resistance and the typical VREF
+    resistance = {corner: macro.figure("zout_dc", corner).value * 1e3 for corner in macro.row_corners("zout_dc")}
+    highest = max(resistance, key=resistance.get)
+    vref = macro.figure("vref_27c", "typical").value
+    capacitance, rate = EXAMPLE_LOAD
+    current = capacitance * vref * rate
+    drop = current * resistance["typical"]
+    return {
+        "zout_first_frequency": show_si(points[0], "Hz"),
+        "zout_low": show_si(low, "ohm"),
+        "zout_high": show_si(high, "ohm"),
+        "zout_table": markdown_table(RESULT_HEADER, row_lines(macro, first.extra["rows"])),
+        "zout_frequency_table": markdown_table(["Frequency", *corners], table),
+        "zout_image": images["zout"],
+        "zout_source": source(inputs, first_bench(inputs, "zout"), corners),
+        "zout_dc_typical": show_si(resistance["typical"], "ohm"),
+        "zout_dc_highest": show_si(resistance[highest], "ohm"),
+        "zout_dc_highest_corner": highest,
+        "zout_tau": show_si(high * 2e-12, "s"),
+        "example_capacitance": show_si(capacitance, "F"),
+        "example_rate": show_si(rate, "Hz"),
+        "example_current": show_si(current, "A"),
+        "example_drop": show_si(drop, "V"),
+        "example_share": f"{drop / vref * 100:.2f}%",
+    }
 
 
-def section_noise(inputs, image):
+def values_noise(inputs, images):
     macro = inputs.macro
-    corners = list(inputs.noise)
-    rows = []
-    for name in NOISE_ROWS:
-        spec = macro.row(name)
-        limit, status = macro.verdict(name)
-        rows.append([spec.get("about", name), f"{limit} {spec.get('unit', '')}".strip(), *where_of(macro, name),
-                     row_netlist(macro, name), status])
-    return f"""## Noise
-
-The noise figures are an estimate from an ngspice .noise analysis of VREF around the running point. ngspice's devices are silent in a transient run, so no time-domain noise is simulated. The 2 pF load alone gives a kT/C noise of about 45 uV rms.
-
-{markdown_table(["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"], rows)}
-
-![Output noise spectrum]({image})
-
-The spectra are from {source(inputs, first_bench(inputs, 'noise'), corners)}.
-"""
+    return {
+        "noise_table": markdown_table(RESULT_HEADER, row_lines(macro, NOISE_ROWS)),
+        "noise_image": images["noise"],
+        "noise_source": source(inputs, first_bench(inputs, "noise"), list(inputs.parts["noise"])),
+    }
 
 
-def section_mismatch(inputs):
+def values_mismatch(inputs):
+    macro, seeds = inputs.macro, inputs.parts["seeds"]
+    comment, header, rows = inputs.parts["yield"]
+    vref = np.array([seed["vref_v"] for seed in seeds])
+    return {
+        "mismatch_table": markdown_table(RESULT_HEADER, row_lines(macro, ["mismatch_landing", "mismatch_sigma"])),
+        "seeds_landed": str(sum(seed["landed"] == 1 for seed in seeds)),
+        "seeds_count": str(len(seeds)),
+        "seeds_low": f"{vref.min():.4f} V",
+        "seeds_high": f"{vref.max():.4f} V",
+        "seeds_mean": f"{vref.mean():.4f} V",
+        "seeds_sigma": f"{vref.std(ddof=1) * 1e3:.2f} mV",
+        "mismatch_source": source(inputs, first_bench(inputs, "mismatch"), ["slow"]),
+        "yield_comment": comment,
+        "yield_table": markdown_table(header, rows),
+    }
+
+
+def values_trim(inputs, images):
+    macro, parts = inputs.macro, inputs.parts
+    codes, design = parts["trim_codes"], parts["trim_design"]
+    code_rows = [[str(code), *(show(float(codes[corner].y[code]), "V") for corner in CORNERS)]
+                 for code in range(CODES)]
+    code_rows[UNTRIMMED_CODE][0] += ", untrimmed"
+    tc = parts["trim_temp"]
+    tc_rows = [[str(code), f"{tc[f'tc_code{code}_ppm']:.4f} ppm/C"] for code in (0, UNTRIMMED_CODE, CODES - 1)]
+
+    # Summarise the CI trim search over every corner
+    errors = macro.row_figures("trim_search_error")
+    sigma = macro.row_figures("trim_sigma_27c")
+    search = []
+    if errors:
+        values = [figure.value for figure in errors]
+        corners = listing(sorted({figure.corner for figure in errors}, key=CORNERS.index))
+        search.append(f"The {len(values)} trimmed samples of {corners} lie between {min(values):.3f} and "
+                      f"{max(values):.3f}% of the target.")
+    if sigma:
+        search.append(f"Before the trim, the {sigma[0].count} samples at typical have a sigma of "
+                      f"{show(sigma[0].value, sigma[0].unit)}.")
+    if search:
+        search.append(f"Both come from bench trim_search of `signoff run signoff/gavcurveref.toml`, run folders "
+                      f"{macro.bench_path('trim_search')}.")
+    comment, header, rows = parts["trim_summary"]
+    return {
+        "trim_codes_source": source(inputs, "trim_codes", CORNERS),
+        "trim_codes_table": markdown_table(["Code", "Typical", "Slow", "Fast"], code_rows),
+        "trim_codes_image": images["trim_codes"],
+        "trim_target": show(design["target"], "V"),
+        "design_step": f"{design['share'] * 100:.4g}%",
+        "trim_rows_table": markdown_table(RESULT_HEADER, row_lines(macro, TRIM_ROWS)),
+        "trim_temp_source": source(inputs, "trim_temp", ["typical"]),
+        "trim_tc_table": markdown_table(["Code", "Box TC"], tc_rows),
+        "trim_search_table": markdown_table(RESULT_HEADER, row_lines(macro, SEARCH_ROWS)),
+        "trim_search_summary": " ".join(search),
+        "trim_summary_comment": comment,
+        "trim_summary_table": markdown_table(header, rows),
+    }
+
+
+def values_trimctl(inputs):
     macro = inputs.macro
-    rows = result_rows(macro, ["mismatch_landing", "mismatch_sigma"])
-    header = inputs.yield_header
-    vref = np.array([seed["vref_v"] for seed in inputs.seeds])
-    landed = sum(seed["landed"] == 1 for seed in inputs.seeds)
-    typical = macro.figure("vref_27c", "typical").value
-    return f"""## Mismatch and yield
-
-The mismatch testbench wakes the macro at the slow corner, 3.0 V and -20 C, once for each of 40 fixed seeds, and counts a seed as landed when the core starts and VREF settles within 3% of the typical VREF. The sigma row is the spread of VREF over the same 40 seeds.
-
-{markdown_table(["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"], rows)}
-
-In this run {landed} of {len(inputs.seeds)} seeds landed. Their VREF lies between {vref.min():.4f} and {vref.max():.4f} V, with a mean of {vref.mean():.4f} V and a sample sigma of {vref.std(ddof=1) * 1e3:.2f} mV, against {typical:.4f} V at 27 C at the typical corner ({source(inputs, first_bench(inputs, "mismatch"), ["slow"])}).
-
-The long yield run is made on the model by `make yield N=20000`, because it is too long for transistors in CI. The summary below is read from {inputs.doc / 'yield_summary.csv'}, whose first line says: {inputs.yield_comment}
-
-{markdown_table(header, inputs.yield_rows)}
-
-![Yield histogram](img/yield_histogram.png)
-
-The histogram is the one that `make yield N=20000` draws from the model.
-"""
+    lines = row_lines(macro, TRIMCTL_ROWS, corners=["typical"])
+    table = markdown_table(["Row", "Limit", "Figure", "Run on", "Status"], lines)
+    if inputs.parts["routed"]:
+        picture = (f"![gcr_trimctl routed]({ROUTED_PICTURE.name})\n\nThe picture of the routed block is the one "
+                   f"committed beside the flow, and its generator names the run that made it.")
+    else:
+        picture = "The picture of the routed block comes with the flow, whose rows are pending."
+    return {"trimctl_table": table, "trimctl_picture": picture}
 
 
-def section_power(inputs, image):
-    macro = inputs.macro
-    rows = result_rows(macro, ["wake_time", "supply_current", "powerdown_current", "function"])
+def values_trim_step(inputs):
+    macro, found = inputs.macro, inputs.parts["trim_step"]
+    rows = trim_step_rows(macro)
+    if not rows:
+        reason = pending_reason(macro.pending, TRIM_STEP, f"{macro.config.name}:spec:{TRIM_STEP}*")
+        table = markdown_table(["Bench", "Status"], [[TRIM_STEP, f"pending ({first_clause(reason)})"]])
+        return {"trim_step_results": table}
+    parts = [markdown_table(RESULT_HEADER, row_lines(macro, rows))]
+    if found:
+        codes = inputs.parts["trim_codes"]
+        lines = []
+        for corner, figures in found.items():
+            sweep = codes[corner].y
+            lines.append([corner, show(figures["vref_code15_v"], "V"), show(float(sweep[15]), "V"),
+                          f"{(figures['vref_code15_v'] - sweep[15]) * 1e3:+.3f} mV",
+                          show(figures["vref_code0_v"], "V"), show(float(sweep[0]), "V"),
+                          f"{(figures['vref_code0_v'] - sweep[0]) * 1e3:+.3f} mV"])
+        parts.append(markdown_table(["Corner", "Code 15 loaded", "Code 15 swept", "Difference", "Code 0 loaded",
+                                     "Code 0 swept", "Difference"], lines))
+        parts.append(f"The loaded codes are from bench {TRIM_STEP} of `signoff run signoff/gavcurveref.toml`, run "
+                     f"folders {macro.bench_path(TRIM_STEP)}, and the swept codes from the trim_codes runs above.")
+    return {"trim_step_results": "\n\n".join(parts)}
+
+
+def values_power(inputs, images):
+    macro, wake = inputs.macro, inputs.parts["wake"]
     wakes = {corner: macro.figure("wake_time", corner).value for corner in CORNERS}
-    slowest = max(wakes, key=wakes.get)
     idd = macro.figure("supply_current", "typical")
     ipd = macro.figure("powerdown_current", "fast")
-    counts = {curve.extra["count"] for curve in inputs.wake.values()}
+    counts = sorted({curve.extra["count"] for curve in wake.values()})
     peaks = {}
-    for corner, curve in inputs.wake.items():
+    for corner, curve in wake.items():
         release = curve.extra["release"]
         after = (curve.x >= release.time) & (curve.x <= release.end)
         peaks[corner] = float(curve.y[after].max())
-    highest = max(peaks, key=peaks.get)
-    return f"""## Power-down and wake
-
-Drive PD high between frames. PD high, or VDDD absent, opens every DC path from VDDA to VSS and pulls VREF to VSS. When you release PD, the level shifter enables the blocks, a capacitor kick starts the core and the bias, and the core loop settles. VREF is within 0.5% of its final value after {min(wakes.values()):.1f} to {max(wakes.values()):.1f} us, the longest at the {slowest} corner. Release PD at least that long before the first conversion of a frame, or 20 us before it to cover the specification's limit. Keep PD high or low for at least 2 us at a time.
-
-VREF is not monotonic during the wake. It rises as high as {peaks[highest]:.2f} V ({listing(f"{peaks[corner]:.2f} V at {corner}" for corner in peaks)}) before the core loop brings it back, so an ADC input that sees VREF must tolerate that level, or be held off VREF until the wake time has passed.
-
-The supply current while running is {show(idd.value, idd.unit)} at 3.3 V, 27 C and typical, and the power-down current is {show(ipd.value, ipd.unit)} at 3.6 V, 85 C and fast, averaged from 100 us to 1 ms after PD entry. Over a frame period T in which the macro runs for a time t_on, including the wake, its mean current is (I_run t_on + I_pd (T - t_on)) / T.
-
-{markdown_table(["Row", "Limit", "Typical", "Slow", "Fast", "Netlist", "Status"], rows)}
-
-![VREF after PD release]({image})
-
-The plot shows the slower of the {' or '.join(str(count) for count in sorted(counts))} releases of each run. The right-hand plot shows the last part of the wake against the final value, with the 0.5% band dashed and each settling time dotted. The curves are from {source(inputs, 'wake', CORNERS)}, with a 1 ns PD edge and 2 pF on VREF.
-"""
+    return {
+        "wake_slowest": max(wakes, key=wakes.get),
+        "wake_peak": f"{max(peaks.values()):.2f} V",
+        "wake_peaks": listing(f"{peaks[corner]:.2f} V at {corner}" for corner in peaks),
+        "supply_current": show(idd.value, idd.unit),
+        "powerdown_current": show(ipd.value, ipd.unit),
+        "power_table": markdown_table(RESULT_HEADER, row_lines(macro, ["wake_time", "supply_current",
+                                                                       "powerdown_current", "function"])),
+        "wake_image": images["wake"],
+        "wake_releases": " or ".join(str(count) for count in counts),
+        "wake_source": source(inputs, "wake", CORNERS),
+    }
 
 
-def section_ratings(inputs):
+def values_ratings(inputs):
     blocks = inputs.blocks
-    names = [name for name in blocks.rows if name.startswith(STRESS_PREFIX)]
+    names = [name for name in blocks.config.rows if name.startswith(STRESS_PREFIX)]
     if not names:
-        raise DatasheetError(f"{blocks.config}: no stress rows")
+        raise DatasheetError(f"{blocks.config.path}: no stress rows")
     corners = sorted({corner for name in names for corner in blocks.row_corners(name)})
-    rows = []
-    for name in names:
-        spec = blocks.row(name)
-        limit, status = blocks.verdict(name)
-        rows.append([spec.get("about", name), f"{limit} {spec.get('unit', '')}".strip(),
-                     *where_of(blocks, name, corners), row_netlist(blocks, name), status])
-    misses = unmet(blocks, names)
-    missed = (f"Not every stress row is met, so the ratings above are not yet shown to hold. {summary(blocks, misses)}"
-              if misses else "Every stress row is met.")
-    return f"""## Ratings
-
-Run the macro at a VDDA of 3.6 V at most. The PD switches and the level shifter see the full VDDA across their terminals, up to 3.6 V, which is 9% above the 3.3 V rating that the process specification gives sg13_hv devices. This is a rating of the macro. The signal-path devices are meant to stay at or below 3.3 V, and the npn13G2 devices within the least BVCEO, BVEBO and BVCBO of the process specification.
-
-The stress testbench of `signoff run signoff/blocks.toml` (run folders {blocks.folder / 'spec' / 'stress'}, {row_netlist(blocks, names[0])} netlists of all six blocks, at {listing(corners)}) takes the macro through power-up in both supply orders, power-down entry and two wake releases, and gives the worst voltage of every device.
-
-{markdown_table(["Row", "Limit", *corners, "Netlist", "Status"], rows)}
-
-{missed}
-"""
-
-
-def section_layout(inputs):
-    return """## Layout
-
-gcr_core holds the npn13G2 array of Q1, Q2 and the IPTAT copy in common centroid with a ring of dummies, the interleaved rppd rows of R1A, R1B, R2, R3 and R4, and the PMOS legs as interdigitated unit fingers. gcr_squarer holds its four loop devices as a common-centroid quad with dummies. The area, wiring capacitance, DRC and LVS of both cells are in the Results section.
-
-![gcr_core layout](img/gcr_core_layout.png)
-
-![gcr_squarer layout](img/gcr_squarer_layout.png)
-
-The pictures are those of the layout notes (Layout, sections gcr_core and gcr_squarer), which describe both cells in full.
-"""
-
-
-def section_logic():
-    return """## Logic checks
-
-The macro has no logic. PD is taken in by hv transistors of the level shifter, and no clocked or stored state exists, so the logic checks of the specification (a self-checking testbench, a reset test, the OpenROAD flow and a logic fault) do not apply to it.
-"""
+    return {
+        "stress_folders": str(blocks.bench_path(bench_of(blocks.row(names[0])))),
+        "stress_netlist": row_netlist(blocks, names[0]),
+        "stress_corners": listing(corners),
+        "stress_table": markdown_table(["Row", "Limit", *corners, "Netlist", "Status"],
+                                       row_lines(blocks, names, corners)),
+        "stress_misses": misses_sentence(blocks, names, "Not every stress row is met, so the ratings above are not "
+                                         "yet shown to hold.", "Every stress row is met."),
+    }
 
 
 # Main
 
-def first_line(inputs):
-    runs = inputs.runs
-    models = inputs.models
-    return (f"<!-- Generated by make datasheet (python3 -m gavcurveref.datasheet) from the signoff runs in "
-            f"{runs}/gavcurveref, {runs}/blocks, {runs}/gcr_core and {runs}/gcr_squarer, the model runs in "
-            f"{models}/typical, {models}/slow and {models}/fast, and {inputs.doc}/yield_summary.csv of make yield. "
-            f"Edit the generator, not this file. -->")
+def fill(template, values):
+    """Fill the template, refusing a placeholder without a value and a value without a placeholder."""
+    names = set(template.get_identifiers())
+    if not template.is_valid():
+        raise DatasheetError(f"{TEMPLATE}: a '$' that starts no placeholder (write '$$' for a dollar sign)")
+    missing, unused = sorted(names - set(values)), sorted(set(values) - names)
+    if missing or unused:
+        raise DatasheetError(f"{TEMPLATE}: placeholders without a value ({', '.join(missing) or 'none'}) and "
+                             f"values without a placeholder ({', '.join(unused) or 'none'})")
+    return template.substitute(values)
 
 
-def write(inputs, out):
-    out = Path(out)
-    images = out.parent / "img"
-    images.mkdir(parents=True, exist_ok=True)
+def write(inputs):
+    template = string.Template(read_text(TEMPLATE, "datasheet template"))
+    images = {name: f"img/datasheet_{name}.png" for name in PLOTS}
+
+    # Fill every table before any file is written
+    values = {}
+    for part in (values_design(inputs), values_conditions(inputs), values_results(inputs),
+                 values_temperature(inputs, images), values_psrr(inputs, images), values_zout(inputs, images),
+                 values_noise(inputs, images), values_mismatch(inputs), values_trim(inputs, images),
+                 values_trimctl(inputs), values_trim_step(inputs), values_power(inputs, images),
+                 values_ratings(inputs)):
+        values.update(part)
+    text = fill(template, values)
+
+    # Draw the plots, then write the datasheet
+    IMAGES.mkdir(parents=True, exist_ok=True)
     plt = pyplot()
-    names = {}
-    for name, plot in (("vref_temp", plot_vref), ("wake", plot_wake), ("psrr", plot_psrr),
-                       ("noise", plot_noise), ("zout", plot_zout)):
-        path = images / f"datasheet_{name}.png"
-        plot(plt, inputs, path)
-        names[name] = f"img/{path.name}"
-
-    sections = [
-        first_line(inputs),
-        section_design(inputs),
-        section_conditions(inputs),
-        section_results(inputs),
-        section_temperature(inputs, names["vref_temp"]),
-        section_psrr(inputs, names["psrr"]),
-        section_zout(inputs, names["zout"]),
-        section_noise(inputs, names["noise"]),
-        section_mismatch(inputs),
-        section_power(inputs, names["wake"]),
-        section_ratings(inputs),
-        section_layout(inputs),
-        section_logic(),
-    ]
-    out.write_text("\n".join(section.rstrip() + "\n" for section in sections))
-    print(f"datasheet: wrote {out}", file=sys.stderr)
+    for name, plot in PLOTS.items():
+        plot(plt, inputs, OUTPUT.parent / images[name])
+    OUTPUT.write_text(text)
+    print(f"datasheet: wrote {OUTPUT} from the sign-off runs of commit {inputs.signoff_commit} and the model runs "
+          f"of commit {inputs.model_commit}", file=sys.stderr)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.datasheet",
-                                     description="Write the datasheet from the last sign-off run and the model.")
-    parser.add_argument("--runs", default="build/signoff", help="folder of the signoff runs (default build/signoff)")
-    parser.add_argument("--models", default="build/model", help="folder of the model runs (default build/model)")
-    parser.add_argument("--signoff", default="signoff", help="folder of the configurations (default signoff)")
-    parser.add_argument("--doc", default="doc", help="folder of the datasheet and the yield summary (default doc)")
+                                     description="Write doc/datasheet.md from the last sign-off runs in build/signoff "
+                                                 "and the model runs in build/model. Run it from the project root.")
+    parser.add_argument("--runs-commit", metavar="REVISION",
+                        help="the sign-off runs were made in another checkout of this commit, such as CI's clone")
     args = parser.parse_args(argv)
+    if not Path("signoff").is_dir() or not TEMPLATE.is_file():
+        print("datasheet: cannot be written: run it from the project root, which holds signoff/", file=sys.stderr)
+        return 1
 
     # Read every input before anything is written
     try:
-        inputs = gather(Path.cwd(), args.signoff, args.runs, args.models, args.doc)
+        inputs = gather(args.runs_commit)
         print("datasheet: every input read", file=sys.stderr)
-        write(inputs, Path(args.doc) / "datasheet.md")
+        write(inputs)
     except DatasheetError as error:
         print(f"datasheet: cannot be written: {error}", file=sys.stderr)
         return 1
