@@ -23,8 +23,9 @@ BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdsh
 CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up
 CROSSINGS := ff_3v0_hot,sf_3v0_cold,sf_3v6_hot,fs_3v0_cold,fs_3v6_hot,ss_rwcs_hbcs,ss_rbcs_hwcs,ff_rwcs_hbcs,ff_rbcs_hwcs,fs_3v6_cold_rwcs_hbcs,ss_3v6_cold,sf_3v6_cold
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=build/signoff/%)
 
-.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test layout pex model yield trim datasheet clean
+.PHONY: all deps netlist sim wake corners mc blocks crossings stress rules test signoff layout pex model yield trim datasheet clean
 
 all: netlist
 
@@ -80,30 +81,38 @@ rules: deps layout
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS)
 
 # Test the measurement code, measure the own rules, then sign off every configuration
-# The configurations run side by side, so that the long single runs of one overlap the others. Their cores add
-# up to a little over the eight of CI, and each line is labelled with its configuration.
 test: deps netlist layout
 	$(PYTHON) -m pytest -v tests
 	status=0; \
 	echo "make test: own rule measurements"; \
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS) || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+# Sign off every configuration side by side
+# The long single runs of one configuration overlap the others. Their cores add up to a little over the eight
+# of CI, and each line is labelled with its configuration.
+signoff: deps netlist layout
+	@status=0; started=$$(date +%s); \
 	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in blocks|gavcurveref) cores=5 ;; *) cores=1 ;; esac; \
-	  echo "make test: signoff run -j $$cores $$config"; \
+	  echo "make signoff: signoff run -j $$cores $$config"; \
 	  ( start=$$(date +%s); \
 	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \
 	      sed -u "s|^|[$$name] |" | tee build/test/$$name.log; \
-	    echo "make test: signoff run $$config took $$(( $$(date +%s) - start )) s" ) & \
+	    echo "make signoff: signoff run $$config took $$(( $$(date +%s) - start )) s" ) & \
 	done; \
 	wait; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  code=$$(cat build/test/$$name.status 2>/dev/null || echo missing); \
-	  echo "make test: signoff run $$config exit $$code, $$(tail -n 1 build/test/$$name.log)"; \
+	  echo "make signoff: signoff run $$config exit $$code, $$(tail -n 1 build/test/$$name.log)"; \
 	  test "$$code" = 0 || status=1; \
-	done; exit $$status
+	done; \
+	echo "make signoff: every configuration took $$(( $$(date +%s) - started )) s of wall time"; \
+	exit $$status
 
 # Draw the matched cells in Magic and add EXTBlock over their resistors
 layout: $(LAYOUTS)
@@ -160,11 +169,17 @@ trim: deps netlist layout
 	  { echo "make trim: FAILED, a sample failed or missed its row, see $(TRIM_RUNS)/spec/trim_search" >&2; exit 1; }
 	$(PYTHON) -m gavcurveref.trim_summary $(TRIM_RUNS) --csv doc/trim_summary.csv
 
-# Run the model at three corners, then write the datasheet from the last sign-off run
-RUNS ?= build/signoff
+# Write the datasheet, first running again the sign-off and model runs that are missing or older than the sources
+# A sign-off run that ends FAIL still has a report, and the datasheet shows its rows as missed.
 datasheet: deps
-	for corner in typical slow fast; do $(MAKE) model CORNER=$$corner || exit 1; done
-	$(PYTHON) -m gavcurveref.datasheet --runs $(RUNS)
+	$(PYTHON) -m gavcurveref.freshness --committed
+	$(PYTHON) -m gavcurveref.freshness $(SIGNOFF_RUNS) || $(MAKE) --no-print-directory signoff || \
+	  echo "make datasheet: a sign-off run did not pass"
+	for corner in typical slow fast; do \
+	  $(PYTHON) -m gavcurveref.freshness --marker spec/values.csv build/model/$$corner || \
+	    $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; \
+	done
+	$(PYTHON) -m gavcurveref.datasheet
 
 clean:
 	rm -rf build
