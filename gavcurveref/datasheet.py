@@ -518,14 +518,19 @@ class Curve:
     extra: dict = field(default_factory=dict)
 
 
-def read_vref(macro, folders):
-    vref = {}
+def corner_waves(macro, folders, bench, raw, analysis, names, scale):
+    """Read one raw file of a bench at each corner, with the words for its run folder."""
+    waves = {}
     for corner in CORNERS:
-        folder = one_folder(macro, "vref_temp", corner)
-        folders[("vref_temp", corner)] = [folder]
-        record = read_wave(folder / "vref_temp.raw", "dc", ["v(vref)"], "temp-sweep")
-        vref[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
-    return vref
+        folder = one_folder(macro, bench, corner)
+        folders[(bench, corner)] = [folder]
+        waves[corner] = (condition(folder.name, corner), read_wave(folder / raw, analysis, names, scale))
+    return waves
+
+
+def read_vref(macro, folders):
+    waves = corner_waves(macro, folders, "vref_temp", "vref_temp.raw", "dc", ["v(vref)"], "temp-sweep")
+    return {corner: Curve(label, record.scale, record["v(vref)"]) for corner, (label, record) in waves.items()}
 
 
 def read_model_curve(path):
@@ -558,12 +563,10 @@ def read_models():
 
 def read_psrr(macro, folders):
     psrr = {}
-    for corner in CORNERS:
-        folder = one_folder(macro, "psrr", corner)
-        folders[("psrr", corner)] = [folder]
-        record = read_wave(folder / "psrr.raw", "ac", ["v(vref)", "v(vdda)"], "frequency")
+    for corner, (label, record) in corner_waves(macro, folders, "psrr", "psrr.raw", "ac", ["v(vref)", "v(vdda)"],
+                                                "frequency").items():
         ratio = np.abs(record["v(vdda)"]) / np.abs(record["v(vref)"])
-        psrr[corner] = Curve(condition(folder.name, corner), record.scale, 20 * np.log10(ratio))
+        psrr[corner] = Curve(label, record.scale, 20 * np.log10(ratio))
     return psrr
 
 
@@ -628,14 +631,11 @@ def read_seeds(macro, folders):
 
 def read_trim_codes(macro, folders):
     codes = {}
-    for corner in CORNERS:
-        folder = one_folder(macro, "trim_codes", corner)
-        folders[("trim_codes", corner)] = [folder]
-        record = read_wave(folder / "trim_codes.raw", "dc", ["v(vref)"], "v(v-sweep)")
+    for corner, (label, record) in corner_waves(macro, folders, "trim_codes", "trim_codes.raw", "dc", ["v(vref)"],
+                                                "v(v-sweep)").items():
         if len(record.scale) != CODES or np.max(np.abs(record.scale - np.arange(CODES))) > 1e-6:
-            raise DatasheetError(f"{folder / 'trim_codes.raw'}: the sweep runs over {len(record.scale)} codes, "
-                                 f"not 0 to {CODES - 1}")
-        codes[corner] = Curve(condition(folder.name, corner), record.scale, record["v(vref)"])
+            raise DatasheetError(f"{record.path}: the sweep runs over {len(record.scale)} codes, not 0 to {CODES - 1}")
+        codes[corner] = Curve(label, record.scale, record["v(vref)"])
     return codes
 
 

@@ -1,6 +1,7 @@
 """Freshness of the sign-off and model runs"""
 
 import argparse
+import fnmatch
 import hashlib
 import json
 import os
@@ -11,6 +12,7 @@ from pathlib import Path
 SOURCES = ("benches", "spice", "xschem", "layout", "rtl", "signoff", "gavcurveref")
 REPORT = "report.json"
 VALUES = "spec/values.csv"
+PENDING = "signoff/pending"
 
 
 class StaleError(Exception):
@@ -60,16 +62,22 @@ def end_time(folder, marker):
     return path.stat().st_mtime if path.is_file() else None
 
 
-def recorded_inputs(folder):
-    """The inputs and their SHA-256 digests that a sign-off report records."""
+def read_report(folder):
     path = Path(folder) / REPORT
     try:
         report = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise StaleError(f"{path}: cannot be read ({error})") from None
-    inputs = report.get("inputs") if isinstance(report, dict) else None
+    if not isinstance(report, dict):
+        raise StaleError(f"{path}: holds no report")
+    return report
+
+
+def recorded_inputs(folder):
+    """The inputs and their SHA-256 digests that a sign-off report records."""
+    inputs = read_report(folder).get("inputs")
     if not isinstance(inputs, dict) or not inputs:
-        raise StaleError(f"{path}: records no inputs")
+        raise StaleError(f"{Path(folder) / REPORT}: records no inputs")
     return {os.path.normpath(name): digest for name, digest in inputs.items()}
 
 
@@ -94,6 +102,34 @@ def check_inputs(root, folder, revision=None):
     return checked
 
 
+def check_pending(root, folder, revision=None):
+    """Compare the pending reasons that a report quotes with the pending list of a commit or the working tree.
+
+    signoff copies each reason as it stands, so a run made from another pending list shows here, which the
+    recorded inputs alone would miss when only the configuration changed."""
+    report = read_report(folder)
+    if not isinstance(report.get("name"), str):
+        raise StaleError(f"{Path(folder) / REPORT}: names no configuration")
+    if revision is None:
+        path = Path(root) / PENDING
+        text = path.read_text() if path.is_file() else ""
+    else:
+        listed = git(root, "ls-tree", "--name-only", revision, "--", PENDING).strip()
+        text = git(root, "show", f"{revision}:{PENDING}") if listed else ""
+    entries = [line.strip().partition(" ")[::2] for line in text.splitlines() if line.strip()]
+    checks = report.get("checks") if isinstance(report.get("checks"), dict) else {}
+    items = checks.get("spec", {}).get("items", []) if isinstance(checks.get("spec"), dict) else []
+    where = f"commit {revision}" if revision else "the working tree"
+    for item in items:
+        if not isinstance(item, dict) or not item.get("pending"):
+            continue
+        key = f"{report.get('name')}:spec:{item.get('name')}"
+        reasons = [reason.strip() for pattern, reason in entries if fnmatch.fnmatchcase(key, pattern)]
+        if not reasons or reasons[0] != item["pending"].strip():
+            raise StaleError(f"{Path(folder) / REPORT}: row {item.get('name')} is pending for a reason that "
+                             f"{PENDING} of {where} does not give")
+
+
 def runs_commit(root, folders, marker, revision=None):
     """Name the commit of a set of runs, or say why none can be named.
 
@@ -108,6 +144,7 @@ def runs_commit(root, folders, marker, revision=None):
         commit = short_commit(root, revision)
         for folder in folders:
             check_inputs(root, root / folder, revision)
+            check_pending(root, root / folder, revision)
         return commit
     check_committed(root)
     source, changed_at = newest_source(root)
@@ -116,6 +153,7 @@ def runs_commit(root, folders, marker, revision=None):
             raise StaleError(f"{folder} is older than {source}")
         if marker == REPORT:
             check_inputs(root, root / folder)
+            check_pending(root, root / folder)
     return short_commit(root)
 
 

@@ -144,6 +144,7 @@ def write_run(base, name, figures, extracted):
     report = {"verdict": "PASS", "figures": {}, "checks": {}}
     if (CASE / f"{name}_report.json").is_file():
         report = json.loads((CASE / f"{name}_report.json").read_text())
+    report["name"] = name
     report["verdict"] = "FAIL" if failed else "OPEN" if any("pending" in item for item in items) else "PASS"
     report["checks"]["spec"] = {"status": "pass", "items": items}
     report["inputs"] = {name: hashlib.sha256((base / name).read_bytes()).hexdigest()
@@ -314,6 +315,8 @@ def make_pending(case, rows, reason):
         if item["name"] in rows:
             item.update(status="fail", text="there is no [[bench]] yet", pending=reason)
     (run / "report.json").write_text(json.dumps(report))
+    with open(case / "signoff" / "pending", "a") as stream:
+        stream.writelines(f"gavcurveref:spec:{row}  {reason}\n" for row in rows)
     settle(case)
 
 

@@ -20,9 +20,13 @@ def git(root, *args):
     return result.stdout.strip()
 
 
-def write_report(folder, inputs):
+def write_report(folder, inputs, pending=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": inputs}))
+    items = [{"name": row, "status": "fail", "text": "test case", "pending": reason}
+             for row, reason in (pending or {}).items()]
+    report = {"name": "gavcurveref", "verdict": "OPEN" if items else "PASS", "inputs": inputs,
+              "checks": {"spec": {"status": "open" if items else "pass", "items": items}}}
+    (folder / "report.json").write_text(json.dumps(report))
 
 
 def digest(path):
@@ -37,6 +41,7 @@ def project(tmp_path):
     (tmp_path / "benches" / "vref_temp.sp").write_text("vref_temp test deck\n.end\n")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "gavcurveref.toml").write_text('kind = "models"\n')
+    (tmp_path / "signoff" / "pending").write_text("gavcurveref:spec:noise_*  over the plan's 40 uV: the mirrors lead\n")
     (tmp_path / "doc").mkdir()
     (tmp_path / "doc" / "notes.rst").write_text("Notes\n")
     (tmp_path / ".gitignore").write_text("build/\n")
@@ -44,11 +49,12 @@ def project(tmp_path):
     git(tmp_path, "add", "-A")
     git(tmp_path, "commit", "-q", "-m", "start")
     past = time.time() - 1000
-    for name in ("benches/vref_temp.sp", "signoff/gavcurveref.toml", "doc/notes.rst"):
+    for name in ("benches/vref_temp.sp", "signoff/gavcurveref.toml", "signoff/pending", "doc/notes.rst"):
         os.utime(tmp_path / name, (past, past))
     write_report(tmp_path / "build" / "signoff" / "gavcurveref",
                  {"benches/../benches/vref_temp.sp": digest(tmp_path / "benches" / "vref_temp.sp"),
-                  "build/netlist/gcr_core.spice": "0" * 64})
+                  "build/netlist/gcr_core.spice": "0" * 64},
+                 {"noise_0p1_10hz": "over the plan's 40 uV: the mirrors lead"})
     (tmp_path / "build" / "model" / "typical" / "spec").mkdir(parents=True)
     (tmp_path / "build" / "model" / "typical" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     return tmp_path
@@ -76,9 +82,20 @@ def test_source_edited_after_the_runs_is_stale(project):
 
 
 def test_uncommitted_and_untracked_sources_are_no_commit(project):
-    (project / "signoff" / "pending").write_text("row  reason\n")
-    with pytest.raises(UncommittedError, match=r"differ from HEAD \(signoff/pending\).*commit them first"):
+    (project / "signoff" / "late.toml").write_text("kind = 'models'\n")
+    with pytest.raises(UncommittedError, match=r"differ from HEAD \(signoff/late.toml\).*commit them first"):
         runs_commit(project, MODEL, freshness.VALUES)
+
+
+def test_run_made_with_another_pending_list_is_stale(project):
+    first = git(project, "rev-parse", "--short", "HEAD")
+    (project / "signoff" / "pending").write_text("gavcurveref:spec:noise_*  over the plan's 40 uV: retried\n")
+    git(project, "commit", "-q", "-am", "change the reason")
+    os.utime(project / "signoff" / "pending", (time.time() - 500, time.time() - 500))
+    with pytest.raises(StaleError, match="row noise_0p1_10hz is pending for a reason that signoff/pending of the "
+                                         "working tree does not give"):
+        runs_commit(project, RUN, freshness.REPORT)
+    assert runs_commit(project, RUN, freshness.REPORT, first) == first
 
 
 def test_missing_run_is_named(project):
@@ -87,7 +104,8 @@ def test_missing_run_is_named(project):
 
 
 def test_recorded_input_that_differs_is_stale(project):
-    write_report(project / "build" / "signoff" / "gavcurveref", {"benches/vref_temp.sp": "1" * 64})
+    write_report(project / "build" / "signoff" / "gavcurveref", {"benches/vref_temp.sp": "1" * 64},
+                 {"noise_0p1_10hz": "over the plan's 40 uV: the mirrors lead"})
     with pytest.raises(StaleError, match="input benches/vref_temp.sp differs from the working tree"):
         runs_commit(project, RUN, freshness.REPORT)
 
@@ -103,7 +121,8 @@ def test_runs_of_an_older_commit_are_checked_against_it(project):
 
 
 def test_report_without_tracked_input_names_no_commit(project):
-    write_report(project / "build" / "signoff" / "gavcurveref", {"build/gds/gcr_core.gds": "2" * 64})
+    write_report(project / "build" / "signoff" / "gavcurveref", {"build/gds/gcr_core.gds": "2" * 64},
+                 {"noise_0p1_10hz": "over the plan's 40 uV: the mirrors lead"})
     with pytest.raises(StaleError, match="no recorded input is tracked by git"):
         runs_commit(project, RUN, freshness.REPORT)
 
