@@ -697,7 +697,7 @@ def read_routed_picture(macro):
 @dataclass
 class Inputs:
     signoff_commit: str
-    signoff_note: str
+    runs_origin: str
     model_commit: str
     macro: Run
     blocks: Run
@@ -734,8 +734,11 @@ def gather(runs_revision=None):
         raise DatasheetError(f"the runs come from no commit that git can name: {error}; run make datasheet, "
                              f"which runs them again") from None
     print(f"datasheet: sign-off runs of commit {signoff_commit}, model runs of commit {model_commit}", file=sys.stderr)
-    note = (f"{signoff_commit}, made in another checkout and checked against the inputs that their reports record"
-            if runs_revision else signoff_commit)
+    if runs_revision:
+        note = (f"The sign-off runs were made in another checkout of commit {signoff_commit}, such as CI's clone, and "
+                f"the inputs and pending reasons that their reports record match that commit.")
+    else:
+        note = "Both were made in this checkout after its last change to the sources."
 
     # Read the sign-off runs, which every section needs
     source = Source(runs_revision)
@@ -1041,7 +1044,7 @@ def values_design(inputs):
     return {
         "signoff_runs": listing(str(RUNS / name) for name in ("gavcurveref", "blocks", *DRAWN)),
         "signoff_commit": inputs.signoff_commit,
-        "signoff_commit_text": inputs.signoff_note,
+        "runs_origin": inputs.runs_origin,
         "model_runs": listing(str(MODELS / corner) for corner in CORNERS),
         "model_commit": inputs.model_commit,
         "vref_typical": show(vref["typical"], "V"),
