@@ -111,11 +111,12 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make pex` | extracts both drawn cells and prints vref_temp and psrr at typical on the schematics beside the extracted netlists |
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
 | `make trim SEEDS=40` | runs the production trim procedure on SEEDS mismatch samples at typical, slow and fast, 27 C and 3.3 V, and rewrites doc/trim_summary.csv (sigma at 27 C, codes used, worst trimmed error). JOBS sets its cores |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as `make test` does after pytest, and prints the wall time |
 | `make yield N=20000` | reruns the model bench at the three corners and the block sample runs, draws N samples of the model's parameters, each with mismatch and process, trims each at 27 C and 3.3 V by the production procedure, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the folder of the block sample runs |
 
-`make datasheet` runs `make model` at typical, slow and fast, then writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`. It reads the last `signoff run` of every configuration in build/signoff (`make datasheet RUNS=folder` reads another), the model curves in build/model and the summary and histogram of `make yield` in doc. It reads every input before it writes anything, and it stops with a message that names the first input that is missing or cannot be read. 
+`make datasheet` writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`, which fills the template gavcurveref/datasheet.md.in with tables, figures and plots. It reads the last `signoff run` of every configuration in build/signoff, the model runs of `make model` in build/model, the summaries of `make yield` and `make trim` in doc and the picture of the routed gcr_trimctl. It stops first when the tracked sources under benches, spice, xschem, layout, rtl, signoff and gavcurveref differ from HEAD, because no run would then come from a commit. When a sign-off run is missing or older than those sources, it runs `make signoff` and prints its wall time, and it runs `make model` again at each corner whose run is missing or older. It prints the commit that the runs come from, and the datasheet names that commit and each run by its folder in the project. It reads every input before it writes anything, and it stops with a message that names each input that is missing or cannot be read, and each row that it cannot place. A row that signoff/pending lists and the runs do not measure appears as pending with the first clause of its reason. To write the datasheet from runs made in another checkout, such as CI's clone, copy them into build/signoff and run `python3 -m gavcurveref.datasheet --runs-commit COMMIT`, which checks the inputs and the pending reasons that their reports record against that commit.
 
-doc/datasheet.md and its plots are still those written from the CI run of 94daf39, before the trim. With the trim, `make datasheet` stops at the locked rows of gcr_trimctl, whose benches are not built yet ("run folders of bench trim_logic are missing"), so the datasheet is written again once the register and its benches exist. The Results above give the figures of this release.
+doc/datasheet.md and its plots are written from the sign-off runs of the CI run of 8f7c365, before the benches of gcr_trimctl were in CI, and from the model runs of 1014ab1, so its rows of the register stand as pending there. The Results above give the figures of this release.
 
 The trim code comes from gcr_trimctl, a register in the chip's logic domain that holds the code and applies a new one only while PD is high. It is not built yet, so its self-checking testbench, reset test, flow and logic fault stand in signoff/pending, and the testbenches drive TRIM[3:0] from VDDD-level sources through 1 kohm.
 
@@ -139,7 +140,7 @@ The trim code comes from gcr_trimctl, a register in the chip's logic domain that
 | layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the script that draws their pictures in doc/img |
 | spice | the hand-written assembly gavcurveref.spice |
 | benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
-| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator |
+| gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator with its template |
 | tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml, the drawn cells' configurations gcr_core.toml and gcr_squarer.toml, and the pending list |
 | doc | the plan review, the crossings, design failures, block notes, layout, the error model, noise and output impedance, the yield summary and the generated datasheet |
