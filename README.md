@@ -126,7 +126,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 doc/datasheet.md and its plots are written from the sign-off runs of the CI run of 8f7c365, before the benches of gcr_trimctl were in CI, and from the model runs of 1014ab1, so its rows of the register stand as pending there. The Results above give the figures of this release.
 
-The trim code comes from gcr_trimctl, a register in the chip's logic domain that holds the code and applies a new one only while PD is high. It is not built yet, so its self-checking testbench, reset test, flow and logic fault stand in signoff/pending, and the testbenches drive TRIM[3:0] from VDDD-level sources through 1 kohm.
+The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD that you place beside the macro as its own hardened block. It holds the code that TRIM_LOAD writes and applies a new one only while PD is high. Its self-checking testbench and reset test run in Icarus as the bench trim_logic, the stock OpenROAD flow routes it as the bench trim_flow (`make flow`, doc/blocks/trimctl_flow.rst), and the bench trim_step runs its RTL with the whole macro in ngspice. doc/trim.rst gives its pins and timing and the production trim procedure. The other whole-macro testbenches drive TRIM[3:0] at code 8 from VDDD-level sources through 1 kohm.
 
 ## Tools
 
