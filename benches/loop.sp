@@ -5,6 +5,7 @@ vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
 .include supplies.inc
+.include trim_drivers.inc
 
 * Macro with the loop broken at the op-amp output
 * The probe sits between drive (op-amp side) and gate (leg master and legs).

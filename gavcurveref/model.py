@@ -19,6 +19,7 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 VREF_TEMP_DECK = PROJECT_ROOT / "benches" / "vref_temp.sp"
 ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
 SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
+TRIM_DRIVERS = PROJECT_ROOT / "benches" / "trim_drivers.inc"
 
 # Drawn units of gcr_core, in rppd units, npn13G2 instances and leg fingers
 R1_UNITS = 115.75
@@ -312,7 +313,7 @@ def macro_deck(header, netlist, corner, sweep):
     start, stop, step, _ = sweep
     lines = [f"gavcurveref model, whole macro at {corner['name']}"]
     lines += setup_lines(header, netlist, corner)
-    lines += [f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"',
+    lines += [f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"', f'.include "{TRIM_DRIVERS}"',
               "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
               "vvdda vdda_source 0 dc {vdd} ac 1",
               "vvddd vddd_source 0 dc {vddd}",

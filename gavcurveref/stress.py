@@ -19,6 +19,7 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 DECK = PROJECT_ROOT / "benches" / "stress.sp"
 ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
 SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
+TRIM_DRIVERS = PROJECT_ROOT / "benches" / "trim_drivers.inc"
 CASES = ("sequence", "pdhigh", "slow")
 TOP = ("xdut", ("vdda", "vddd", "0", "pd", "trim3", "trim2", "trim1", "trim0", "vref"), "gavcurveref")
 GROUNDS = {"0", "gnd"}
@@ -268,6 +269,7 @@ def write_deck(folder, header, netlist, case=None):
 
     # Replace the fixture with the header, the cells and the assembly
     setup = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"',
+             f'.include "{TRIM_DRIVERS}"',
              f"{TOP[0]} {' '.join(TOP[1])} {TOP[2]}"]
 
     # Save the terminal nets before every run, because reset clears the list

@@ -18,6 +18,7 @@ from gavcurveref.trim import CODES, UNTRIMMED_CODE, design_step, production_code
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
 SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
+TRIM_DRIVERS = PROJECT_ROOT / "benches" / "trim_drivers.inc"
 
 # Taps of gcr_trim from r3top (code 0) to vtop (code 15)
 TAPS = ["xdut.xblocks.r3top"] + [f"xdut.xblocks.xtrim.tap[{code}]" for code in range(1, CODES - 1)] + \
@@ -38,6 +39,7 @@ def deck_text(header, netlist, target, share):
         f'.include "{netlist}"',
         f'.include "{ASSEMBLY}"',
         f'.include "{SUPPLIES}"',
+        f'.include "{TRIM_DRIVERS}"',
         "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
         "vvdda vdda_source 0 dc {vdd}",
         "vvddd vddd_source 0 dc {vddd}",

@@ -7,6 +7,7 @@ vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/trim_drivers.inc
 xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref
 
 * Guide the operating point to the running state

@@ -4,6 +4,7 @@ vvdda vdda_source 0 dc {vdd}
 vvddd vddd_source 0 dc {vddd}
 vpd pd_source 0 dc 0
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/trim_drivers.inc
 
 * Blocks of the assembly, with the squarer output on its own node
 * Run it once with the output on vtop (closed) and once on isq_open, where the output device leaves saturation and carries nothing.
