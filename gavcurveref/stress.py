@@ -1,6 +1,5 @@
 """Device stress over power-up and wake"""
 
-import argparse
 import fnmatch
 import os
 import re
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError, missing_variables
+from gavcurveref import MeasurementError, run_command
 from gavcurveref.measure import worst_case
 from gavcurveref.rawdata import read_raw
 
@@ -318,35 +317,22 @@ def case_from_environment():
     return CASES[int(number) - 1]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.stress",
-                                     description="Run the stress deck at the signoff corner and print the worst "
-                                                 "terminal-pair voltages.")
-    parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
-    args = parser.parse_args(argv)
-
-    missing = missing_variables()
-    if missing:
-        print(f"stress: {', '.join(missing)} not set, so there is no corner to run", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def worst_stress(folder, measure_only):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-
-    try:
-        case = case_from_environment()
-        cases = CASES if case is None else (case,)
-        if not args.measure_only:
-            run(folder, os.environ["SIGNOFF_HEADER"], netlist, case)
-        print(f"stress: measuring {', '.join(cases)} in {folder}", file=sys.stderr, flush=True)
-        figures, report = measure(folder, [netlist, ASSEMBLY], cases=cases)
-    except MeasurementError as error:
-        print(f"stress: cannot be judged: {error}", file=sys.stderr)
-        return 1
+    case = case_from_environment()
+    cases = CASES if case is None else (case,)
+    if not measure_only:
+        run(folder, os.environ["SIGNOFF_HEADER"], netlist, case)
+    print(f"stress: measuring {', '.join(cases)} in {folder}", file=sys.stderr, flush=True)
+    figures, report = measure(folder, [netlist, ASSEMBLY], cases=cases)
     for line in report:
         print(f"stress: {line}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
+
+
+def main(argv=None):
+    return run_command("stress", "Run the stress deck at the signoff corner and print the worst terminal-pair "
+                       "voltages.", worst_stress, argv, digits=6)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,13 @@
 """Trim search on one mismatch sample"""
 
-import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError, missing_variables
+from gavcurveref import MeasurementError, run_command
 from gavcurveref.model import run_deck
 from gavcurveref.post import RUNNING_VREF, typical_vref
 from gavcurveref.rawdata import read_raw
@@ -31,20 +29,26 @@ DIODE_RANGE = (0.4, 0.9)
 TREE_AGREEMENT = 0.2e-3
 
 
-def deck_text(header, netlist, target, share):
+def macro_lines(header, netlist, drivers=True):
+    """The macro with its supplies and load, and with the ideal trim drivers unless told otherwise."""
+    lines = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"']
+    if drivers:
+        lines.append(f'.include "{TRIM_DRIVERS}"')
+    return lines + ["xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
+                    "vvdda vdda_source 0 dc {vdd}",
+                    "vvddd vddd_source 0 dc {vddd}"]
+
+
+def running_lines(header, netlist):
+    """The macro with PD low at the ideal drivers' code, its operating point started from the nodesets."""
     nodesets = " ".join(f"v({node})={value}" for node, value in NODESETS.items())
+    return macro_lines(header, netlist) + ["vpd pd_source 0 dc 0", f".nodeset {nodesets}"]
+
+
+def deck_text(header, netlist, target, share):
     return "\n".join([
         "gavcurveref trim search on one sample",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ASSEMBLY}"',
-        f'.include "{SUPPLIES}"',
-        f'.include "{TRIM_DRIVERS}"',
-        "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
-        "vvdda vdda_source 0 dc {vdd}",
-        "vvddd vddd_source 0 dc {vddd}",
-        "vpd pd_source 0 dc 0",
-        f".nodeset {nodesets}",
+        *running_lines(header, netlist),
         "",
         ".control",
         "set num_threads=1",
@@ -130,34 +134,23 @@ def measure(folder, log, target, share):
             "tap_error_mv": (vref_trimmed - taps[code]) * 1e3}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.trim_search",
-                                     description="Run the production trim procedure on one mismatch sample.")
-    parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
-    args = parser.parse_args(argv)
-
-    missing = missing_variables()
-    if missing:
-        print(f"trim_search: {', '.join(missing)} not set, so there is no sample to run", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        share = design_step(PROJECT_ROOT)
-        target = trim_target(typical_vref(PROJECT_ROOT), share)
-        if args.measure_only:
-            log = (folder / "trim_search.log").read_text(errors="replace")
-        else:
-            log = run_deck(folder, "trim_search", deck_text(os.environ["SIGNOFF_HEADER"],
-                                                            os.environ["SIGNOFF_NETLIST"], target, share),
-                           caller="trim_search", timeout=600)
-        figures = measure(folder, log, target, share)
-    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"trim_search: cannot be judged: {error}", file=sys.stderr)
-        return 1
+def run(folder, measure_only):
+    share = design_step(PROJECT_ROOT)
+    target = trim_target(typical_vref(PROJECT_ROOT), share)
+    if measure_only:
+        log = (folder / "trim_search.log").read_text(errors="replace")
+    else:
+        log = run_deck(folder, "trim_search", deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                        target, share),
+                       caller="trim_search", timeout=600)
+    figures = measure(folder, log, target, share)
     print(f"trim_search: target {target:.6g} V, code {figures['code']}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
+
+
+def main(argv=None):
+    return run_command("trim_search", "Run the production trim procedure on one mismatch sample.", run, argv,
+                       digits=6)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Trim register with the macro"""
 
-import argparse
 import os
 import resource
 import subprocess
@@ -10,17 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from gavcurveref import MeasurementError, missing_variables
+from gavcurveref import MeasurementError, run_command
 from gavcurveref.measure import edges, window, window_mean
 from gavcurveref.model import run_deck
 from gavcurveref.post import check_running, pd_edges
 from gavcurveref.rawdata import read_raw
-from gavcurveref.trim_search import NODESETS
+from gavcurveref.trim_search import macro_lines, running_lines
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
-ASSEMBLY = PROJECT_ROOT / "spice" / "gavcurveref.spice"
-SUPPLIES = PROJECT_ROOT / "benches" / "supplies.inc"
-TRIM_DRIVERS = PROJECT_ROOT / "benches" / "trim_drivers.inc"
 RTL = PROJECT_ROOT / "rtl" / "gcr_trimctl.sv"
 REGISTER = "gcr_trimctl.vvp"
 
@@ -39,9 +35,9 @@ RECORD = ["v(vref)", "v(pd)", "v(trim_load)"] + PINS
 class Sequence:
     """Times of the register's inputs, all on falling clock edges.
 
-    The first wake starts from the operating point with PD high and settles slowest, 0.16 mV short of
-    its final VREF 18 us after the release at slow, so it gets 20 us. The wake after the 2 us pulse
-    is within 0.06 mV after 15 us there, so it gets 16 us.
+    The first wake starts from the operating point with PD high and settles slowest. At slow it is
+    still 0.16 mV below its last microsecond 18 us after the release, so it gets 20 us. The wake
+    after the 2 us pulse is within 0.02 mV 15 us after its release there, so it gets 16 us.
     """
     clock_period: float = 100e-9
     edge: float = 1e-9
@@ -124,20 +120,13 @@ def stimulus(sequence):
     return lines
 
 
-def setup(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', f'.include "{SUPPLIES}"',
-            "xdut vdda vddd 0 pd trim3 trim2 trim1 trim0 vref gavcurveref",
-            "vvdda vdda_source 0 dc {vdd}",
-            "vvddd vddd_source 0 dc {vddd}"]
-
-
 def step_deck(header, netlist, register, sequence):
     inputs = "clk rst_n trim_load trim_in3 trim_in2 trim_in1 trim_in0 pd"
     logic_inputs = " ".join(f"d_{node}" for node in inputs.split())
     logic_outputs = " ".join(f"d_trim{bit}" for bit in (3, 2, 1, 0))
     return "\n".join([
         "gavcurveref trim register steps the code through PD",
-        *setup(header, netlist),
+        *macro_lines(header, netlist, drivers=False),
         "",
         "* Register inputs and PD from the chip's logic",
         *stimulus(sequence),
@@ -168,12 +157,8 @@ def step_deck(header, netlist, register, sequence):
 
 
 def reference_deck(header, netlist):
-    nodesets = " ".join(f"v({node})={value}" for node, value in NODESETS.items())
     lines = ["gavcurveref VREF at codes 15 and 0 through ideal drivers",
-             *setup(header, netlist),
-             f'.include "{TRIM_DRIVERS}"',
-             "vpd pd_source 0 dc 0",
-             f".nodeset {nodesets}",
+             *running_lines(header, netlist),
              "",
              ".control",
              "set num_threads=1",
@@ -273,35 +258,22 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gavcurveref.trim_step",
-                                     description="Run gcr_trimctl's RTL with the macro and step the code through PD.")
-    parser.add_argument("--measure-only", action="store_true", help="read the raw files of an earlier run")
-    args = parser.parse_args(argv)
-
-    missing = missing_variables()
-    if missing:
-        print(f"trim_step: {', '.join(missing)} not set, so there is nothing to run", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def run(folder, measure_only):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     sequence = Sequence()
-    try:
-        if not args.measure_only:
-            register = compile_register(folder)
-            run_deck(folder, "trim_step_reference", reference_deck(header, netlist), caller="trim_step", timeout=600)
-            print(f"trim_step: compile and reference points took {cpu_seconds():.1f} s of CPU", file=sys.stderr,
-                  flush=True)
-            run_deck(folder, "trim_step", step_deck(header, netlist, register, sequence),
-                     caller="trim_step", timeout=900)
-            print(f"trim_step: both runs took {cpu_seconds():.1f} s of CPU", file=sys.stderr, flush=True)
-        figures = measure(folder, sequence.end)
-    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"trim_step: cannot be judged: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    if not measure_only:
+        register = compile_register(folder)
+        run_deck(folder, "trim_step_reference", reference_deck(header, netlist), caller="trim_step", timeout=600)
+        print(f"trim_step: compile and reference points took {cpu_seconds():.1f} s of CPU", file=sys.stderr,
+              flush=True)
+        run_deck(folder, "trim_step", step_deck(header, netlist, register, sequence), caller="trim_step",
+                 timeout=900)
+        print(f"trim_step: both runs took {cpu_seconds():.1f} s of CPU", file=sys.stderr, flush=True)
+    return measure(folder, sequence.end)
+
+
+def main(argv=None):
+    return run_command("trim_step", "Run gcr_trimctl's RTL with the macro and step the code through PD.", run, argv)
 
 
 if __name__ == "__main__":

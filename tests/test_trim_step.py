@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from gavcurveref import MeasurementError
-from gavcurveref import trim_step
+from gavcurveref import trim_search, trim_step
 from gavcurveref.trim_step import Sequence, measure, pwl, reference_deck, step_deck
 
 from conftest import CASES, figures
@@ -130,7 +130,7 @@ def standin(tmp_path, monkeypatch):
     header.write_text("* stand-in corner\n.temp 27\n.param vdd=3.3\n.param vddd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    monkeypatch.setattr(trim_step, "ASSEMBLY", STEP_CASES / "macro.spice")
+    monkeypatch.setattr(trim_search, "ASSEMBLY", STEP_CASES / "macro.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
