@@ -17,7 +17,7 @@ MODEL_RUNS ?= build/yield/model
 JOBS ?= 2
 YIELD_BENCHES := array_delta_vbe opamp_offset core_mirror core_copy_ratio core_resistors squarer_mismatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := vref_temp psrr wake supply loop power_up trim_codes trim_temp
+BENCHES := vref_temp psrr wake supply loop power_up trim_codes trim_temp trim_step
 TRIM_RUNS ?= build/trim
 BLOCK_BENCHES := npn_vbe array_delta_vbe opamp_ac opamp_offset squarer_temp pdshift_toggle
 CROSSING_BENCHES := opamp_ac squarer_temp pdshift_toggle vref_temp power_up

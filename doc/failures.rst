@@ -243,4 +243,4 @@ To save one operating point a sample, the trim search was tried as one DC sweep 
 Trim register bench over its CPU time
 -------------------------------------
 
-The first trim_step, with two wake windows of 25 us and the default solver, took 237 s of CPU at typical, against an aim of 90 s. The 10 MHz clock that the register needs through the whole run gave about 30 time points a clock period, because ngspice cuts the step to about 0.05 ns after each 1 ns edge and then only doubles it. The bench now solves with KLU, which took a fifth less CPU a point, and gives the first wake 20 us and the second 16 us, which bring VREF within 0.1 mV of its reference at slow. It takes 144 to 164 s of CPU a corner, still over the aim (doc/trim_step.rst, section CPU time). XSPICE also lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the bench has kept the default with ``set xtrtol=7`` from its first run on the macro.
+The first trim_step, with two wake windows of 25 us and the default solver, took 237 s of CPU at typical, against an aim of 90 s. The 10 MHz clock that the register needs through the whole run gave about 30 time points a clock period, because ngspice cuts the step to about 0.05 ns after each 1 ns edge and then only doubles it. The bench now solves with KLU, which took a fifth less CPU a point, and gives the first wake 20 us and the second 16 us, which bring VREF within 0.1 mV of its reference at slow. It takes 127 to 164 s of CPU a corner over two runs of each corner, still over the aim (doc/trim_step.rst, section CPU time). XSPICE also lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the bench has kept the default with ``set xtrtol=7`` from its first run on the macro.

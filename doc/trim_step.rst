@@ -85,7 +85,7 @@ and $SIGNOFF_NETLIST set, reads the raw files of an earlier run again.
 Results
 -------
 
-The three corners were run on commit 7698970 with the command above, one at a time,
+The three corners were run on commit f6b305a with the command above, one at a time,
 with ``--corner typical``, ``slow`` and ``fast``. Each ran the extracted core and squarer
 with the other blocks as schematics. Every row was met. No mismatch sample and none of
 the crossings of signoff/blocks.toml were run.
@@ -98,15 +98,21 @@ vref_code0_v (V)        1.143246   1.148717   1.139883
 code15_error_mv         0.0098     -0.0758    0.0104
 code0_error_mv          0.0086     -0.0293    0.0120
 shift_after_load_mv     0.0024     0.0318     0.0017
-CPU, both decks (s)     143.9      163.7      152.1
+CPU, both decks (s)     150.9      126.7      144.7
 ======================= ========== ========== ==========
 
 The CPU time is the command's own count for its children, of which the reference
-points took 12.7, 20.2 and 19.3 s. At slow the first wake is still settling at the end
-of its window, which gives most of the -0.076 mV, and the second wake still settles by
-0.03 mV after the last load. ``signoff sim signoff/gavcurveref.toml trim_codes
---corner typical --at temp=27`` on the same branch gave 1.143238 and 1.223002 V at
-codes 0 and 15, the reference points of the typical run.
+points took 13.6, 14.4 and 20.9 s. An earlier run of the same transient on commit
+7698970, whose reference deck included the ideal drivers a few lines later, gave the
+same figures in 143.9, 163.7 and 152.1 s, so the CPU time of one corner moves by up to
+a quarter from run to run on this machine.
+
+At slow the first wake still rises inside its window. VREF starts the window 0.03 mV
+below the window's mean, so part of the -0.076 mV is settling that a longer window would
+remove. The second wake there still settles by 0.03 mV after the last load, which is the
+shift that the table gives. ``signoff sim signoff/gavcurveref.toml trim_codes --corner
+typical --at temp=27`` on commit 7698970 gave 1.143238 and 1.223002 V at codes 0 and 15,
+the reference points of the typical run.
 
 A planted register that copies the held code to TRIM whatever PD is
 (tests/faults/trimctl_ignores_pd.patch) moves VREF by about 78 mV after the load while
@@ -116,7 +122,7 @@ tests/test_trim_step.py, not on the transistors.
 CPU time
 --------
 
-The bench takes about 150 s of CPU a corner, against an aim of 90 s, and the clock sets
+The bench takes 127 to 164 s of CPU a corner, against an aim of 90 s, and the clock sets
 the cost. Each 1 ns edge of the PULSE source is a breakpoint, after which ngspice cuts
 the step to a tenth of the last one, about 0.05 ns, and then lets it only double from
 point to point. The transient therefore takes about 30 time points a clock period
