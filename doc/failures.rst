@@ -259,3 +259,8 @@ between the synchronizer stages as well as on the inputs. Jitter does not move t
 apart, so the hold uncertainty is now 0.05 ns, for the skew to the neighbouring
 block. The flow then places 10 delay cells, and the hold slack at fast is 0.15 ns
 with the 5% derate (``make flow`` at commit 7f1e347).
+
+Trim register bench over its CPU time
+-------------------------------------
+
+The first trim_step, with two wake windows of 25 us and the default solver, took 237 s of CPU at typical, against an aim of 90 s. The 10 MHz clock that the register needs through the whole run gave about 30 time points a clock period, because ngspice cuts the step to about 0.05 ns after each 1 ns edge and then only doubles it. The bench now solves with KLU, which took a fifth less CPU a point, and gives the first wake 20 us and the second 16 us, which bring VREF within 0.1 mV of its reference at slow. It takes 127 to 164 s of CPU a corner over two runs of each corner, still over the aim (doc/trim_step.rst, section CPU time). XSPICE also lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the bench has kept the default with ``set xtrtol=7`` from its first run on the macro.
