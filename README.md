@@ -1,6 +1,6 @@
 # gavcurveref
 
-gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip, and a 4-bit trim input TRIM[3:0] scales it in steps of 0.448%. The ADC control powers it down between frames with PD, and it is back within 0.5% in about 10 us.
+gavcurveref is a power-gated, curvature-compensated bandgap reference hard macro on IHP SG13G2. It gives an untrimmed VREF near 1.19 V from a 3.0 to 3.6 V supply over -20 to 85 C, for the column ADCs of an image-sensor chip, and a 4-bit trim input TRIM[3:0] scales it in steps of 0.448%. The ADC control powers it down between frames with PD, and it is back within 0.5% 8 to 16 us after PD is released, as the table below gives at each corner.
 
 A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln 8 / R2, and an rppd resistor R1 from each diode node to VSS adds VBE/R1, so each cascoded PMOS leg carries a current I0 with the right temperature slope. A translinear loop of saturated hv NMOS squares a copy of IPTAT over a flat bias Ia taken from I0. The output leg's I0 and the squared current both enter the top of the output branch, vtop, which runs down a trim string of 15 equal steps to r3top and through R3+R4 to VSS, and the squared current cancels the T ln T bow of VBE. A 16:1 tree of hv NMOS pass devices takes VREF from the tap that TRIM[3:0] selects, so each code scales the whole VREF(T). A two-stage Miller op-amp with a weak-inversion PMOS pair holds both diode nodes equal, a beta multiplier biases it, a start-up injects into the core until IPTAT exists, and hv level shifters turn PD and the four trim bits into VDDA-level signals. Every MOS is sg13_hv, resistors are rppd, capacitors cap_cmim.
 
@@ -34,7 +34,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from the clean-clone .ci/run of commit 859ffab, whose circuit and benches are those of this release, and .ci/run repeats that run on every landing. Every figure is at trim code 8 unless the row names a code. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from the clean-clone .ci/run of commit 0ff851b, whose circuit, benches and register are those of this release, and .ci/run repeats that run on every landing. Every figure is at trim code 8 unless the row names a code. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -61,8 +61,15 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | VREF noise, 0.1 to 10 Hz, estimate from .noise (own row) | at most 40 uV | 41.3 uV | 40.8 uV | 42.0 uV | extracted core and squarer | missed, in signoff/pending |
 | VREF noise, 10 Hz to 100 kHz, estimate from .noise (own row) | at most 150 uV | 163.3 uV | 154.3 uV | 173.2 uV | extracted core and squarer | missed, in signoff/pending |
 | DC output resistance at VREF (own row) | at most 1887 kohm | 235.8 kohm | 257.3 kohm | 215.3 kohm | extracted core and squarer | met |
+| gcr_trimctl against its reference model, Icarus testbench | 0 mismatches | 0 |  |  | RTL | met |
+| gcr_trimctl outputs unknown after reset, Icarus | 0 | 0 |  |  | RTL | met |
+| gcr_trimctl routing violations, stock OpenROAD flow | 0 | 0 |  |  | routed gcr_trimctl | met |
+| gcr_trimctl setup slack at slow and fast, 5% derate | at least 0 ns | 10.31 and 11.18 ns |  |  | routed gcr_trimctl | met |
+| gcr_trimctl hold slack at slow and fast, 5% derate | at least 0 ns | 0.428 and 0.148 ns |  |  | routed gcr_trimctl | met |
+| VREF at codes 15 and 0 loaded by gcr_trimctl's RTL, against the ideal drivers, 27 C (own rows) | within 1 mV | 0.010 and 0.009 mV | -0.076 and -0.029 mV | 0.010 and 0.012 mV | extracted core and squarer, RTL in d_cosim | met |
+| VREF moved by a load while PD is low, 27 C (own row) | at most 0.5 mV | 0.002 mV | 0.032 mV | 0.002 mV | extracted core and squarer, RTL in d_cosim | met |
 
-The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. The rows of gcr_trimctl, its flow and its logic fault are not built yet and stand in signoff/pending. That .ci/run took 1985 s on 8 cores. After power_up's step caps were widened, the clean-clone .ci/run of commit 8f7c365 took 1458 s, within the 30 minutes that CI aims at, with the same figures (doc/design_review.rst, section CI time).
+The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. That .ci/run took 1726 s on 8 cores, within the 30 minutes that CI aims at, with signoff/gavcurveref.toml at 1635 s, signoff/blocks.toml at 1406 s and signoff/gcr_core.toml at 672 s side by side (doc/design_review.rst, section CI time). Only the two noise rows of the whole macro and the two stress rows of the block benches stand open in signoff/pending.
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
@@ -124,7 +131,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 `make datasheet` writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`, which fills the template gavcurveref/datasheet.md.in with tables, figures and plots. It reads the last `signoff run` of every configuration in build/signoff, the model runs of `make model` in build/model, the summaries of `make yield` and `make trim` in doc and the picture of the routed gcr_trimctl. It stops first when the tracked sources under benches, spice, xschem, layout, rtl, signoff and gavcurveref differ from HEAD, because no run would then come from a commit. When a sign-off run is missing or older than those sources, it runs `make signoff` and prints its wall time, and it runs `make model` again at each corner whose run is missing or older. It prints the commit that the runs come from, and the datasheet names that commit and each run by its folder in the project. It reads every input before it writes anything, and it stops with a message that names each input that is missing or cannot be read, and each row that it cannot place. A row that signoff/pending lists and the runs do not measure appears as pending with the first clause of its reason. To write the datasheet from runs made in another checkout, such as CI's clone, copy them into build/signoff and run `python3 -m gavcurveref.datasheet --runs-commit COMMIT`, which checks the inputs and the pending reasons that their reports record against that commit.
 
-doc/datasheet.md and its plots are written from the sign-off runs of the CI run of 8f7c365, before the benches of gcr_trimctl were in CI, and from the model runs of 1014ab1, so its rows of the register stand as pending there. The Results above give the figures of this release.
+doc/datasheet.md and its plots are written from the sign-off runs of the CI run of 0ff851b and from the model runs of the same commit, with `python3 -m gavcurveref.datasheet --runs-commit 0ff851b`.
 
 The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD that you place beside the macro as its own hardened block. It holds the code that TRIM_LOAD writes and applies a new one only while PD is high. Its self-checking testbench and reset test run in Icarus as the bench trim_logic, the stock OpenROAD flow routes it as the bench trim_flow (`make flow`, doc/blocks/trimctl_flow.rst), and the bench trim_step runs its RTL with the whole macro in ngspice. doc/trim.rst gives its pins and timing and the production trim procedure. The other whole-macro testbenches drive TRIM[3:0] at code 8 from VDDD-level sources through 1 kohm.
 
