@@ -91,13 +91,14 @@ test: deps netlist layout
 
 # Sign off every configuration side by side
 # The long single runs of one configuration overlap the others. Their cores add up to a little over the eight
-# of CI, and each line is labelled with its configuration.
+# of CI, and each line is labelled with its configuration. gavcurveref gets six, because with five each it
+# ended 230 s after blocks in the CI of 0ff851b.
 signoff: deps netlist layout
 	@status=0; started=$$(date +%s); \
 	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in blocks|gavcurveref) cores=5 ;; *) cores=1 ;; esac; \
+	  case $$name in gavcurveref) cores=6 ;; blocks) cores=4 ;; *) cores=1 ;; esac; \
 	  echo "make signoff: signoff run -j $$cores $$config"; \
 	  ( start=$$(date +%s); \
 	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \
