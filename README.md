@@ -145,6 +145,8 @@ The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD th
 | Magic | draws gcr_core and gcr_squarer from their Tcl scripts, and extracts them under signoff |
 | KLayout and netgen | run the kit's DRC deck and the LVS match under signoff |
 | Python 3.11 with numpy, scipy, spicelib, klayout, matplotlib and pytest | the measurement code, the model and their tests; spicelib reads the ngspice raw files, klayout the GDS files, and matplotlib draws the datasheet and yield plots |
+| Icarus Verilog (iverilog, vvp) | runs gcr_trimctl's testbench and reset test, and its RTL inside ngspice through d_cosim in trim_step |
+| OpenROAD flow scripts with yosys, OpenROAD and OpenSTA | synthesise, place and route gcr_trimctl and time it at the slow and fast corners |
 | make | the targets above |
 
 ## Layout of the project
@@ -155,7 +157,8 @@ The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD th
 | layout | the Magic scripts of gcr_core and gcr_squarer, the EXTBlock step for their GDS and the scripts that draw their pictures and that of the routed gcr_trimctl in doc/img |
 | flow | the stock OpenROAD flow's design files and OpenSTA script for gcr_trimctl |
 | spice | the hand-written assembly gavcurveref.spice |
-| benches | the whole-macro testbenches, the block testbenches in blocks/ and the drawn cells' own testbenches in cells/ |
+| rtl | gcr_trimctl, the trim register, in SystemVerilog |
+| benches | the whole-macro testbenches, the block testbenches in blocks/, the drawn cells' own testbenches in cells/, and gcr_trimctl's Icarus testbench and reset test in logic/ |
 | gavcurveref | measurement code (box TC, PSRR, settling, phase margin, noise, device stress, layout rules), the bench post scripts, the error model and its yield run, and the datasheet generator with its template |
 | tests | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | the whole-macro configuration gavcurveref.toml with the locked limits, the block configuration blocks.toml, the drawn cells' configurations gcr_core.toml and gcr_squarer.toml, and the pending list |
