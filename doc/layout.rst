@@ -351,7 +351,7 @@ Extracted     9.42 mV       8.21 mV         8.64 mV
 
 The ratio of the two variances over 120 seeds is 1.31, below the 1.43 at which an F test at 5% would call them different, so 120 seeds do not show that extraction widens the spread. With the first op-amp the 40 seeds of the row missed its 8 mV on the extracted cells. The largest shares of the sigma were the delta-VBE of the npn13G2 pair (4.5 mV) and the op-amp offset (2.7 mV).
 
-The redrawn op-amp weighs its offset less, because its load adds a third of the pair's transconductance, and its share fell to 2.45 mV (opamp_offset, 40 seeds at slow). With it the same bench gives 7.42 mV over the 40 seeds. The figure moves with the draw as well as with the design. Every change to the netlists reorders the devices, so the same seeds draw new mismatches, and intermediate versions of the op-amp gave 7.25 and 9.01 mV. Over 40 seeds a sigma is known to about 11%, and the row's 8 mV lies close to the true spread, so the row is met today with little margin.
+The redrawn op-amp weighs its offset less, because its load adds a third of the pair's transconductance, and its share fell to 2.45 mV (opamp_offset, 40 seeds at slow). With it the same bench gave 7.42 mV over the 40 seeds, and 7.30 mV in the CI sign-off of 0ff851b with the trim. The figure moves with the draw as well as with the design. Every change to the netlists reorders the devices, so the same seeds draw new mismatches, and intermediate versions of the op-amp gave 7.25 and 9.01 mV. Over 40 seeds a sigma is known to about 11%, and the row's 8 mV lies close to the true spread, so the row is met today with little margin.
 
 Rule measurements
 -----------------

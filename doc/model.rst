@@ -290,7 +290,7 @@ VREF sigma at 3.0 V, -20 C                                          Sigma
 Model, mismatch only, slow corner                                   5.95 mV
 Model, process alone                                                1.33 mV
 Model, process and mismatch                                         6.10 mV
-Mismatch testbench, 40 seeds, extracted gcr_core and gcr_squarer    7.42 mV
+Mismatch testbench, 40 seeds, extracted gcr_core and gcr_squarer    7.30 mV
 =================================================================== ==============
 
 ================================================ ================== ====================

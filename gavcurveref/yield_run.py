@@ -38,8 +38,8 @@ TRIM_TEMP = 27.0
 TRIM_MARGIN_PCT = 0.05
 TRIM_SUMMARY = PROJECT_ROOT / "doc" / "trim_summary.csv"
 
-# Whole-macro mismatch sigma at slow, 3.0 V, -20 C over the 40 fixed seeds (Layout, Mismatch on the extracted cells)
-TRANSISTOR_SIGMA_MV = {"extracted": 7.42}
+# Whole-macro mismatch sigma at slow, 3.0 V, -20 C over the 40 fixed seeds, extracted cells (CI sign-off of 0ff851b)
+TRANSISTOR_SIGMA_MV = {"extracted": 7.30}
 
 # Per-sample figures of the block runs, and the printed VREF share of each
 BLOCK_FIGURES = {

@@ -92,23 +92,23 @@ is why Q1, Q2 and QC are drawn as 16, 128 and 16 separate instances. They carry
 Results
 -------
 
-Every figure below is from the schematic netlists of all six leaf cells as they are now, in ``signoff run`` on signoff/gavcurveref.toml and signoff/blocks.toml as ``make test`` runs it, except the four mismatch shares, which come from ``signoff sim signoff/blocks.toml array_delta_vbe core_copy_ratio core_mirror core_resistors --corner slow --samples 40``.
+Every figure below is from the clean-clone CI sign-off of commit 0ff851b. vref_temp and the mismatch row run on the whole macro with the extracted gcr_core and gcr_squarer (signoff/gavcurveref.toml), and the other benches on the schematics (signoff/blocks.toml). The four mismatch shares come from ``signoff sim signoff/blocks.toml array_delta_vbe core_copy_ratio core_mirror core_resistors --corner slow --samples 40``.
 
 =========================================== ========== ==========
 Figure                                      Corner     Value
 =========================================== ========== ==========
-vref_temp vref_27c_v                        typical    1.1877 V
-vref_temp tc_box_ppm                        typical    0.53 ppm/C
-vref_temp vref_27c_v                        slow       1.1934 V
-vref_temp vref_27c_v                        fast       1.1843 V
-vref_squarer_open bow_removed_pct           typical    99.5%
-vref_squarer_open bow_removed_pct           slow       86.8%
-vref_squarer_open bow_removed_pct           fast       93.6%
-vref_squarer_open r4_isq_m20c_mv            slow       14.01 mV
+vref_temp vref_27c_v                        typical    1.1858 V
+vref_temp tc_box_ppm                        typical    1.04 ppm/C
+vref_temp vref_27c_v                        slow       1.1915 V
+vref_temp vref_27c_v                        fast       1.1823 V
+vref_squarer_open bow_removed_pct           typical    99.1%
+vref_squarer_open bow_removed_pct           slow       87.4%
+vref_squarer_open bow_removed_pct           fast       92.8%
+vref_squarer_open branch_isq_m20c_mv        slow       14.19 mV
 npn_vbe vbe_27c_v                           typical    0.6286 V
 =========================================== ========== ==========
 
-The whole-macro mismatch row lands 40 of 40 seeds within 3% of the typical 1.1876 V at slow, 3.0 V, -20 C, with a VREF sigma of 7.39 mV.
+The whole-macro mismatch row lands 40 of 40 seeds within 3% of the typical 1.1858 V at slow, 3.0 V, -20 C, with a VREF sigma of 7.30 mV.
 
 The mismatch shares below are sigmas over 40 seeds at slow, -20 C. Each deck refers its device figure to VREF with the linearized core equation, which is derived in the deck's comments, and takes the branch's share of I0, 1.1765 V, and its share of Isq, 14.20 mV, at code 8 from vref_squarer_open at slow (``signoff sim signoff/blocks.toml vref_squarer_open --corner slow``), typed in.
 

@@ -234,7 +234,8 @@ Pull-down over latch PMOS            pdshift_toggle    82         44         120
 ==================================== ================= ========== ========== ==========
 
 The smallest saturation margin of squarer_headroom is that of the core's XMI2C at every
-corner. It is 0.104 V at its lowest, at sf_3v6_cold, and it was -0.067 V at slow
+corner. It is 0.077 V at its lowest, at sf_3v6_cold, and 0.090 V at slow in the CI
+sign-off of 0ff851b, and it was -0.067 V at slow
 before M53 and M54 were made 4/20. At ss_3v6_cold and sf_3v6_cold the pull-down of
 the level shifter is 30 and 33 times the latch PMOS, and pdshift_toggle switches both
 ways.
