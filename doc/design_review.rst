@@ -376,7 +376,7 @@ The 4-bit trim of R3+R4 was reviewed before it was built, with only the requirem
      - serious
      - No DC current flows in the tree, so one settled operating point a sample reads all 16 taps, and the chosen code is checked through the tree in the same run. CI runs 20 samples a corner, ``make trim`` runs 40.
      - trim_search in CI, 60 samples; ``make trim SEEDS=40``.
-     - Met. In ``make trim SEEDS=40`` on 8 cores a sample took 10.5 to 64.0 s and 21.2 s on average, 42 CPU minutes for 120 samples. CI runs 20 seeds at each corner and 20 more at typical for the sigma row, about 28 CPU minutes.
+     - Met. ``make trim SEEDS=40`` on a fresh clone of f5e89b6 ran its 120 samples in 7 min 20 s on 7 cores, 44 CPU minutes in all, about 22 s a sample. CI runs 20 seeds at each corner and 20 more at typical for the sigma row.
    * - 19
      - With Isq injected at the R3/R4 tap, a code scales only the (R3+R4) I0 term, so codes 0 and 15 change the box TC by about 3 ppm/C.
      - moderate

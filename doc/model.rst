@@ -373,7 +373,7 @@ Largest distance from the target over -20 to 85 C,       0.196%, 0.361%,
 median, 95th percentile and largest                      0.662%
 ======================================================== =================
 
-The transistor trim search of ``make trim SEEDS=40`` at commit e0211dd
+The transistor trim search of ``make trim SEEDS=40`` at commit f5e89b6
 (doc/trim_summary.csv) gives a sigma at 27 C of 8.70 to 8.71 mV at the three corners
 and a largest trimmed error of 0.221%, with codes 3 to 11. The model's sigma is lower
 for the reason given above, but its 20000 samples reach further into the tails than 40

@@ -83,7 +83,7 @@ samples at each corner and writes doc/trim_summary.csv, and CI runs 20 at each c
 (row trim_search_error) and 40 at typical (row trim_sigma_27c).
 
 ========================================= ========= ========= =========
-make trim SEEDS=40, commit e0211dd        Typical   Slow      Fast
+make trim SEEDS=40, commit f5e89b6        Typical   Slow      Fast
 ========================================= ========= ========= =========
 VREF sigma at code 8 (mV)                 8.712     8.700     8.709
 Codes used                                4 to 10   3 to 9    5 to 11
