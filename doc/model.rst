@@ -266,9 +266,9 @@ typical is 0.0030 mV at 3.0 V and 0.0028 mV at 3.3 V, and K is 0.15486 and 0.154
 Results
 ~~~~~~~
 
-The committed summary was made with ``make yield N=20000`` at commit b307b89, the
-circuit of this release, with JOBS=2 and the default folders. The whole target takes
-about 3 minutes with JOBS=2.
+The committed summary was made with ``make yield N=20000`` on a fresh clone of commit 6d85a65, the
+circuit of this release, with JOBS=4 and the default folders. The whole target took
+2 min 29 s there.
 
 ================================================ ================== ====================
 Landing at 3.0 V, -20 C                          Mismatch only      Process and mismatch

@@ -95,7 +95,7 @@ Every sample trims within the window. The code range leaves at least three codes
 unused at either end.
 
 The error model repeats the procedure on 20000 samples with process and mismatch
-(``make yield N=20000`` at commit b307b89, doc/yield_summary.csv). Every sample gets a
+(``make yield N=20000`` on a fresh clone of 6d85a65, doc/yield_summary.csv). Every sample gets a
 code from 2 to 13 and trims within the window, with a largest error of 0.228% at
 27 C. A level trim does not remove the temperature slope that mismatch adds, so over
 -20 to 85 C a trimmed part stays within 0.36% of the target in 95% of the samples and
