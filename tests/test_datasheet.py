@@ -458,7 +458,9 @@ def test_row_missing_from_the_run_stops(case):
 # Freshness and commits
 
 def test_source_newer_than_the_runs_stops(case):
-    os.utime(case / "signoff" / "blocks.toml")
+    # Date the source explicitly, because the kernel stamps files from a coarse clock that can lag time.time()
+    later = time.time() + 10
+    os.utime(case / "signoff" / "blocks.toml", (later, later))
     assert_fails(case, "build/signoff/gavcurveref is older than signoff/blocks.toml; run make datasheet")
 
 
