@@ -34,7 +34,7 @@ A Kuijk pair of npn13G2 (16 and 128 instances of one emitter) sets IPTAT = VT ln
 
 ## Results
 
-gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from the clean-clone .ci/run of commit 0ff851b, whose circuit, benches and register are those of this release, and .ci/run repeats that run on every landing. Every figure is at trim code 8 unless the row names a code. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
+gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no error and match their schematics in LVS (doc/layout.rst). Every whole-macro figure below comes from ``signoff run signoff/gavcurveref.toml``, which simulates the netlists that Magic extracts from both drawn cells in the same run, with capacitance only, and the other six blocks as schematics with junction areas and estimated wire loads. The figures are from the clean-clone .ci/run of commit f9364fd, whose circuit, benches and register are those of this release, and .ci/run repeats that run on every landing. Every figure is at trim code 8 unless the row names a code. signoff itself labels these runs "on the schematic", because six blocks are still schematics.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | VREF at codes 15 and 0 loaded by gcr_trimctl's RTL, against the ideal drivers, 27 C (own rows) | within 1 mV | 0.010 and 0.009 mV | -0.076 and -0.029 mV | 0.010 and 0.012 mV | extracted core and squarer, RTL in d_cosim | met |
 | VREF moved by a load while PD is low, 27 C (own row) | at most 0.5 mV | 0.002 mV | 0.032 mV | 0.002 mV | extracted core and squarer, RTL in d_cosim | met |
 
-The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. That .ci/run took 1726 s on 8 cores, within the 30 minutes that CI aims at, with signoff/gavcurveref.toml at 1635 s, signoff/blocks.toml at 1406 s and signoff/gcr_core.toml at 672 s side by side (doc/design_review.rst, section CI time). Only the two noise rows of the whole macro and the two stress rows of the block benches stand open in signoff/pending.
+The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. That .ci/run took 1457 s on 8 cores, within the 30 minutes that CI aims at, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s and signoff/gcr_core.toml at 435 s side by side (doc/design_review.rst, section CI time). Only the two noise rows of the whole macro and the two stress rows of the block benches stand open in signoff/pending.
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
@@ -131,7 +131,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 `make datasheet` writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`, which fills the template gavcurveref/datasheet.md.in with tables, figures and plots. It reads the last `signoff run` of every configuration in build/signoff, the model runs of `make model` in build/model, the summaries of `make yield` and `make trim` in doc and the picture of the routed gcr_trimctl. It stops first when the tracked sources under benches, spice, xschem, layout, rtl, signoff and gavcurveref differ from HEAD, because no run would then come from a commit. When a sign-off run is missing or older than those sources, it runs `make signoff` and prints its wall time, and it runs `make model` again at each corner whose run is missing or older. It prints the commit that the runs come from, and the datasheet names that commit and each run by its folder in the project. It reads every input before it writes anything, and it stops with a message that names each input that is missing or cannot be read, and each row that it cannot place. A row that signoff/pending lists and the runs do not measure appears as pending with the first clause of its reason. To write the datasheet from runs made in another checkout, such as CI's clone, copy them into build/signoff and run `python3 -m gavcurveref.datasheet --runs-commit COMMIT`, which checks the inputs and the pending reasons that their reports record against that commit.
 
-doc/datasheet.md and its plots are written from the sign-off runs of the CI run of 0ff851b and from the model runs of the same commit, with `python3 -m gavcurveref.datasheet --runs-commit 0ff851b`.
+doc/datasheet.md and its plots are written from the sign-off runs of the CI run of f9364fd and from the model runs of the same commit, with `python3 -m gavcurveref.datasheet --runs-commit f9364fd`. On a fresh clone of cc66a6c, `make datasheet` ran the whole sign-off and the three model runs first and took 29 minutes.
 
 The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD that you place beside the macro as its own hardened block. It holds the code that TRIM_LOAD writes and applies a new one only while PD is high. Its self-checking testbench and reset test run in Icarus as the bench trim_logic, the stock OpenROAD flow routes it as the bench trim_flow (`make flow`, doc/blocks/trimctl_flow.rst), and the bench trim_step runs its RTL with the whole macro in ngspice. doc/trim.rst gives its pins and timing and the production trim procedure. The other whole-macro testbenches drive TRIM[3:0] at code 8 from VDDD-level sources through 1 kohm.
 
