@@ -264,3 +264,8 @@ Trim register bench over its CPU time
 -------------------------------------
 
 The first trim_step, with two wake windows of 25 us and the default solver, took 237 s of CPU at typical, against an aim of 90 s. The 10 MHz clock that the register needs through the whole run gave about 30 time points a clock period, because ngspice cuts the step to about 0.05 ns after each 1 ns edge and then only doubles it. The bench now solves with KLU, which took a fifth less CPU a point, and gives the first wake 20 us and the second 16 us, which bring VREF within 0.1 mV of its reference at slow. It takes 127 to 164 s of CPU a corner over two runs of each corner, still over the aim (doc/trim_step.rst, section CPU time). XSPICE also lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the bench has kept the default with ``set xtrtol=7`` from its first run on the macro.
+
+Staleness test raced the file clock
+-----------------------------------
+
+The CI of cc66a6c failed test_source_newer_than_the_runs_stops in tests/test_datasheet.py. The test dated the runs with ``time.time()`` and then touched a source with ``os.utime`` and no time, which takes the kernel's coarse clock. When both fell within one clock tick, the source came out older than the runs, and the datasheet rightly wrote itself. The test now gives the source a time 10 s after the runs, so it still checks that a newer source stops the datasheet.
