@@ -261,13 +261,19 @@ A review of the first circuit's netlists and waveforms found ten faults. Each ro
      - serious
      - gcr_opamp redrawn: a 256/8 pair in weak inversion on a 6.9 uA tail, a 30/30 load that wakes within a microsecond, no cascodes, the Miller form with a 9.2 uA second stage and a degenerated master sink. gcr_startup pre-biases the leg gates to the legs' threshold while its kick is on.
      - wake, noise, loop and psrr at three corners with the extracted cells, opamp_ac at 15 corners, opamp_offset with 40 seeds, startup_kick at 15 corners.
-     - Partly met. VREF rises to its final level after a release with no overshoot at the three locked corners (wake_peak met), though at the crossing ss_rbcs_hwcs it peaks 21 mV above its final level on the schematics (doc/blocks/opamp_bias.rst), and the noise from 10 Hz to 100 kHz fell to 163.3, 154.3 and 173.2 uV at typical, slow and fast (CI sign-off of 0ff851b), still above the plan's 150 uV. The noise rows stand in signoff/pending with their attempts in doc/failures.rst.
+     - Partly met. With 2 pF on VREF, VREF rises to its final level after a release with no overshoot at the three locked corners (wake_peak met), though at the crossing ss_rbcs_hwcs it peaks 21 mV above its final level on the schematics (doc/blocks/opamp_bias.rst), and the noise from 10 Hz to 100 kHz fell to 163.3, 154.3 and 173.2 uV at typical, slow and fast (CI sign-off of 0ff851b), still above the plan's 150 uV. The noise rows stand in signoff/pending with their attempts in doc/failures.rst.
    * - R12
      - The VREF sigma of the mismatch row was 9.42 mV on the extracted cells against the project's 8 mV.
      - moderate
      - The op-amp of finding R11, whose offset reaches VREF with less weight because its load adds a third of the pair's transconductance.
      - mismatch at slow, 3.0 V, -20 C, 40 seeds, extracted cells.
      - Met, 7.30 mV over the 40 seeds in the CI sign-off of 0ff851b, with little margin (doc/layout.rst).
+   * - R13
+     - The documents claimed no wake overshoot without naming the 2 pF load, and gave the error model's TC spread as that of parts.
+     - moderate
+     - The datasheet and README name both conditions.
+     - Documents only.
+     - Done.
 
 Op-amp forms
 ------------

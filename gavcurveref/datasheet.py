@@ -1291,15 +1291,8 @@ def values_power(inputs, images):
     idd = macro.figure("supply_current", "typical")
     ipd = macro.figure("powerdown_current", "fast")
     counts = sorted({curve.extra["count"] for curve in wake.values()})
-    peaks = {}
-    for corner, curve in wake.items():
-        release = curve.extra["release"]
-        after = (curve.x >= release.time) & (curve.x <= release.end)
-        peaks[corner] = float(curve.y[after].max())
     return {
         "wake_slowest": max(wakes, key=wakes.get),
-        "wake_peak": f"{max(peaks.values()):.2f} V",
-        "wake_peaks": listing(f"{peaks[corner]:.2f} V at {corner}" for corner in peaks),
         "supply_current": show(idd.value, idd.unit),
         "powerdown_current": show(ipd.value, ipd.unit),
         "power_table": markdown_table(RESULT_HEADER, row_lines(macro, ["wake_time", "supply_current",

@@ -41,7 +41,8 @@ start, and M7 runs at the current density of the mirror load, so that stage1
 sits at the level of the mirror node and the pair sees no systematic offset
 from its drain voltages. Together with the start-up's pre-bias of the leg
 gates (doc/blocks/squarer_pdshift.rst), this lets VREF rise to its final
-level after a PD release without overshoot at the three locked corners. It does
+level after a PD release without overshoot at the three locked corners, with
+2 pF on VREF. It does
 not hold at every crossing. At ss_rbcs_hwcs, slow MOS with best-case passives and
 worst-case bipolars, VREF peaks at 1.2164 V after a release and settles at
 1.1957 V, 21 mV lower (``signoff sim signoff/blocks.toml wake --corner ss_rbcs_hwcs`` on the schematics at commit 2169944, with the wake bench added to a scratch copy of that configuration, which does not hold it). The peak stays inside the 1.10 to 1.30 V
@@ -171,7 +172,7 @@ signoff/blocks.toml.
    * - Wake to 0.5% (us)
      - 12.5, 15.6, 9.9
      - 9.4, 12.0, 6.5
-   * - Highest VREF after a PD release (V)
+   * - Highest VREF after a PD release, 2 pF on VREF (V)
      - 1.19, 1.19, 1.18 (no overshoot)
      - 1.19, 1.19, 1.19 (no overshoot)
    * - Noise 10 Hz to 100 kHz (uV rms)
@@ -185,8 +186,8 @@ signoff/blocks.toml.
      - 67.2
 
 The wake figures of both forms include the start-up's pre-bias of the leg
-gates. With it, neither form overshoots after a PD release at the locked
-corners. The Miller form
+gates. With it and 2 pF on VREF, neither form overshoots after a PD release at
+the locked corners. The Miller form
 wakes faster, rejects the supply better at 100 Hz and has more gain, at the
 cost of 9.2 uA in its second stage, and the shunt form is a little quieter.
 

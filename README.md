@@ -39,7 +39,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | VREF at 27 C | 1.10 to 1.30 V | 1.1858 V | 1.1915 V | 1.1823 V | extracted core and squarer | met |
-| Box TC, -20 to 85 C | at most 15 ppm/C (stretch 8) | 1.04 ppm/C |  |  | extracted core and squarer | met |
+| Box TC, -20 to 85 C, part without mismatch | at most 15 ppm/C (stretch 8) | 1.04 ppm/C |  |  | extracted core and squarer | met |
 | Mismatch landing, 3.0 V, -20 C, 40 seeds | at least 38 of 40 |  | 40 of 40 |  | extracted core and squarer | met |
 | VREF sigma of those seeds (own row) | at most 8 mV |  | 7.30 mV |  | extracted core and squarer | met |
 | VREF at 27 C against the typical 1.1858 V (own row) | within 1 mV | -0.02 mV |  |  | extracted core and squarer | met |
@@ -50,7 +50,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | Power-down current, 3.6 V, 85 C, codes 8, 0 and 15 | at most 100 nA |  |  | 3.74, 3.73 and 3.76 nA | extracted core and squarer | met |
 | Core loop phase margin | at least 45 deg | 80.1 deg | 86.8 deg | 72.0 deg | extracted core and squarer | met |
 | VREF after supply ramps, worse of two orders | 1.10 to 1.30 V | 1.1858 V | 1.1907 V | 1.1816 V | extracted core and squarer | met |
-| Highest VREF after a PD release (own row) | at most 1.30 V | 1.186 V | 1.191 V | 1.182 V | extracted core and squarer | met |
+| Highest VREF after a PD release, 2 pF on VREF (own row) | at most 1.30 V | 1.186 V | 1.191 V | 1.182 V | extracted core and squarer | met |
 | Model VREF(T) against the transistor curve, relative to 27 C | at most 0.4 mV |  | 0.010 mV |  | model against extracted core and squarer | met |
 | Trim step, smallest and largest of 15, share of VREF at code 8 (own rows) | 0.30 to 0.45%, within 2% of 0.4484% | 0.4484% | 0.4484% | 0.4484% | extracted core and squarer | met |
 | Every trim step positive (own row) | 1 | 1 | 1 | 1 | extracted core and squarer | met |
