@@ -131,7 +131,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 
 `make datasheet` writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`, which fills the template gavcurveref/datasheet.md.in with tables, figures and plots. It reads the last `signoff run` of every configuration in build/signoff, the model runs of `make model` in build/model, the summaries of `make yield` and `make trim` in doc and the picture of the routed gcr_trimctl. It stops first when the tracked sources under benches, spice, xschem, layout, rtl, signoff and gavcurveref differ from HEAD, because no run would then come from a commit. When a sign-off run is missing or older than those sources, it runs `make signoff` and prints its wall time, and it runs `make model` again at each corner whose run is missing or older. It prints the commit that the runs come from, and the datasheet names that commit and each run by its folder in the project. It reads every input before it writes anything, and it stops with a message that names each input that is missing or cannot be read, and each row that it cannot place. A row that signoff/pending lists and the runs do not measure appears as pending with the first clause of its reason. To write the datasheet from runs made in another checkout, such as CI's clone, copy them into build/signoff and run `python3 -m gavcurveref.datasheet --runs-commit COMMIT`, which checks the inputs and the pending reasons that their reports record against that commit.
 
-doc/datasheet.md and its plots are written from the sign-off runs of the CI run of f9364fd and from the model runs of the same commit, with `python3 -m gavcurveref.datasheet --runs-commit f9364fd`. On a fresh clone of cc66a6c, `make datasheet` ran the whole sign-off and the three model runs first and took 29 minutes.
+doc/datasheet.md and its plots are written from the sign-off runs of the clean-clone CI run of 4cd6ec4 and from the model runs of 218c155, which differs from 4cd6ec4 only in the datasheet template, with `python3 -m gavcurveref.datasheet --runs-commit 4cd6ec4`. On a fresh clone of cc66a6c, `make datasheet` ran the whole sign-off and the three model runs first and took 29 minutes.
 
 The trim code comes from gcr_trimctl (rtl/gcr_trimctl.sv), a register on VDDD that you place beside the macro as its own hardened block. It holds the code that TRIM_LOAD writes and applies a new one only while PD is high. Its self-checking testbench and reset test run in Icarus as the bench trim_logic, the stock OpenROAD flow routes it as the bench trim_flow (`make flow`, doc/blocks/trimctl_flow.rst), and the bench trim_step runs its RTL with the whole macro in ngspice. doc/trim.rst gives its pins and timing and the production trim procedure. The other whole-macro testbenches drive TRIM[3:0] at code 8 from VDDD-level sources through 1 kohm.
 
