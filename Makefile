@@ -80,25 +80,33 @@ stress: deps netlist
 rules: deps layout
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS)
 
-# Test the measurement code, measure the own rules, then sign off every configuration
+# Test the measurement code beside the sign-off, and measure the own rules
+# The sign-off runs at nice 10, so that pytest keeps a whole core and its subprocess time-outs hold.
 test: deps netlist layout
-	$(PYTHON) -m pytest -v tests
-	status=0; \
+	@status=0; \
+	mkdir -p build/pytest; rm -f build/pytest/status; \
+	echo "make test: pytest in the background, log in build/pytest/pytest.log"; \
+	( $(PYTHON) -m pytest -v tests > build/pytest/pytest.log 2>&1; echo $$? > build/pytest/status ) & \
 	echo "make test: own rule measurements"; \
 	$(PYTHON) -m gavcurveref.rules $(LAYOUTS) || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	nice -n 10 $(MAKE) --no-print-directory signoff || status=1; \
+	wait; \
+	echo "make test: pytest log"; \
+	cat build/pytest/pytest.log; \
+	code=$$(cat build/pytest/status 2>/dev/null || echo missing); \
+	echo "make test: pytest exit $$code"; \
+	test "$$code" = 0 || status=1; \
 	exit $$status
 
 # Sign off every configuration side by side
-# The long single runs of one configuration overlap the others. Their cores add up to a little over the eight
-# of CI, and each line is labelled with its configuration. gavcurveref gets six, because with five each it
-# ended 230 s after blocks in the CI of 0ff851b.
+# Both large configurations get all eight cores of CI, so that whichever ends first leaves no core idle while
+# the other runs on. With six and four, blocks ran alone on four cores for the last 360 s of the CI of 85c8f47.
 signoff: deps netlist layout
 	@status=0; started=$$(date +%s); \
 	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in gavcurveref) cores=6 ;; blocks) cores=4 ;; *) cores=1 ;; esac; \
+	  case $$name in gavcurveref|blocks) cores=8 ;; *) cores=1 ;; esac; \
 	  echo "make signoff: signoff run -j $$cores $$config"; \
 	  ( start=$$(date +%s); \
 	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \

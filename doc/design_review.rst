@@ -420,4 +420,6 @@ The clean-clone CI of commit 859ffab took 1985 s on 8 cores, with signoff/blocks
 
 power_up now caps the run with VDDD late at 40 ns and the slow ramp at 1 us, once both had run through at all 18 corners (doc/failures.rst), which halves the bench. The clean-clone CI of commit 8f7c365 took 1458 s, with signoff/blocks.toml at 1289 s, signoff/gavcurveref.toml at 1391 s and signoff/gcr_core.toml at 439 s side by side, so CI meets its 30 minutes. In that run every power_up figure at every corner equals the one of 859ffab to the sixth digit, except VREF while VDDD is absent at slow and fast, which moved by less than 0.1 uV. A trim search of one DC sweep a sample would have saved a third of its time, but it stalled at two fast samples and was dropped (doc/failures.rst). The clean-clone CI of commit 0ff851b took 1726 s, with signoff/blocks.toml at 1406 s, signoff/gavcurveref.toml at 1635 s, signoff/gcr_core.toml at 672 s and signoff/gcr_squarer.toml at 42 s side by side.
 
-The clean-clone CI of commit 0ff851b was the first with gcr_trimctl's benches, trim_logic, trim_flow and trim_step, and the whole-macro configuration ended 230 s after the block configuration. ``make signoff`` now gives signoff/gavcurveref.toml six cores and signoff/blocks.toml four. The clean-clone CI of commit f9364fd took 1457 s, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s, signoff/gcr_core.toml at 435 s and signoff/gcr_squarer.toml at 29 s side by side, and gave the same figures as the run of 0ff851b at every row.
+The clean-clone CI of commit 0ff851b was the first with gcr_trimctl's benches, trim_logic, trim_flow and trim_step, and the whole-macro configuration ended 230 s after the block configuration. ``make signoff`` then gave signoff/gavcurveref.toml six cores and signoff/blocks.toml four. The clean-clone CI of commit f9364fd took 1457 s, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s, signoff/gcr_core.toml at 435 s and signoff/gcr_squarer.toml at 29 s side by side, and gave the same figures as the run of 0ff851b at every row.
+
+With the same benches, the clean-clone CIs of 4cd6ec4 and 85c8f47 took 1935 s and 1998 s, and in both the block configuration ran alone on four cores for its last 360 s or so. ``make signoff`` now gives both large configurations eight cores, and ``make test`` runs pytest beside the sign-off (doc/failures.rst, section CI over 30 minutes with a fixed split of cores).

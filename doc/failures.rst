@@ -269,3 +269,8 @@ Staleness test raced the file clock
 -----------------------------------
 
 The CI of cc66a6c failed test_source_newer_than_the_runs_stops in tests/test_datasheet.py. The test dated the runs with ``time.time()`` and then touched a source with ``os.utime`` and no time, which takes the kernel's coarse clock. When both fell within one clock tick, the source came out older than the runs, and the datasheet rightly wrote itself. The test now gives the source a time 10 s after the runs, so it still checks that a newer source stops the datasheet.
+
+CI over 30 minutes with a fixed split of cores
+----------------------------------------------
+
+The clean-clone CIs of 4cd6ec4 and 85c8f47 exited 0 but took 1935 s and 1998 s on 8 cores, against 1457 s for f9364fd, although no bench, netlist or configuration row had changed and every figure was the same. In the run of 85c8f47 signoff/blocks.toml took 1857 s and signoff/gavcurveref.toml 1496 s, and pytest took 115 s before the sign-off began. The run used 220 minutes of user CPU time. The CPU time of the run of f9364fd was not recorded, so why the benches ran slower was not found. Two things wasted the cores. With six cores for gavcurveref and four for blocks, blocks ran alone on four cores for its last 360 s, and the seven other cores idled while pytest ran. ``make signoff`` now gives both configurations eight cores, so whichever ends first leaves its cores to the other, and ``make test`` runs pytest in the background beside the sign-off, which runs at nice 10 so that pytest keeps a whole core and its subprocess time-outs hold. pytest's log is printed once the sign-off has ended, and a failure of either still fails ``make test``.

@@ -107,7 +107,7 @@ You need the tools listed below on the PATH and the ihp-sg13g2 kit under `$PDK_R
 
 ```
 make sim     # the whole macro at typical: VREF, TC, supply current and wake time
-make test    # pytest of the measurement code, then signoff run, whole, on every configuration in signoff/, side by side
+make test    # pytest of the measurement code beside signoff run, whole, on every configuration in signoff/, side by side
 ```
 
 Both targets first install the Python packages of requirements.txt and netlist the leaf cells from their xschem schematics into build/netlist. The other targets are listed below.
@@ -126,7 +126,7 @@ Both targets first install the Python packages of requirements.txt and netlist t
 | `make model CORNER=ss` | fits the error model at one corner (ss, tt, ff or slow, typical, fast) and prints its VREF(T) beside the transistor curve, point by point |
 | `make trim SEEDS=40` | runs the production trim procedure on SEEDS mismatch samples at typical, slow and fast, 27 C and 3.3 V, and rewrites doc/trim_summary.csv (sigma at 27 C, codes used, worst trimmed error). JOBS sets its cores |
 | `make flow` | runs gcr_trimctl through the stock OpenROAD flow in build/flow, in about 40 s on 2 cores, and prints its routing violations and its setup and hold slack at slow and fast with a 5% derate |
-| `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as `make test` does after pytest, and prints the wall time |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as `make test` does beside pytest, and prints the wall time |
 | `make yield N=20000` | reruns the model bench at the three corners and the block sample runs, draws N samples of the model's parameters, each with mismatch and process, trims each at 27 C and 3.3 V by the production procedure, and rewrites doc/yield_summary.csv and doc/img/yield_histogram.png. JOBS (default 2) sets the cores of its signoff sims, and BLOCK_RUNS the folder of the block sample runs |
 
 `make datasheet` writes doc/datasheet.md and its plots doc/img/datasheet_*.png with `python3 -m gavcurveref.datasheet`, which fills the template gavcurveref/datasheet.md.in with tables, figures and plots. It reads the last `signoff run` of every configuration in build/signoff, the model runs of `make model` in build/model, the summaries of `make yield` and `make trim` in doc and the picture of the routed gcr_trimctl. It stops first when the tracked sources under benches, spice, xschem, layout, rtl, signoff and gavcurveref differ from HEAD, because no run would then come from a commit. When a sign-off run is missing or older than those sources, it runs `make signoff` and prints its wall time, and it runs `make model` again at each corner whose run is missing or older. It prints the commit that the runs come from, and the datasheet names that commit and each run by its folder in the project. It reads every input before it writes anything, and it stops with a message that names each input that is missing or cannot be read, and each row that it cannot place. A row that signoff/pending lists and the runs do not measure appears as pending with the first clause of its reason. To write the datasheet from runs made in another checkout, such as CI's clone, copy them into build/signoff and run `python3 -m gavcurveref.datasheet --runs-commit COMMIT`, which checks the inputs and the pending reasons that their reports record against that commit.
