@@ -99,14 +99,15 @@ test: deps netlist layout
 	exit $$status
 
 # Sign off every configuration side by side
-# Both large configurations get all eight cores of CI, so that whichever ends first leaves no core idle while
-# the other runs on. With six and four, blocks ran alone on four cores for the last 360 s of the CI of 85c8f47.
+# The cores add up to a little over the eight of CI, and each line is labelled with its configuration.
+# blocks gets five, because with four it ran alone for its last 360 s in the CI of 85c8f47. Eight each ran
+# slower still, because each simulation took more CPU time beside 16 others (doc/failures.rst).
 signoff: deps netlist layout
 	@status=0; started=$$(date +%s); \
 	mkdir -p build/test; rm -f build/test/*.status; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in gavcurveref|blocks) cores=8 ;; *) cores=1 ;; esac; \
+	  case $$name in gavcurveref) cores=6 ;; blocks) cores=5 ;; *) cores=1 ;; esac; \
 	  echo "make signoff: signoff run -j $$cores $$config"; \
 	  ( start=$$(date +%s); \
 	    { signoff run -j $$cores $$config; echo $$? > build/test/$$name.status; } 2>&1 | \

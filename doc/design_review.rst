@@ -422,4 +422,4 @@ power_up now caps the run with VDDD late at 40 ns and the slow ramp at 1 us, onc
 
 The clean-clone CI of commit 0ff851b was the first with gcr_trimctl's benches, trim_logic, trim_flow and trim_step, and the whole-macro configuration ended 230 s after the block configuration. ``make signoff`` then gave signoff/gavcurveref.toml six cores and signoff/blocks.toml four. The clean-clone CI of commit f9364fd took 1457 s, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s, signoff/gcr_core.toml at 435 s and signoff/gcr_squarer.toml at 29 s side by side, and gave the same figures as the run of 0ff851b at every row.
 
-With the same benches, the clean-clone CIs of 4cd6ec4 and 85c8f47 took 1935 s and 1998 s, and in both the block configuration ran alone on four cores for its last 360 s or so. ``make signoff`` now gives both large configurations eight cores, and ``make test`` runs pytest beside the sign-off (doc/failures.rst, section CI over 30 minutes with a fixed split of cores).
+With the same benches, the clean-clone CIs of 4cd6ec4 and 85c8f47 took 1935 s and 1998 s, and in both the block configuration ran alone on four cores for its last 360 s or so. ``make signoff`` now gives signoff/blocks.toml five cores, and ``make test`` runs pytest beside the sign-off (doc/failures.rst, section CI over 30 minutes with a fixed split of cores).
