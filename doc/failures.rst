@@ -276,3 +276,5 @@ CI over 30 minutes with a fixed split of cores
 The clean-clone CIs of 4cd6ec4 and 85c8f47 exited 0 but took 1935 s and 1998 s on 8 cores, against 1457 s for f9364fd, although no bench, netlist or configuration row had changed and every figure was the same. In the run of 85c8f47 signoff/blocks.toml took 1857 s and signoff/gavcurveref.toml 1496 s, and pytest took 115 s before the sign-off began. The run used 220 minutes of user CPU time. The CPU time of the run of f9364fd was not recorded, so why the benches ran slower was not found. Two things wasted the cores. With six cores for gavcurveref and four for blocks, blocks ran alone on four cores for its last 360 s, and the seven other cores idled while pytest ran.
 
 The first fix gave both configurations eight cores, so that whichever ended first would leave its cores to the other. The clean-clone CI of c468169 then took 2065 s and 259 minutes of user CPU time, because each simulation took more CPU time beside 16 others. Sixteen copies of vref_temp at typical side by side (``signoff sim signoff/blocks.toml vref_temp --corner typical``) took 21.3 s of CPU each, against 15.4 s with eight. ``make signoff`` now gives gavcurveref six cores and blocks five. ``make test`` runs pytest in the background beside the sign-off, which runs at nice 10 so that pytest keeps a whole core and its subprocess time-outs hold. In the CI of c468169 pytest took 106 s that way, against 115 s alone before. pytest's log is printed once the sign-off has ended, and a failure of either still fails ``make test``.
+
+The clean-clone CI of 4f057ca, with six cores and five, still took 2210 s and 283 minutes of user CPU time. Both configurations ended within 34 s of each other, so no core waited on the tail, and every figure of all four configurations equals that of 4cd6ec4. The machine itself slowed down between these runs. One vref_temp run at typical alone took 14.6 s of CPU before the CI of c468169 and 16.4 and 25.5 s after the CI of 4f057ca. CI stays over its 30 minutes on this machine until the benches take less CPU time or the machine is faster again.

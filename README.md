@@ -69,7 +69,7 @@ gcr_core and gcr_squarer are drawn in Magic, pass the kit's DRC deck with no err
 | VREF at codes 15 and 0 loaded by gcr_trimctl's RTL, against the ideal drivers, 27 C (own rows) | within 1 mV | 0.010 and 0.009 mV | -0.076 and -0.029 mV | 0.010 and 0.012 mV | extracted core and squarer, RTL in d_cosim | met |
 | VREF moved by a load while PD is low, 27 C (own row) | at most 0.5 mV | 0.002 mV | 0.032 mV | 0.002 mV | extracted core and squarer, RTL in d_cosim | met |
 
-The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. That .ci/run took 1457 s on 8 cores, within the 30 minutes that CI aims at, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s and signoff/gcr_core.toml at 435 s side by side (doc/design_review.rst, section CI time). Only the two noise rows of the whole macro and the two stress rows of the block benches stand open in signoff/pending.
+The 60 trimmed seeds of that run lie between -0.215 and 0.216% of the target at the three corners. That .ci/run took 1457 s on 8 cores, within the 30 minutes that CI aims at, with signoff/blocks.toml at 1374 s, signoff/gavcurveref.toml at 1219 s and signoff/gcr_core.toml at 435 s side by side (doc/design_review.rst, section CI time). The clean-clone CIs of 4cd6ec4 to 4f057ca gave the same figures but took 1935 to 2210 s, over those 30 minutes, on a machine that ran the same simulation slower from run to run (doc/failures.rst, section CI over 30 minutes with a fixed split of cores). Only the two noise rows of the whole macro and the two stress rows of the block benches stand open in signoff/pending.
 
 The drawn cells have rows of their own on the cell alone, in signoff/gcr_core.toml and signoff/gcr_squarer.toml, which also run DRC, LVS and extraction. doc/layout.rst sets the figures that extraction moves beside those of the schematics.
 
